@@ -1,0 +1,39 @@
+# ==============================================================================
+# Makefile          build, test and sign-off of cuttap
+# ==============================================================================
+
+PYTHON ?= python3
+CUTTAP := $(PYTHON) -m cuttap
+
+.PHONY: all netlist tile test signoff update clean
+
+all: netlist tile
+
+# ------------------------------------------------------------------------------
+# Views built from the sizing file
+# ------------------------------------------------------------------------------
+
+netlist:
+	$(CUTTAP) netlist ref3tap --out build/netlist/ref3tap.spice
+
+tile:
+	$(CUTTAP) tile ref3tap
+
+# The committed netlist is the hand-over copy. Sign-off checks that it equals
+# the one built from the sizing file.
+update:
+	$(CUTTAP) netlist ref3tap
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q pytest
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	signoff run signoff/ref3tap.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,66 @@
+* dcop.sp          operating point of ref3tap
+
+* ------------------------------------------------------------------------------
+* Supply and cell
+* ------------------------------------------------------------------------------
+
+.param vdd=3.3
+Vsupply vdd 0 {vdd}
+Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+* tap_error_pct is the worst of the three taps against 0.2, 1.0 and 2.0 V.
+* A 1.0 V tap below 0.5 V, or a ladder that is not ordered between the rails,
+* prints every figure as failed. A dead loop must not pass the current and
+* mismatch rows, and the kit's resistor body can give Newton a false solution
+* at kilovolts, where its resistance turns negative.
+
+.control
+op
+let vlow  = v(vref_0p2)
+let vmid  = v(vref_1p0)
+let vtop  = v(vref_2p0)
+let vsup  = v(vdd)
+let alive = 1
+if vmid < 0.5
+  let alive = 0
+end
+if vlow < 0
+  let alive = 0
+end
+if vlow > vmid
+  let alive = 0
+end
+if vmid > vtop
+  let alive = 0
+end
+if vtop > vsup
+  let alive = 0
+end
+if alive > 0
+  let idd_ua = -i(Vsupply) * 1e6
+  echo "idd_ua = $&idd_ua"
+  echo "v0p2 = $&vlow"
+  echo "v1p0 = $&vmid"
+  echo "v2p0 = $&vtop"
+  let worst = abs(vlow / 0.2 - 1)
+  if abs(vmid / 1.0 - 1) > worst
+    let worst = abs(vmid / 1.0 - 1)
+  end
+  if abs(vtop / 2.0 - 1) > worst
+    let worst = abs(vtop / 2.0 - 1)
+  end
+  let tap_error_pct = worst * 100
+  echo "tap_error_pct = $&tap_error_pct"
+else
+  echo "idd_ua = failed"
+  echo "v0p2 = failed"
+  echo "v1p0 = failed"
+  echo "v2p0 = failed"
+  echo "tap_error_pct = failed"
+end
+.endc
+
+.end

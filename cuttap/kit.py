@@ -1,0 +1,58 @@
+# ==============================================================================
+# kit.py          process kit names, models and paths
+# ==============================================================================
+
+import os
+from pathlib import Path
+
+from cuttap.errors import CuttapError
+
+KITS = {"sky130": "sky130A"}
+
+PREFIX = "sky130_fd_pr__"
+
+MODELS = {
+    "nfet_g5v0d10v5":    "mosfet",
+    "pfet_g5v0d10v5":    "mosfet",
+    "res_xhigh_po_0p69": "resistor",
+    "cap_mim_m3_1":      "capacitor",
+}
+
+
+def check_kit(name, where="kit"):
+    if name not in KITS:
+        known = ", ".join(sorted(KITS))
+        raise CuttapError(f"{where}: unknown kit '{name}' (known: {known})")
+    return name
+
+
+def full_name(model):
+    return PREFIX + model
+
+
+def pdk_root():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if not root.is_dir():
+        raise CuttapError(f"PDK_ROOT: no folder at {root}")
+    return root
+
+
+def kit_folder(kit):
+    folder = pdk_root() / KITS[check_kit(kit)]
+    if not folder.is_dir():
+        raise CuttapError(f"PDK_ROOT: kit {kit} is not installed at {folder}")
+    return folder
+
+
+def model_library(kit):
+    library = kit_folder(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not library.is_file():
+        raise CuttapError(f"PDK_ROOT: no model library at {library}")
+    return library
+
+
+def magic_rc(kit):
+    rc = kit_folder(kit) / "libs.tech" / "magic" / f"{KITS[kit]}.magicrc"
+    if not rc.is_file():
+        raise CuttapError(f"PDK_ROOT: no Magic start-up file at {rc}")
+    return rc

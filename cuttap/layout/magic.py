@@ -1,0 +1,124 @@
+# ==============================================================================
+# magic.py          Magic Tcl writers and batch runs
+# ==============================================================================
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+from cuttap import kit
+from cuttap.errors import CuttapError
+
+RUN_LIMIT_SECONDS = 900
+
+
+def _value(value):
+    if isinstance(value, float):
+        return f"{value:g}"
+    return str(value)
+
+
+def cell_name(part):
+    short = part.generator.replace("sky130_fd_pr__", "")
+    values = "_".join(f"{key}{_value(value)}" for key, value in sorted(part.params.items()))
+    return f"cuttap_{short}_{values}".replace(".", "p")
+
+
+def generate_script(parts, folder):
+    """Tcl that draws every distinct part once, as a cell of its own name."""
+    lines = [
+        "# " + "=" * 78,
+        "# generate.tcl          device cells from the kit's generators",
+        "# " + "=" * 78,
+        "# Written by cuttap/layout/magic.py.",
+        "",
+        "proc draw_part {cell generator settings} {",
+        "    set params [dict merge [sky130::${generator}_defaults] $settings]",
+        "    set params [sky130::${generator}_check $params]",
+        "    load $cell -force",
+        "    snap internal",
+        "    sky130::${generator}_draw $params",
+        "    property library sky130",
+        "    property gencell $generator",
+        "    property parameters $params",
+        "    save $cell",
+        "}",
+    ]
+    done = set()
+    for part in parts:
+        cell = cell_name(part)
+        if cell in done:
+            continue
+        done.add(cell)
+        settings = " ".join(f"{key} {_value(value)}" for key, value in part.params.items())
+        lines.append(f"draw_part {cell} {part.generator} {{{settings}}}")
+    lines += ["quit -noprompt", ""]
+    return "\n".join(lines)
+
+
+def top_script(cell, layout, folder, gds, lef):
+    lines = [
+        "# " + "=" * 78,
+        f"# {cell}.tcl          placement, routing and views of {cell}",
+        "# " + "=" * 78,
+        "# Written by cuttap/layout/magic.py.",
+        "",
+        f"load {cell} -force",
+        "snap internal",
+        "",
+        "# parts",
+    ]
+    for item in layout.placed:
+        lines.append(f"getcell {item.part.cell} child 0 0 parent {item.x} {item.y}")
+        lines.append(f"identify {item.part.name}")
+
+    lines += ["", "# routing"]
+    for layer, rect in layout.shapes:
+        lines.append(f"box values {rect.x1} {rect.y1} {rect.x2} {rect.y2}")
+        lines.append(f"paint {layer}")
+
+    lines += ["", "# pins"]
+    for index, (net, rect) in enumerate(layout.labels, 1):
+        lines.append(f"box values {rect.x1} {rect.y1} {rect.x2} {rect.y2}")
+        lines.append(f"label {net} FreeSans 0 0 0 0 c metal4")
+        lines.append(f"port {net} make {index}")
+        lines.append(f"port {net} use {'power' if net == 'vdd' else 'ground' if net == 'vss' else 'signal'}")
+        lines.append(f"port {net} class {'inout' if net in ('vdd', 'vss') else 'output'}")
+
+    lines += [
+        "",
+        "# views",
+        "select top cell",
+        f"save {cell}",
+        f"gds write {gds}",
+        f"lef write {lef}",
+        "",
+        "# quick rule count",
+        "drc style drc(full)",
+        "drc check",
+        "drc catchup",
+        "set count [drc list count total]",
+        "puts \"cuttap: drc count $count\"",
+        "quit -noprompt",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def run(script, folder, kit_name, log_name):
+    magic = shutil.which("magic")
+    if magic is None:
+        raise CuttapError("magic: not found on PATH")
+    rc = kit.magic_rc(kit_name)
+    log = folder / log_name
+    try:
+        done = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
+                              cwd=folder, capture_output=True, text=True, timeout=RUN_LIMIT_SECONDS,
+                              env=os.environ | {"HOME": str(folder)})
+    except subprocess.TimeoutExpired:
+        raise CuttapError(f"magic: {script.name} ran past {RUN_LIMIT_SECONDS} s")
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise CuttapError(f"magic: {script.name} exited with {done.returncode}, see {log}")
+    return done.stdout + done.stderr

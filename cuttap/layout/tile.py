@@ -1,0 +1,54 @@
+# ==============================================================================
+# tile.py          layout of a sized cell from its sizing file
+# ==============================================================================
+
+import re
+from pathlib import Path
+
+from cuttap import netlist
+from cuttap.errors import CuttapError
+from cuttap.layout import magfile, magic, parts as partlib, route
+
+ROW_WIDTH_UM = 420.0
+
+
+def build(sizing, build_root="build", row_width_um=ROW_WIDTH_UM, log=print):
+    build_root = Path(build_root)
+    folder = (build_root / "layout" / sizing.cell).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    gds = (build_root / "gds" / f"{sizing.cell}.gds").resolve()
+    lef = (build_root / "lef" / f"{sizing.cell}.lef").resolve()
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    lef.parent.mkdir(parents=True, exist_ok=True)
+
+    # device cells
+    substrate = netlist.substrate_net(sizing)
+    parts = partlib.build(sizing, substrate)
+    script = folder / "generate.tcl"
+    script.write_text(magic.generate_script(parts, folder))
+    log(f"cuttap: drawing {len(parts)} parts in Magic")
+    magic.run(script, folder, sizing.kit, "generate.log")
+
+    for part in parts:
+        cell = magic.cell_name(part)
+        path = folder / f"{cell}.mag"
+        if not path.is_file():
+            raise CuttapError(f"magic: part {part.name} was not drawn, see {folder / 'generate.log'}")
+        partlib.attach(part, cell, magfile.read(path))
+
+    # placement and routing
+    layout = route.place_and_route(parts, sizing.pins, int(round(row_width_um / magfile.UNIT_UM)))
+    script = folder / f"{sizing.cell}.tcl"
+    script.write_text(magic.top_script(sizing.cell, layout, folder, gds, lef))
+    width = layout.box.x2 * magfile.UNIT_UM
+    height = layout.box.y2 * magfile.UNIT_UM
+    log(f"cuttap: {len(layout.placed)} parts in {len(layout.channels)} rows, {width:.1f} x {height:.1f} um")
+    output = magic.run(script, folder, sizing.kit, f"{sizing.cell}.log")
+
+    found = re.search(r"cuttap: drc count (\d+)", output)
+    if not found:
+        raise CuttapError(f"magic: no rule count in {folder / (sizing.cell + '.log')}")
+    if not gds.is_file():
+        raise CuttapError(f"magic: no GDS written at {gds}")
+    log(f"cuttap: Magic counts {found[1]} rule errors in {sizing.cell}")
+    return {"gds": gds, "lef": lef, "drc": int(found[1]), "width_um": width, "height_um": height}

@@ -1,0 +1,180 @@
+..
+   ==============================================================================
+   design_review.rst          review findings of ref3tap and their cover
+   ==============================================================================
+
+Design review of ref3tap
+========================
+
+1 Plan review
+-------------
+
+The plan was reviewed before design work by reviewers given only the
+requirements and the plan. Each finding below gives the failing case, its
+severity, the fix taken into the plan and the test or run that covers it. A
+cover marked "not built yet" stands in the pending list until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Eq. 5 leaves out the body effect of M4, whose source sits on R1. At
+       0.31 µA per device ΔVGS34 is 53.8 mV with the body on vss against
+       78.9 mV with the body on the source, so a tool that takes n·Vt·ln 4
+       predicts I2 about 45 % high.
+     - high
+     - ΔVGS34(T) is measured directly with the body on vss. Eq. 5 is printed
+       as a comparison only.
+     - branch-current and Eq. 21 ratio tests, not built yet
+   * - 2
+     - Start-up figures judged against the end of their own transient let a
+       dead or latched loop pass, and an operating point in the zero state
+       passed the supply row.
+     - high
+     - Taps are judged against their targets. The dcop bench prints every
+       figure as failed when vref_1p0 is below 0.5 V or the ladder is not
+       ordered between the rails. A fault startup_disabled must fail
+       no_dead_state.
+     - dcop guard in tests/test_dcop_bench.py (built); startup bench and
+       fault startup_disabled not built yet
+   * - 3
+     - The output stack has no room for a cascode at 2.5 V. At fs and
+       −40 °C the taps rise about 55 mV and leave 0.35 V, while M9 needs
+       0.34 V to saturate. At ss with low passives and 125 °C the overdrive
+       of M10 more than doubles.
+     - high
+     - M9 and M10 become split-length devices at low current density. The
+       stretch row line_regulation_extremes prints row 3 at −40 °C and
+       125 °C, and both points join the crossing runs.
+     - line bench, stretch row and crossing runs, not built yet
+   * - 4
+     - Settling did not close. At ss with high passives and −40 °C a C1 of
+       11.2 pF behind 1.29 MΩ took 66 µs and PB about 95 µs.
+     - high
+     - C1 is 3 pF (two cap_mim_m3_1 units of 30 µm × 25 µm). Each slow node
+       gets its own charging budget.
+     - C1 in sizing/ref3tap.toml (built); startup bench not built yet
+   * - 5
+     - ngspice ignores tc1 and tc2 of the res_xhigh_po body, so sign-off
+       sees less growth of the PTAT and supply currents at 125 °C than
+       silicon.
+     - high
+     - Sign-off simulates the kit as it is. A study repeats rows 1, 2 and 6
+       with each resistor scaled by the kit's coefficients.
+     - resistor temperature study, not built yet
+   * - 6
+     - The mismatch budget was ranked backwards. M3 against M4 gives 0.42 to
+       0.60 %, R1 of 3 units 0.32 % and the 15 units under the 1.0 V tap
+       0.32 %, while each mirror pair gives only 0.08 to 0.14 %.
+     - medium
+     - M3/M4 is 16 and 64 units and R1 is two parallel strings of 6 units.
+       The mirrors keep L 80 µm.
+     - row mismatch_1v0 over 30 samples (met, section 3); Pelgrom estimate
+       against a mismatch run not built yet
+   * - 7
+     - Eq. 21 at a fixed drain current misses the bias-law term of M6, which
+       moves the ratio by 12 to 16 %. With KT flipped the ratio goes negative
+       and a crash is no catch.
+     - medium
+     - The solver keeps the paper's form with KT, adds the bias-law term and
+       stops with a fixed message on a ratio that is not positive.
+     - Eq. 21 ratio test and fault kt_sign, not built yet
+   * - 8
+     - A planted design fault in the sizing input either stops the solver or
+       is designed away, and one in the committed netlist leaves the GDS
+       unchanged.
+     - medium
+     - sizing/ref3tap.toml is committed. The netlister and the tile compiler
+       read only that file, so a design fault edits it and rebuilds both.
+     - netlister and tile compiler (built); design faults not built yet
+   * - 9
+     - The supply budget used a growth of 1.7 times and 0.02 µA for the N1
+       leg, against 1.95 times and about 0.13 µA from the kit.
+     - low
+     - The budget uses the kit's factors and a target of 7 µA at the worst
+       corner on silicon.
+     - row supply_current (met, section 3); resistor temperature study not
+       built yet
+   * - 10
+     - Cascodes and the mismatch fixes bring the area near 38 000 µm²
+       against the stretch row's 30 000 µm².
+     - low
+     - The risk is listed and the stretch row may stay unmet.
+     - stretch row area (missed, section 3)
+
+2 Second review
+---------------
+
+A second reading of the plan and the specification gave three more cases.
+Each was checked against the design as it stands, with the result below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Every row is normalised, so all three taps can sit 8 % off target and
+       still pass. The starting sizes put the top tap near 2.26 V.
+     - high
+     - The tap voltages carry a tolerance of 2 % at tt. The dcop bench
+       prints tap_error_pct, the worst tap against 0.2, 1.0 and 2.0 V, and
+       the hand sizes take R2 at 19 units to meet it. The solver must meet
+       the tolerance and the zero-TC ratio together.
+     - project row tap_accuracy in the sign-off configuration; bench
+       arithmetic in tests/test_dcop_bench.py
+   * - 2
+     - A select change shares the charge of a 10 pF pin with C1, which moves
+       vref_1p0 to about 1.77 V and pulls the other taps with it for about
+       53 µs. No bench joins the reference, the mux and the pin load.
+     - medium
+     - The mux bench must hold 10 pF on out and give the time for which any
+       tap is more than 1 % off after a select change. The datasheet states
+       it beside the largest pin capacitance.
+     - not built yet; the rule stands in the pending row of tapmux3
+   * - 3
+     - cuttap check with a corner grid prints figures without a verdict, so
+       a tempco of 200 ppm/°C gives no failure.
+     - medium
+     - With a grid, cuttap check also runs signoff run, prints its rows and
+       verdict beside the grid figures and returns its exit status.
+     - not built yet; the rule stands in the pending row of the command
+
+3 Found in design work
+----------------------
+
+The case below was found while the first benches were written. It changes
+no part of the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Sign-off runs ngspice in HSPICE compatibility, where the kit's
+       res_xhigh_po body depends on its own voltage. A DC sweep of the supply
+       from 0 V left Newton in false solutions with the ladder near −1.3 kV,
+       where the body resistance turns negative, in 10 of the 35 runs of
+       signoff sim on the schematic, with and without raised iteration
+       limits. A plain operating point converged in all 35.
+     - high
+     - The dcop bench uses a plain operating point and fails every figure
+       when the ladder is not ordered between the rails. The line and
+       tempco benches must check every point of their sweeps the same way.
+     - dcop guard in tests/test_dcop_bench.py; line and tempco benches not
+       built yet

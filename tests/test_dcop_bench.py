@@ -1,0 +1,62 @@
+# ==============================================================================
+# test_dcop_bench.py          arithmetic of the dcop bench on stand-ins
+# ==============================================================================
+
+import pytest
+
+DECK    = "benches/dcop.sp"
+FIGURES = ("idd_ua", "v0p2", "v1p0", "v2p0", "tap_error_pct")
+
+
+def test_taps_and_current_known_by_hand(bench):
+    figures, log = bench(DECK, "standin_alive.spice")
+    assert figures["v2p0"] == pytest.approx(2.0, rel=1e-4)
+    assert figures["v1p0"] == pytest.approx(1.0, rel=1e-4)
+    assert figures["v0p2"] == pytest.approx(0.2, rel=1e-4)
+    assert figures["idd_ua"] == pytest.approx(2.0, rel=1e-4)
+    assert figures["tap_error_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_current_follows_the_supply(bench):
+    figures, _ = bench(DECK, "standin_alive.spice", vdd=5.5)
+    assert figures["idd_ua"] == pytest.approx(1.0 + 5.5 / 3.3, rel=1e-4)
+
+
+def test_just_above_half_volt_is_measured(bench):
+    figures, _ = bench(DECK, "standin_scaled.spice", itap="0.51u")
+    assert figures["v1p0"] == pytest.approx(0.51, rel=1e-4)
+
+
+@pytest.mark.parametrize("current", ["0.49u", "0"])
+def test_low_or_dead_tap_fails_every_figure(bench, current):
+    figures, _ = bench(DECK, "standin_scaled.spice", itap=current)
+    assert all(figures[name] is None for name in FIGURES)
+
+
+@pytest.mark.parametrize("low, mid, top, worst", [
+    (0.21, 1.01, 2.02, 5.0),
+    (0.202, 1.01, 2.1, 5.0),
+    (0.201, 0.97, 2.01, 3.0),
+    (0.19, 1.0, 2.0, 5.0),
+    (0.2, 1.0, 1.9, 5.0),
+])
+def test_tap_error_is_the_worst_tap(bench, low, mid, top, worst):
+    figures, _ = bench(DECK, "standin_skewed.spice", low=low, mid=mid, top=top)
+    assert figures["tap_error_pct"] == pytest.approx(worst, rel=1e-3)
+
+
+@pytest.mark.parametrize("low, mid, top", [
+    (1.2, 1.0, 2.0),
+    (0.2, 2.2, 2.0),
+    (0.2, 1.0, 3.5),
+    (-0.1, 1.0, 2.0),
+])
+def test_disordered_ladder_fails(bench, low, mid, top):
+    figures, _ = bench(DECK, "standin_skewed.spice", low=low, mid=mid, top=top)
+    assert all(figures[name] is None for name in FIGURES)
+
+
+def test_missing_pin_is_an_error(bench):
+    figures, log = bench(DECK, "standin_short_pins.spice")
+    assert "error" in log.lower()
+    assert not any(figures.get(name) for name in FIGURES)

@@ -1,0 +1,144 @@
+# ==============================================================================
+# test_layout.py          resistor plans, lanes, tracks and .mag reading
+# ==============================================================================
+
+import pytest
+
+from conftest import CASES
+from cuttap import sizing
+from cuttap.errors import CuttapError
+from cuttap.layout import magfile, parts, route
+from cuttap.layout.magfile import Rect
+from cuttap.layout.parts import Part, Pin
+
+# ------------------------------------------------------------------------------
+# Resistor plans
+# ------------------------------------------------------------------------------
+
+
+def ladder(units, taps=None, strings=1):
+    device = sizing.Device("RX", "resistor", "res_xhigh_po_0p69", w=0.69, l=20.0,
+                           parallel=strings, series=units, dummies=1,
+                           nets={"top": "top", "bottom": "vss"}, taps=taps or {})
+    return parts.resistor_plan(device, "vss")
+
+
+def test_small_ladder_by_hand():
+    plan = ladder(5, {"mid": 2})
+    columns = [(column["bottom"], column["top"]) for column in plan["columns"]]
+    assert columns == [("vss", "vss"), ("vss", "rx_1"), ("mid", "rx_1"), ("mid", "rx_3"),
+                       ("rx_4", "rx_3"), ("rx_4", "top"), ("vss", "vss")]
+    assert plan["joins"] == [(1, 2, "top"), (2, 3, "bottom"), (3, 4, "top"), (4, 5, "bottom")]
+    assert (1, "bottom", "vss") in plan["pins"]
+    assert (5, "top", "top") in plan["pins"]
+    assert (2, "bottom", "mid") in plan["pins"]
+
+
+@pytest.mark.parametrize("units, taps, strings", [
+    (1, {}, 1), (2, {}, 2), (6, {}, 2), (19, {}, 1), (30, {"vref_1p0": 15, "vref_0p2": 3}, 1), (7, {"a": 1, "b": 6}, 1),
+])
+def test_every_join_and_pin_lands_on_its_own_net(units, taps, strings):
+    plan = ladder(units, taps, strings)
+    columns = plan["columns"]
+    for left, right, side in plan["joins"]:
+        assert right == left + 1
+        assert columns[left][side] == columns[right][side]
+    for index, side, net in plan["pins"]:
+        assert columns[index][side] == net
+    nets = {net for _, _, net in plan["pins"]}
+    assert {"top", "vss", *taps} <= nets
+
+
+# ------------------------------------------------------------------------------
+# Lanes and tracks
+# ------------------------------------------------------------------------------
+
+
+def placed(*pins):
+    part = Part("P", "mosfet", "sky130_fd_pr__nfet_g5v0d10v5", {}, pins=list(pins))
+    return route.Placed(part, 0, 0)
+
+
+def test_same_net_shares_a_lane():
+    lanes = route._stubs([placed(Pin("a", 100, 10, "m1y"), Pin("a", 100, 500, "m1y"))])
+    assert lanes[100][0] == "a" and lanes[100][1] == 10 and len(lanes[100][2]) == 2
+
+
+def test_two_nets_in_one_lane_fail():
+    with pytest.raises(CuttapError, match="share the lane"):
+        route._stubs([placed(Pin("a", 100, 10, "m1y"), Pin("b", 100, 500, "m1y"))])
+
+
+@pytest.mark.parametrize("gap, fails", [(route.STUB_PITCH - 1, True), (route.STUB_PITCH, False)])
+def test_lane_pitch_limit(gap, fails):
+    pins = [Pin("a", 100, 10, "m1y"), Pin("b", 100 + gap, 10, "m1y")]
+    if fails:
+        with pytest.raises(CuttapError, match="units apart"):
+            route._stubs([placed(*pins)])
+    else:
+        assert len(route._stubs([placed(*pins)])) == 2
+
+
+def test_disjoint_spans_share_a_track():
+    tracks, count = route._assign_tracks({"a": (0, 1000), "b": (1000 + route.TRACK_GAP + 1, 3000)})
+    assert count == 1 and tracks["a"] == tracks["b"] == 0
+
+
+def test_spans_just_inside_the_gap_take_two_tracks():
+    tracks, count = route._assign_tracks({"a": (0, 1000), "b": (1000 + route.TRACK_GAP, 3000)})
+    assert count == 2 and tracks["a"] != tracks["b"]
+
+
+@pytest.mark.parametrize("spans", [
+    {"long": (0, 5000), "short": (100, 200), "late": (6000, 7000)},
+    {"late": (6000, 7000), "short": (100, 200), "long": (0, 5000)},
+])
+def test_track_packing_ignores_input_order(spans):
+    tracks, count = route._assign_tracks(spans)
+    assert count == 2
+    assert tracks["long"] != tracks["short"]
+    assert tracks["late"] == tracks["long"]
+
+
+# ------------------------------------------------------------------------------
+# Magic cells
+# ------------------------------------------------------------------------------
+
+
+def test_reads_rectangles(tmp_path):
+    path = tmp_path / "cell.mag"
+    path.write_text("magic\ntech sky130A\nmagscale 1 2\n<< metal1 >>\nrect 0 0 10 20\nrect 10 0 30 5\n<< end >>\n")
+    layers = magfile.read(path)
+    assert len(layers["metal1"]) == 2
+    box = magfile.bounds(layers)
+    assert (box.x1, box.y1, box.x2, box.y2) == (0, 0, 30, 20)
+
+
+def test_garbled_rectangle_fails(tmp_path):
+    path = tmp_path / "cell.mag"
+    path.write_text("magic\ntech sky130A\nmagscale 1 2\n<< metal1 >>\nrect 0 0 10\n")
+    with pytest.raises(CuttapError, match="can't read"):
+        magfile.read(path)
+
+
+def test_not_a_magic_cell_fails(tmp_path):
+    path = tmp_path / "cell.mag"
+    path.write_text("GDSII\n")
+    with pytest.raises(CuttapError, match="not a Magic cell"):
+        magfile.read(path)
+
+
+def test_touching_rectangles_are_one_island():
+    shapes = parts.islands([Rect(0, 0, 10, 10), Rect(10, 0, 20, 10), Rect(50, 50, 60, 60)])
+    assert sorted((island.x1, island.x2) for island in shapes) == [(0, 20), (50, 60)]
+
+
+def test_rows_break_on_width_and_kind():
+    def part(name, generator, kind, width):
+        item = Part(name, kind, generator, {})
+        item.box = Rect(0, 0, width, 100)
+        return item
+    nmos = [part(f"N{index}", "sky130_fd_pr__nfet_g5v0d10v5", "mosfet", 400) for index in range(3)]
+    pmos = [part("P0", "sky130_fd_pr__pfet_g5v0d10v5", "mosfet", 400)]
+    rows = route.rows_of(pmos + nmos, 400 * 2 + route.PART_GAP)
+    assert [[item.name for item in row] for row in rows] == [["N0", "N1"], ["N2"], ["P0"]]
