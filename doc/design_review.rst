@@ -75,8 +75,9 @@ cover marked "not built yet" stands in the pending list until it exists.
      - medium
      - M3/M4 is 16 and 64 units and R1 is two parallel strings of 6 units.
        The mirrors keep L 80 µm.
-     - row mismatch_1v0 over 30 samples (met, section 3); Pelgrom estimate
-       against a mismatch run not built yet
+     - row mismatch_1v0 over 30 samples, met at 0.52 % in the sign-off
+       run of the README, section 7; Pelgrom estimate against a mismatch run
+       not built yet
    * - 7
      - Eq. 21 at a fixed drain current misses the bias-law term of M6, which
        moves the ratio by 12 to 16 %. With KT flipped the ratio goes negative
@@ -99,14 +100,14 @@ cover marked "not built yet" stands in the pending list until it exists.
      - low
      - The budget uses the kit's factors and a target of 7 µA at the worst
        corner on silicon.
-     - row supply_current (met, section 3); resistor temperature study not
-       built yet
+     - row supply_current, met at 4.12 µA (ff_rlow) in the sign-off run of
+       the README, section 7; resistor temperature study not built yet
    * - 10
      - Cascodes and the mismatch fixes bring the area near 38 000 µm²
        against the stretch row's 30 000 µm².
      - low
      - The risk is listed and the stretch row may stay unmet.
-     - stretch row area (missed, section 3)
+     - stretch row area, missed at 60 379 µm² in the same run
 
 2 Second review
 ---------------

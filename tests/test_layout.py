@@ -142,3 +142,17 @@ def test_rows_break_on_width_and_kind():
     pmos = [part("P0", "sky130_fd_pr__pfet_g5v0d10v5", "mosfet", 400)]
     rows = route.rows_of(pmos + nmos, 400 * 2 + route.PART_GAP)
     assert [[item.name for item in row] for row in rows] == [["N0", "N1"], ["N2"], ["P0"]]
+
+
+def test_smallest_layout_whatever_the_order_of_widths():
+    def part(name):
+        item = Part(name, "mosfet", "sky130_fd_pr__nfet_g5v0d10v5", {}, pins=[Pin("a", 100, 400, "m1y")])
+        item.box = Rect(0, 0, 1000, 500)
+        return item
+    items = [part(f"N{index}") for index in range(4)]
+    one_row, two_rows = 4 * 1000 + 3 * route.PART_GAP, 2 * 1000 + route.PART_GAP
+    areas = {width: route.place_and_route(items, ["a"], width).box for width in (one_row, two_rows, 1000)}
+    best = min(areas, key=lambda width: areas[width].x2 * areas[width].y2)
+    for widths in ([one_row, two_rows, 1000], [1000, two_rows, one_row]):
+        chosen = route.smallest(items, ["a"], widths).box
+        assert (chosen.x2, chosen.y2) == (areas[best].x2, areas[best].y2)

@@ -51,14 +51,15 @@ class Layout:
 
 
 def _kind_order(part):
+    """Rows hold one kind: NMOS, PMOS in their wells, or passives."""
     if part.kind == "mosfet":
         return 0 if "nfet" in part.generator else 1
-    return 2 if part.kind == "resistor" else 3
+    return 2
 
 
 def rows_of(parts, row_width):
     rows, current, kind, used = [], [], None, 0
-    for part in sorted(parts, key=_kind_order):
+    for part in sorted(parts, key=lambda item: (_kind_order(item), item.kind != "resistor")):
         order = _kind_order(part)
         needed = part.width + (PART_GAP if current else 0)
         if current and (order != kind or used + needed > row_width):
@@ -108,6 +109,12 @@ def _assign_tracks(spans):
 
 def _box(x, y, half_x, half_y):
     return Rect(x - half_x, y - half_y, x + half_x, y + half_y)
+
+
+def smallest(parts, pins_of_cell, widths):
+    """The layout of least bounding area over the row widths tried."""
+    layouts = [place_and_route(parts, pins_of_cell, width) for width in widths]
+    return min(layouts, key=lambda layout: (layout.box.x2 * layout.box.y2, layout.box.x2))
 
 
 def place_and_route(parts, pins_of_cell, row_width):

@@ -9,10 +9,11 @@ from cuttap import netlist
 from cuttap.errors import CuttapError
 from cuttap.layout import magfile, magic, parts as partlib, route
 
-ROW_WIDTH_UM = 420.0
+# Row widths tried, in um
+ROW_WIDTHS_UM = range(200, 801, 20)
 
 
-def build(sizing, build_root="build", row_width_um=ROW_WIDTH_UM, log=print):
+def build(sizing, build_root="build", row_widths_um=ROW_WIDTHS_UM, log=print):
     build_root = Path(build_root)
     folder = (build_root / "layout" / sizing.cell).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -37,7 +38,8 @@ def build(sizing, build_root="build", row_width_um=ROW_WIDTH_UM, log=print):
         partlib.attach(part, cell, magfile.read(path))
 
     # placement and routing
-    layout = route.place_and_route(parts, sizing.pins, int(round(row_width_um / magfile.UNIT_UM)))
+    widths = [int(round(width / magfile.UNIT_UM)) for width in row_widths_um]
+    layout = route.smallest(parts, sizing.pins, widths)
     script = folder / f"{sizing.cell}.tcl"
     script.write_text(magic.top_script(sizing.cell, layout, folder, gds, lef))
     width = layout.box.x2 * magfile.UNIT_UM

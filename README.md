@@ -102,7 +102,7 @@ The netlister writes each unit as an instance of its own and never uses m=. The 
 
 ## 5 Layout
 
-Each device stage is drawn once by the kit's generator with a guard ring and placed in rows of at most 420 µm, NMOS first, then PMOS, resistors and the MIM units. Every terminal rises in metal 2 to a metal 3 track of its net in the channel above its row. A net that reaches more than one channel, and every pin, gets a metal 4 spine on the right that joins its tracks, and the pins are labelled on their spines. Each resistor array has one dummy unit at each end with both heads on vss, and its units are joined in series by metal 1 at alternate ends.
+Each device stage is drawn once by the kit's generator with a guard ring and placed in rows, NMOS first, then PMOS, then the resistor arrays and the MIM units. The row width is the one between 200 µm and 800 µm that gives the least bounding area. Every terminal rises in metal 2 to a metal 3 track of its net in the channel above its row. A net that reaches more than one channel, and every pin, gets a metal 4 spine on the right that joins its tracks, and the pins are labelled on their spines. Each resistor array has one dummy unit at each end with both heads on vss, and its units are joined in series by metal 1 at alternate ends.
 
 The first layout does not yet place M3/M4 and M9/M10 in common-centroid, nor dummy transistors at the ends of the arrays. Both stand in the pending list.
 
@@ -113,3 +113,20 @@ The benches are plain ngspice decks in benches/. `signoff` runs them on the extr
 The project adds one row of its own to the specification, tap_accuracy, which holds tap_error_pct to 2 % at tt. Two planted faults are patches under tests/faults/ that `signoff` applies to a copy: ladder_short joins two taps in the layout and must fail LVS, and resistor_spacing draws a resistor body 0.2 µm from an array and must fail DRC.
 
 The rows that are not met or not built yet stand in `signoff/pending`, which `.ci/run` prints. doc/design_review.rst holds the review findings and what covers each.
+
+## 7 Status
+
+The figures below come from `signoff run signoff/ref3tap.toml` on this revision (8 cores, 52 s, verdict SIGNOFF OPEN). DRC in KLayout and Magic, LVS (271 devices and 5 ports), extraction, LEF, the rebuilt netlist and both planted faults passed. Every row was judged on the R+C extraction, which holds 4572 fF and 10 202 resistors of wiring.
+
+| Row | Condition | Figure | Limit |
+|---|---|---|---|
+| supply_current | tt, 5.5 V, 125 °C | 3.54 µA | at most 10 µA |
+| supply_current | ss_rhigh, 5.5 V, 125 °C | 3.09 µA | at most 10 µA |
+| supply_current | ff_rlow, 5.5 V, 125 °C | 4.12 µA | at most 10 µA |
+| supply_current | sf, 5.5 V, 125 °C | 3.46 µA | at most 10 µA |
+| supply_current | fs, 5.5 V, 125 °C | 3.63 µA | at most 10 µA |
+| mismatch_1v0 | tt, 30 samples | σ/mean 0.52 % | at most 1 % |
+| tap_accuracy | tt | 0.73 % | at most 2 % |
+| area (stretch) | layout | 60 379 µm² | at most 30 000 µm² |
+
+The rows tempco_1v0, line_regulation, psrr_1k, settling and no_dead_state have no bench yet and stand in the pending list with the other parts not built.
