@@ -126,30 +126,17 @@ def test_missing_net(tmp_path):
     assert "device.MB.d" in message and "missing" in message
 
 
-def test_unknown_model(tmp_path):
-    path = write_case(tmp_path, 'model = "nfet_g5v0d10v5"', 'model = "nfet_madeup"')
-    assert "device.MB.model" in read_error(path)
-
-
-def test_unknown_key(tmp_path):
-    path = write_case(tmp_path, "units = 3\n", "units = 3\nfingers = 2\n")
-    assert "device.MB.fingers" in read_error(path)
-
-
-@pytest.mark.parametrize("height", [0, 5, "2.5"])
-def test_tap_outside_the_string(tmp_path, height):
-    path = write_case(tmp_path, "taps  = { mid = 2 }", f"taps  = {{ mid = {height} }}")
-    assert "device.RA.taps" in read_error(path)
-
-
-def test_zero_width(tmp_path):
-    path = write_case(tmp_path, "w     = 10.0\n", "w     = 0\n")
-    assert "device.MB.w" in read_error(path)
-
-
-def test_pin_on_no_device(tmp_path):
-    path = write_case(tmp_path, '"out", "mid"]', '"out", "nowhere"]')
-    assert "pins" in read_error(path)
+@pytest.mark.parametrize("old, new, key", [
+    ('model = "nfet_g5v0d10v5"', 'model = "nfet_madeup"', "device.MB.model"),
+    ("units = 3\n", "units = 3\nfingers = 2\n", "device.MB.fingers"),
+    ("taps  = { mid = 2 }", "taps  = { mid = 0 }", "device.RA.taps"),
+    ("taps  = { mid = 2 }", "taps  = { mid = 5 }", "device.RA.taps"),
+    ("taps  = { mid = 2 }", "taps  = { mid = 2.5 }", "device.RA.taps"),
+    ("w     = 10.0\n", "w     = 0\n", "device.MB.w"),
+    ('"out", "mid"]', '"out", "nowhere"]', "pins"),
+])
+def test_bad_value_names_its_key(tmp_path, old, new, key):
+    assert key in read_error(write_case(tmp_path, old, new))
 
 
 def test_command_stops_with_file_and_key(tmp_path):
