@@ -75,7 +75,7 @@ cover marked "not built yet" stands in the pending list until it exists.
      - medium
      - M3/M4 is 16 and 64 units and R1 is two parallel strings of 6 units.
        The mirrors keep L 80 µm.
-     - row mismatch_1v0 over 30 samples, met at 0.52 % in the sign-off
+     - row mismatch_1v0 over 30 samples, met at 0.44 % in the sign-off
        run of the README, section 7; Pelgrom estimate against a mismatch run
        not built yet
    * - 7
@@ -107,7 +107,7 @@ cover marked "not built yet" stands in the pending list until it exists.
        against the stretch row's 30 000 µm².
      - low
      - The risk is listed and the stretch row may stay unmet.
-     - stretch row area, missed at 60 379 µm² in the same run
+     - stretch row area, missed at 60 507 µm² in the same run
 
 2 Second review
 ---------------
@@ -126,7 +126,9 @@ Each was checked against the design as it stands, with the result below.
      - Covered by
    * - 1
      - Every row is normalised, so all three taps can sit 8 % off target and
-       still pass. The starting sizes put the top tap near 2.26 V.
+       still pass. An operating point at tt of the starting sizes, with R2 at
+       17 units, gave 2.106 V on the top tap, 5.3 % high, and no row
+       objected.
      - high
      - The tap voltages carry a tolerance of 2 % at tt. The dcop bench
        prints tap_error_pct, the worst tap against 0.2, 1.0 and 2.0 V, and
@@ -154,8 +156,10 @@ Each was checked against the design as it stands, with the result below.
 3 Found in design work
 ----------------------
 
-The case below was found while the first benches were written. It changes
-no part of the architecture.
+The cases below were found while the first benches were written. The first
+changes no part of the architecture. The second adds C2 to the CTAT loop, and
+that change went through a review of its own, given only the requirements
+and the plan.
 
 .. list-table::
    :header-rows: 1
@@ -179,3 +183,20 @@ no part of the architecture.
        tempco benches must check every point of their sweeps the same way.
      - dcop guard in tests/test_dcop_bench.py; line and tempco benches not
        built yet
+   * - 2
+     - The loop through M6, n6, M8 and R2 has no dominant pole. The power-up
+       transient of studies/ctat_loop.sp at tt, 3.3 V and 27 °C, on the
+       netlist of commit 29f0e00 without C2, ends in a limit cycle with r2t
+       between 0.484 V and 0.805 V, n6 between −0.07 V and 2.07 V and
+       vref_1p0 between 0.948 V and 0.970 V, around an operating point of
+       0.994 V. The dcop rows still passed, because an unstable operating
+       point is still an operating point.
+     - high
+     - C2, one cap_mim_m3_1 unit of 23 µm × 23 µm (about 1 pF) from n6 to
+       vss. Runs with an ideal capacitor added on n6, not committed, put the
+       threshold between 0.1 pF and 0.2 pF at tt. With C2 the same study
+       settles to the operating point at tt, 3.3 V, 27 °C, at ff, 5.5 V,
+       −40 °C and 125 °C, at ss, 2.5 V, −40 °C and 125 °C, at fs, 2.5 V,
+       −40 °C and at sf, 2.5 V, 125 °C, on the schematic.
+     - studies/ctat_loop.sp (run by hand); startup bench and a fault that
+       removes C2, not built yet

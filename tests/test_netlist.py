@@ -76,6 +76,7 @@ def test_reference_unit_counts():
     assert count(text, "R1") == 2 * 6 + 2
     assert count(text, "R3") == 30 + 2
     assert count(text, "C1") == 2
+    assert count(text, "C2") == 1
     assert ".subckt ref3tap vdd vss vref_0p2 vref_1p0 vref_2p0" in text
 
 

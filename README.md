@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-`cuttap` sizes, netlists and lays out ref3tap, a three-tap current-mode CMOS voltage reference on SKY130 after the weak-inversion reference paper (Xia, Xie and Sun, "A CMOS Voltage Reference Based on VGS and ΔVGS in the Weak Inversion Region", section 2). A PTAT current from ΔVGS of M3/M4 across R1 and a CTAT current from VGS of M6 across R2 are mirrored by M10 and M9 into a tapped ladder R3. The taps give 0.2 V, 1.0 V and 2.0 V from a supply of 2.5 V to 5.5 V. The devices are nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po_0p69 units and cap_mim_m3_1.
+`cuttap` sizes, netlists and lays out ref3tap, a three-tap current-mode CMOS voltage reference on SKY130 after the weak-inversion reference paper (Xia, Xie and Sun, "A CMOS Voltage Reference Based on VGS and ΔVGS in the Weak Inversion Region", section 2). A PTAT current from ΔVGS of M3/M4 across R1 and a CTAT current from VGS of M6 across R2 are mirrored by M10 and M9 into a tapped ladder R3. The taps give 0.2 V, 1.0 V and 2.0 V from a supply of 2.5 V to 5.5 V. C1 (3 pF) filters the 1.0 V tap, and C2 (about 1 pF) on the drain of M6 is the dominant pole of the CTAT loop, which oscillates without it. The devices are nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po_0p69 units and cap_mim_m3_1.
 
 The sizes live in `sizing/ref3tap.toml`. The netlister and the tile compiler read only that file, so the schematic and the layout always describe the same circuit. The layout is drawn by the kit's Magic device generators, placed in rows and routed by the tool in metal 2 to 4.
 
@@ -112,11 +112,13 @@ The benches are plain ngspice decks in benches/. `signoff` runs them on the extr
 
 The project adds one row of its own to the specification, tap_accuracy, which holds tap_error_pct to 2 % at tt. Two planted faults are patches under tests/faults/ that `signoff` applies to a copy: ladder_short joins two taps in the layout and must fail LVS, and resistor_spacing draws a resistor body 0.2 µm from an array and must fail DRC.
 
+studies/ctat_loop.sp is a power-up transient run by hand, which shows the swing of the CTAT loop at one corner. It must run under the same HSPICE compatibility as sign-off, as its header says.
+
 The rows that are not met or not built yet stand in `signoff/pending`, which `.ci/run` prints. doc/design_review.rst holds the review findings and what covers each.
 
 ## 7 Status
 
-The figures below come from `signoff run signoff/ref3tap.toml` on this revision (8 cores, 52 s, verdict SIGNOFF OPEN). DRC in KLayout and Magic, LVS (271 devices and 5 ports), extraction, LEF, the rebuilt netlist and both planted faults passed. Every row was judged on the R+C extraction, which holds 4572 fF and 10 202 resistors of wiring.
+The figures below come from `signoff run signoff/ref3tap.toml` on this revision (8 cores, 52 s, verdict SIGNOFF OPEN). DRC in KLayout and Magic, LVS (272 devices and 5 ports), extraction, LEF, the rebuilt netlist and both planted faults passed. Every row was judged on the R+C extraction, which holds 4645 fF and 10 208 resistors of wiring.
 
 | Row | Condition | Figure | Limit |
 |---|---|---|---|
@@ -125,8 +127,8 @@ The figures below come from `signoff run signoff/ref3tap.toml` on this revision 
 | supply_current | ff_rlow, 5.5 V, 125 °C | 4.12 µA | at most 10 µA |
 | supply_current | sf, 5.5 V, 125 °C | 3.46 µA | at most 10 µA |
 | supply_current | fs, 5.5 V, 125 °C | 3.63 µA | at most 10 µA |
-| mismatch_1v0 | tt, 30 samples | σ/mean 0.52 % | at most 1 % |
+| mismatch_1v0 | tt, 30 samples | σ/mean 0.44 % | at most 1 % |
 | tap_accuracy | tt | 0.73 % | at most 2 % |
-| area (stretch) | layout | 60 379 µm² | at most 30 000 µm² |
+| area (stretch) | layout | 60 507 µm² | at most 30 000 µm² |
 
 The rows tempco_1v0, line_regulation, psrr_1k, settling and no_dead_state have no bench yet and stand in the pending list with the other parts not built.
