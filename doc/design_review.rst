@@ -198,5 +198,49 @@ and the plan.
        settles to the operating point at tt, 3.3 V, 27 °C, at ff, 5.5 V,
        −40 °C and 125 °C, at ss, 2.5 V, −40 °C and 125 °C, at fs, 2.5 V,
        −40 °C and at sf, 2.5 V, 125 °C, on the schematic.
-     - studies/ctat_loop.sp (run by hand); startup bench and a fault that
-       removes C2, not built yet
+     - project row ctat_stability on the stability bench and fault
+       c2_removed (section 4); studies/ctat_loop.sp, run by hand
+
+4 Review of C2
+--------------
+
+C2 changes the circuit, so it was reviewed again by a reviewer given only the
+requirements, the plan and the change. The reviewer found the CTAT loop with
+C2 stable at all 20 points of five corners, 2.5 V and 5.5 V, −40 °C and
+125 °C, with a phase margin of 46.8° to 60.2° from a loop-gain probe at the
+gate of M8, and found no stability problem in the PTAT loop. The two findings
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - No sign-off figure sees the loop oscillate. The DC and AC benches see
+       only the operating point, which is the same with or without C2, and
+       a start-up bench scored by the settling rule passed an oscillating
+       loop without C2 at tt and ss, 2.5 V, 125 °C (settling 84.5 µs and
+       89.2 µs while n6 swung by 0.6 V to 0.8 V).
+     - medium
+     - The stability bench prints the peak-to-peak of r2t over the last
+       50 µs of a 200 µs power-up, and the project row ctat_stability holds
+       it to 1 mV at every corner at 2.5 V and 5.5 V. The fault c2_removed
+       takes C2 out of the sizing file and must fail that row. A phase-margin
+       figure from a loop-gain probe is not built.
+     - project row ctat_stability, fault c2_removed, tests in
+       tests/test_stability_bench.py
+   * - 2
+     - The plan holds that every node impedance at 1 kHz lies far below that
+       of its parasitic capacitance, so PSRR follows the DC sensitivity. C2
+       puts a pole near 1.7 kHz on n6, and the supply ripple on r2t rises
+       from −55.7 dB at 10 Hz to −54.5 dB at 1 kHz at tt, 3.3 V. The path
+       adds about −56 dB on vref_1p0, so row 4 is not at risk.
+     - low
+     - The psrr bench runs on the netlist with C2. The plan's text is not
+       the project's to edit, so the point is kept here.
+     - psrr bench, not built yet

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import re
+import shutil
 from pathlib import Path
 
 from cuttap import netlist
@@ -15,8 +16,11 @@ ROW_WIDTHS_UM = range(200, 801, 20)
 
 def build(sizing, build_root="build", row_widths_um=ROW_WIDTHS_UM, log=print):
     build_root = Path(build_root)
+    # Magic loads a cell of the same name from the folder before it draws,
+    # so an old top cell would stay under the new one. Start empty.
     folder = (build_root / "layout" / sizing.cell).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
     gds = (build_root / "gds" / f"{sizing.cell}.gds").resolve()
     lef = (build_root / "lef" / f"{sizing.cell}.lef").resolve()
     gds.parent.mkdir(parents=True, exist_ok=True)

@@ -1,0 +1,30 @@
+# ==============================================================================
+# test_stability_bench.py          arithmetic of the stability bench on stand-ins
+# ==============================================================================
+
+import pytest
+
+DECK = "benches/stability.sp"
+
+
+@pytest.mark.parametrize("amp, expected", [("5m", 10.0), ("0.5m", 1.0), ("0", 0.0)])
+def test_r2t_peak_to_peak(bench, amp, expected):
+    figures, _ = bench(DECK, "standin_ripple.spice", amp=amp)
+    assert figures["r2t_pp_mv"] == pytest.approx(expected, rel=0.01, abs=1e-4)
+
+
+def test_tap_ripple_follows_the_tap_current(bench):
+    figures, _ = bench(DECK, "standin_ripple.spice", itap_amp="10n")
+    assert figures["v1p0_pp_mv"] == pytest.approx(20.0, rel=0.01)
+
+
+@pytest.mark.parametrize("current", ["0.49u", "0"])
+def test_low_or_dead_tap_fails(bench, current):
+    figures, _ = bench(DECK, "standin_ripple.spice", itap=current)
+    assert figures["r2t_pp_mv"] is None and figures["v1p0_pp_mv"] is None
+
+
+def test_missing_inner_node_is_an_error(bench):
+    figures, log = bench(DECK, "standin_alive.spice")
+    assert "error" in log.lower() or "no such vector" in log.lower()
+    assert figures.get("r2t_pp_mv") is None
