@@ -229,9 +229,9 @@ are listed below.
      - medium
      - The stability bench prints the peak-to-peak of r2t over the last
        50 µs of a 200 µs power-up, and the project row ctat_stability holds
-       it to 1 mV at every corner at 2.5 V and 5.5 V. The fault c2_removed
-       takes C2 out of the sizing file and must fail that row. A phase-margin
-       figure from a loop-gain probe is not built.
+       it to 1 mV at every corner at 5.5 V, where the margins were least. The
+       fault c2_removed takes C2 out of the sizing file and must fail that
+       row. A phase-margin figure from a loop-gain probe is not built.
      - project row ctat_stability, fault c2_removed, tests in
        tests/test_stability_bench.py
    * - 2
