@@ -8,37 +8,89 @@
 Vsupply vdd 0 {vdd}
 Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 
+* Newton starts with the taps at their targets. From zero it can settle on a
+* false solution of the kit's resistor body with the ladder near -1.3 kV.
+.nodeset v(vref_2p0)=2 v(vref_1p0)=1 v(vref_0p2)=0.2
+
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
 * tap_error_pct is the worst of the three taps against 0.2, 1.0 and 2.0 V.
 * A 1.0 V tap below 0.5 V, or a ladder that is not ordered between the rails,
 * prints every figure as failed. A dead loop must not pass the current and
-* mismatch rows, and the kit's resistor body can give Newton a false solution
-* at kilovolts, where its resistance turns negative.
+* mismatch rows, and a false solution must not pass any row.
 
 .control
-op
-let vlow  = v(vref_0p2)
-let vmid  = v(vref_1p0)
-let vtop  = v(vref_2p0)
-let vsup  = v(vdd)
-let alive = 1
-if vmid < 0.5
-  let alive = 0
+
+* ------------------------------------------------------------------------------
+* Solve and check
+* ------------------------------------------------------------------------------
+* A solution counts when the taps are ordered between the rails, keep the
+* ladder's 3 : 15 : 30 within 5 % and the inner nets lie within the rails.
+* Where the plain operating point fails the check, a transient power-up of
+* 200 us is taken as the start of a second one.
+
+let attempt = 0
+let alive = 0
+while attempt < 2
+  if attempt = 1
+    optran 0 0 0 1u 200u 20u
+  end
+  op
+  let vlow  = v(vref_0p2)
+  let vmid  = v(vref_1p0)
+  let vtop  = v(vref_2p0)
+  let vsup  = v(vdd)
+  let alive = 1
+  if vmid < 0.5
+    let alive = 0
+  end
+  if vlow < 0
+    let alive = 0
+  end
+  if vlow > vmid
+    let alive = 0
+  end
+  if vmid > vtop
+    let alive = 0
+  end
+  if vtop > vsup
+    let alive = 0
+  end
+  if alive > 0
+    if abs(vmid / (0.5 * vtop) - 1) > 0.05
+      let alive = 0
+    end
+    if abs(vlow / (0.1 * vtop) - 1) > 0.05
+      let alive = 0
+    end
+  end
+  let inside = vsup + 0.1
+  if v(xdut.pb) < -0.1 | v(xdut.pb) > inside
+    let alive = 0
+  end
+  if v(xdut.ng) < -0.1 | v(xdut.ng) > inside
+    let alive = 0
+  end
+  if v(xdut.pc) < -0.1 | v(xdut.pc) > inside
+    let alive = 0
+  end
+  if v(xdut.n6) < -0.1 | v(xdut.n6) > inside
+    let alive = 0
+  end
+  if v(xdut.r1t) < -0.1 | v(xdut.r2t) < -0.1
+    let alive = 0
+  end
+  if alive > 0
+    break
+  end
+  let attempt = attempt + 1
 end
-if vlow < 0
-  let alive = 0
-end
-if vlow > vmid
-  let alive = 0
-end
-if vmid > vtop
-  let alive = 0
-end
-if vtop > vsup
-  let alive = 0
-end
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+
 if alive > 0
   let idd_ua = -i(Vsupply) * 1e6
   echo "idd_ua = $&idd_ua"

@@ -175,13 +175,21 @@ and the plan.
        res_xhigh_po body depends on its own voltage. A DC sweep of the supply
        from 0 V left Newton in false solutions with the ladder near −1.3 kV,
        where the body resistance turns negative, in 10 of the 35 runs of
-       signoff sim on the schematic, with and without raised iteration
-       limits. A plain operating point converged in all 35.
+       signoff sim on the schematic. A plain operating point converged in all
+       35 there, but on the extraction of a clean clone it gave the same false
+       ladder at ff_rlow, 5.5 V, 125 °C. Another run, at fs, 4.0 V, 125 °C,
+       ended with PB and r1t near −0.7 V and the taps ordered but out of
+       ratio, a state that breaks KCL.
      - high
-     - The dcop bench uses a plain operating point and fails every figure
-       when the ladder is not ordered between the rails. The line and
-       tempco benches must check every point of their sweeps the same way.
-     - dcop guard in tests/test_dcop_bench.py; line and tempco benches not
+     - The dcop bench starts Newton with the taps at their targets, accepts a
+       solution only when the taps are ordered between the rails, keep the
+       ladder's 3 : 15 : 30 within 5 % and the inner nets PB, NG, PC, n6, r1t
+       and r2t lie within the rails, and otherwise tries once more from a
+       transient power-up. signoff sim of that bench over the five corners,
+       seven supplies from 2.5 V to 5.5 V and −40, 27 and 125 °C gave 105
+       checked solutions out of 105 on the extraction. The line and tempco
+       benches must check every point of their sweeps the same way.
+     - dcop checks in tests/test_dcop_bench.py; line and tempco benches not
        built yet
    * - 2
      - The loop through M6, n6, M8 and R2 has no dominant pole. The power-up

@@ -34,11 +34,10 @@ def test_low_or_dead_tap_fails_every_figure(bench, current):
 
 
 @pytest.mark.parametrize("low, mid, top, worst", [
-    (0.21, 1.01, 2.02, 5.0),
-    (0.202, 1.01, 2.1, 5.0),
-    (0.201, 0.97, 2.01, 3.0),
-    (0.19, 1.0, 2.0, 5.0),
-    (0.2, 1.0, 1.9, 5.0),
+    (0.21, 1.02, 2.04, 5.0),
+    (0.204, 1.02, 2.1, 5.0),
+    (0.198, 0.97, 1.98, 3.0),
+    (0.19, 0.95, 1.9, 5.0),
 ])
 def test_tap_error_is_the_worst_tap(bench, low, mid, top, worst):
     figures, _ = bench(DECK, "standin_skewed.spice", low=low, mid=mid, top=top)
@@ -50,10 +49,29 @@ def test_tap_error_is_the_worst_tap(bench, low, mid, top, worst):
     (0.2, 2.2, 2.0),
     (0.2, 1.0, 3.5),
     (-0.1, 1.0, 2.0),
+    (0.2, 1.06, 2.0),
+    (0.211, 1.0, 2.0),
 ])
 def test_disordered_ladder_fails(bench, low, mid, top):
     figures, _ = bench(DECK, "standin_skewed.spice", low=low, mid=mid, top=top)
     assert all(figures[name] is None for name in FIGURES)
+
+
+@pytest.mark.parametrize("low, mid", [(0.2, 1.04), (0.209, 1.0)])
+def test_ladder_just_inside_its_ratio(bench, low, mid):
+    figures, _ = bench(DECK, "standin_skewed.spice", low=low, mid=mid, top=2.0)
+    assert figures["v1p0"] == pytest.approx(mid, rel=1e-4)
+
+
+@pytest.mark.parametrize("pb", [-0.2, 3.5])
+def test_inner_net_outside_the_rails_fails(bench, pb):
+    figures, _ = bench(DECK, "standin_skewed.spice", pb=pb)
+    assert all(figures[name] is None for name in FIGURES)
+
+
+def test_inner_net_inside_the_rails_passes(bench):
+    figures, _ = bench(DECK, "standin_skewed.spice", pb=3.3)
+    assert figures["v1p0"] == pytest.approx(1.0, rel=1e-4)
 
 
 def test_missing_pin_is_an_error(bench):

@@ -13,4 +13,10 @@ Rmid   vref_1p0 vref_0p2 800k
 Rlow   vref_0p2 vss 200k
 Vr2t   r2t vss sin(0.6 {amp} 50k)
 Rr2t   r2t vss 1Meg
+* inner nets that the dcop bench checks
+Rpb    pb  vss 1Meg
+Rng    ng  vss 1Meg
+Rpc    pc  vss 1Meg
+Rn6    n6  vss 1Meg
+Rr1t   r1t vss 1Meg
 .ends ref3tap

@@ -6,4 +6,11 @@
 Itop vdd vref_2p0 1u
 Rtop vref_2p0 vref_1p0 1Meg
 Rlow vref_1p0 vss 1Meg
+* inner nets that the dcop bench checks
+Rpb    pb  vss 1Meg
+Rng    ng  vss 1Meg
+Rpc    pc  vss 1Meg
+Rn6    n6  vss 1Meg
+Rr1t   r1t vss 1Meg
+Rr2t   r2t vss 1Meg
 .ends ref3tap
