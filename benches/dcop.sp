@@ -8,9 +8,16 @@
 Vsupply vdd 0 {vdd}
 Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 
-* Newton starts with the taps at their targets. From zero it can settle on a
-* false solution of the kit's resistor body with the ladder near -1.3 kV.
+* The solve starts with the taps at their targets and the loops near their
+* usual bias. From zero it can settle on a false solution of the kit's
+* resistor body, with the ladder near -1.3 kV or PB below ground. It begins
+* with gmin stepping, because a plain Newton step from the nodesets can jump
+* past 1e150 V, where the body's expression overflows and ngspice reports
+* an error that voids the run.
 .nodeset v(vref_2p0)=2 v(vref_1p0)=1 v(vref_0p2)=0.2
+.nodeset v(xdut.pb)={vdd - 1.3} v(xdut.pc)={vdd - 1.35}
+.nodeset v(xdut.ng)=0.55 v(xdut.r1t)=0.06 v(xdut.r2t)=0.6 v(xdut.n6)=1.5
+.option noopiter
 
 * ------------------------------------------------------------------------------
 * Figures
@@ -27,6 +34,7 @@ Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 * ------------------------------------------------------------------------------
 * A solution counts when the taps are ordered between the rails, keep the
 * ladder's 3 : 15 : 30 within 5 % and the inner nets lie within the rails.
+* Every test is written so that a missing net reads as false.
 * Where the plain operating point fails the check, a transient power-up of
 * 200 us is taken as the start of a second one.
 
@@ -41,45 +49,18 @@ while attempt < 2
   let vmid  = v(vref_1p0)
   let vtop  = v(vref_2p0)
   let vsup  = v(vdd)
-  let alive = 1
-  if vmid < 0.5
-    let alive = 0
-  end
-  if vlow < 0
-    let alive = 0
-  end
-  if vlow > vmid
-    let alive = 0
-  end
-  if vmid > vtop
-    let alive = 0
-  end
-  if vtop > vsup
-    let alive = 0
-  end
-  if alive > 0
-    if abs(vmid / (0.5 * vtop) - 1) > 0.05
-      let alive = 0
-    end
-    if abs(vlow / (0.1 * vtop) - 1) > 0.05
-      let alive = 0
-    end
-  end
   let inside = vsup + 0.1
-  if v(xdut.pb) < -0.1 | v(xdut.pb) > inside
-    let alive = 0
-  end
-  if v(xdut.ng) < -0.1 | v(xdut.ng) > inside
-    let alive = 0
-  end
-  if v(xdut.pc) < -0.1 | v(xdut.pc) > inside
-    let alive = 0
-  end
-  if v(xdut.n6) < -0.1 | v(xdut.n6) > inside
-    let alive = 0
-  end
-  if v(xdut.r1t) < -0.1 | v(xdut.r2t) < -0.1
-    let alive = 0
+  let alive  = 0
+  if vmid >= 0.5 & vlow >= 0 & vlow <= vmid & vmid <= vtop & vtop <= vsup
+    if abs(vmid / (0.5 * vtop) - 1) <= 0.05 & abs(vlow / (0.1 * vtop) - 1) <= 0.05
+      if v(xdut.pb) >= -0.1 & v(xdut.pb) <= inside & v(xdut.ng) >= -0.1 & v(xdut.ng) <= inside
+        if v(xdut.pc) >= -0.1 & v(xdut.pc) <= inside & v(xdut.n6) >= -0.1 & v(xdut.n6) <= inside
+          if v(xdut.r1t) >= -0.1 & v(xdut.r2t) >= -0.1
+            let alive = 1
+          end
+        end
+      end
+    end
   end
   if alive > 0
     break

@@ -181,14 +181,18 @@ and the plan.
        ended with PB and r1t near −0.7 V and the taps ordered but out of
        ratio, a state that breaks KCL.
      - high
-     - The dcop bench starts Newton with the taps at their targets, accepts a
+     - The dcop bench starts from nodesets at the tap targets and at the
+       usual bias of PB, PC, NG, r1t, r2t and n6, and begins with gmin
+       stepping. A plain Newton step from those nodesets jumped past 1e150 V
+       in 3 of about 3900 runs, where the body's expression overflows and
+       ngspice reports an error that voids the run. The bench accepts a
        solution only when the taps are ordered between the rails, keep the
-       ladder's 3 : 15 : 30 within 5 % and the inner nets PB, NG, PC, n6, r1t
-       and r2t lie within the rails, and otherwise tries once more from a
-       transient power-up. signoff sim of that bench over the five corners,
-       seven supplies from 2.5 V to 5.5 V and −40, 27 and 125 °C gave 105
-       checked solutions out of 105 on the extraction. The line and tempco
-       benches must check every point of their sweeps the same way.
+       ladder's 3 : 15 : 30 within 5 % and the inner nets lie within the
+       rails, and otherwise tries once more from a transient power-up. The
+       grid of that bench, five corners, seven supplies from 2.5 V to 5.5 V,
+       −40, 27 and 125 °C, each nominal and with 30 mismatch samples, is
+       given in section 5. The line and tempco benches must check every
+       point of their sweeps the same way.
      - dcop checks in tests/test_dcop_bench.py; line and tempco benches not
        built yet
    * - 2

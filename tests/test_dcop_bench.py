@@ -78,3 +78,9 @@ def test_missing_pin_is_an_error(bench):
     figures, log = bench(DECK, "standin_short_pins.spice")
     assert "error" in log.lower()
     assert not any(figures.get(name) for name in FIGURES)
+
+
+def test_missing_inner_net_fails_every_figure(bench):
+    figures, log = bench(DECK, "standin_bare.spice")
+    assert "error" in log.lower()
+    assert not any(figures.get(name) for name in FIGURES)

@@ -25,6 +25,6 @@ def test_low_or_dead_tap_fails(bench, current):
 
 
 def test_missing_inner_node_is_an_error(bench):
-    figures, log = bench(DECK, "standin_alive.spice")
+    figures, log = bench(DECK, "standin_bare.spice")
     assert "error" in log.lower() or "no such vector" in log.lower()
     assert figures.get("r2t_pp_mv") is None

@@ -108,7 +108,7 @@ The first layout does not yet place M3/M4 and M9/M10 in common-centroid, nor dum
 
 ## 6 Verification
 
-The benches are plain ngspice decks in benches/. `signoff` runs them on the extracted netlist at the corners of the specification and holds each figure against its row. The dcop bench prints idd_ua, v0p2, v1p0, v2p0 and tap_error_pct, the worst of the three taps against its target. The kit's resistor body lets Newton settle on false solutions, so the bench accepts an operating point only when vref_1p0 is at least 0.5 V, the taps are ordered between the rails and keep the ladder's 3 : 15 : 30 within 5 %, and the inner nets of the loops lie within the rails. Where the first operating point fails that check, a second one starts from a transient power-up, and where both fail, every figure prints as failed. Its arithmetic is tested on stand-in cells in tests/cases/.
+The benches are plain ngspice decks in benches/. `signoff` runs them on the extracted netlist at the corners of the specification and holds each figure against its row. The dcop bench prints idd_ua, v0p2, v1p0, v2p0 and tap_error_pct, the worst of the three taps against its target. The kit's resistor body lets Newton settle on false solutions, so the bench starts from nodesets at the three tap targets and at the usual bias of the inner nets PB, PC, NG, r1t, r2t and n6, and begins with gmin stepping. It accepts an operating point only when vref_1p0 is at least 0.5 V, the taps are ordered between the rails and keep the ladder's 3 : 15 : 30 within 5 %, and the inner nets lie within the rails. Where the first operating point fails that check, a second one starts from a transient power-up, and where both fail, every figure prints as failed. Its arithmetic is tested on stand-in cells in tests/cases/.
 
 The project adds two rows of its own to the specification. tap_accuracy holds tap_error_pct to 2 % at tt. ctat_stability holds the peak-to-peak of r2t, printed by the stability bench over the last 50 µs of a 200 µs power-up, to 1 mV at every corner at 5.5 V, where the review of C2 found the least phase margin, because the loop through M6 and M8 oscillates without C2. Three planted faults are patches under tests/faults/ that `signoff` applies to a copy: ladder_short joins two taps in the layout and must fail LVS, resistor_spacing draws a resistor body 0.2 µm from an array and must fail DRC, and c2_removed takes C2 out of the sizing file and must fail ctat_stability.
 
