@@ -256,3 +256,61 @@ are listed below.
      - The psrr bench runs on the netlist with C2. The plan's text is not
        the project's to edit, so the point is kept here.
      - psrr bench, not built yet
+
+5 Operating-point grid
+----------------------
+
+The dcop bench of commit 6179c11 was run by ``signoff sim`` at each corner
+on the extracted netlist, at seven supplies from 2.5 V to 5.5 V and at
+−40, 27 and 125 °C, nominal and with 30 mismatch samples at each point:
+651 runs a corner and 3255 in all. Every run gave a checked solution from
+its first operating point; none needed the transient power-up and no run
+was voided by an ngspice error. The same grid with the earlier start, plain
+Newton from the nodesets, lost 3 of about 3900 runs to the overflow of
+section 3, row 1. The table below gives the nominal points of each corner.
+The line figure is (Vmax − Vmin) / (Vmean × 3.0 V) of vref_1p0 over the
+seven supplies at 27 °C, as the line_regulation row defines it. The
+temperature figure is the box method over only the three temperatures at
+3.5 V; it is an early sign, not the tempco row, whose bench is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 18 18 18
+
+   * - Corner
+     - Supply current
+     - Worst tap error
+     - Line, 27 °C
+     - Box over 3 temperatures
+   * - tt
+     - 2.49 to 3.81 µA
+     - 5.14 %
+     - 2.17 %/V
+     - 63 ppm/°C
+   * - ss_rhigh
+     - 2.18 to 3.31 µA
+     - 5.89 %
+     - 2.17 %/V
+     - 54 ppm/°C
+   * - ff_rlow
+     - 2.89 to 4.43 µA
+     - 4.43 %
+     - 2.15 %/V
+     - 81 ppm/°C
+   * - sf
+     - 2.41 to 3.73 µA
+     - 6.89 %
+     - 2.13 %/V
+     - 65 ppm/°C
+   * - fs
+     - 2.57 to 3.89 µA
+     - 9.50 %
+     - 2.23 %/V
+     - 61 ppm/°C
+
+The supply current stays below half its limit everywhere. The line figure
+is about seven times the row's 0.3 %/V at every corner: vref_1p0 rises from
+0.980 V at 2.5 V to 1.046 V at 5.5 V at tt, because the output mirrors M9
+and M10 have no cascode. The worst tap errors sit at 5.5 V, or at 2.5 V for
+sf, for the same reason. line_regulation stays in the pending list until
+the cascodes of the plan are built.

@@ -118,7 +118,7 @@ The rows that are not met or not built yet stand in `signoff/pending`, which `.c
 
 ## 7 Status
 
-The figures below come from `signoff run signoff/ref3tap.toml` on this revision (8 cores, 52 s, verdict SIGNOFF OPEN). DRC in KLayout and Magic, LVS (272 devices and 5 ports), extraction, LEF, the rebuilt netlist and both planted faults passed. Every row was judged on the R+C extraction, which holds 4645 fF and 10 208 resistors of wiring.
+The figures below come from `.ci/run` on a clean clone of commit 6179c11 with an empty HOME, on 2 cores, which took 472 s and ended in SIGNOFF OPEN. DRC in KLayout and Magic, LVS (272 devices and 5 ports), extraction, LEF, the rebuilt netlist and the three planted faults passed. The DRC left out the density rules, which belong to the finished tile cuttap_top (not drawn yet), and antennas, which the sign-off command does not check. Every row was judged on the R+C extraction, which holds 4645 fF and 10 208 resistors of wiring.
 
 | Row | Condition | Figure | Limit |
 |---|---|---|---|
@@ -129,6 +129,9 @@ The figures below come from `signoff run signoff/ref3tap.toml` on this revision 
 | supply_current | fs, 5.5 V, 125 °C | 3.63 µA | at most 10 µA |
 | mismatch_1v0 | tt, 30 samples | σ/mean 0.44 % | at most 1 % |
 | tap_accuracy | tt | 0.73 % | at most 2 % |
+| ctat_stability | all five corners, 5.5 V | 0.0001 to 0.0006 mV | at most 1 mV |
 | area (stretch) | layout | 60 507 µm² | at most 30 000 µm² |
 
-The rows tempco_1v0, line_regulation, psrr_1k, settling and no_dead_state have no bench yet and stand in the pending list with the other parts not built.
+The faults were caught as follows: ladder_short by LVS (vref_0p2 and vref_1p0 shorted), resistor_spacing by the KLayout rule poly.2 at three places, and c2_removed by ctat_stability, with 213 mV to 302 mV of ripple at the five corners.
+
+The rows tempco_1v0, line_regulation, psrr_1k, settling and no_dead_state have no bench yet and stand in the pending list with the other parts not built. The dcop points over supply in doc/design_review.rst, section 5, show that line_regulation will not be met without the cascodes of the plan.
