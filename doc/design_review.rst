@@ -139,12 +139,18 @@ Each was checked against the design as it stands, with the result below.
    * - 2
      - A select change shares the charge of a 10 pF pin with C1, which moves
        vref_1p0 to about 1.77 V and pulls the other taps with it for about
-       53 µs. No bench joins the reference, the mux and the pin load.
+       53 µs. No bench joins the reference, the mux and the pin load. The
+       case holds: studies/select_change.sp, with two ideal switches in
+       place of the mux, on the schematic at tt, 3.3 V and 27 °C, moves the
+       load from vref_2p0 to vref_1p0 and gives peaks of 1.753 V on
+       vref_1p0, 0.351 V on vref_0p2 and 2.72 V on vref_2p0, and 53.5 µs
+       until every tap is back within 1 %.
      - medium
      - The mux bench must hold 10 pF on out and give the time for which any
        tap is more than 1 % off after a select change. The datasheet states
        it beside the largest pin capacitance.
-     - not built yet; the rule stands in the pending row of tapmux3
+     - not built yet; the rule stands in the pending row of tapmux3;
+       studies/select_change.sp, run by hand
    * - 3
      - cuttap check with a corner grid prints figures without a verdict, so
        a tempco of 200 ppm/°C gives no failure.

@@ -112,7 +112,7 @@ The benches are plain ngspice decks in benches/. `signoff` runs them on the extr
 
 The project adds two rows of its own to the specification. tap_accuracy holds tap_error_pct to 2 % at tt. ctat_stability holds the peak-to-peak of r2t, printed by the stability bench over the last 50 µs of a 200 µs power-up, to 1 mV at every corner at 5.5 V, where the review of C2 found the least phase margin, because the loop through M6 and M8 oscillates without C2. Three planted faults are patches under tests/faults/ that `signoff` applies to a copy: ladder_short joins two taps in the layout and must fail LVS, resistor_spacing draws a resistor body 0.2 µm from an array and must fail DRC, and c2_removed takes C2 out of the sizing file and must fail ctat_stability.
 
-studies/ctat_loop.sp is a power-up transient run by hand, which shows the swing of the CTAT loop at one corner. It must run under the same HSPICE compatibility as sign-off, as its header says.
+Two studies in studies/ are run by hand and gate nothing. ctat_loop.sp is a power-up transient that shows the swing of the CTAT loop at one corner. select_change.sp moves a 10 pF pin load from vref_2p0 to vref_1p0 through two ideal switches that stand in for the mux, and prints the peak of each tap and the time until all three are back within 1 %. Both must run under the same HSPICE compatibility as sign-off, as their headers say.
 
 The rows that are not met or not built yet stand in `signoff/pending`, which `.ci/run` prints. doc/design_review.rst holds the review findings and what covers each.
 
