@@ -35,7 +35,7 @@ Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 * A solution counts when the taps are ordered between the rails, keep the
 * ladder's 3 : 15 : 30 within 5 % and the inner nets lie within the rails.
 * Every test is written so that a missing net reads as false.
-* Where the plain operating point fails the check, a transient power-up of
+* Where the first operating point fails the check, a transient power-up of
 * 200 us is taken as the start of a second one.
 
 let attempt = 0

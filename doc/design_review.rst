@@ -126,9 +126,10 @@ Each was checked against the design as it stands, with the result below.
      - Covered by
    * - 1
      - Every row is normalised, so all three taps can sit 8 % off target and
-       still pass. An operating point at tt of the starting sizes, with R2 at
-       17 units, gave 2.106 V on the top tap, 5.3 % high, and no row
-       objected.
+       still pass. An operating point at tt, 3.3 V and 27 °C of the sizes of
+       commit 38828cf with R2 at 17 units, from signoff sim of the dcop bench
+       on the schematic, gave 2.106 V on the top tap, 5.3 % high, and no row
+       of the specification objected.
      - high
      - The tap voltages carry a tolerance of 2 % at tt. The dcop bench
        prints tap_error_pct, the worst tap against 0.2, 1.0 and 2.0 V, and
