@@ -5,9 +5,18 @@
 PYTHON ?= python3
 CUTTAP := $(PYTHON) -m cuttap
 
-.PHONY: all netlist tile test signoff update clean
+.PHONY: all size netlist tile test signoff update clean
 
 all: netlist tile
+
+# ------------------------------------------------------------------------------
+# Sizing from the specification
+# ------------------------------------------------------------------------------
+
+# Rewrites the committed sizing file and netlist. The tests check that the
+# committed sizing file is what this writes.
+size:
+	$(CUTTAP) size specs/ref3tap.toml
 
 # ------------------------------------------------------------------------------
 # Views built from the sizing file

@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from cuttap import netlist, sizing
+from cuttap import ladder, netlist, sizing
 from cuttap.errors import CuttapError
 
 
@@ -39,6 +39,27 @@ def command_tile(arguments):
         print(f"cuttap: warning: Magic counts {result['drc']} rule errors, so sign-off will fail its drc check", file=sys.stderr)
 
 
+def command_size(arguments):
+    if arguments.ladder is not None or arguments.rtotal is not None:
+        if arguments.spec or arguments.ladder is None or arguments.rtotal is None:
+            raise CuttapError("size: --ladder and --rtotal go together, without a specification file")
+        targets = ladder.parse_taps(arguments.ladder)
+        sections = ladder.split(targets, ladder.parse_resistance(arguments.rtotal))
+        below = 0.0
+        for index, (target, value) in enumerate(zip(targets, sections), start=1):
+            print(f"r{index} = {value / 1e3:.1f} kOhm   ({below:g} V to {target:g} V)")
+            below = target
+        return
+
+    from cuttap import size
+
+    if not arguments.spec:
+        raise CuttapError("size: give a specification file, or --ladder and --rtotal")
+    result = size.run(arguments.spec, arguments.sizing, arguments.out, arguments.build, arguments.jobs)
+    print(size.report(result))
+    print(f"cuttap: wrote {result.sizing} and {result.netlist}")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="cuttap", description="Sizing tool and tile compiler for the three-tap reference.")
     commands = top.add_subparsers(dest="command", required=True)
@@ -48,6 +69,16 @@ def parser():
     netlist_command.add_argument("--sizing", help="sizing file (default sizing/CELL.toml)")
     netlist_command.add_argument("--out", help="netlist to write (default netlist/CELL.spice)")
     netlist_command.set_defaults(run=command_netlist)
+
+    size_command = commands.add_parser("size", help="characterise the kit, solve Eq. 21 and write the sizing file and netlist")
+    size_command.add_argument("spec", nargs="?", help="specification file, such as specs/ref3tap.toml")
+    size_command.add_argument("--sizing", help="sizing file to write (default sizing/CELL.toml)")
+    size_command.add_argument("--out", help="netlist to write (default netlist/CELL.spice)")
+    size_command.add_argument("--build", default="build", help="build folder for the sweeps (default build)")
+    size_command.add_argument("--jobs", type=int, help="ngspice runs at once (default one for each core)")
+    size_command.add_argument("--ladder", help="tap voltages of a ladder alone, such as 0.2,1.0,2.0")
+    size_command.add_argument("--rtotal", help="total resistance of that ladder, such as 655k")
+    size_command.set_defaults(run=command_size)
 
     tile_command = commands.add_parser("tile", help="draw the layout of a sized cell in Magic")
     tile_command.add_argument("cell")

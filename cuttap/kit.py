@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+import re
 from pathlib import Path
 
 from cuttap.errors import CuttapError
@@ -56,3 +57,36 @@ def magic_rc(kit):
     if not rc.is_file():
         raise CuttapError(f"PDK_ROOT: no Magic start-up file at {rc}")
     return rc
+
+
+# ------------------------------------------------------------------------------
+# Mismatch
+# ------------------------------------------------------------------------------
+# The kit scales each mismatch term by 1/sqrt(w l) with w and l in um, so the
+# coefficients below are in V um for a threshold and in 1 um for a resistor.
+
+MISMATCH_PARAMETERS = {
+    "nfet_g5v0d10v5":    "sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5",
+    "pfet_g5v0d10v5":    "sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5",
+    "res_xhigh_po_0p69": "sw_mm_sky130_fd_pr__res_xhigh_po",
+}
+
+RESISTOR_WIDTH = {"res_xhigh_po_0p69": 0.69}
+
+
+def pelgrom(kit_name):
+    path = kit_folder(kit_name) / "libs.tech" / "combined" / "continuous" / "models_global.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CuttapError(f"PDK_ROOT: {path}: can't be read ({error.strerror})")
+    coefficients = {}
+    for model, parameter in MISMATCH_PARAMETERS.items():
+        match = re.search(rf"^\+\s*{parameter}\s*=\s*(\S+)", text, re.MULTILINE)
+        if not match:
+            raise CuttapError(f"PDK_ROOT: {path}: no mismatch parameter {parameter}")
+        try:
+            coefficients[model] = float(match[1])
+        except ValueError:
+            raise CuttapError(f"PDK_ROOT: {path}: {parameter}: unreadable value {match[1]!r}")
+    return coefficients

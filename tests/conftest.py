@@ -44,3 +44,18 @@ def bench(tmp_path):
     def run(deck, standin, **params):
         return run_bench(deck, standin, tmp_path, params)
     return run
+
+
+# ------------------------------------------------------------------------------
+# Proof limits
+# ------------------------------------------------------------------------------
+# The Pelgrom limit allows for the spread of a sigma from 30 samples (about
+# 13 %) and still rejects an estimate half or twice the measured one.
+
+LIMITS = {
+    "paper_ladder":    0.03,
+    "branch_currents": 0.10,
+    "eq21_ratio":      0.15,
+    "denominator":     0.05,
+    "pelgrom":         0.35,
+}

@@ -3,15 +3,10 @@
 # ==============================================================================
 
 import re
-import shutil
-
-import pytest
 
 from conftest import CASES
 from cuttap import sizing
 from cuttap.layout import tile
-
-pytestmark = pytest.mark.skipif(shutil.which("magic") is None, reason="Magic is not installed")
 
 
 def uses(path):

@@ -1,0 +1,224 @@
+# ==============================================================================
+# spec.py          reader of the user's reference specification
+# ==============================================================================
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from cuttap import kit
+from cuttap.errors import input_error
+
+TOP_KEYS          = {"cell", "kit", "target", "unit", "fixed", "search", "characterise"}
+TARGET_KEYS       = {"taps", "vdd", "vdd_nominal", "temp", "temp_nominal", "tap_tolerance", "ratio_tolerance", "supply_ua"}
+UNIT_NAMES        = {"nmos": "nfet_g5v0d10v5", "pmos": "pfet_g5v0d10v5", "resistor": "res_xhigh_po_0p69"}
+UNIT_KEYS         = {"model", "w", "l", "series"}
+FIXED_COUNTS      = ("m1_columns", "m2_columns", "m3_units", "m4_units", "m6_units", "m7_columns", "m8_units", "r1_strings")
+FIXED_SIZES       = ("m5", "p1", "n1", "p2", "c1", "c2")
+SIZE_KEYS         = {"w", "l", "series", "units"}
+SEARCH_KEYS       = ("r1_units", "r2_units", "m9_columns", "m10_columns", "r3_units")
+CHARACTERISE_KEYS = {"temps", "currents", "current_range", "column_range", "drain_m6", "drain_m1"}
+
+
+@dataclass
+class Spec:
+    path:            Path
+    cell:            str
+    kit:             str
+    taps:            dict
+    vdd:             tuple
+    vdd_nominal:     float
+    temp:            tuple
+    temp_nominal:    float
+    tap_tolerance:   float
+    ratio_tolerance: float
+    supply_ua:       float
+    units:           dict
+    fixed:           dict
+    search:          dict
+    characterise:    dict
+
+    @property
+    def top_tap(self):
+        return max(self.taps, key=self.taps.get)
+
+
+# ------------------------------------------------------------------------------
+# Field readers
+# ------------------------------------------------------------------------------
+
+def _table(data, key, path, where):
+    if key not in data:
+        raise input_error(path, f"{where}{key}", "missing")
+    value = data[key]
+    if not isinstance(value, dict):
+        raise input_error(path, f"{where}{key}", "must be a table")
+    return value
+
+
+def _no_extra(table, allowed, path, where):
+    extra = sorted(set(table) - set(allowed))
+    if extra:
+        raise input_error(path, f"{where}.{extra[0]}", "unknown key")
+
+
+def _number(table, key, path, where, positive=True):
+    if key not in table:
+        raise input_error(path, f"{where}.{key}", "missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise input_error(path, f"{where}.{key}", f"must be a number, not {value!r}")
+    if positive and value <= 0:
+        raise input_error(path, f"{where}.{key}", f"must be positive, not {value!r}")
+    return float(value)
+
+
+def _count(table, key, path, where):
+    if key not in table:
+        raise input_error(path, f"{where}.{key}", "missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise input_error(path, f"{where}.{key}", f"must be a whole number of at least 1, not {value!r}")
+    return value
+
+
+def _pair(table, key, path, where, kind=float):
+    if key not in table:
+        raise input_error(path, f"{where}.{key}", "missing")
+    value = table[key]
+    if not isinstance(value, list) or len(value) != 2:
+        raise input_error(path, f"{where}.{key}", f"must be [low, high], not {value!r}")
+    checked = []
+    for item in value:
+        if isinstance(item, bool) or not isinstance(item, (int, float)) or (kind is int and not isinstance(item, int)):
+            raise input_error(path, f"{where}.{key}", f"must hold two {'whole numbers' if kind is int else 'numbers'}, not {value!r}")
+        checked.append(kind(item))
+    if checked[0] > checked[1]:
+        raise input_error(path, f"{where}.{key}", f"low end {checked[0]} lies above high end {checked[1]}")
+    if kind is int and checked[0] < 1:
+        raise input_error(path, f"{where}.{key}", f"must be at least 1, not {checked[0]}")
+    return tuple(checked)
+
+
+# ------------------------------------------------------------------------------
+# Sections
+# ------------------------------------------------------------------------------
+
+def _target(data, path):
+    table = _table(data, "target", path, "")
+    _no_extra(table, TARGET_KEYS, path, "target")
+    taps = _table(table, "taps", path, "target.")
+    if len(taps) < 1:
+        raise input_error(path, "target.taps", "needs at least one tap")
+    checked = {}
+    for name, value in taps.items():
+        if name != name.lower() or not name.replace("_", "").isalnum():
+            raise input_error(path, f"target.taps.{name}", "net name must be lower case letters, digits and _")
+        checked[name] = _number(taps, name, path, "target.taps")
+    if len(set(checked.values())) != len(checked):
+        raise input_error(path, "target.taps", "two taps with the same voltage")
+    values = {
+        "taps":          dict(sorted(checked.items(), key=lambda item: item[1])),
+        "vdd":           _pair(table, "vdd", path, "target"),
+        "vdd_nominal":   _number(table, "vdd_nominal", path, "target"),
+        "temp":          _pair(table, "temp", path, "target"),
+        "temp_nominal":  _number(table, "temp_nominal", path, "target", positive=False),
+        "tap_tolerance": _number(table, "tap_tolerance", path, "target"),
+        "ratio_tolerance": _number(table, "ratio_tolerance", path, "target"),
+        "supply_ua":     _number(table, "supply_ua", path, "target"),
+    }
+    low, high = values["vdd"]
+    if not low <= values["vdd_nominal"] <= high:
+        raise input_error(path, "target.vdd_nominal", f"{values['vdd_nominal']} lies outside vdd {low} to {high}")
+    low, high = values["temp"]
+    if not low < values["temp_nominal"] < high:
+        raise input_error(path, "target.temp_nominal", f"{values['temp_nominal']} lies outside temp {low} to {high}")
+    top = max(values["taps"].values())
+    if top >= values["vdd"][0]:
+        raise input_error(path, "target.taps", f"top tap {top} V leaves no headroom at vdd {values['vdd'][0]} V")
+    return values
+
+
+def _units(data, path):
+    table = _table(data, "unit", path, "")
+    units = {}
+    for name, model in UNIT_NAMES.items():
+        unit = _table(table, name, path, "unit.")
+        where = f"unit.{name}"
+        _no_extra(unit, UNIT_KEYS, path, where)
+        if unit.get("model") != model:
+            raise input_error(path, f"{where}.model", f"must be {model}, not {unit.get('model')!r}")
+        units[name] = {"model": model, "l": _number(unit, "l", path, where)}
+        if name != "resistor":
+            units[name]["w"] = _number(unit, "w", path, where)
+            units[name]["series"] = _count(unit, "series", path, where) if "series" in unit else 1
+    return units
+
+
+def _fixed(data, path):
+    table = _table(data, "fixed", path, "")
+    _no_extra(table, set(FIXED_COUNTS) | set(FIXED_SIZES), path, "fixed")
+    fixed = {key: _count(table, key, path, "fixed") for key in FIXED_COUNTS}
+    for key in FIXED_SIZES:
+        size = _table(table, key, path, "fixed.")
+        where = f"fixed.{key}"
+        _no_extra(size, SIZE_KEYS, path, where)
+        fixed[key] = {"w": _number(size, "w", path, where), "l": _number(size, "l", path, where)}
+        for count in ("series", "units"):
+            if count in size:
+                fixed[key][count] = _count(size, count, path, where)
+    return fixed
+
+
+def _search(data, path):
+    table = _table(data, "search", path, "")
+    _no_extra(table, SEARCH_KEYS, path, "search")
+    return {key: _pair(table, key, path, "search", int) for key in SEARCH_KEYS}
+
+
+def _characterise(data, path):
+    table = _table(data, "characterise", path, "")
+    _no_extra(table, CHARACTERISE_KEYS, path, "characterise")
+    values = {
+        "temps":         _count(table, "temps", path, "characterise"),
+        "currents":      _count(table, "currents", path, "characterise"),
+        "current_range": _pair(table, "current_range", path, "characterise"),
+        "column_range":  _pair(table, "column_range", path, "characterise"),
+        "drain_m6":      _number(table, "drain_m6", path, "characterise"),
+        "drain_m1":      _number(table, "drain_m1", path, "characterise"),
+    }
+    for key in ("temps", "currents"):
+        if values[key] < 3:
+            raise input_error(path, f"characterise.{key}", f"needs at least 3 points, not {values[key]}")
+    for key in ("current_range", "column_range"):
+        if values[key][0] <= 0 or values[key][0] >= values[key][1]:
+            raise input_error(path, f"characterise.{key}", "must be two positive currents, low then high")
+    return values
+
+
+# ------------------------------------------------------------------------------
+# File
+# ------------------------------------------------------------------------------
+
+def read(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise input_error(path, "file", f"can't be read ({error.strerror})")
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise input_error(path, "file", f"is not valid TOML ({error})")
+
+    _no_extra(data, TOP_KEYS, path, "top")
+    cell = data.get("cell")
+    if not isinstance(cell, str) or not cell:
+        raise input_error(path, "cell", f"must be a cell name, not {cell!r}")
+    kit_name = data.get("kit")
+    if kit_name not in kit.KITS:
+        raise input_error(path, "kit", f"unknown kit {kit_name!r} (known: {', '.join(sorted(kit.KITS))})")
+
+    target = _target(data, path)
+    return Spec(path=path, cell=cell, kit=kit_name, units=_units(data, path), fixed=_fixed(data, path),
+                search=_search(data, path), characterise=_characterise(data, path), **target)

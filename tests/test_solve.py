@@ -1,0 +1,170 @@
+# ==============================================================================
+# test_solve.py          Eq. 21 solver on hand-made device tables
+# ==============================================================================
+
+import math
+
+import pytest
+
+from conftest import ROOT
+from cuttap import characterise, solve, spec
+from cuttap.characterise import KELVIN, K_OVER_Q, Tables
+from cuttap.errors import CuttapError
+
+T0        = 27.0
+GRID      = [T0 - 10, T0 + 10]
+RESISTOR  = 60e3
+PTAT_T0   = 0.05
+SLOPE     = 2.0
+VTH_T0    = 0.75
+KT        = -0.4
+M5_RATIO  = 5.0
+LEG       = 0.1e-6
+GM_OVER_I = 10.0
+
+
+def kelvin(temp):
+    return temp + KELVIN
+
+
+def vth(temp, kt=KT):
+    return VTH_T0 + kt * (kelvin(temp) / kelvin(T0) - 1)
+
+
+def hand_tables(kt=KT):
+    """An ideal weak-inversion nmos unit of W/L 2.5, a PTAT pair that does
+    not depend on current, pmos columns of fixed gm/I and exact mirrors."""
+    tables = Tables(temps=sorted(GRID + [T0]), grid=GRID, t0=T0, unit_w=10.0, unit_l=4.0)
+    on_current = characterise.VTH_CURRENT * 2.5
+    for temp in tables.temps:
+        thermal = K_OVER_Q * kelvin(temp)
+        tables.resistor[temp] = RESISTOR
+        tables.nmos[temp] = [(vgs, on_current * math.exp((vgs - vth(temp, kt)) / (SLOPE * thermal)))
+                             for vgs in [vth(temp, kt) - 0.4 + 0.005 * step for step in range(161)]]
+        columns = [1e-9 * 1.5 ** step for step in range(20)]
+        tables.pmos[temp] = [(current, 1.0 + math.log(current / 1e-7) / GM_OVER_I, 1.0, 1.0, M5_RATIO, LEG)
+                             for current in columns]
+        tables.pair[temp] = [(1e-9 * 1.5 ** step, PTAT_T0 * kelvin(temp) / kelvin(T0)) for step in range(20)]
+    return tables
+
+
+@pytest.fixture
+def reference():
+    return spec.read(ROOT / "specs" / "ref3tap.toml")
+
+
+# ------------------------------------------------------------------------------
+# Hand calculations
+# ------------------------------------------------------------------------------
+
+def test_ptat_current_by_hand():
+    tables = hand_tables()
+    assert solve.ptat_current(tables, T0, 180e3) == pytest.approx(PTAT_T0 / 180e3, rel=1e-9)
+
+
+def test_extracted_quantities_by_hand():
+    tables = hand_tables()
+    assert tables.vth(T0) == pytest.approx(VTH_T0, abs=1e-9)
+    assert tables.kt() == pytest.approx(KT, rel=1e-9)
+    assert tables.slope_factor(T0, 20e-9) == pytest.approx(SLOPE, rel=1e-6)
+
+
+def test_eq21_by_hand(reference):
+    tables = hand_tables()
+    loop = solve.bias(reference, tables, 6)
+
+    # R1 is two strings of six units, M5 carries five times one M2 column
+    i2 = PTAT_T0 / (RESISTOR * 3)
+    i6_unit = M5_RATIO * i2 / 4 / 16
+    thermal = K_OVER_Q * kelvin(T0)
+    vgs6 = VTH_T0 + SLOPE * thermal * math.log(i6_unit / 250e-9)
+    log_slope = (math.log(kelvin(GRID[1])) - math.log(kelvin(GRID[0]))) / (GRID[1] - GRID[0])
+    denominator = vgs6 - VTH_T0 + KT + SLOPE * thermal * kelvin(T0) * log_slope
+
+    ratio = solve.eq21(reference, tables, loop)
+    assert ratio.vgs6_t0 == pytest.approx(vgs6, abs=1e-9)
+    assert ratio.ptat_volts == pytest.approx(PTAT_T0, rel=1e-9)
+    assert ratio.denominator == pytest.approx(denominator, rel=1e-6)
+    assert ratio.ratio == pytest.approx(-PTAT_T0 / denominator, rel=1e-6)
+    assert ratio.eq5 == pytest.approx(SLOPE * thermal * math.log(4), rel=1e-6)
+
+
+def test_rising_threshold_stops_with_fixed_message(reference):
+    tables = hand_tables(kt=-KT)
+    loop = solve.bias(reference, tables, 6)
+    with pytest.raises(CuttapError) as caught:
+        solve.eq21(reference, tables, loop)
+    assert str(caught.value) == solve.NOT_POSITIVE
+
+
+def test_branch_currents_by_hand(reference):
+    tables = hand_tables()
+    loop = solve.bias(reference, tables, 6)
+    counts = {"r1_units": 6, "r2_units": 19, "m9_columns": 4, "m10_columns": 7, "r3_units": 30}
+    currents = solve.branch_currents(reference, tables, loop, counts, T0)
+    i2 = PTAT_T0 / (RESISTOR * 3)
+    i7 = loop.vgs6[T0] / (RESISTOR * 19)
+    expected = {"M1": i2, "M2": i2, "M5": 1.25 * i2, "M7": i7, "M9": i7, "M10": 1.75 * i2, "N1": LEG}
+    for name, value in expected.items():
+        assert currents[name] == pytest.approx(value, rel=1e-9), name
+    assert currents["vdd"] == pytest.approx(sum(expected.values()), rel=1e-9)
+
+
+def test_taps_follow_the_ladder(reference):
+    tables = hand_tables()
+    loop = solve.bias(reference, tables, 6)
+    ratio = solve.eq21(reference, tables, loop)
+    counts = {"r1_units": 6, "r2_units": 19, "m9_columns": 4, "m10_columns": 7, "r3_units": 30}
+    design = solve._evaluate(reference, tables, loop, ratio, counts, solve.ladder_heights(reference, 30))
+    top = (design.currents["M9"] + design.currents["M10"]) * RESISTOR * 30
+    assert design.heights == {"vref_0p2": 3, "vref_1p0": 15, "vref_2p0": 30}
+    assert design.taps["vref_2p0"] == pytest.approx(top, rel=1e-9)
+    assert design.taps["vref_1p0"] == pytest.approx(top / 2, rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Choice of counts
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("choices, chosen", [
+    ([(0.9, 500.0, "a"), (0.3, 900.0, "b")], "a"),
+    ([(0.3, 900.0, "b"), (0.9, 500.0, "a")], "a"),
+    ([(1.5, 100.0, "a"), (1.2, 900.0, "b")], "b"),
+    ([(1.2, 900.0, "b"), (1.5, 100.0, "a")], "b"),
+    ([(1.01, 100.0, "a"), (0.99, 900.0, "b")], "b"),
+    ([(0.99, 900.0, "b"), (1.01, 100.0, "a")], "b"),
+    ([(0.5, 500.0, "a"), (0.4, 500.0, "b")], "b"),
+    ([(0.4, 500.0, "b"), (0.5, 500.0, "a")], "b"),
+])
+def test_pick_in_both_orders(choices, chosen):
+    assert solve.pick(choices)[2] == chosen
+
+
+def test_choice_meets_both_tolerances(reference):
+    tables = hand_tables()
+    reference.tap_tolerance = reference.ratio_tolerance = 0.05
+    design, _ = solve.choose(reference, tables)
+    assert design.cost <= 1
+    assert abs(design.sized / design.ratio.ratio - 1) <= reference.ratio_tolerance
+    assert abs(design.taps["vref_2p0"] / 2.0 - 1) <= reference.tap_tolerance
+
+
+def test_budget_too_small_fails(reference):
+    reference.supply_ua = 0.1
+    with pytest.raises(CuttapError, match="supply current"):
+        solve.choose(reference, hand_tables())
+
+
+def test_loop_outside_the_sweeps_fails():
+    with pytest.raises(CuttapError, match="outside the swept"):
+        solve.ptat_current(hand_tables(), T0, 1e15)
+
+
+def test_interpolation_outside_the_table_fails():
+    with pytest.raises(CuttapError, match="outside the swept range"):
+        characterise.interpolate([0.0, 1.0], [0.0, 1.0], 1.5)
+
+
+def test_fit_of_one_temperature_fails():
+    with pytest.raises(CuttapError):
+        characterise.line_fit([1.0, 1.0], [2.0, 3.0])
