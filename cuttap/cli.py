@@ -55,6 +55,8 @@ def command_size(arguments):
 
     if not arguments.spec:
         raise CuttapError("size: give a specification file, or --ladder and --rtotal")
+    if arguments.jobs is not None and arguments.jobs < 1:
+        raise CuttapError(f"size: --jobs must be at least 1, not {arguments.jobs}")
     result = size.run(arguments.spec, arguments.sizing, arguments.out, arguments.build, arguments.jobs)
     print(size.report(result))
     print(f"cuttap: wrote {result.sizing} and {result.netlist}")

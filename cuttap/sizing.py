@@ -82,8 +82,8 @@ def _get(table, key, kind, path, where, default=None):
     return value
 
 
-def _no_extra(table, allowed, path, where):
-    extra = sorted(set(table) - allowed)
+def no_extra(table, allowed, path, where):
+    extra = sorted(set(table) - set(allowed))
     if extra:
         raise input_error(path, f"{where}.{extra[0]}", "unknown key")
 
@@ -112,7 +112,7 @@ def _model_of(entry, units, path, where):
 
 
 def _mosfet(entry, model, unit, path, where):
-    _no_extra(entry, MOS_KEYS, path, where)
+    no_extra(entry, MOS_KEYS, path, where)
     device = Device(entry["name"], "mosfet", model)
     device.w = _get(entry, "w", float, path, where, unit.get("w"))
     device.l = _get(entry, "l", float, path, where, unit.get("l"))
@@ -125,7 +125,7 @@ def _mosfet(entry, model, unit, path, where):
 
 
 def _resistor(entry, model, unit, path, where):
-    _no_extra(entry, RES_KEYS, path, where)
+    no_extra(entry, RES_KEYS, path, where)
     device = Device(entry["name"], "resistor", model)
     device.w = 0.69
     device.l = _get(entry, "l", float, path, where, unit.get("l"))
@@ -155,7 +155,7 @@ def _resistor(entry, model, unit, path, where):
 
 
 def _capacitor(entry, model, path, where):
-    _no_extra(entry, CAP_KEYS, path, where)
+    no_extra(entry, CAP_KEYS, path, where)
     device = Device(entry["name"], "capacitor", model)
     device.w = _get(entry, "w", float, path, where)
     device.l = _get(entry, "l", float, path, where)
@@ -168,18 +168,21 @@ def _capacitor(entry, model, path, where):
 # File
 # ------------------------------------------------------------------------------
 
-def read(path):
-    path = Path(path)
+def read_toml(path):
     try:
         text = path.read_text()
     except OSError as error:
         raise input_error(path, "file", f"can't be read ({error.strerror})")
     try:
-        data = tomllib.loads(text)
+        return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise input_error(path, "file", f"is not valid TOML ({error})")
 
-    _no_extra(data, TOP_KEYS, path, "top")
+
+def read(path):
+    path = Path(path)
+    data = read_toml(path)
+    no_extra(data, TOP_KEYS, path, "top")
     cell = _get(data, "cell", str, path, "top")
     kit_name = _get(data, "kit", str, path, "top")
     if kit_name not in kit.KITS:
@@ -188,7 +191,7 @@ def read(path):
 
     units = data.get("unit", {})
     for name, unit in units.items():
-        _no_extra(unit, UNIT_KEYS, path, f"unit.{name}")
+        no_extra(unit, UNIT_KEYS, path, f"unit.{name}")
         model = _get(unit, "model", str, path, f"unit.{name}")
         if model not in kit.MODELS:
             raise input_error(path, f"unit.{name}.model", f"unknown device model '{model}'")

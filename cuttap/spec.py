@@ -2,12 +2,12 @@
 # spec.py          reader of the user's reference specification
 # ==============================================================================
 
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from cuttap import kit
 from cuttap.errors import input_error
+from cuttap.sizing import no_extra, read_toml
 
 TOP_KEYS          = {"cell", "kit", "target", "unit", "fixed", "search", "characterise"}
 TARGET_KEYS       = {"taps", "vdd", "vdd_nominal", "temp", "temp_nominal", "tap_tolerance", "ratio_tolerance", "supply_ua"}
@@ -56,12 +56,6 @@ def _table(data, key, path, where):
     return value
 
 
-def _no_extra(table, allowed, path, where):
-    extra = sorted(set(table) - set(allowed))
-    if extra:
-        raise input_error(path, f"{where}.{extra[0]}", "unknown key")
-
-
 def _number(table, key, path, where, positive=True):
     if key not in table:
         raise input_error(path, f"{where}.{key}", "missing")
@@ -106,7 +100,7 @@ def _pair(table, key, path, where, kind=float):
 
 def _target(data, path):
     table = _table(data, "target", path, "")
-    _no_extra(table, TARGET_KEYS, path, "target")
+    no_extra(table, TARGET_KEYS, path, "target")
     taps = _table(table, "taps", path, "target.")
     if len(taps) < 1:
         raise input_error(path, "target.taps", "needs at least one tap")
@@ -145,7 +139,7 @@ def _units(data, path):
     for name, model in UNIT_NAMES.items():
         unit = _table(table, name, path, "unit.")
         where = f"unit.{name}"
-        _no_extra(unit, UNIT_KEYS, path, where)
+        no_extra(unit, UNIT_KEYS, path, where)
         if unit.get("model") != model:
             raise input_error(path, f"{where}.model", f"must be {model}, not {unit.get('model')!r}")
         units[name] = {"model": model, "l": _number(unit, "l", path, where)}
@@ -157,12 +151,12 @@ def _units(data, path):
 
 def _fixed(data, path):
     table = _table(data, "fixed", path, "")
-    _no_extra(table, set(FIXED_COUNTS) | set(FIXED_SIZES), path, "fixed")
+    no_extra(table, set(FIXED_COUNTS) | set(FIXED_SIZES), path, "fixed")
     fixed = {key: _count(table, key, path, "fixed") for key in FIXED_COUNTS}
     for key in FIXED_SIZES:
         size = _table(table, key, path, "fixed.")
         where = f"fixed.{key}"
-        _no_extra(size, SIZE_KEYS, path, where)
+        no_extra(size, SIZE_KEYS, path, where)
         fixed[key] = {"w": _number(size, "w", path, where), "l": _number(size, "l", path, where)}
         for count in ("series", "units"):
             if count in size:
@@ -172,13 +166,13 @@ def _fixed(data, path):
 
 def _search(data, path):
     table = _table(data, "search", path, "")
-    _no_extra(table, SEARCH_KEYS, path, "search")
+    no_extra(table, SEARCH_KEYS, path, "search")
     return {key: _pair(table, key, path, "search", int) for key in SEARCH_KEYS}
 
 
 def _characterise(data, path):
     table = _table(data, "characterise", path, "")
-    _no_extra(table, CHARACTERISE_KEYS, path, "characterise")
+    no_extra(table, CHARACTERISE_KEYS, path, "characterise")
     values = {
         "temps":         _count(table, "temps", path, "characterise"),
         "currents":      _count(table, "currents", path, "characterise"),
@@ -202,16 +196,8 @@ def _characterise(data, path):
 
 def read(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise input_error(path, "file", f"can't be read ({error.strerror})")
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise input_error(path, "file", f"is not valid TOML ({error})")
-
-    _no_extra(data, TOP_KEYS, path, "top")
+    data = read_toml(path)
+    no_extra(data, TOP_KEYS, path, "top")
     cell = data.get("cell")
     if not isinstance(cell, str) or not cell:
         raise input_error(path, "cell", f"must be a cell name, not {cell!r}")

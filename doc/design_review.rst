@@ -31,7 +31,9 @@ cover marked "not built yet" stands in the pending list until it exists.
      - high
      - ΔVGS34(T) is measured directly with the body on vss. Eq. 5 is printed
        as a comparison only.
-     - branch-current and Eq. 21 ratio tests, not built yet
+     - branch-current and Eq. 21 ratio tests in tests/test_proof.py. The
+       run of section 6 measured 55.17 mV against 78.46 mV by Eq. 5, and
+       every predicted branch current lay within 0.3 % of ngspice
    * - 2
      - Start-up figures judged against the end of their own transient let a
        dead or latched loop pass, and an operating point in the zero state
@@ -76,8 +78,9 @@ cover marked "not built yet" stands in the pending list until it exists.
      - M3/M4 is 16 and 64 units and R1 is two parallel strings of 6 units.
        The mirrors keep L 80 µm.
      - row mismatch_1v0 over 30 samples, met at 0.44 % in the sign-off
-       run of the README, section 7; Pelgrom estimate against a mismatch run
-       not built yet
+       run of the README, section 9; Pelgrom estimate of 0.587 % against
+       0.648 % over 30 mismatch samples of the schematic in
+       tests/test_proof.py (section 6)
    * - 7
      - Eq. 21 at a fixed drain current misses the bias-law term of M6, which
        moves the ratio by 12 to 16 %. With KT flipped the ratio goes negative
@@ -85,7 +88,9 @@ cover marked "not built yet" stands in the pending list until it exists.
      - medium
      - The solver keeps the paper's form with KT, adds the bias-law term and
        stops with a fixed message on a ratio that is not positive.
-     - Eq. 21 ratio test and fault kt_sign, not built yet
+     - Eq. 21 ratio test in tests/test_proof.py and fault kt_sign. The
+       bias-law term is 39.9 mV of a 522.8 mV denominator, and the
+       denominator lies 0.75 % from the measured slope of VGS6 (section 6)
    * - 8
      - A planted design fault in the sizing input either stops the solver or
        is designed away, and one in the committed netlist leaves the GDS
@@ -101,7 +106,7 @@ cover marked "not built yet" stands in the pending list until it exists.
      - The budget uses the kit's factors and a target of 7 µA at the worst
        corner on silicon.
      - row supply_current, met at 4.12 µA (ff_rlow) in the sign-off run of
-       the README, section 7; resistor temperature study not built yet
+       the README, section 9; resistor temperature study not built yet
    * - 10
      - Cascodes and the mismatch fixes bring the area near 38 000 µm²
        against the stretch row's 30 000 µm².
@@ -163,10 +168,10 @@ Each was checked against the design as it stands, with the result below.
 3 Found in design work
 ----------------------
 
-The cases below were found while the first benches were written. The first
-changes no part of the architecture. The second adds C2 to the CTAT loop, and
-that change went through a review of its own, given only the requirements
-and the plan.
+The cases below were found while the first benches and the solver were
+written. The first and the third change no part of the architecture. The
+second adds C2 to the CTAT loop, and that change went through a review of its
+own, given only the requirements and the plan.
 
 .. list-table::
    :header-rows: 1
@@ -219,6 +224,19 @@ and the plan.
        −40 °C and at sf, 2.5 V, 125 °C, on the schematic.
      - project row ctat_stability on the stability bench and fault
        c2_removed (section 4); studies/ctat_loop.sp, run by hand
+   * - 3
+     - Eq. 4 takes ΔVGS34 as proportional to T, so the paper puts
+       ΔVGS34(T0) in the numerator of Eq. 21. On this kit ΔVGS34 of the
+       loop rises more slowly than T. With ΔVGS34(T0) of 55.17 mV in the
+       numerator the ratio comes out at 0.1055, 15.1 % above the swept
+       best of 0.0917, and a design sized to it would carry about 15 %
+       too little CTAT current.
+     - high
+     - The numerator is T0 times the least-squares slope of ΔVGS34 over
+       the temperature range along the loop's own current (47.22 mV), and
+       every other slope is fitted over the same range. The ratio is then
+       0.0903, 1.5 % below the swept best.
+     - Eq. 21 ratio test in tests/test_proof.py; studies/ratio_sweep.py
 
 4 Review of C2
 --------------
@@ -321,3 +339,60 @@ is about seven times the row's 0.3 %/V at every corner: vref_1p0 rises from
 and M10 have no cascode. The worst tap errors sit at 5.5 V, or at 2.5 V for
 sf, for the same reason. line_regulation stays in the pending list until
 the cascodes of the plan are built.
+
+6 Solver against ngspice
+------------------------
+
+``cuttap size specs/ref3tap.toml`` at commit COMMIT and the tests of
+tests/test_proof.py on the netlist it wrote gave the figures below, at tt,
+3.3 V and 27 °C. The predicted currents are those of the characterised
+devices, and the simulated ones are the drain currents of the written
+netlist in one ngspice operating point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 20
+
+   * - Branch
+     - Predicted
+     - ngspice
+     - Error
+   * - M1
+     - 0.2944 µA
+     - 0.2946 µA
+     - −0.07 %
+   * - M2 (I2)
+     - 0.2915 µA
+     - 0.2917 µA
+     - −0.08 %
+   * - M5
+     - 0.4617 µA
+     - 0.4606 µA
+     - +0.25 %
+   * - M7 (I7)
+     - 0.5405 µA
+     - 0.5403 µA
+     - +0.03 %
+   * - M9 (IC)
+     - 0.5401 µA
+     - 0.5400 µA
+     - +0.02 %
+   * - M10 (IP)
+     - 0.5101 µA
+     - 0.5105 µA
+     - −0.09 %
+   * - N1 leg
+     - 0.1118 µA
+     - 0.1119 µA
+     - −0.07 %
+   * - vdd
+     - 2.7500 µA
+     - 2.7496 µA
+     - +0.01 %
+
+The Eq. 21 ratio of 0.0903 lies 1.5 % below the best ratio of the swept
+search, 0.0917, and 7.5 % below its ratio of zero slope at 27 °C, 0.0977
+(doc/ratio_sweep.md). The Pelgrom estimate of σ/mean on vref_1p0 is
+0.587 %, against 0.648 % over 30 mismatch samples of the written netlist
+(seeds 1 to 30), 9.4 % below. Its largest shares are M3 against M4
+(0.349 %), the 15 units of R3 under the tap (0.323 %) and R1 (0.191 %).

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+from cuttap.errors import CuttapError
+
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -39,6 +41,21 @@ def run_bench(deck, standin, folder, params=None):
     return figures, log
 
 
+def write_case(source, tmp_path, old, new):
+    """A copy of an input file with one edit."""
+    text = source.read_text()
+    assert old in text
+    path = tmp_path / "case.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def read_error(reader, path):
+    with pytest.raises(CuttapError) as caught:
+        reader(path)
+    return str(caught.value)
+
+
 @pytest.fixture
 def bench(tmp_path):
     def run(deck, standin, **params):
@@ -57,5 +74,6 @@ LIMITS = {
     "branch_currents": 0.10,
     "eq21_ratio":      0.15,
     "denominator":     0.05,
+    "drains":          0.05,
     "pelgrom":         0.35,
 }

@@ -76,8 +76,9 @@ def test_garbled_taps_fail(text):
     ("size", "--ladder", "0.2,x", "--rtotal", "655k"),
     ("size", "specs/ref3tap.toml", "--ladder", "0.2,1.0", "--rtotal", "1k"),
     ("size",),
+    ("size", "specs/ref3tap.toml", "--jobs", "0"),
 ])
-def test_command_refuses_bad_ladder(arguments):
+def test_size_command_refuses_bad_arguments(arguments):
     done = run(*arguments)
     assert done.returncode == 2
     assert "error" in done.stderr

@@ -8,9 +8,9 @@ import sys
 
 import pytest
 
+import conftest
 from conftest import CASES, ROOT
 from cuttap import netlist, sizing
-from cuttap.errors import CuttapError
 
 SMALL = CASES / "sizing_small.toml"
 
@@ -90,17 +90,11 @@ def test_header_names_the_generator():
 # ------------------------------------------------------------------------------
 
 def write_case(tmp_path, old, new):
-    text = SMALL.read_text()
-    assert old in text
-    path = tmp_path / "case.toml"
-    path.write_text(text.replace(old, new, 1))
-    return path
+    return conftest.write_case(SMALL, tmp_path, old, new)
 
 
 def read_error(path):
-    with pytest.raises(CuttapError) as caught:
-        sizing.read(path)
-    return str(caught.value)
+    return conftest.read_error(sizing.read, path)
 
 
 def test_garbled_file(tmp_path):

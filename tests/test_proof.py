@@ -72,13 +72,19 @@ def test_branch_currents_match_ngspice(sized, tmp_path):
     for name in ("M1", "M2", "M5", "M7", "M9", "M10", "N1"):
         stages = drain_stages(cell.device(name))
         lines += [f"let current = abs({' + '.join(stages)})", f'echo "{name.lower()} = $&current"']
-    lines += ["let current = -i(Vsupply)", 'echo "vdd = $&current"', ".endc", ".end"]
+    lines += ["let current = -i(Vsupply)", 'echo "vdd = $&current"',
+              'echo "drain_m6 = $&v(xdut.n6)"', 'echo "drain_m1 = $&v(xdut.ng)"', ".endc", ".end"]
     values = ngspice.run("\n".join(lines) + "\n", tmp_path)
     assert values["alive"] == [1.0]
 
     pairs = {name: (predicted, values[name.lower()][0]) for name, predicted in sized.design.currents.items()}
     ok, name, error = compare.agree(pairs, LIMITS["branch_currents"])
     assert ok, f"{name} predicted {error * 100:+.1f} % from ngspice"
+
+    # the sweeps held these drains where the circuit sets them
+    pairs = {name: (sized.spec.characterise[name], values[name][0]) for name in ("drain_m6", "drain_m1")}
+    ok, name, error = compare.agree(pairs, LIMITS["drains"])
+    assert ok, f"characterise.{name} lies {error * 100:+.1f} % from the written circuit"
 
 
 # ------------------------------------------------------------------------------

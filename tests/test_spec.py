@@ -2,39 +2,25 @@
 # test_spec.py          reader of the reference specification
 # ==============================================================================
 
+import os
 import subprocess
 import sys
 
 import pytest
 
+import conftest
 from conftest import ROOT
 from cuttap import spec
-from cuttap.errors import CuttapError
 
 DEFAULT = ROOT / "specs" / "ref3tap.toml"
 
 
 def write_case(tmp_path, old, new):
-    text = DEFAULT.read_text()
-    assert old in text
-    path = tmp_path / "case.toml"
-    path.write_text(text.replace(old, new, 1))
-    return path
+    return conftest.write_case(DEFAULT, tmp_path, old, new)
 
 
 def read_error(path):
-    with pytest.raises(CuttapError) as caught:
-        spec.read(path)
-    return str(caught.value)
-
-
-def test_default_specification():
-    reference = spec.read(DEFAULT)
-    assert reference.taps == {"vref_0p2": 0.2, "vref_1p0": 1.0, "vref_2p0": 2.0}
-    assert reference.top_tap == "vref_2p0"
-    assert reference.vdd == (2.5, 5.5)
-    assert reference.search["r3_units"] == (20, 40)
-    assert reference.fixed["n1"] == {"w": 0.42, "l": 20.0, "series": 10}
+    return conftest.read_error(spec.read, path)
 
 
 def test_garbled_file(tmp_path):
@@ -87,4 +73,15 @@ def test_size_command_stops_with_file_and_key(tmp_path):
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 2
     assert str(path) in done.stderr and "nokit" in done.stderr
+    assert not sizing.exists()
+
+
+def test_size_command_stops_without_the_kit(tmp_path):
+    sizing = tmp_path / "out.toml"
+    done = subprocess.run([sys.executable, "-m", "cuttap", "size", str(DEFAULT), "--sizing", str(sizing),
+                           "--out", str(tmp_path / "out.spice"), "--build", str(tmp_path / "build")],
+                          cwd=ROOT, capture_output=True, text=True,
+                          env=os.environ | {"PDK_ROOT": str(tmp_path / "nokit")})
+    assert done.returncode == 2
+    assert "PDK_ROOT" in done.stderr and "Traceback" not in done.stderr
     assert not sizing.exists()

@@ -4,7 +4,7 @@
 
 `cuttap` sizes, netlists and lays out ref3tap, a three-tap current-mode CMOS voltage reference on SKY130 after the weak-inversion reference paper (Xia, Xie and Sun, "A CMOS Voltage Reference Based on VGS and ΔVGS in the Weak Inversion Region", section 2). A PTAT current from ΔVGS of M3/M4 across R1 and a CTAT current from VGS of M6 across R2 are mirrored by M10 and M9 into a tapped ladder R3. The taps give 0.2 V, 1.0 V and 2.0 V from a supply of 2.5 V to 5.5 V. C1 (3 pF) filters the 1.0 V tap, and C2 (about 1 pF) on the drain of M6 is the dominant pole of the CTAT loop, which oscillates without it. The devices are nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po_0p69 units and cap_mim_m3_1.
 
-The sizes live in `sizing/ref3tap.toml`. The netlister and the tile compiler read only that file, so the schematic and the layout always describe the same circuit. The layout is drawn by the kit's Magic device generators, placed in rows and routed by the tool in metal 2 to 4.
+The user's specification in `specs/ref3tap.toml` gives the tap voltages, the supply and temperature ranges and the device choices. `cuttap size` characterises the kit's devices in ngspice, solves Eq. 21 of the paper for the zero-TC ratio, chooses the unit counts and writes `sizing/ref3tap.toml` and `netlist/ref3tap.spice`. The netlister and the tile compiler read only the sizing file, so the schematic and the layout always describe the same circuit. The layout is drawn by the kit's Magic device generators, placed in rows and routed by the tool in metal 2 to 4.
 
 ## 2 Use
 
@@ -34,14 +34,77 @@ The commands below are built. `python3 -m cuttap` runs them from the project's r
 
 | Command | Reads | Writes |
 |---|---|---|
+| `cuttap size specs/ref3tap.toml [--jobs N]` | specs/ref3tap.toml, the kit's models | sizing/ref3tap.toml, netlist/ref3tap.spice, sweeps under build/size/ |
+| `cuttap size --ladder 0.2,1.0,2.0 --rtotal 655k` | the command line | prints r1, r2 and r3 |
 | `cuttap netlist ref3tap [--out FILE]` | sizing/ref3tap.toml | netlist/ref3tap.spice |
 | `cuttap tile ref3tap [--build DIR]` | sizing/ref3tap.toml | build/gds/ref3tap.gds, build/lef/ref3tap.lef |
 
-`make all` builds both views under build/. `make update` rewrites the committed netlist, which sign-off compares with the built one. A wrong or missing input stops a command with exit status 2 and a message that names the file, the key and the reason. A kit that is not on the machine is refused.
+`make size` runs `cuttap size` on the default specification and rewrites the committed sizing file and netlist. `make all` builds the netlist and the layout under build/. `make update` rewrites the committed netlist, which sign-off compares with the built one. A wrong or missing input stops a command with exit status 2 and a message that names the file, the key and the reason. A kit that is not on the machine is refused, and so is an ngspice run that fails.
 
-## 4 Sizing file
+The ladder command splits a total resistance at the tap voltages, from the bottom of the ladder up. On the paper's targets it prints 65.5, 262.0 and 327.5 kΩ, against the published 65, 255 and 335 kΩ.
 
-The sizing file holds the cell name, the kit, the pin order and one `[[device]]` table for each device of the paper. A device takes its model and size from a `[unit.NAME]` table or gives them itself. An example with one of each kind follows.
+## 4 Specification file
+
+The specification holds the targets, the unit devices, the sizes that are fixed by other concerns (mismatch, settling, startup and the stability of the CTAT loop) and the ranges over which the solver searches the remaining counts. A shortened example follows.
+
+```toml
+cell = "ref3tap"
+kit  = "sky130"
+
+[target]
+taps            = { vref_0p2 = 0.2, vref_1p0 = 1.0, vref_2p0 = 2.0 }
+vdd             = [2.5, 5.5]
+vdd_nominal     = 3.3
+temp            = [-40.0, 125.0]
+temp_nominal    = 27.0
+tap_tolerance   = 0.01
+ratio_tolerance = 0.01
+supply_ua       = 4.0
+
+[fixed]
+m3_units   = 16
+m4_units   = 64
+r1_strings = 2
+m5         = { w = 2.0, l = 8.0 }
+
+[search]
+r1_units    = [5, 7]
+r2_units    = [8, 40]
+m9_columns  = [2, 8]
+m10_columns = [3, 12]
+r3_units    = [20, 40]
+
+[characterise]
+temps         = 12
+currents      = 13
+current_range = [0.06e-6, 1.5e-6]
+column_range  = [0.01e-6, 1.0e-6]
+drain_m6      = 1.7
+drain_m1      = 0.62
+```
+
+The keys are listed below. Voltages are in V, currents in A except supply_ua, sizes in µm.
+
+| Key | Meaning |
+|---|---|
+| target.taps | tap net and its voltage at the nominal supply and temperature; the highest tap is the top of R3 |
+| target.vdd, target.temp | supply and temperature ranges; the temperature range is the span of the characterisation |
+| target.vdd_nominal, target.temp_nominal | the point at which the taps are set and Eq. 21 is taken (T0) |
+| target.tap_tolerance | allowed error of the top tap at the nominal point, relative |
+| target.ratio_tolerance | allowed error of the counted ratio against the Eq. 21 ratio, relative |
+| target.supply_ua | supply current budget at typical, nominal supply and temperature |
+| unit.nmos, unit.pmos, unit.resistor | unit devices, with the keys of the sizing file |
+| fixed.m1_columns ... fixed.r1_strings | counts of M1, M2, M3, M4, M6, M7, M8 and the strings of R1 |
+| fixed.m5, p1, n1, p2 | w, l and series of single devices |
+| fixed.c1, c2 | w, l and units of the MIM capacitors |
+| search.r1_units, r2_units, m9_columns, m10_columns, r3_units | lowest and highest count searched; R3 takes only multiples of the least ladder that puts every tap on a unit boundary |
+| characterise.temps | temperatures of the sweeps, evenly spaced over target.temp; T0 is added |
+| characterise.currents, current_range, column_range | points and span of the M4 current and of the current of one PMOS column |
+| characterise.drain_m6, drain_m1 | drain voltages of M6 and M1 at the nominal supply, as the circuit sets them |
+
+## 5 Sizing file
+
+`cuttap size` writes the sizing file, and a test checks that the committed one is exactly what it writes. The file holds the cell name, the kit, the pin order and one `[[device]]` table for each device of the paper. A device takes its model and size from a `[unit.NAME]` table or gives them itself. An example with one of each kind follows.
 
 ```toml
 cell = "ref3tap"
@@ -100,23 +163,73 @@ The keys are listed below. Sizes are in µm.
 
 The netlister writes each unit as an instance of its own and never uses m=. The columns of a stack share their inner nodes, because the layout draws each stage of a stack as one multi-finger device.
 
-## 5 Layout
+## 6 Sizing method
+
+`cuttap size` sweeps the kit's devices at the sizes of the design, at typical and the nominal supply, over the specification's temperatures. Each ngspice run has its own folder under build/size/ and one thread, every sweep has a fixed count of points, and the runs go to a process pool of one worker per core. One run steps through a group of temperatures itself, because loading the kit's models takes longer than the sweeps of one temperature. The sweeps are listed below.
+
+| Sweep | Devices | Gives |
+|---|---|---|
+| nmos | one nfet_g5v0d10v5 unit, ID against VGS at the drain voltage of M6, body on vss; one resistor unit at 0.1 V | VGS at any current, the slope factor n, VTH by a constant current of 100 nA × W/L, KT, the unit resistance |
+| pmos | a diode column, two output columns at the drains of M1 and of the top tap, M5 at the drain of M6, and the startup leg P1 and N1 | VSG of a column, the mirror ratios with their output conductance, the current of M5, the N1 leg current |
+| pair | M3 fed through the measured M1 ratio and M4 with its source on a current sink, body on vss, drain at the gate of M2 | ΔVGS34 against the current of M4 |
+
+The solver then finds, at each temperature, the PTAT current at which ΔVGS34 equals the drop on R1, the current of M5 that follows it, and VGS6 at that current. Eq. 21 is taken in the paper's form, with the bias-law term of M6 added to its denominator:
+
+    ratio = PTAT / -(VGS6(T0) - VTH(T0) + KT + n Vt T0 d(ln I6)/dT)
+
+The numerator is T0 times the slope of ΔVGS34 along the loop's own current. Eq. 4 makes this equal to ΔVGS34(T0) only for an ideal weak-inversion pair. On this kit ΔVGS34 rises more slowly than T, so the slope gives 47.2 mV where ΔVGS34(T0) is 55.2 mV. Every slope is a least-squares fit over the temperature range, so the ratio aims at the box temperature coefficient rather than the slope at T0. ΔVGS34 by Eq. 5 and the measured slope of VGS6 are printed beside them as comparisons. A ratio that is not positive stops the command with the fixed message "solve: the zero-TC ratio of Eq. 21 is not positive, so no PTAT and CTAT sum is flat in temperature".
+
+Every count in the search ranges is tried. The counted ratio takes each mirror at the ratio of its predicted currents, so output conductance is counted. A choice is kept when its supply current at typical lies within the budget, and its cost is the larger of the top tap's error and the ratio's error, each divided by its tolerance. Among the choices whose cost is at most 1 the least drawn area wins, and where none reaches 1 the least cost wins. R3 is then split at the taps. The command prints the extracted quantities, the ratio, the sizes, the predicted branch currents and taps at typical, and a Pelgrom estimate of σ/mean on vref_1p0 from the kit's own mismatch coefficients (8.2 mV·µm, 12 mV·µm and 4.64 %·µm for nfet_g5v0d10v5, pfet_g5v0d10v5 and res_xhigh_po).
+
+The figures below come from `cuttap size specs/ref3tap.toml` at commit COMMIT, which made 12 ngspice runs in about 9 s on 8 cores.
+
+| Quantity at 27 °C, tt | Value |
+|---|---|
+| slope factor n (at the current of one M6 unit) | 2.188 |
+| VTH of an nmos unit, 100 nA × W/L | 766.9 mV |
+| KT | −443.7 mV |
+| ΔVGS34 (Eq. 5 gives) | 55.17 mV (78.46 mV) |
+| PTAT voltage, T0 dΔVGS34/dT | 47.22 mV |
+| VGS6 | 647.9 mV |
+| bias-law term | 39.9 mV |
+| denominator of Eq. 21 (T0 dVGS6/dT) | −522.8 mV (−518.9 mV) |
+| Eq. 21 ratio S9 S2 R1 / (S7 S10 R2) | 0.0903 |
+| ratio of the chosen counts | 0.0902 |
+| predicted vref_2p0 | 1.9876 V |
+| Pelgrom estimate of σ/mean on vref_1p0 | 0.587 % |
+
+The solver chose R1 of two strings of 6 units, R2 of 19 units, R3 of 30 units (taps at 3 and 15), M9 of 4 columns and M10 of 7 columns. These are the sizes that were drawn by hand for the first layout. Three choices meet both tolerances, and this one has the least drawn area.
+
+## 7 Layout
 
 Each device stage is drawn once by the kit's generator with a guard ring and placed in rows, NMOS first, then PMOS, then the resistor arrays and the MIM units. The row width is the one between 200 µm and 800 µm that gives the least bounding area. Every terminal rises in metal 2 to a metal 3 track of its net in the channel above its row. A net that reaches more than one channel, and every pin, gets a metal 4 spine on the right that joins its tracks, and the pins are labelled on their spines. Each resistor array has one dummy unit at each end with both heads on vss, and its units are joined in series by metal 1 at alternate ends.
 
 The first layout does not yet place M3/M4 and M9/M10 in common-centroid, nor dummy transistors at the ends of the arrays. Both stand in the pending list.
 
-## 6 Verification
+## 8 Verification
 
 The benches are plain ngspice decks in benches/. `signoff` runs them on the extracted netlist at the corners of the specification and holds each figure against its row. The dcop bench prints idd_ua, v0p2, v1p0, v2p0 and tap_error_pct, the worst of the three taps against its target. The kit's resistor body lets Newton settle on false solutions, so the bench starts from nodesets at the three tap targets and at the usual bias of the inner nets PB, PC, NG, r1t, r2t and n6, and begins with gmin stepping. It accepts an operating point only when vref_1p0 is at least 0.5 V, the taps are ordered between the rails and keep the ladder's 3 : 15 : 30 within 5 %, and the inner nets lie within the rails. Where the first operating point fails that check, a second one starts from a transient power-up, and where both fail, every figure prints as failed. Its arithmetic is tested on stand-in cells in tests/cases/.
 
-The project adds two rows of its own to the specification. tap_accuracy holds tap_error_pct to 2 % at tt. ctat_stability holds the peak-to-peak of r2t, printed by the stability bench over the last 50 µs of a 200 µs power-up, to 1 mV at every corner at 5.5 V, where the review of C2 found the least phase margin, because the loop through M6 and M8 oscillates without C2. Three planted faults are patches under tests/faults/ that `signoff` applies to a copy: ladder_short joins two taps in the layout and must fail LVS, resistor_spacing draws a resistor body 0.2 µm from an array and must fail DRC, and c2_removed takes C2 out of the sizing file and must fail ctat_stability.
+The project adds two rows of its own to the specification. tap_accuracy holds tap_error_pct to 2 % at tt. ctat_stability holds the peak-to-peak of r2t, printed by the stability bench over the last 50 µs of a 200 µs power-up, to 1 mV at every corner at 5.5 V, where the review of C2 found the least phase margin, because the loop through M6 and M8 oscillates without C2. Four planted faults are patches under tests/faults/ that `signoff` applies to a copy: ladder_short joins two taps in the layout and must fail LVS, resistor_spacing draws a resistor body 0.2 µm from an array and must fail DRC, c2_removed takes C2 out of the sizing file and must fail ctat_stability, and kt_sign flips the sign of KT in the solver, so the ratio test must fail with the solver's fixed message.
 
-Two studies in studies/ are run by hand and gate nothing. ctat_loop.sp is a power-up transient that shows the swing of the CTAT loop at one corner. select_change.sp moves a 10 pF pin load from vref_2p0 to vref_1p0 through two ideal switches that stand in for the mux, and prints the peak of each tap and the time until all three are back within 1 %. Both must run under the same HSPICE compatibility as sign-off, as their headers say.
+The tool's own figures, which sign-off does not simulate again, are held against a second source by the tests in tests/test_proof.py, run by `make test` and in CI. The table below gives each comparison and its limit.
+
+| Figure of the tool | Second source | Limit |
+|---|---|---|
+| committed sizing file | the file that `cuttap size` writes from the default specification | equal |
+| predicted currents of M1, M2, M5, M7, M9, M10, the N1 leg and vdd | ngspice operating point of the written netlist at tt, 3.3 V, 27 °C | 10 % |
+| Eq. 21 ratio | least box temperature coefficient of the swept search in doc/ratio_sweep.toml, which must have been run on the committed sizes | 15 % |
+| denominator of Eq. 21 | T0 times the slope of VGS6 measured along the bias law | 5 % |
+| Pelgrom estimate of σ/mean on vref_1p0 | 30 mismatch samples (seeds 1 to 30) of the written netlist in ngspice at tt | 35 % |
+| r1, r2 and r3 of the paper's ladder | 65, 255 and 335 kΩ of the paper's Table 1 | 3 % |
+
+The Pelgrom limit allows for the spread of a σ from 30 samples (about 13 %) and still rejects an estimate that is half or twice the measured one. The comparisons themselves are tested just inside and just past each limit, and with garbled figures. The solver is tested on hand-made device tables whose PTAT current, Eq. 21 ratio and branch currents are worked out by hand in the test, and a threshold that rises with temperature must stop it with its fixed message.
+
+Three studies in studies/ are run by hand and gate nothing. ratio_sweep.py scales the unit length of R2 over 25 steps, sweeps the schematic netlist from −40 °C to 125 °C at tt and 3.3 V at each step, and writes the ratio of least box temperature coefficient and the ratio of zero slope at 27 °C to doc/ratio_sweep.toml and doc/ratio_sweep.md. ctat_loop.sp is a power-up transient that shows the swing of the CTAT loop at one corner. select_change.sp moves a 10 pF pin load from vref_2p0 to vref_1p0 through two ideal switches that stand in for the mux, and prints the peak of each tap and the time until all three are back within 1 %. The two decks must run under the same HSPICE compatibility as sign-off, as their headers say.
 
 The rows that are not met or not built yet stand in `signoff/pending`, which `.ci/run` prints. doc/design_review.rst holds the review findings and what covers each.
 
-## 7 Status
+## 9 Status
 
 The figures below come from `.ci/run` on a clean clone of commit 6179c11 with an empty HOME, on 2 cores, which took 472 s and ended in SIGNOFF OPEN. DRC in KLayout and Magic, LVS (272 devices and 5 ports), extraction, LEF, the rebuilt netlist and the three planted faults passed. The DRC left out the density rules, which belong to the finished tile cuttap_top (not drawn yet), and antennas, which the sign-off command does not check. Every row was judged on the R+C extraction, which holds 4645 fF and 10 208 resistors of wiring.
 
