@@ -32,8 +32,8 @@ cover marked "not built yet" stands in the pending list until it exists.
      - ΔVGS34(T) is measured directly with the body on vss. Eq. 5 is printed
        as a comparison only.
      - branch-current and Eq. 21 ratio tests in tests/test_proof.py. The
-       run of section 6 measured 55.17 mV against 78.46 mV by Eq. 5, and
-       every predicted branch current lay within 0.3 % of ngspice
+       run of section 6 measured 55.17 mV against 78.48 mV by Eq. 5, and
+       every predicted branch current lay within 0.1 % of ngspice
    * - 2
      - Start-up figures judged against the end of their own transient let a
        dead or latched loop pass, and an operating point in the zero state
@@ -89,8 +89,8 @@ cover marked "not built yet" stands in the pending list until it exists.
      - The solver keeps the paper's form with KT, adds the bias-law term and
        stops with a fixed message on a ratio that is not positive.
      - Eq. 21 ratio test in tests/test_proof.py and fault kt_sign. The
-       bias-law term is 39.9 mV of a 522.8 mV denominator, and the
-       denominator lies 0.75 % from the measured slope of VGS6 (section 6)
+       bias-law term is 40.1 mV of a 522.9 mV denominator, and the
+       denominator lies 0.76 % from the measured slope of VGS6 (section 6)
    * - 8
      - A planted design fault in the sizing input either stops the solver or
        is designed away, and one in the committed netlist leaves the GDS
@@ -343,7 +343,7 @@ the cascodes of the plan are built.
 6 Solver against ngspice
 ------------------------
 
-``cuttap size specs/ref3tap.toml`` at commit COMMIT and the tests of
+``cuttap size specs/ref3tap.toml`` at commit 840d720 and the comparisons of
 tests/test_proof.py on the netlist it wrote gave the figures below, at tt,
 3.3 V and 27 °C. The predicted currents are those of the characterised
 devices, and the simulated ones are the drain currents of the written
@@ -366,17 +366,17 @@ netlist in one ngspice operating point.
      - 0.2917 µA
      - −0.08 %
    * - M5
-     - 0.4617 µA
+     - 0.4602 µA
      - 0.4606 µA
-     - +0.25 %
+     - −0.07 %
    * - M7 (I7)
-     - 0.5405 µA
+     - 0.5402 µA
      - 0.5403 µA
-     - +0.03 %
+     - −0.02 %
    * - M9 (IC)
-     - 0.5401 µA
+     - 0.5398 µA
      - 0.5400 µA
-     - +0.02 %
+     - −0.03 %
    * - M10 (IP)
      - 0.5101 µA
      - 0.5105 µA
@@ -386,13 +386,23 @@ netlist in one ngspice operating point.
      - 0.1119 µA
      - −0.07 %
    * - vdd
-     - 2.7500 µA
+     - 2.7479 µA
      - 2.7496 µA
-     - +0.01 %
+     - −0.06 %
 
 The Eq. 21 ratio of 0.0903 lies 1.5 % below the best ratio of the swept
-search, 0.0917, and 7.5 % below its ratio of zero slope at 27 °C, 0.0977
-(doc/ratio_sweep.md). The Pelgrom estimate of σ/mean on vref_1p0 is
-0.587 %, against 0.648 % over 30 mismatch samples of the written netlist
-(seeds 1 to 30), 9.4 % below. Its largest shares are M3 against M4
-(0.349 %), the 15 units of R3 under the tap (0.323 %) and R1 (0.191 %).
+search, 0.0917, and 7.6 % below its ratio of zero slope at 27 °C, 0.0977
+(doc/ratio_sweep.md, run at the same commit). Its denominator lies 0.76 %
+from T0 times the measured slope of VGS6 along the bias law. The Pelgrom
+estimate of σ/mean on vref_1p0 is 0.587 %, against 0.648 % over 30
+mismatch samples of the written netlist (seeds 1 to 30), 9.3 % below. Its
+largest shares are M3 against M4 (0.349 %), the 15 units of R3 under the
+tap (0.323 %) and R1 (0.191 %).
+
+Thirty samples give σ only to about 13 %, and the sign-off run of the README,
+section 9, found 0.436 % on the extraction with its own 30 samples. Two
+longer runs of the same sizes were made by hand and gate nothing. The
+written netlist with seeds 1 to 200 in ngspice gave 0.558 %, and
+``signoff sim signoff/ref3tap.toml dcop --corner tt --samples 300`` on the
+extraction of a clean clone of commit f7a9209 gave 0.551 %. The estimate
+lies 5 % and 7 % above them.

@@ -177,28 +177,28 @@ The solver then finds, at each temperature, the PTAT current at which ΔVGS34 eq
 
     ratio = PTAT / -(VGS6(T0) - VTH(T0) + KT + n Vt T0 d(ln I6)/dT)
 
-The numerator is T0 times the slope of ΔVGS34 along the loop's own current. Eq. 4 makes this equal to ΔVGS34(T0) only for an ideal weak-inversion pair. On this kit ΔVGS34 rises more slowly than T, so the slope gives 47.2 mV where ΔVGS34(T0) is 55.2 mV. Every slope is a least-squares fit over the temperature range, so the ratio aims at the box temperature coefficient rather than the slope at T0. ΔVGS34 by Eq. 5 and the measured slope of VGS6 are printed beside them as comparisons. A ratio that is not positive stops the command with the fixed message "solve: the zero-TC ratio of Eq. 21 is not positive, so no PTAT and CTAT sum is flat in temperature".
+The numerator is T0 times the slope of ΔVGS34 along the loop's own current. Eq. 4 makes this equal to ΔVGS34(T0) only for an ideal weak-inversion pair. On this kit ΔVGS34 rises more slowly than T, so the slope gives 47.2 mV where ΔVGS34(T0) is 55.2 mV, and ΔVGS34(T0) in the numerator would put the ratio 15 % above the swept best (doc/design_review.rst, section 3). Every slope is a least-squares fit over the temperature range, so the ratio aims at the box temperature coefficient rather than the slope at T0. ΔVGS34 by Eq. 5 and the measured slope of VGS6 are printed beside them as comparisons. A ratio that is not positive stops the command with the fixed message "solve: the zero-TC ratio of Eq. 21 is not positive, so no PTAT and CTAT sum is flat in temperature".
 
 Every count in the search ranges is tried. The counted ratio takes each mirror at the ratio of its predicted currents, so output conductance is counted. A choice is kept when its supply current at typical lies within the budget, and its cost is the larger of the top tap's error and the ratio's error, each divided by its tolerance. Among the choices whose cost is at most 1 the least drawn area wins, and where none reaches 1 the least cost wins. R3 is then split at the taps. The command prints the extracted quantities, the ratio, the sizes, the predicted branch currents and taps at typical, and a Pelgrom estimate of σ/mean on vref_1p0 from the kit's own mismatch coefficients (8.2 mV·µm, 12 mV·µm and 4.64 %·µm for nfet_g5v0d10v5, pfet_g5v0d10v5 and res_xhigh_po).
 
-The figures below come from `cuttap size specs/ref3tap.toml` at commit COMMIT, which made 12 ngspice runs in about 9 s on 8 cores.
+The figures below come from `cuttap size specs/ref3tap.toml` at commit 840d720, which made 12 ngspice runs in 7.9 s on 8 cores (27.5 s with `--jobs 2` on 2 cores).
 
 | Quantity at 27 °C, tt | Value |
 |---|---|
-| slope factor n (at the current of one M6 unit) | 2.188 |
-| VTH of an nmos unit, 100 nA × W/L | 766.9 mV |
+| slope factor n (at the current of one M6 unit) | 2.189 |
+| VTH of an nmos unit, 100 nA × W/L | 766.8 mV |
 | KT | −443.7 mV |
-| ΔVGS34 (Eq. 5 gives) | 55.17 mV (78.46 mV) |
+| ΔVGS34 (Eq. 5 gives) | 55.17 mV (78.48 mV) |
 | PTAT voltage, T0 dΔVGS34/dT | 47.22 mV |
-| VGS6 | 647.9 mV |
-| bias-law term | 39.9 mV |
-| denominator of Eq. 21 (T0 dVGS6/dT) | −522.8 mV (−518.9 mV) |
+| VGS6 | 647.5 mV |
+| bias-law term | 40.1 mV |
+| denominator of Eq. 21 (T0 dVGS6/dT) | −522.9 mV (−519.0 mV) |
 | Eq. 21 ratio S9 S2 R1 / (S7 S10 R2) | 0.0903 |
 | ratio of the chosen counts | 0.0902 |
-| predicted vref_2p0 | 1.9876 V |
+| predicted vref_2p0 | 1.9871 V |
 | Pelgrom estimate of σ/mean on vref_1p0 | 0.587 % |
 
-The solver chose R1 of two strings of 6 units, R2 of 19 units, R3 of 30 units (taps at 3 and 15), M9 of 4 columns and M10 of 7 columns. These are the sizes that were drawn by hand for the first layout. Three choices meet both tolerances, and this one has the least drawn area.
+The solver chose R1 of two strings of 6 units, R2 of 19 units, R3 of 30 units (taps at 3 and 15), M9 of 4 columns and M10 of 7 columns. These are the sizes that were drawn by hand for the first layout. Three choices meet both tolerances, and this one has the least drawn area. The written netlist gives 1.9872 V on vref_2p0 in an ngspice operating point at tt, against the predicted 1.9871 V. The swept search of doc/ratio_sweep.md, run at the same commit (26 ngspice runs in 35.3 s on 8 cores), puts the least box temperature coefficient at a ratio of 0.0917 (74.6 ppm/°C on the schematic at tt) and zero slope at 27 °C at 0.0977. The Eq. 21 ratio lies 1.5 % below the first and 7.6 % below the second.
 
 ## 7 Layout
 
