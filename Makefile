@@ -41,7 +41,9 @@ test:
 	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q pytest
 	$(PYTHON) -m pytest -q
 
-signoff: all
+signoff:
+	$(MAKE) size
+	$(MAKE) all
 	signoff run signoff/ref3tap.toml
 
 clean:

@@ -168,3 +168,14 @@ def test_interpolation_outside_the_table_fails():
 def test_fit_of_one_temperature_fails():
     with pytest.raises(CuttapError):
         characterise.line_fit([1.0, 1.0], [2.0, 3.0])
+
+
+@pytest.mark.parametrize("scale, kept", [(1.001, True), (0.999, False)])
+def test_supply_budget_just_either_side(reference, scale, kept):
+    tables = hand_tables()
+    loop = solve.bias(reference, tables, 6)
+    ratio = solve.eq21(reference, tables, loop)
+    counts = {"r1_units": 6, "r2_units": 19, "m9_columns": 4, "m10_columns": 7, "r3_units": 30}
+    supply = solve.branch_currents(reference, tables, loop, counts, T0)["vdd"]
+    reference.supply_ua = supply * 1e6 * scale
+    assert (solve._cost(reference, tables, loop, ratio, counts) is not None) == kept

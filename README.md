@@ -11,11 +11,11 @@ The user's specification in `specs/ref3tap.toml` gives the tap voltages, the sup
 Two commands cover a fresh machine, run from the project's root:
 
 ```
-make signoff     # build the netlist and layout of ref3tap, then sign off
+make signoff     # size ref3tap from specs/ref3tap.toml, build its views, sign off
 make test        # the tool's own tests
 ```
 
-`make signoff` builds `build/netlist/ref3tap.spice` and `build/gds/ref3tap.gds` from the sizing file and runs `signoff run signoff/ref3tap.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+`make signoff` runs `cuttap size specs/ref3tap.toml`, which rewrites the committed sizing file and netlist, builds `build/netlist/ref3tap.spice` and `build/gds/ref3tap.gds` from the sizing file and runs `signoff run signoff/ref3tap.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 The machine must provide the tools below. `.ci/run` checks for each and installs pytest where it is missing.
 
@@ -223,7 +223,7 @@ The tool's own figures, which sign-off does not simulate again, are held against
 | Pelgrom estimate of σ/mean on vref_1p0 | 30 mismatch samples (seeds 1 to 30) of the written netlist in ngspice at tt | 35 % |
 | r1, r2 and r3 of the paper's ladder | 65, 255 and 335 kΩ of the paper's Table 1 | 3 % |
 
-The Pelgrom limit allows for the spread of a σ from 30 samples (about 13 %) and still rejects an estimate that is half or twice the measured one. The comparisons themselves are tested just inside and just past each limit, and with garbled figures. The solver is tested on hand-made device tables whose PTAT current, Eq. 21 ratio and branch currents are worked out by hand in the test, and a threshold that rises with temperature must stop it with its fixed message.
+The Pelgrom limit allows for the spread of a σ from 30 samples (about 13 %) and still rejects an estimate that is half or twice the measured one. The comparisons themselves are tested just inside and just past each limit, and with garbled figures. The arithmetic of the swept search (box temperature coefficient, slope, the least and zero-slope ratios in both orders of the steps, and its check of each solution) is tested on hand-made curves in tests/test_ratio_sweep.py. The solver is tested on hand-made device tables whose PTAT current, Eq. 21 ratio and branch currents are worked out by hand in the test, and a threshold that rises with temperature must stop it with its fixed message.
 
 Three studies in studies/ are run by hand and gate nothing. ratio_sweep.py scales the unit length of R2 over 25 steps, sweeps the schematic netlist from −40 °C to 125 °C at tt and 3.3 V at each step, and writes the ratio of least box temperature coefficient and the ratio of zero slope at 27 °C to doc/ratio_sweep.toml and doc/ratio_sweep.md. ctat_loop.sp is a power-up transient that shows the swing of the CTAT loop at one corner. select_change.sp moves a 10 pF pin load from vref_2p0 to vref_1p0 through two ideal switches that stand in for the mux, and prints the peak of each tap and the time until all three are back within 1 %. The two decks must run under the same HSPICE compatibility as sign-off, as their headers say.
 
