@@ -231,20 +231,16 @@ The rows that are not met or not built yet stand in `signoff/pending`, which `.c
 
 ## 9 Status
 
-The figures below come from `.ci/run` on a clean clone of commit 6179c11 with an empty HOME, on 2 cores, which took 472 s and ended in SIGNOFF OPEN. DRC in KLayout and Magic, LVS (272 devices and 5 ports), extraction, LEF, the rebuilt netlist and the three planted faults passed. The DRC left out the density rules, which belong to the finished tile cuttap_top (not drawn yet), and antennas, which the sign-off command does not check. Every row was judged on the R+C extraction, which holds 4645 fF and 10 208 resistors of wiring.
+The figures below come from `.ci/run` on a clean clone of commit e6aa956 with an empty HOME, on 2 cores, which took 751 s and ended in SIGNOFF OPEN. The 205 tests of `make test` passed in 55 s, the proofs of section 8 among them. DRC in KLayout and Magic, LVS (272 devices and 5 ports), extraction, LEF, the rebuilt netlist and the four planted faults passed. The DRC left out the density rules, which belong to the finished tile cuttap_top (not drawn yet), and antennas, which the sign-off command does not check. Every row was judged on the R+C extraction, which holds 4645 fF and 10 208 resistors of wiring.
 
 | Row | Condition | Figure | Limit |
 |---|---|---|---|
-| supply_current | tt, 5.5 V, 125 °C | 3.54 µA | at most 10 µA |
-| supply_current | ss_rhigh, 5.5 V, 125 °C | 3.09 µA | at most 10 µA |
-| supply_current | ff_rlow, 5.5 V, 125 °C | 4.12 µA | at most 10 µA |
-| supply_current | sf, 5.5 V, 125 °C | 3.46 µA | at most 10 µA |
-| supply_current | fs, 5.5 V, 125 °C | 3.63 µA | at most 10 µA |
+| supply_current | tt, ss_rhigh, ff_rlow, sf and fs, 5.5 V, 125 °C | 3.09 to 4.12 µA (ff_rlow) | at most 10 µA |
 | mismatch_1v0 | tt, 30 samples | σ/mean 0.44 % | at most 1 % |
 | tap_accuracy | tt | 0.73 % | at most 2 % |
 | ctat_stability | all five corners, 5.5 V | 0.0001 to 0.0006 mV | at most 1 mV |
 | area (stretch) | layout | 60 507 µm² | at most 30 000 µm² |
 
-The faults were caught as follows: ladder_short by LVS (vref_0p2 and vref_1p0 shorted), resistor_spacing by the KLayout rule poly.2 at three places, and c2_removed by ctat_stability, with 213 mV to 302 mV of ripple at the five corners.
+The faults were caught as follows: ladder_short by LVS (vref_0p2 and vref_1p0 shorted), resistor_spacing by the KLayout rule poly.2 at three places, c2_removed by ctat_stability, with 192 mV to 298 mV of ripple at the five corners, and kt_sign by the ratio test, which printed the solver's fixed message. The faults took 576 s of the run.
 
 The rows tempco_1v0, line_regulation, psrr_1k, settling and no_dead_state have no bench yet and stand in the pending list with the other parts not built. The dcop points over supply in doc/design_review.rst, section 5, show that line_regulation will not be met without the cascodes of the plan.
