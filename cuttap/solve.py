@@ -41,17 +41,15 @@ def ptat_current(tables, temp, r1_ohms):
 @dataclass
 class Bias:
     """The PTAT loop and the bias of M6 at each temperature, for one R1."""
-    r1_units:   int
-    r1_strings: int
-    i2:         dict = field(default_factory=dict)
-    dvgs:       dict = field(default_factory=dict)
-    i5:         dict = field(default_factory=dict)
-    vgs6:       dict = field(default_factory=dict)
+    i2:   dict = field(default_factory=dict)
+    dvgs: dict = field(default_factory=dict)
+    i5:   dict = field(default_factory=dict)
+    vgs6: dict = field(default_factory=dict)
 
 
 def bias(spec, tables, r1_units):
     fixed = spec.fixed
-    result = Bias(r1_units, fixed["r1_strings"])
+    result = Bias()
     for temp in tables.temps:
         r1 = tables.resistor[temp] * r1_units / fixed["r1_strings"]
         current = ptat_current(tables, temp, r1)
@@ -162,6 +160,11 @@ def sized_ratio(cell):
             / (strength(device("M7")) * strength(device("M10")) * resistance(device("R2"))))
 
 
+def top_volts(tables, currents, counts, temp):
+    """The sum of IC and IP on the whole of R3."""
+    return (currents["M9"] + currents["M10"]) * tables.resistor[temp] * counts["r3_units"]
+
+
 def counted_ratio(spec, currents, counts):
     """S9 S2 R1 / (S7 S10 R2) of the counts, with each mirror taken at the
     ratio of its currents, so that output conductance is counted."""
@@ -169,21 +172,21 @@ def counted_ratio(spec, currents, counts):
     return (currents["M9"] / currents["M7"]) / (currents["M10"] / currents["M2"]) * r1 / counts["r2_units"]
 
 
-def _evaluate(spec, tables, loop, ratio, counts, heights):
+def evaluate(spec, tables, loop, ratio, counts, heights):
     t0 = tables.t0
     currents = branch_currents(spec, tables, loop, counts, t0)
 
     tops = []
     for temp in tables.grid:
         branch = branch_currents(spec, tables, loop, counts, temp)
-        tops.append((branch["M9"] + branch["M10"]) * tables.resistor[temp] * counts["r3_units"])
+        tops.append(top_volts(tables, branch, counts, temp))
     span = spec.temp[1] - spec.temp[0]
     tc_ppm = (max(tops) - min(tops)) / (sum(tops) / len(tops) * span) * 1e6
 
-    unit_volts = (currents["M9"] + currents["M10"]) * tables.resistor[t0]
+    unit_volts = top_volts(tables, currents, counts, t0) / counts["r3_units"]
     taps = {name: unit_volts * heights[name] for name in heights}
     return Design(counts=counts, ratio=ratio, sized=counted_ratio(spec, currents, counts), currents=currents,
-                  taps=taps, tc_ppm=tc_ppm, cost=_cost(spec, tables, loop, ratio, counts), heights=heights)
+                  taps=taps, tc_ppm=tc_ppm, cost=cost(spec, tables, loop, ratio, counts), heights=heights)
 
 
 def ladder_heights(spec, r3_units):
@@ -223,13 +226,13 @@ def choose(spec, tables):
                 range(search["r2_units"][0], search["r2_units"][1] + 1)):
             counts = {"r1_units": r1_units, "r2_units": r2_units, "m9_columns": m9, "m10_columns": m10,
                       "r3_units": r3_units}
-            cost = _cost(spec, tables, loop, ratio, counts)
-            if cost is not None:
-                choices.append((cost, drawn_area(spec, counts), counts, loop, ratio))
+            score = cost(spec, tables, loop, ratio, counts)
+            if score is not None:
+                choices.append((score, drawn_area(spec, counts), counts, loop, ratio))
     if not choices:
         raise CuttapError(f"solve: no count in the search ranges keeps the supply current within {spec.supply_ua} uA")
     _, _, counts, loop, ratio = pick(choices)
-    return _evaluate(spec, tables, loop, ratio, counts, ladder_heights(spec, counts["r3_units"])), loop
+    return evaluate(spec, tables, loop, ratio, counts, ladder_heights(spec, counts["r3_units"])), loop
 
 
 def pick(choices):
@@ -241,14 +244,13 @@ def pick(choices):
     return min(choices, key=lambda choice: choice[0])
 
 
-def _cost(spec, tables, loop, ratio, counts):
+def cost(spec, tables, loop, ratio, counts):
     """Cost of one choice at T0, or None over the supply budget."""
     currents = branch_currents(spec, tables, loop, counts, tables.t0)
     if currents["vdd"] > spec.supply_ua * 1e-6:
         return None
     sized = counted_ratio(spec, currents, counts)
-    vtop = (currents["M9"] + currents["M10"]) * tables.resistor[tables.t0] * counts["r3_units"]
-    tap_error = vtop / max(spec.taps.values()) - 1
+    tap_error = top_volts(tables, currents, counts, tables.t0) / max(spec.taps.values()) - 1
     ratio_error = sized / ratio.ratio - 1
     return max(abs(tap_error) / spec.tap_tolerance, abs(ratio_error) / spec.ratio_tolerance)
 

@@ -115,7 +115,7 @@ def test_taps_follow_the_ladder(reference):
     loop = solve.bias(reference, tables, 6)
     ratio = solve.eq21(reference, tables, loop)
     counts = {"r1_units": 6, "r2_units": 19, "m9_columns": 4, "m10_columns": 7, "r3_units": 30}
-    design = solve._evaluate(reference, tables, loop, ratio, counts, solve.ladder_heights(reference, 30))
+    design = solve.evaluate(reference, tables, loop, ratio, counts, solve.ladder_heights(reference, 30))
     top = (design.currents["M9"] + design.currents["M10"]) * RESISTOR * 30
     assert design.heights == {"vref_0p2": 3, "vref_1p0": 15, "vref_2p0": 30}
     assert design.taps["vref_2p0"] == pytest.approx(top, rel=1e-9)
@@ -178,4 +178,4 @@ def test_supply_budget_just_either_side(reference, scale, kept):
     counts = {"r1_units": 6, "r2_units": 19, "m9_columns": 4, "m10_columns": 7, "r3_units": 30}
     supply = solve.branch_currents(reference, tables, loop, counts, T0)["vdd"]
     reference.supply_ua = supply * 1e6 * scale
-    assert (solve._cost(reference, tables, loop, ratio, counts) is not None) == kept
+    assert (solve.cost(reference, tables, loop, ratio, counts) is not None) == kept
