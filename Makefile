@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CUTTAP := $(PYTHON) -m cuttap
 
-.PHONY: all size netlist tile test signoff update clean
+.PHONY: all size mux netlist tile test signoff update clean
 
 all: netlist tile
 
@@ -18,20 +18,26 @@ all: netlist tile
 size:
 	$(CUTTAP) size specs/ref3tap.toml
 
+mux:
+	$(CUTTAP) mux --inputs 3 --vin 0.2:2.0 --vdd 2.5:5.5 --tmax 125
+
 # ------------------------------------------------------------------------------
 # Views built from the sizing file
 # ------------------------------------------------------------------------------
 
 netlist:
 	$(CUTTAP) netlist ref3tap --out build/netlist/ref3tap.spice
+	$(CUTTAP) netlist tapmux3 --out build/netlist/tapmux3.spice
 
 tile:
 	$(CUTTAP) tile ref3tap
+	$(CUTTAP) tile tapmux3
 
 # The committed netlist is the hand-over copy. Sign-off checks that it equals
 # the one built from the sizing file.
 update:
 	$(CUTTAP) netlist ref3tap
+	$(CUTTAP) netlist tapmux3
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -43,6 +49,7 @@ test:
 
 signoff:
 	$(MAKE) size
+	$(MAKE) mux
 	$(MAKE) all
 	signoff run signoff/ref3tap.toml
 

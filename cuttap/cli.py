@@ -62,6 +62,32 @@ def command_size(arguments):
     print(f"cuttap: wrote {result.sizing} and {result.netlist}")
 
 
+def command_mux(arguments):
+    from cuttap import mux
+
+    if arguments.inputs is None:
+        raise CuttapError("mux: --inputs: missing")
+    vin = mux.parse_range(arguments.vin, "--vin")
+    vdd = mux.parse_range(arguments.vdd, "--vdd")
+    tmin = mux.parse_number(arguments.tmin, "--tmin")
+    tmax = mux.parse_number(arguments.tmax, "--tmax")
+    try:
+        ron = ladder.parse_resistance(arguments.ron)
+    except CuttapError:
+        raise CuttapError(f"mux: --ron: {arguments.ron!r} must be a positive resistance, such as 5k")
+    leak = mux.parse_number(arguments.leak, "--leak") * 1e-9
+    inputs = mux.parse_number(arguments.inputs, "--inputs")
+    if inputs != int(inputs):
+        raise CuttapError(f"mux: --inputs: must be a whole number, not {arguments.inputs!r}")
+    mux.check(int(inputs), vin, vdd, tmin, tmax, ron, leak)
+    if arguments.jobs is not None and arguments.jobs < 1:
+        raise CuttapError(f"mux: --jobs must be at least 1, not {arguments.jobs}")
+    result = mux.run(arguments.kit, vin, vdd, tmin, tmax, ron, leak, arguments.sizing, arguments.out,
+                     arguments.build, arguments.jobs)
+    print(mux.report(result, ron, leak))
+    print(f"cuttap: wrote {result.sizing} and {result.netlist}")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="cuttap", description="Sizing tool and tile compiler for the three-tap reference.")
     commands = top.add_subparsers(dest="command", required=True)
@@ -81,6 +107,23 @@ def parser():
     size_command.add_argument("--ladder", help="tap voltages of a ladder alone, such as 0.2,1.0,2.0")
     size_command.add_argument("--rtotal", help="total resistance of that ladder, such as 655k")
     size_command.set_defaults(run=command_size)
+
+    mux_command = commands.add_parser("mux", help="size the gates of the tap-select mux and write its sizing file and netlist")
+    mux_command.add_argument("--inputs", help="number of inputs (3)")
+    mux_command.add_argument("--vin", default="0.2:2.0", help="input range in V, low:high (default 0.2:2.0)")
+    mux_command.add_argument("--vdd", default="2.5:5.5", help="supply range in V, low:high (default 2.5:5.5)")
+    mux_command.add_argument("--tmin", default="-40", help="lowest temperature in C (default -40)")
+    mux_command.add_argument("--tmax", default="125", help="highest temperature in C, where leakage is judged (default 125)")
+    mux_command.add_argument("--ron", default="4.5k",
+                             help="target for the worst on-resistance in ohm (default 4.5k, inside the 5 kOhm row)")
+    mux_command.add_argument("--leak", default="0.9",
+                             help="target for the largest leakage into a tap in nA (default 0.9, inside the 1 nA row)")
+    mux_command.add_argument("--kit", default="sky130", help="process kit (default sky130)")
+    mux_command.add_argument("--sizing", help="sizing file to write (default sizing/tapmux3.toml)")
+    mux_command.add_argument("--out", help="netlist to write (default netlist/tapmux3.spice)")
+    mux_command.add_argument("--build", default="build", help="build folder for the sweeps (default build)")
+    mux_command.add_argument("--jobs", type=int, help="ngspice runs at once (default one for each core)")
+    mux_command.set_defaults(run=command_mux)
 
     tile_command = commands.add_parser("tile", help="draw the layout of a sized cell in Magic")
     tile_command.add_argument("cell")

@@ -32,10 +32,20 @@ def full_name(model):
 
 
 def pdk_root():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    """The kit folder from the environment; the tool knows no default."""
+    value = os.environ.get("PDK_ROOT", "")
+    if not value:
+        raise CuttapError("PDK_ROOT: not set; set it to the folder that holds the kit, such as sky130A")
+    root = Path(value).resolve()
     if not root.is_dir():
-        raise CuttapError(f"PDK_ROOT: no folder at {root}")
+        raise CuttapError(f"PDK_ROOT: no folder at {value}")
     return root
+
+
+def environment(kit_name):
+    """Environment of a kit tool, with the PDK_ROOT that the tool resolved."""
+    kit_folder(kit_name)
+    return os.environ | {"PDK_ROOT": str(pdk_root())}
 
 
 def kit_folder(kit):

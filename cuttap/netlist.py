@@ -15,13 +15,54 @@ def _number(value):
 # Devices
 # ------------------------------------------------------------------------------
 
+# Width of a source or drain stripe that the kit's generator draws, in um
+STRIPE = 0.29
+
+# Fingers in one drawn device at most
+MAX_FINGERS = 16
+
+
+def chunks(count):
+    """Finger counts of the drawn devices that share one array."""
+    pieces = -(-count // MAX_FINGERS)
+    base, extra = divmod(count, pieces)
+    return [base + (1 if index < extra else 0) for index in range(pieces)]
+
+
+def junctions(w, fingers, finger):
+    """Drain and source area and perimeter of one finger of a drawn device.
+    Stripes alternate source and drain from the left end, and an inner stripe
+    is shared by the two fingers beside it."""
+    def share(stripe):
+        if stripe in (0, fingers):
+            return STRIPE * w, 2 * (w + STRIPE)
+        return STRIPE * w / 2, w + STRIPE
+
+    left, right = finger - 1, finger
+    source, drain = (left, right) if left % 2 == 0 else (right, left)
+    (drain_area, drain_perimeter), (source_area, source_perimeter) = share(drain), share(source)
+    return {"ad": drain_area, "as": source_area, "pd": drain_perimeter, "ps": source_perimeter}
+
+
+def finger_places(count):
+    """(fingers of its drawn device, finger number) of each column."""
+    places = []
+    for fingers in chunks(count):
+        places += [(fingers, finger) for finger in range(1, fingers + 1)]
+    return places
+
+
 def mosfet_lines(device):
     """Each column is a series stack. Columns share their inner nodes, as the
-    layout draws every stage of a stack as one multi-finger device."""
+    layout draws every stage of a stack as one multi-finger device. Each
+    finger carries the junctions that the layout draws for it."""
     lines, model = [], kit.full_name(device.model)
     nets = device.nets
-    size = f"w={_number(device.w)} l={_number(device.l)}"
+    places = finger_places(device.parallel)
     for column in range(1, device.parallel + 1):
+        geometry = junctions(device.w, *places[column - 1])
+        size = f"w={_number(device.w)} l={_number(device.l)} " + " ".join(
+            f"{key}={_number(round(value, 6))}" for key, value in geometry.items())
         for stage in range(1, device.series + 1):
             source = nets["s"] if stage == 1 else f"{device.name.lower()}_s{stage - 1}"
             drain = nets["d"] if stage == device.series else f"{device.name.lower()}_s{stage}"

@@ -49,7 +49,8 @@ def run(deck, folder, name="run"):
     (folder / ".spiceinit").write_text("\n".join(INIT_LINES) + "\n")
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder.resolve()), "OMP_NUM_THREADS": "1"}
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder.resolve()), "OMP_NUM_THREADS": "1",
+                                "PDK_ROOT": str(kit.pdk_root())}
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                               env=environment, timeout=RUN_SECONDS)

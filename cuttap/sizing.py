@@ -9,7 +9,7 @@ from pathlib import Path
 from cuttap import kit
 from cuttap.errors import input_error
 
-TOP_KEYS   = {"cell", "kit", "pins", "unit", "device"}
+TOP_KEYS   = {"cell", "kit", "pins", "inputs", "unit", "device"}
 UNIT_KEYS  = {"model", "w", "l", "series"}
 MOS_KEYS   = {"name", "model", "unit", "d", "g", "s", "b", "w", "l", "series", "units", "columns"}
 RES_KEYS   = {"name", "model", "unit", "ends", "l", "units", "strings", "taps", "dummies"}
@@ -37,6 +37,7 @@ class Sizing:
     kit:     str
     pins:    list
     devices: list
+    inputs:  list = field(default_factory=list)
 
     def device(self, name):
         for device in self.devices:
@@ -224,4 +225,13 @@ def read(path):
     for pin in pins:
         if pin not in nets:
             raise input_error(path, "pins", f"pin {pin} is on no device")
+
+    # input pins, the rest are outputs or supplies
+    inputs = data.get("inputs", [])
+    if not isinstance(inputs, list) or not all(isinstance(pin, str) for pin in inputs):
+        raise input_error(path, "inputs", "must be a list of pin names")
+    for pin in inputs:
+        if pin not in pins:
+            raise input_error(path, "inputs", f"{pin} is not a pin")
+    sizing.inputs = inputs
     return sizing

@@ -155,8 +155,9 @@ Each was checked against the design as it stands, with the result below.
      - The mux bench must hold 10 pF on out and give the time for which any
        tap is more than 1 % off after a select change. The datasheet states
        it beside the largest pin capacitance.
-     - not built yet; the rule stands in the pending row of tapmux3;
-       studies/select_change.sp, run by hand
+     - select bench on ref3tap and tapmux3 with 10 pF on out, project row
+       select_recovery, a stretch row while it is missed at ss_rhigh
+       (section 7, row 6); studies/select_change.sp, run by hand
    * - 3
      - cuttap check with a corner grid prints figures without a verdict, so
        a tempco of 200 ppm/°C gives no failure.
@@ -406,3 +407,91 @@ written netlist with seeds 1 to 200 in ngspice gave 0.558 %, and
 ``signoff sim signoff/ref3tap.toml dcop --corner tt --samples 300`` on the
 extraction of a clean clone of commit f7a9209 gave 0.551 %. The estimate
 lies 5 % and 7 % above them.
+
+7 Mux
+-----
+
+The cases below were found while tapmux3, its sizing command and its benches
+were built. None changes the architecture. The figures come from the runs
+named in each row, on the sizes of sizing/tapmux3.toml (9 NMOS and 16 PMOS
+fingers of 5 µm at L 0.5 µm) unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A test current of 1 µA in mux_ron moves the point it measures. On the
+       first sizes (6 NMOS fingers) at ss, 2.5 V, −40 °C the schematic gave
+       5.064 kΩ with 1 µA, 4.996 kΩ with 0.1 µA and 4.975 kΩ with 10 nA, so
+       1 µA read 1.8 % high, past the 5 kΩ row where the gate met it.
+     - medium
+     - The bench draws 0.1 µA, 0.4 % above the small-signal value there.
+     - mux proof in tests/test_mux_proof.py (5 %)
+   * - 2
+     - The first gate sweeps measured a finger with its drain 10 mV above
+       and 10 mV below the input. Below the input the drain acts as the
+       source and the gate sees 10 mV more drive, so the conductance read
+       2.3 % high (54.77 kΩ against 56.06 kΩ for one 5 µm pair at ss,
+       2.5 V, −40 °C, 1.35 V, in one ngspice operating point).
+     - medium
+     - The drain is held 1 mV above the input and at the input, with the
+       source on the input as in the cell, and the difference is taken, so
+       the drain junction drops out. The prediction then lies 0.5 % below
+       the bench (4.410 kΩ against 4.430 kΩ).
+     - mux proof in tests/test_mux_proof.py
+   * - 3
+     - Without drain and source areas the netlist leaks only through the
+       channel. One pair of 40 µm at sf, 5.5 V, 125 °C leaked 0.34 nA into
+       a 0.2 V tap without them and 0.59 nA from a 2.0 V tap with the areas
+       of the drawn stripes, so a schematic sizing would miss the row that
+       the extraction judges.
+     - medium
+     - The netlister gives every MOS finger the areas and perimeters that
+       the generator draws (0.29 µm stripes, inner stripes shared), and the
+       gate sweeps use the same figures. The largest leakage is predicted at
+       0.744 nA, and the bench on the written netlist gives 0.725 nA, as
+       does the extraction.
+     - mux proof in tests/test_mux_proof.py (20 %); mux_off_leakage row
+   * - 4
+     - On the extraction the select bench read 250 µs, the whole window, for
+       the change from 01 to 00 at four corners, where the schematic read
+       17 µs. The trapezoidal rule rang from step to step at the 0.5 µs
+       step: vref_0p2 alternated between 0.1957 V and 0.2019 V for the
+       whole window, while an operating point at code 00 put it at 0.1988 V.
+     - high
+     - The bench integrates by Gear. On the same extraction at tt the
+       change from 01 to 00 then takes 18.1 µs and the worst change
+       96.2 µs.
+     - select bench
+   * - 5
+     - At L 0.5 µm the gate contacts sit 0.4 µm from the stripes, and the
+       router needs 0.6 µm between lanes of two nets, so the first tile of
+       tapmux3 stopped with "lanes of out and on0 are 79 units apart".
+     - low
+     - A metal 1 bar joins the gate contacts above the stripes and gives
+       the gate one lane right of the last stripe, only where the contacts
+       are too close. The reference's devices keep their lanes.
+     - drc and lvs of tapmux3 in sign-off
+   * - 6
+     - The change from 00 to 10 dumps the 10 pF pin, charged to 0.2 V, onto
+       vref_2p0. The output mirrors then recharge the pin through the
+       ladder, with a time constant of about R3 × 10 pF (30 units of about
+       63 kΩ, so 19 µs at tt), and the 1 % band of a 1.8 V step takes
+       about 4.5 of them, 85 µs by hand before C1 on the middle tap slows it
+       further. On the extraction the select bench gave 96.9 µs at tt,
+       112.0 µs at ss_rhigh, 81.5 µs at ff_rlow, 96.5 µs at sf and 96.9 µs
+       at fs against the 100 µs of the project row. A capacitor on the top
+       tap does not help: it shrinks the dip but slows the recovery more.
+     - medium
+     - None in the mux. The reference must drive its top tap harder, with
+       more output current into a lower R3 or with a buffer, which changes
+       the architecture and belongs to the work on the reference. Until
+       then the row is a stretch row and the miss is listed.
+     - select bench; row select_recovery (stretch); pending row
+       cuttap:miss:select_recovery

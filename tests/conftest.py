@@ -76,4 +76,6 @@ LIMITS = {
     "denominator":     0.05,
     "drains":          0.05,
     "pelgrom":         0.35,
+    "mux_ron":         0.05,
+    "mux_leak":        0.20,
 }

@@ -11,6 +11,7 @@ import pytest
 import conftest
 from conftest import CASES, ROOT
 from cuttap import netlist, sizing
+from cuttap.errors import CuttapError
 
 SMALL = CASES / "sizing_small.toml"
 
@@ -141,3 +142,38 @@ def test_command_stops_with_file_and_key(tmp_path):
     assert done.returncode == 2
     assert str(path) in done.stderr and "kit" in done.stderr
     assert not (tmp_path / "out.spice").exists()
+
+
+# ------------------------------------------------------------------------------
+# Junctions of the drawn fingers
+# ------------------------------------------------------------------------------
+# Magic's extraction of the first layout gave ad 1.16, pd 8.58 for the end
+# stripe and 0.58, 4.29 for an inner one of a 4 um pfet finger.
+
+@pytest.mark.parametrize("fingers, finger, expected", [
+    (1, 1, {"ad": 1.16, "as": 1.16, "pd": 8.58, "ps": 8.58}),
+    (4, 1, {"ad": 0.58, "as": 1.16, "pd": 4.29, "ps": 8.58}),
+    (4, 2, {"ad": 0.58, "as": 0.58, "pd": 4.29, "ps": 4.29}),
+    (4, 4, {"ad": 0.58, "as": 1.16, "pd": 4.29, "ps": 8.58}),
+    (3, 3, {"ad": 1.16, "as": 0.58, "pd": 8.58, "ps": 4.29}),
+])
+def test_finger_junctions(fingers, finger, expected):
+    geometry = netlist.junctions(4.0, fingers, finger)
+    assert geometry == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("count, pieces", [(1, [1]), (16, [16]), (17, [9, 8]), (64, [16, 16, 16, 16]), (33, [11, 11, 11])])
+def test_fingers_split_into_drawn_devices(count, pieces):
+    assert netlist.chunks(count) == pieces
+
+
+def test_drain_area_of_a_device_adds_up():
+    places = netlist.finger_places(6)
+    total = sum(netlist.junctions(5.0, *place)["ad"] for place in places)
+    assert total == pytest.approx(3 * 0.29 * 5.0)
+
+
+def test_input_pins_must_be_pins(tmp_path):
+    path = write_case(tmp_path, 'kit  = "sky130"', 'kit  = "sky130"\ninputs = ["nowhere"]')
+    with pytest.raises(CuttapError, match="inputs"):
+        sizing.read(path)

@@ -2,7 +2,6 @@
 # magic.py          Magic Tcl writers and batch runs
 # ==============================================================================
 
-import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -57,7 +56,13 @@ def generate_script(parts, folder):
     return "\n".join(lines)
 
 
-def top_script(cell, layout, folder, gds, lef):
+def port_class(net, inputs):
+    if net in ("vdd", "vss"):
+        return "power" if net == "vdd" else "ground", "inout"
+    return "signal", "input" if net in inputs else "output"
+
+
+def top_script(cell, layout, folder, gds, lef, inputs=()):
     lines = [
         "# " + "=" * 78,
         f"# {cell}.tcl          placement, routing and views of {cell}",
@@ -83,8 +88,9 @@ def top_script(cell, layout, folder, gds, lef):
         lines.append(f"box values {rect.x1} {rect.y1} {rect.x2} {rect.y2}")
         lines.append(f"label {net} FreeSans 0 0 0 0 c metal4")
         lines.append(f"port {net} make {index}")
-        lines.append(f"port {net} use {'power' if net == 'vdd' else 'ground' if net == 'vss' else 'signal'}")
-        lines.append(f"port {net} class {'inout' if net in ('vdd', 'vss') else 'output'}")
+        use, direction = port_class(net, inputs)
+        lines.append(f"port {net} use {use}")
+        lines.append(f"port {net} class {direction}")
 
     lines += [
         "",
@@ -115,7 +121,7 @@ def run(script, folder, kit_name, log_name):
     try:
         done = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
                               cwd=folder, capture_output=True, text=True, timeout=RUN_LIMIT_SECONDS,
-                              env=os.environ | {"HOME": str(folder)})
+                              env=kit.environment(kit_name) | {"HOME": str(folder)})
     except subprocess.TimeoutExpired:
         raise CuttapError(f"magic: {script.name} ran past {RUN_LIMIT_SECONDS} s")
     log.write_text(done.stdout + done.stderr)

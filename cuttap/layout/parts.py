@@ -7,14 +7,16 @@ from dataclasses import dataclass, field
 from cuttap import kit
 from cuttap.errors import CuttapError
 from cuttap.layout.magfile import Rect, bounds
-from cuttap.netlist import resistor_nodes
-
-MAX_FINGERS = 16
+from cuttap.netlist import chunks, resistor_nodes
 
 # Pads in Magic units of 5 nm
 VIA1      = 52
 PAD_LONG  = 68
 PAD_SHORT = 52
+
+# Least distance between metal2 lanes of two nets, and metal1 spacing
+LANE_PITCH = 120
+METAL1_GAP = 28
 
 
 @dataclass
@@ -51,18 +53,12 @@ class Part:
 # Parts from the sizing file
 # ------------------------------------------------------------------------------
 
-def _chunks(count):
-    pieces = -(-count // MAX_FINGERS)
-    base, extra = divmod(count, pieces)
-    return [base + (1 if index < extra else 0) for index in range(pieces)]
-
-
 def mosfet_parts(device):
     parts = []
     for stage in range(1, device.series + 1):
         source = device.nets["s"] if stage == 1 else f"{device.name.lower()}_s{stage - 1}"
         drain = device.nets["d"] if stage == device.series else f"{device.name.lower()}_s{stage}"
-        for index, fingers in enumerate(_chunks(device.parallel), 1):
+        for index, fingers in enumerate(chunks(device.parallel), 1):
             name = device.name
             if device.series > 1:
                 name += f"_s{stage}"
@@ -178,18 +174,36 @@ def mosfet_pins(part, layers):
     if len(stripes) != part.params["nf"] + 1 or len(gates) != part.params["nf"]:
         raise CuttapError(f"layout: part {part.name}: expected {part.params['nf']} fingers")
 
-    pins = []
+    pins, paint = [], []
     for index, stripe in enumerate(stripes):
         island = _over(metal, stripe, "diffusion contact", part)
         net = part.nets["s"] if index % 2 == 0 else part.nets["d"]
         pins.append(Pin(net, stripe.xc, island.y2 - PAD_LONG // 2, "m1y"))
-    for gate in gates:
-        island = _over(metal, gate, "gate contact", part)
-        pins.append(Pin(part.nets["g"], gate.xc, island.yc, "m1x"))
+    contacts = [_over(metal, gate, "gate contact", part) for gate in gates]
+    if min(abs(gate.xc - stripe.xc) for gate in gates for stripe in stripes) >= LANE_PITCH:
+        pins += [Pin(part.nets["g"], gate.xc, island.yc, "m1x") for gate, island in zip(gates, contacts)]
+    else:
+        bar = _gate_bar(part, metal, contacts, stripes)
+        paint.append(("metal1", bar))
+        pins.append(Pin(part.nets["g"], bar.x2 - PAD_LONG // 2, bar.yc, "m1x"))
     left = min(rings, key=lambda rect: rect.x1)
     island = _over(metal, left, "guard ring side", part)
     pins.append(Pin(part.nets["b"], island.xc, island.y2 - PAD_LONG // 2, "m1y"))
-    return pins
+    return pins, paint
+
+
+def _gate_bar(part, metal, contacts, stripes):
+    """Short gates leave no room for a lane between the stripe lanes, so a
+    metal1 bar joins the gate contacts and ends right of the last stripe,
+    where the gate gets one lane."""
+    lane = max(stripe.xc for stripe in stripes) + LANE_PITCH + 20
+    bar = Rect(min(island.x1 for island in contacts), min(island.y1 for island in contacts),
+               lane + PAD_LONG // 2, max(island.y2 for island in contacts))
+    near = Rect(bar.x1 - METAL1_GAP, bar.y1 - METAL1_GAP, bar.x2 + METAL1_GAP, bar.y2 + METAL1_GAP)
+    for island in metal:
+        if island not in contacts and _touch(island, near):
+            raise CuttapError(f"layout: part {part.name}: no room for the gate bar beside {island}")
+    return bar
 
 
 def resistor_pins(part, layers):
@@ -241,7 +255,7 @@ def capacitor_pins(part, layers):
 def attach(part, cell, layers):
     part.cell = cell
     if part.kind == "mosfet":
-        part.pins, part.paint = mosfet_pins(part, layers), []
+        part.pins, part.paint = mosfet_pins(part, layers)
     elif part.kind == "resistor":
         part.pins, part.paint = resistor_pins(part, layers)
     else:

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 
 from cuttap.errors import CuttapError
 from cuttap.layout.magfile import Rect
-from cuttap.layout.parts import PAD_LONG, PAD_SHORT, VIA1
+from cuttap.layout.parts import LANE_PITCH, PAD_LONG, PAD_SHORT, VIA1
 
 # Magic units of 5 nm
 PART_GAP     = 500
@@ -18,7 +18,7 @@ TRACK_PITCH  = 160
 TRACK_WIDTH  = 80
 TRACK_GAP    = 200
 STUB_WIDTH   = 60
-STUB_PITCH   = 120
+STUB_PITCH   = LANE_PITCH
 VIA2         = 56
 VIA3         = 64
 SPINE_PITCH  = 160

@@ -6,7 +6,7 @@ import re
 import shutil
 from pathlib import Path
 
-from cuttap import netlist
+from cuttap import kit, netlist
 from cuttap.errors import CuttapError
 from cuttap.layout import magfile, magic, parts as partlib, route
 
@@ -15,6 +15,8 @@ ROW_WIDTHS_UM = range(200, 801, 20)
 
 
 def build(sizing, build_root="build", row_widths_um=ROW_WIDTHS_UM, log=print):
+    # The kit first, so that a missing PDK_ROOT stops before any run.
+    kit.magic_rc(sizing.kit)
     build_root = Path(build_root)
     # Magic loads a cell of the same name from the folder before it draws,
     # so an old top cell would stay under the new one. Start empty.
@@ -45,7 +47,7 @@ def build(sizing, build_root="build", row_widths_um=ROW_WIDTHS_UM, log=print):
     widths = [int(round(width / magfile.UNIT_UM)) for width in row_widths_um]
     layout = route.smallest(parts, sizing.pins, widths)
     script = folder / f"{sizing.cell}.tcl"
-    script.write_text(magic.top_script(sizing.cell, layout, folder, gds, lef))
+    script.write_text(magic.top_script(sizing.cell, layout, folder, gds, lef, sizing.inputs))
     width = layout.box.x2 * magfile.UNIT_UM
     height = layout.box.y2 * magfile.UNIT_UM
     log(f"cuttap: {len(layout.placed)} parts in {len(layout.channels)} rows, {width:.1f} x {height:.1f} um")

@@ -1,0 +1,92 @@
+# ==============================================================================
+# test_kit.py          kit folder from PDK_ROOT and the tools given it
+# ==============================================================================
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from conftest import ROOT
+from cuttap import kit, ngspice
+from cuttap.errors import CuttapError
+from cuttap.layout import magic
+
+COMMANDS = {
+    "size": ["size", "specs/ref3tap.toml", "--sizing", "{tmp}/out.toml", "--out", "{tmp}/out.spice", "--build", "{tmp}/build"],
+    "tile": ["tile", "ref3tap", "--build", "{tmp}/build"],
+    "mux":  ["mux", "--inputs", "3", "--sizing", "{tmp}/out.toml", "--out", "{tmp}/out.spice", "--build", "{tmp}/build"],
+}
+
+
+def environment_with(root, tmp_path):
+    environment = os.environ.copy()
+    if root == "unset":
+        environment.pop("PDK_ROOT", None)
+    elif root == "empty":
+        environment["PDK_ROOT"] = ""
+    elif root == "missing":
+        environment["PDK_ROOT"] = str(tmp_path / "nowhere")
+    else:
+        (tmp_path / "bare").mkdir()
+        environment["PDK_ROOT"] = str(tmp_path / "bare")
+    return environment
+
+
+@pytest.mark.parametrize("command", sorted(COMMANDS))
+@pytest.mark.parametrize("root", ["unset", "empty", "missing", "no kit"])
+def test_command_stops_at_once_without_the_kit(tmp_path, command, root):
+    arguments = [item.format(tmp=tmp_path) for item in COMMANDS[command]]
+    done = subprocess.run([sys.executable, "-m", "cuttap", *arguments], cwd=ROOT, capture_output=True,
+                          text=True, env=environment_with(root, tmp_path), timeout=120)
+    assert done.returncode == 2
+    assert "PDK_ROOT" in done.stderr and "Traceback" not in done.stderr
+    assert not (tmp_path / "build").exists() and not (tmp_path / "out.toml").exists()
+
+
+def test_no_folder_of_a_machine_in_the_package():
+    for path in (ROOT / "cuttap").rglob("*.py"):
+        assert "/opt/" not in path.read_text(), path
+
+
+def test_resolved_root_goes_to_ngspice(tmp_path, monkeypatch):
+    link = tmp_path / "kits"
+    link.symlink_to(kit.pdk_root())
+    monkeypatch.setenv("PDK_ROOT", str(link))
+    seen = {}
+
+    def fake_run(command, **options):
+        seen.update(options["env"])
+        raise CuttapError("stopped after the environment was seen")
+
+    monkeypatch.setattr(ngspice.subprocess, "run", fake_run)
+    with pytest.raises(CuttapError, match="stopped"):
+        ngspice.run("* empty\n.end\n", tmp_path / "run")
+    assert seen["PDK_ROOT"] == str(Path(link).resolve())
+
+
+def test_resolved_root_goes_to_magic(tmp_path, monkeypatch):
+    link = tmp_path / "kits"
+    link.symlink_to(kit.pdk_root())
+    monkeypatch.setenv("PDK_ROOT", str(link))
+    seen = {}
+
+    def fake_run(command, **options):
+        seen.update(options["env"])
+        seen["rcfile"] = command[command.index("-rcfile") + 1]
+        raise CuttapError("stopped after the environment was seen")
+
+    monkeypatch.setattr(magic.subprocess, "run", fake_run)
+    script = tmp_path / "empty.tcl"
+    script.write_text("quit -noprompt\n")
+    with pytest.raises(CuttapError, match="stopped"):
+        magic.run(script, tmp_path, "sky130", "empty.log")
+    assert seen["PDK_ROOT"] == str(Path(link).resolve())
+    assert seen["rcfile"].startswith(seen["PDK_ROOT"])
+
+
+def test_unknown_kit_is_refused():
+    with pytest.raises(CuttapError, match="nokit"):
+        kit.kit_folder("nokit")

@@ -4,6 +4,16 @@
 
 `cuttap` sizes, netlists and lays out ref3tap, a three-tap current-mode CMOS voltage reference on SKY130 after the weak-inversion reference paper (Xia, Xie and Sun, "A CMOS Voltage Reference Based on VGS and ΔVGS in the Weak Inversion Region", section 2). A PTAT current from ΔVGS of M3/M4 across R1 and a CTAT current from VGS of M6 across R2 are mirrored by M10 and M9 into a tapped ladder R3. The taps give 0.2 V, 1.0 V and 2.0 V from a supply of 2.5 V to 5.5 V. C1 (3 pF) filters the 1.0 V tap, and C2 (about 1 pF) on the drain of M6 is the dominant pole of the CTAT loop, which oscillates without it. The devices are nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po_0p69 units and cap_mim_m3_1.
 
+tapmux3 routes one of the three taps to a test or ADC pin. Each of its three gates is an nfet_g5v0d10v5 and a pfet_g5v0d10v5 in parallel, with the NMOS body on vss and the PMOS body on vdd, and a decoder of inverters and three-input NAND gates drawn from the same devices gives each gate a true and a complement drive at vdd levels. The pins are listed below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | the rails of ref3tap |
+| in0, in1, in2 | input | taps of 0.2 V, 1.0 V and 2.0 V |
+| sel1, sel0 | input | code 00 selects in0, 01 in1 and 10 in2; 11 opens every gate |
+| en | input | low opens every gate |
+| out | output | the selected tap, to the pin |
+
 The user's specification in `specs/ref3tap.toml` gives the tap voltages, the supply and temperature ranges and the device choices. `cuttap size` characterises the kit's devices in ngspice, solves Eq. 21 of the paper for the zero-TC ratio, chooses the unit counts and writes `sizing/ref3tap.toml` and `netlist/ref3tap.spice`. The netlister and the tile compiler read only the sizing file, so the schematic and the layout always describe the same circuit. The layout is drawn by the kit's Magic device generators, placed in rows and routed by the tool in metal 2 to 4.
 
 ## 2 Use
@@ -11,11 +21,11 @@ The user's specification in `specs/ref3tap.toml` gives the tap voltages, the sup
 Two commands cover a fresh machine, run from the project's root:
 
 ```
-make signoff     # size ref3tap from specs/ref3tap.toml, build its views, sign off
+make signoff     # size ref3tap and tapmux3, build their views, sign off
 make test        # the tool's own tests
 ```
 
-`make signoff` runs `cuttap size specs/ref3tap.toml`, which rewrites the committed sizing file and netlist, builds `build/netlist/ref3tap.spice` and `build/gds/ref3tap.gds` from the sizing file and runs `signoff run signoff/ref3tap.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+`make signoff` runs `cuttap size specs/ref3tap.toml` and `cuttap mux --inputs 3 --vin 0.2:2.0 --vdd 2.5:5.5 --tmax 125`, which rewrite the committed sizing files and netlists, builds the netlists and layouts of both cells under build/ from the sizing files and runs `signoff run signoff/ref3tap.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 The machine must provide the tools below. `.ci/run` checks for each and installs pytest where it is missing.
 
@@ -26,7 +36,7 @@ The machine must provide the tools below. `.ci/run` checks for each and installs
 | ngspice | benches and the tests of their arithmetic |
 | netgen, KLayout | called by `signoff` |
 | Python 3.11 and pytest | the tool and its tests |
-| PDK_ROOT | the sky130A kit |
+| PDK_ROOT | the folder that holds sky130A; every command that needs the kit stops with a message that names PDK_ROOT where it is unset or holds no kit, and hands the folder it resolved to Magic and ngspice |
 
 ## 3 Commands
 
@@ -36,10 +46,11 @@ The commands below are built. `python3 -m cuttap` runs them from the project's r
 |---|---|---|
 | `cuttap size specs/ref3tap.toml [--jobs N]` | specs/ref3tap.toml, the kit's models | sizing/ref3tap.toml, netlist/ref3tap.spice, sweeps under build/size/ |
 | `cuttap size --ladder 0.2,1.0,2.0 --rtotal 655k` | the command line | prints r1, r2 and r3 |
-| `cuttap netlist ref3tap [--out FILE]` | sizing/ref3tap.toml | netlist/ref3tap.spice |
-| `cuttap tile ref3tap [--build DIR]` | sizing/ref3tap.toml | build/gds/ref3tap.gds, build/lef/ref3tap.lef |
+| `cuttap mux --inputs 3 --vin 0.2:2.0 --vdd 2.5:5.5 --tmax 125 [--tmin -40] [--ron 4.5k] [--leak 0.9] [--jobs N]` | the command line, the kit's models | sizing/tapmux3.toml, netlist/tapmux3.spice, sweeps under build/mux/ |
+| `cuttap netlist CELL [--out FILE]` | sizing/CELL.toml | netlist/CELL.spice |
+| `cuttap tile CELL [--build DIR]` | sizing/CELL.toml | build/gds/CELL.gds, build/lef/CELL.lef |
 
-`make size` runs `cuttap size` on the default specification and rewrites the committed sizing file and netlist. `make all` builds the netlist and the layout under build/. `make update` rewrites the committed netlist, which sign-off compares with the built one. A wrong or missing input stops a command with exit status 2 and a message that names the file, the key and the reason. A kit that is not on the machine is refused, and so is an ngspice run that fails.
+`make size` runs `cuttap size` on the default specification and `make mux` runs `cuttap mux` with the arguments above, and each rewrites its committed sizing file and netlist. `make all` builds the netlist and the layout under build/. `make update` rewrites the committed netlist, which sign-off compares with the built one. A wrong or missing input stops a command with exit status 2 and a message that names the file, the key and the reason. A kit that is not on the machine is refused, and so is an ngspice run that fails. `cuttap mux` names the argument that it can't use (a range such as `--vin 2.0:0.2` or `--vdd 5.5` without its second end, a letter in a number, an input count other than 3) and writes nothing.
 
 The ladder command splits a total resistance at the tap voltages, from the bottom of the ladder up. On the paper's targets it prints 65.5, 262.0 and 327.5 kΩ, against the published 65, 255 and 335 kΩ.
 
@@ -144,7 +155,7 @@ l      = 25.0
 units  = 2
 ```
 
-The keys are listed below. Sizes are in µm.
+The keys are listed below. Sizes are in µm. A list `inputs` at the top names the pins that the LEF marks as inputs (tapmux3 lists in0 to in2, sel0, sel1 and en); the other pins are outputs, and vdd and vss are supplies.
 
 | Key | Device | Meaning |
 |---|---|---|
@@ -161,9 +172,11 @@ The keys are listed below. Sizes are in µm.
 | dummies | resistor | dummy units at each end of the array, tied to vss (default 1) |
 | top, bottom, units | MIM | plate nets and the number of units in parallel |
 
-The netlister writes each unit as an instance of its own and never uses m=. The columns of a stack share their inner nodes, because the layout draws each stage of a stack as one multi-finger device.
+The netlister writes each unit as an instance of its own and never uses m=. The columns of a stack share their inner nodes, because the layout draws each stage of a stack as one multi-finger device. Each MOS finger carries the drain and source area and perimeter that the generator draws for it: stripes of 0.29 µm, with an inner stripe shared by the two fingers beside it, so the schematic leaks at 125 °C as the layout does.
 
 ## 6 Sizing method
+
+### 6.1 Reference
 
 `cuttap size` sweeps the kit's devices at the sizes of the design, at typical and the nominal supply, over the specification's temperatures. Each ngspice run has its own folder under build/size/ and one thread, every sweep has a fixed count of points, and the runs go to a process pool of one worker per core. One run steps through a group of temperatures itself, because loading the kit's models takes longer than the sweeps of one temperature. The sweeps are listed below.
 
@@ -200,9 +213,28 @@ The figures below come from `cuttap size specs/ref3tap.toml` at commit 840d720, 
 
 The solver chose R1 of two strings of 6 units, R2 of 19 units, R3 of 30 units (taps at 3 and 15), M9 of 4 columns and M10 of 7 columns. These are the sizes that were drawn by hand for the first layout. Three choices meet both tolerances, and this one has the least drawn area. The written netlist gives 1.9872 V on vref_2p0 in an ngspice operating point at tt, against the predicted 1.9871 V. The swept search of doc/ratio_sweep.md, run at the same commit (26 ngspice runs in 35.3 s on 8 cores), puts the least box temperature coefficient at a ratio of 0.0917 (74.6 ppm/°C on the schematic at tt) and zero slope at 27 °C at 0.0977. The Eq. 21 ratio lies 1.5 % below the first and 7.6 % below the second.
 
+### 6.2 Gates of the mux
+
+`cuttap mux` sweeps one finger of nfet_g5v0d10v5 and one of pfet_g5v0d10v5, 5 µm wide, at each gate length of 0.5, 0.6, 0.8 and 1.0 µm, at the five process corners (tt, ss, ff, sf, fs), both ends of `--vdd` and both `--tmin` and `--tmax`: 20 ngspice runs. In each run the input steps over `--vin` in 36 steps with the gate on at the rails, and the conductance of a finger is the change of its current when its drain moves 1 mV above the input, with its source on the input as in the cell, so the drain junction drops out. At `--tmax` each finger is also held open, once for each tap with out at the far end of the input range (0.2 V against 2.0 V, 1.0 V against both ends, 2.0 V against 0.2 V), and its current into the tap is read with the junctions that the layout draws. A gate of kn NMOS and kp PMOS fingers is then the sum of its fingers, because the netlist writes each finger as its own instance.
+
+The taps are high-impedance (up to about 1.3 MΩ), so the choice weighs leakage first, on-resistance second and gate area last. Every pair of lengths and every count from 1 to 16 fingers of each device is tried. A gate is kept when its largest leakage over every corner, supply and tap is at most `--leak` and its worst on-resistance over every corner, supply, temperature and input is at most `--ron`, and among those the least gate area wins, because the charge that a gate puts on the taps at a select change grows with W × L. Where none meets both, the least on-resistance among those that meet the leakage is written with a warning. The defaults of 4.5 kΩ and 0.9 nA lie 10 % inside the specification's 5 kΩ and 1 nA, to leave room for the wiring of the extraction, the test current of the bench and the grid of the input. The decoder's devices are fixed: NMOS of W 1 µm and PMOS of W 2 µm, both at L 0.5 µm.
+
+`make mux` chose 9 NMOS and 16 PMOS fingers of 5 µm at L 0.5 µm, 62.5 µm² of gate for each input, in 20 ngspice runs of 15.6 s on 8 cores. Its worst figures at each supply and temperature are given below.
+
+| Supply | Temperature | Worst on-resistance | Where |
+|---|---|---|---|
+| 2.5 V | −40 °C | 4.410 kΩ | ss, input 1.35 V |
+| 2.5 V | 125 °C | 0.475 kΩ | ss, input 1.45 V |
+| 5.5 V | −40 °C | 0.040 kΩ | ss, input 1.80 V |
+| 5.5 V | 125 °C | 0.065 kΩ | ss, input 1.60 V |
+
+The largest leakage into a tap is 0.642 nA at 2.5 V and 0.744 nA at 5.5 V, both at sf and 125 °C, from the 2.0 V tap with out at 0.2 V and from the 0.2 V tap with out at 2.0 V. Both devices are weakly on near an input of 1.3 V at 2.5 V, and the PMOS count sits at its bound of 16 fingers, the largest device that the layout draws as one part.
+
 ## 7 Layout
 
-Each device stage is drawn once by the kit's generator with a guard ring and placed in rows, NMOS first, then PMOS, then the resistor arrays and the MIM units. The row width is the one between 200 µm and 800 µm that gives the least bounding area. Every terminal rises in metal 2 to a metal 3 track of its net in the channel above its row. A net that reaches more than one channel, and every pin, gets a metal 4 spine on the right that joins its tracks, and the pins are labelled on their spines. Each resistor array has one dummy unit at each end with both heads on vss, and its units are joined in series by metal 1 at alternate ends.
+Each device stage is drawn once by the kit's generator with a guard ring and placed in rows, NMOS first, then PMOS, then the resistor arrays and the MIM units. The row width is the one between 200 µm and 800 µm that gives the least bounding area. Every terminal rises in metal 2 to a metal 3 track of its net in the channel above its row. A net that reaches more than one channel, and every pin, gets a metal 4 spine on the right that joins its tracks, and the pins are labelled on their spines. Each resistor array has one dummy unit at each end with both heads on vss, and its units are joined in series by metal 1 at alternate ends. A gate shorter than about 0.9 µm leaves no room for a metal 2 lane between the lanes of its stripes, so a metal 1 bar joins its gate contacts above the stripes and carries one gate lane right of the last stripe.
+
+tapmux3 is drawn by the same compiler from sizing/tapmux3.toml: one row of NMOS parts and one of PMOS parts, 144.1 µm × 50.5 µm (7272 µm² in sign-off), with the nine pins on metal 4 spines.
 
 The first layout does not yet place M3/M4 and M9/M10 in common-centroid, nor dummy transistors at the ends of the arrays. Both stand in the pending list.
 
@@ -212,7 +244,9 @@ The benches are plain ngspice decks in benches/. `signoff` runs them on the extr
 
 The project adds two rows of its own to the specification. tap_accuracy holds tap_error_pct to 2 % at tt. ctat_stability holds the peak-to-peak of r2t, printed by the stability bench over the last 50 µs of a 200 µs power-up, to 1 mV at every corner at 5.5 V, where the review of C2 found the least phase margin, because the loop through M6 and M8 oscillates without C2. Four planted faults are patches under tests/faults/ that `signoff` applies to a copy: ladder_short joins two taps in the layout and must fail LVS, resistor_spacing draws a resistor body 0.2 µm from an array and must fail DRC, c2_removed takes C2 out of the sizing file and must fail ctat_stability, and kt_sign flips the sign of KT in the solver, so the ratio test must fail with the solver's fixed message.
 
-The tool's own figures, which sign-off does not simulate again, are held against a second source by the tests in tests/test_proof.py, run by `make test` and in CI. The table below gives each comparison and its limit.
+Three benches judge tapmux3. mux_ron holds a copy of the cell for each selected input, sweeps that input from 0.2 V to 2.0 V in 0.05 V steps with the other inputs at their tap voltages, draws 0.1 µA from out and prints ron_kohm, the worst drop divided by the test current over every input and point, with the worst of each input and the input voltage of the worst. 1 µA would move the worst point by 1.4 % at ss, 2.5 V, −40 °C. A drop that is not positive or exceeds 500 kΩ times the test current comes from an open or wrongly decoded gate and prints every figure as failed. mux_leak holds four copies with every gate open, two by en low and two by code 11, each with out held at 2.0 V or 0.2 V and the taps on their own sources, and prints ileak_na, the largest current magnitude through a tap source. Three more copies with one gate on must carry more than 1 µA, so an out that reaches nothing can't pass as a cell without leakage. The select bench joins ref3tap and tapmux3 with 10 pF on out. From the operating point with code 10, the select steps every 250 µs through 01, 00, 10, 00, 01 and 10, and select_recovery_us is the longest time after a change for which any tap is more than 1 % off its value before the first change. It integrates by Gear, because the trapezoidal rule rings from step to step on the stiff nets of the extraction at its 0.5 µs step. The arithmetic of mux_ron and mux_leak is tested on behavioural stand-ins in tests/test_mux_benches.py, with known peaks at the ends and inside the range, 5.01 kΩ and 1.01 nA just past the rows, wrongly decoded gates, an out that reaches nothing and a missing pin. The project row select_recovery holds the select figure to 100 µs at every corner at 3.3 V. It is a stretch row for now, because it is not met at ss_rhigh (section 9). A fifth planted fault, decoder_overlap, decodes code 00 onto in1 as well as in0 in a copy of the tool, and the decoder test of tests/test_mux.py must fail.
+
+The tool's own figures, which sign-off does not simulate again, are held against a second source by the tests in tests/test_proof.py and tests/test_mux_proof.py, run by `make test` and in CI. The table below gives each comparison and its limit.
 
 | Figure of the tool | Second source | Limit |
 |---|---|---|
@@ -222,6 +256,9 @@ The tool's own figures, which sign-off does not simulate again, are held against
 | denominator of Eq. 21 | T0 times the slope of VGS6 measured along the bias law | 5 % |
 | Pelgrom estimate of σ/mean on vref_1p0 | 30 mismatch samples (seeds 1 to 30) of the written netlist in ngspice at tt | 35 % |
 | r1, r2 and r3 of the paper's ladder | 65, 255 and 335 kΩ of the paper's Table 1 | 3 % |
+| committed sizing file of tapmux3 | the file that `cuttap mux` writes with the arguments of `make mux` | equal |
+| worst on-resistance of the mux at 2.5 V, −40 °C | ron_kohm of the mux_ron bench on the written netlist at the corner of the worst | 5 % |
+| largest leakage of the mux | ileak_na of the mux_leak bench on the written netlist at the corner, supply and temperature of the largest | 20 % |
 
 The Pelgrom limit allows for the spread of a σ from 30 samples (about 13 %) and still rejects an estimate that is half or twice the measured one. The comparisons themselves are tested just inside and just past each limit, and with garbled figures. The arithmetic of the swept search (box temperature coefficient, slope, the least and zero-slope ratios in both orders of the steps, and its check of each solution) is tested on hand-made curves in tests/test_ratio_sweep.py. The solver is tested on hand-made device tables whose PTAT current, Eq. 21 ratio and branch currents are worked out by hand in the test, and a threshold that rises with temperature must stop it with its fixed message.
 
