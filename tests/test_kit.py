@@ -51,40 +51,43 @@ def test_no_folder_of_a_machine_in_the_package():
         assert "/opt/" not in path.read_text(), path
 
 
-def test_resolved_root_goes_to_ngspice(tmp_path, monkeypatch):
+@pytest.fixture
+def linked_root(tmp_path, monkeypatch):
+    """PDK_ROOT through a link, and the folder it resolves to."""
     link = tmp_path / "kits"
     link.symlink_to(kit.pdk_root())
     monkeypatch.setenv("PDK_ROOT", str(link))
+    return str(Path(link).resolve())
+
+
+def watch(module, monkeypatch):
+    """The command line and environment of the next tool run, which stops."""
     seen = {}
 
     def fake_run(command, **options):
-        seen.update(options["env"])
+        seen["command"], seen["env"] = command, options["env"]
         raise CuttapError("stopped after the environment was seen")
 
-    monkeypatch.setattr(ngspice.subprocess, "run", fake_run)
+    monkeypatch.setattr(module.subprocess, "run", fake_run)
+    return seen
+
+
+def test_resolved_root_goes_to_ngspice(tmp_path, monkeypatch, linked_root):
+    seen = watch(ngspice, monkeypatch)
     with pytest.raises(CuttapError, match="stopped"):
         ngspice.run("* empty\n.end\n", tmp_path / "run")
-    assert seen["PDK_ROOT"] == str(Path(link).resolve())
+    assert seen["env"]["PDK_ROOT"] == linked_root
 
 
-def test_resolved_root_goes_to_magic(tmp_path, monkeypatch):
-    link = tmp_path / "kits"
-    link.symlink_to(kit.pdk_root())
-    monkeypatch.setenv("PDK_ROOT", str(link))
-    seen = {}
-
-    def fake_run(command, **options):
-        seen.update(options["env"])
-        seen["rcfile"] = command[command.index("-rcfile") + 1]
-        raise CuttapError("stopped after the environment was seen")
-
-    monkeypatch.setattr(magic.subprocess, "run", fake_run)
+def test_resolved_root_goes_to_magic(tmp_path, monkeypatch, linked_root):
+    seen = watch(magic, monkeypatch)
     script = tmp_path / "empty.tcl"
     script.write_text("quit -noprompt\n")
     with pytest.raises(CuttapError, match="stopped"):
         magic.run(script, tmp_path, "sky130", "empty.log")
-    assert seen["PDK_ROOT"] == str(Path(link).resolve())
-    assert seen["rcfile"].startswith(seen["PDK_ROOT"])
+    assert seen["env"]["PDK_ROOT"] == linked_root
+    command = seen["command"]
+    assert command[command.index("-rcfile") + 1].startswith(linked_root)
 
 
 def test_unknown_kit_is_refused():

@@ -75,22 +75,10 @@ def test_ron_two_gates_on_fails(bench):
     assert all(figures[name] is None for name in RON_FIGURES)
 
 
-@pytest.mark.parametrize("standin", ["standin_mux_open_out.spice", "standin_mux_grounded_out.spice"])
-def test_ron_dead_out_fails(bench, standin):
-    figures, _ = bench(RON, standin)
-    assert all(figures[name] is None for name in RON_FIGURES)
-
-
 def test_ron_short_sweep_fails(bench):
     figures, log = bench(RON, "standin_mux_stalls.spice")
     assert "error" in log.lower()
     assert all(figures[name] is None for name in RON_FIGURES)
-
-
-def test_ron_missing_pin_is_an_error(bench):
-    figures, log = bench(RON, "standin_mux_short_pins.spice")
-    assert "error" in log.lower()
-    assert all(figures.get(name) is None for name in RON_FIGURES)
 
 
 # ------------------------------------------------------------------------------
@@ -137,13 +125,22 @@ def test_leak_gate_on_at_code_11(bench):
     assert figures["ileak_na"] == approx(9e5)
 
 
+# ------------------------------------------------------------------------------
+# Missing nets
+# ------------------------------------------------------------------------------
+
+BOTH = [(RON, RON_FIGURES), (LEAK, LEAK_FIGURES)]
+
+
+@pytest.mark.parametrize("deck, names", BOTH)
 @pytest.mark.parametrize("standin", ["standin_mux_open_out.spice", "standin_mux_grounded_out.spice"])
-def test_leak_dead_out_fails(bench, standin):
-    figures, _ = bench(LEAK, standin)
-    assert all(figures[name] is None for name in LEAK_FIGURES)
+def test_dead_out_fails(bench, deck, names, standin):
+    figures, _ = bench(deck, standin)
+    assert all(figures[name] is None for name in names)
 
 
-def test_leak_missing_pin_is_an_error(bench):
-    figures, log = bench(LEAK, "standin_mux_short_pins.spice")
+@pytest.mark.parametrize("deck, names", BOTH)
+def test_missing_pin_is_an_error(bench, deck, names):
+    figures, log = bench(deck, "standin_mux_short_pins.spice")
     assert "error" in log.lower()
-    assert all(figures.get(name) is None for name in LEAK_FIGURES)
+    assert all(figures.get(name) is None for name in names)
