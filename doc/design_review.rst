@@ -412,9 +412,11 @@ lies 5 % and 7 % above them.
 -----
 
 The cases below were found while tapmux3, its sizing command and its benches
-were built. None changes the architecture. The figures come from the runs
-named in each row, on the sizes of sizing/tapmux3.toml (9 NMOS and 16 PMOS
-fingers of 5 µm at L 0.5 µm) unless a row says otherwise.
+were built. None changes the architecture. The figures of rows 1 to 5 come
+from ngspice and ``signoff sim`` runs made by hand in the working tree before
+commit 93c7d03, on the sizes that it committed (9 NMOS and 16 PMOS fingers of
+5 µm at L 0.5 µm) unless a row says otherwise, and they gate nothing. The
+figures of row 6 come from the sign-off run of the README, section 9.
 
 .. list-table::
    :header-rows: 1
@@ -459,8 +461,9 @@ fingers of 5 µm at L 0.5 µm) unless a row says otherwise.
        does the extraction.
      - mux proof in tests/test_mux_proof.py (20 %); mux_off_leakage row
    * - 4
-     - On the extraction the select bench read 250 µs, the whole window, for
-       the change from 01 to 00 at four corners, where the schematic read
+     - On the extraction of the first sizes (6 NMOS fingers) the select
+       bench read 250 µs, the whole window, for the change from 01 to 00 at
+       four corners, where the schematic read
        17 µs. The trapezoidal rule rang from step to step at the 0.5 µs
        step: vref_0p2 alternated between 0.1957 V and 0.2019 V for the
        whole window, while an operating point at code 00 put it at 0.1988 V.

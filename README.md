@@ -219,7 +219,7 @@ The solver chose R1 of two strings of 6 units, R2 of 19 units, R3 of 30 units (t
 
 The taps are high-impedance (up to about 1.3 MΩ), so the choice weighs leakage first, on-resistance second and gate area last. Every pair of lengths and every count from 1 to 16 fingers of each device is tried. A gate is kept when its largest leakage over every corner, supply and tap is at most `--leak` and its worst on-resistance over every corner, supply, temperature and input is at most `--ron`, and among those the least gate area wins, because the charge that a gate puts on the taps at a select change grows with W × L. Where none meets both, the least on-resistance among those that meet the leakage is written with a warning. The defaults of 4.5 kΩ and 0.9 nA lie 10 % inside the specification's 5 kΩ and 1 nA, to leave room for the wiring of the extraction, the test current of the bench and the grid of the input. The decoder's devices are fixed: NMOS of W 1 µm and PMOS of W 2 µm, both at L 0.5 µm.
 
-`make mux` chose 9 NMOS and 16 PMOS fingers of 5 µm at L 0.5 µm, 62.5 µm² of gate for each input, in 20 ngspice runs of 15.6 s on 8 cores. Its worst figures at each supply and temperature are given below.
+`make mux` at commit 93c7d03 chose 9 NMOS and 16 PMOS fingers of 5 µm at L 0.5 µm, 62.5 µm² of gate for each input, in 20 ngspice runs of 15.6 s on 8 cores. Its worst figures at each supply and temperature are given below.
 
 | Supply | Temperature | Worst on-resistance | Where |
 |---|---|---|---|
@@ -268,7 +268,7 @@ The rows that are not met or not built yet stand in `signoff/pending`, which `.c
 
 ## 9 Status
 
-The figures below come from `.ci/run` on a clean clone of commit e6aa956 with an empty HOME, on 2 cores, which took 751 s and ended in SIGNOFF OPEN. The 205 tests of `make test` passed in 55 s, the proofs of section 8 among them. DRC in KLayout and Magic, LVS (272 devices and 5 ports), extraction, LEF, the rebuilt netlist and the four planted faults passed. The DRC left out the density rules, which belong to the finished tile cuttap_top (not drawn yet), and antennas, which the sign-off command does not check. Every row was judged on the R+C extraction, which holds 4645 fF and 10 208 resistors of wiring.
+The figures below come from `.ci/run` on a clean clone of commit e580bb8 with an empty HOME, on 2 cores, which took 1194 s and ended in SIGNOFF OPEN. The 331 tests of `make test` passed in 117 s, the proofs of section 8 among them. DRC in KLayout and Magic, LVS, extraction and LEF of ref3tap and tapmux3, the two rebuilt netlists and the five planted faults passed. The DRC left out the density rules, which belong to the finished tile cuttap_top (not drawn yet), and antennas, which the sign-off command does not check. Every row was judged on the R+C extraction, which holds 4645 fF of wiring in ref3tap and 709 fF in tapmux3. The rows of both cells are listed below.
 
 | Row | Condition | Figure | Limit |
 |---|---|---|---|
@@ -276,8 +276,22 @@ The figures below come from `.ci/run` on a clean clone of commit e6aa956 with an
 | mismatch_1v0 | tt, 30 samples | σ/mean 0.44 % | at most 1 % |
 | tap_accuracy | tt | 0.73 % | at most 2 % |
 | ctat_stability | all five corners, 5.5 V | 0.0001 to 0.0006 mV | at most 1 mV |
-| area (stretch) | layout | 60 507 µm² | at most 30 000 µm² |
+| area (stretch) | layout of ref3tap | 60 507 µm² | at most 30 000 µm² |
+| mux_on_resistance (stretch) | all five corners, 2.5 V and 5.5 V, −40 °C and 125 °C | 4.460 kΩ (ss_rhigh, 2.5 V, −40 °C) | at most 5 kΩ |
+| mux_off_leakage (stretch) | all five corners, 2.5 V and 5.5 V, 125 °C | 0.725 nA (sf, 5.5 V) | at most 1 nA |
+| select_recovery (stretch) | all five corners, 3.3 V | 81.5 to 112.0 µs (ss_rhigh) | at most 100 µs |
 
-The faults were caught as follows: ladder_short by LVS (vref_0p2 and vref_1p0 shorted), resistor_spacing by the KLayout rule poly.2 at three places, c2_removed by ctat_stability, with 192 mV to 298 mV of ripple at the five corners, and kt_sign by the ratio test, which printed the solver's fixed message. The faults took 576 s of the run.
+The worst on-resistance of the mux at each supply and temperature, over the five corners, is given below beside the prediction of `cuttap mux`. The extraction adds about 30 Ω to 50 Ω of wiring and contacts, which is most of the figure at 5.5 V.
+
+| Supply | Temperature | Sign-off | Corner | Predicted |
+|---|---|---|---|---|
+| 2.5 V | −40 °C | 4.460 kΩ | ss_rhigh | 4.410 kΩ |
+| 2.5 V | 125 °C | 0.517 kΩ | ss_rhigh | 0.475 kΩ |
+| 5.5 V | −40 °C | 0.093 kΩ | ss_rhigh | 0.040 kΩ |
+| 5.5 V | 125 °C | 0.117 kΩ | ss_rhigh | 0.065 kΩ |
+
+The leakage into a tap at 125 °C was 0.131 to 0.661 nA at 2.5 V and 0.186 to 0.725 nA at 5.5 V over the corners, largest at sf. select_recovery_us was 96.9 µs at tt, 112.0 µs at ss_rhigh, 81.5 µs at ff_rlow, 96.5 µs at sf and 96.9 µs at fs, and the change from 00 to 10 was the slowest at every corner. The row is missed at ss_rhigh, and doc/design_review.rst, section 7, row 6, gives the reason. The area of tapmux3 is 7272 µm².
+
+The faults were caught as follows: ladder_short by LVS (vref_0p2 and vref_1p0 shorted), resistor_spacing by the KLayout rule poly.2 at three places, c2_removed by ctat_stability, with 213 mV to 307 mV of ripple at the five corners, kt_sign by the ratio test, which printed the solver's fixed message, and decoder_overlap by the decoder test. The faults took 529 s of the run. Of the 541 s of the rows, the select bench took about 370 s, mux_ron about 65 s and mux_leak about 15 s.
 
 The rows tempco_1v0, line_regulation, psrr_1k, settling and no_dead_state have no bench yet and stand in the pending list with the other parts not built. The dcop points over supply in doc/design_review.rst, section 5, show that line_regulation will not be met without the cascodes of the plan.
