@@ -156,3 +156,55 @@ def test_smallest_layout_whatever_the_order_of_widths():
     for widths in ([one_row, two_rows, 1000], [1000, two_rows, one_row]):
         chosen = route.smallest(items, ["a"], widths).box
         assert (chosen.x2, chosen.y2) == (areas[best].x2, areas[best].y2)
+
+
+# ------------------------------------------------------------------------------
+# Gate pins
+# ------------------------------------------------------------------------------
+# A two-finger device by hand, in Magic units: stripes of metal1 up to y 469
+# and gate contacts at y 501 to 547 between them, with the guard ring on the
+# left, as the generator draws an nfet_g5v0d10v5 at L 0.5 um.
+
+
+def two_fingers(pitch, extra=None):
+    stripes = [Rect(-pitch - 17, -519, -pitch + 17, 457), Rect(-17, -519, 17, 457), Rect(pitch - 17, -519, pitch + 17, 457)]
+    gates = [Rect(-pitch // 2 - 34, 507, -pitch // 2 + 34, 541), Rect(pitch // 2 - 34, 507, pitch // 2 + 34, 541)]
+    metal = [Rect(stripe.x1 - 6, -531, stripe.x2 + 6, 469) for stripe in stripes]
+    metal += [Rect(gate.x1 - 12, 501, gate.x2 + 12, 547) for gate in gates]
+    metal.append(Rect(-pitch - 300, -657, -pitch - 254, 657))
+    metal += extra or []
+    layers = {"mvndiffc": stripes, "polycont": gates, "metal1": metal,
+              "mvpsubdiffcont": [Rect(-pitch - 294, -600, -pitch - 260, 600)]}
+    part = Part("G", "mosfet", "sky130_fd_pr__nfet_g5v0d10v5", {"nf": 2},
+                nets={"s": "out", "d": "in0", "g": "on0", "b": "vss"})
+    return part, layers
+
+
+def test_short_gates_share_one_lane_on_a_bar():
+    part, layers = two_fingers(158)
+    pins, paint = parts.mosfet_pins(part, layers)
+    gates = [pin for pin in pins if pin.net == "on0"]
+    assert len(gates) == 1 and len(paint) == 1
+    layer, bar = paint[0]
+    assert layer == "metal1" and bar.y1 == 501 and bar.y2 == 547
+    assert gates[0].x - 158 >= parts.LANE_PITCH
+    assert bar.x1 <= -79 - 46 and bar.x2 == gates[0].x + parts.PAD_LONG // 2
+
+
+def test_long_gates_keep_a_lane_each():
+    part, layers = two_fingers(2 * parts.LANE_PITCH)
+    pins, paint = parts.mosfet_pins(part, layers)
+    assert [pin.x for pin in pins if pin.net == "on0"] == [-parts.LANE_PITCH, parts.LANE_PITCH]
+    assert paint == []
+
+
+def test_just_short_of_the_lane_pitch_takes_the_bar():
+    part, layers = two_fingers(2 * parts.LANE_PITCH - 2)
+    pins, paint = parts.mosfet_pins(part, layers)
+    assert len([pin for pin in pins if pin.net == "on0"]) == 1 and len(paint) == 1
+
+
+def test_metal_in_the_way_of_the_bar_fails():
+    part, layers = two_fingers(158, extra=[Rect(300, 520, 340, 700)])
+    with pytest.raises(CuttapError, match="no room for the gate bar"):
+        parts.mosfet_pins(part, layers)
