@@ -10,6 +10,7 @@ from pathlib import Path
 
 from cuttap import kit, netlist, ngspice
 from cuttap.errors import CuttapError
+from cuttap.reference import section, toml_table, toml_value
 
 CORNERS    = ("tt", "ss", "ff", "sf", "fs")
 NFET       = "nfet_g5v0d10v5"
@@ -293,9 +294,6 @@ def worst_by_condition(tables, choice):
 # Sizing file
 # ------------------------------------------------------------------------------
 
-RULE = "# " + "-" * 78
-
-
 def _device(name, unit, drain, gate, source, body, fingers=1):
     fields = {"name": name, "unit": unit, "d": drain, "g": gate, "s": source, "b": body}
     if fingers > 1:
@@ -330,21 +328,6 @@ def devices(choice):
     return [("Gates", gates), ("Select inverters", inverters), ("Decoder", decoders), ("Gate drivers", drivers)]
 
 
-def _value(value):
-    if isinstance(value, str):
-        return f'"{value}"'
-    if isinstance(value, float):
-        return f"{value:.1f}" if value == int(value) else f"{value:g}"
-    if isinstance(value, list):
-        return "[" + ", ".join(_value(item) for item in value) + "]"
-    return str(value)
-
-
-def _table(header, fields):
-    width = max(len(key) for key in fields)
-    return ["", header, *[f"{key.ljust(width)} = {_value(value)}" for key, value in fields.items()]]
-
-
 def sizing_text(choice, kit_name, notes):
     length_n, length_p = choice.lengths
     lines = [
@@ -358,21 +341,18 @@ def sizing_text(choice, kit_name, notes):
         "",
         f'cell   = "{CELL}"',
         f'kit    = "{kit_name}"',
-        "pins   = " + _value(PINS),
-        "inputs = " + _value(INPUT_PINS),
-        "",
-        RULE,
-        "# Units",
-        RULE,
+        "pins   = " + toml_value(PINS),
+        "inputs = " + toml_value(INPUT_PINS),
+        *section("Units"),
     ]
-    lines += _table("[unit.gate_n]", {"model": NFET, "w": FINGER_W, "l": length_n})
-    lines += _table("[unit.gate_p]", {"model": PFET, "w": FINGER_W, "l": length_p})
-    lines += _table("[unit.logic_n]", {"model": NFET, "w": LOGIC_N[0], "l": LOGIC_N[1]})
-    lines += _table("[unit.logic_p]", {"model": PFET, "w": LOGIC_P[0], "l": LOGIC_P[1]})
+    lines += toml_table("[unit.gate_n]", {"model": NFET, "w": FINGER_W, "l": length_n})
+    lines += toml_table("[unit.gate_p]", {"model": PFET, "w": FINGER_W, "l": length_p})
+    lines += toml_table("[unit.logic_n]", {"model": NFET, "w": LOGIC_N[0], "l": LOGIC_N[1]})
+    lines += toml_table("[unit.logic_p]", {"model": PFET, "w": LOGIC_P[0], "l": LOGIC_P[1]})
     for title, entries in devices(choice):
-        lines += ["", RULE, f"# {title}", RULE]
+        lines += section(title)
         for fields in entries:
-            lines += _table("[[device]]", fields)
+            lines += toml_table("[[device]]", fields)
     return "\n".join(lines) + "\n"
 
 

@@ -7,29 +7,29 @@ from cuttap.ngspice import number
 RULE = "# " + "-" * 78
 
 
-def _value(value):
+def toml_value(value):
     if isinstance(value, str):
         return f'"{value}"'
     if isinstance(value, float):
         return number(value) if value != int(value) else f"{value:.1f}"
     if isinstance(value, list):
-        return "[" + ", ".join(_value(item) for item in value) + "]"
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
     if isinstance(value, dict):
-        return "{ " + ", ".join(f"{key} = {_value(item)}" for key, item in value.items()) + " }"
+        return "{ " + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + " }"
     return str(value)
 
 
-def _table(header, fields, comment=None):
+def toml_table(header, fields, comment=None):
     width = max(len(key) for key in fields)
     lines = [""]
     if comment:
         lines += [f"# {line}" if line else "#" for line in comment]
     lines.append(header)
-    lines += [f"{key.ljust(width)} = {_value(value)}" for key, value in fields.items()]
+    lines += [f"{key.ljust(width)} = {toml_value(value)}" for key, value in fields.items()]
     return lines
 
 
-def _section(title):
+def section(title):
     return ["", RULE, f"# {title}", RULE]
 
 
@@ -105,15 +105,15 @@ def sizing_text(spec, counts, heights, notes, source):
         "",
         f'cell = "{spec.cell}"',
         f'kit  = "{spec.kit}"',
-        "pins = " + _value(["vdd", "vss", *spec.taps]),
+        "pins = " + toml_value(["vdd", "vss", *spec.taps]),
     ]
-    lines += _section("Units")
-    lines += _table("[unit.nmos]", {"model": units["nmos"]["model"], "w": units["nmos"]["w"], "l": units["nmos"]["l"]})
-    lines += _table("[unit.pmos]", {"model": units["pmos"]["model"], "w": units["pmos"]["w"], "l": units["pmos"]["l"],
+    lines += section("Units")
+    lines += toml_table("[unit.nmos]", {"model": units["nmos"]["model"], "w": units["nmos"]["w"], "l": units["nmos"]["l"]})
+    lines += toml_table("[unit.pmos]", {"model": units["pmos"]["model"], "w": units["pmos"]["w"], "l": units["pmos"]["l"],
                                     "series": units["pmos"]["series"]})
-    lines += _table("[unit.resistor]", {"model": units["resistor"]["model"], "l": units["resistor"]["l"]})
+    lines += toml_table("[unit.resistor]", {"model": units["resistor"]["model"], "l": units["resistor"]["l"]})
     for title, entries in devices(spec, counts, heights):
-        lines += _section(title)
+        lines += section(title)
         for fields, comment in entries:
-            lines += _table("[[device]]", fields, comment)
+            lines += toml_table("[[device]]", fields, comment)
     return "\n".join(lines) + "\n"

@@ -234,7 +234,7 @@ The largest leakage into a tap is 0.642 nA at 2.5 V and 0.744 nA at 5.5 V, both 
 
 Each device stage is drawn once by the kit's generator with a guard ring and placed in rows, NMOS first, then PMOS, then the resistor arrays and the MIM units. The row width is the one between 200 µm and 800 µm that gives the least bounding area. Every terminal rises in metal 2 to a metal 3 track of its net in the channel above its row. A net that reaches more than one channel, and every pin, gets a metal 4 spine on the right that joins its tracks, and the pins are labelled on their spines. Each resistor array has one dummy unit at each end with both heads on vss, and its units are joined in series by metal 1 at alternate ends. A gate shorter than about 0.9 µm leaves no room for a metal 2 lane between the lanes of its stripes, so a metal 1 bar joins its gate contacts above the stripes and carries one gate lane right of the last stripe.
 
-tapmux3 is drawn by the same compiler from sizing/tapmux3.toml: one row of NMOS parts and one of PMOS parts, 144.1 µm × 50.5 µm (7272 µm² in sign-off), with the nine pins on metal 4 spines.
+tapmux3 is drawn by the same compiler from sizing/tapmux3.toml: one row of NMOS parts and one of PMOS parts, 144.1 µm × 50.5 µm (7272 µm² in the sign-off run of section 9), with the nine pins on metal 4 spines.
 
 The first layout does not yet place M3/M4 and M9/M10 in common-centroid, nor dummy transistors at the ends of the arrays. Both stand in the pending list.
 
@@ -244,7 +244,7 @@ The benches are plain ngspice decks in benches/. `signoff` runs them on the extr
 
 The project adds two rows of its own to the specification. tap_accuracy holds tap_error_pct to 2 % at tt. ctat_stability holds the peak-to-peak of r2t, printed by the stability bench over the last 50 µs of a 200 µs power-up, to 1 mV at every corner at 5.5 V, where the review of C2 found the least phase margin, because the loop through M6 and M8 oscillates without C2. Four planted faults are patches under tests/faults/ that `signoff` applies to a copy: ladder_short joins two taps in the layout and must fail LVS, resistor_spacing draws a resistor body 0.2 µm from an array and must fail DRC, c2_removed takes C2 out of the sizing file and must fail ctat_stability, and kt_sign flips the sign of KT in the solver, so the ratio test must fail with the solver's fixed message.
 
-Three benches judge tapmux3. mux_ron holds a copy of the cell for each selected input, sweeps that input from 0.2 V to 2.0 V in 0.05 V steps with the other inputs at their tap voltages, draws 0.1 µA from out and prints ron_kohm, the worst drop divided by the test current over every input and point, with the worst of each input and the input voltage of the worst. 1 µA would move the worst point by 1.4 % at ss, 2.5 V, −40 °C. A drop that is not positive or exceeds 500 kΩ times the test current comes from an open or wrongly decoded gate and prints every figure as failed. mux_leak holds four copies with every gate open, two by en low and two by code 11, each with out held at 2.0 V or 0.2 V and the taps on their own sources, and prints ileak_na, the largest current magnitude through a tap source. Three more copies with one gate on must carry more than 1 µA, so an out that reaches nothing can't pass as a cell without leakage. The select bench joins ref3tap and tapmux3 with 10 pF on out. From the operating point with code 10, the select steps every 250 µs through 01, 00, 10, 00, 01 and 10, and select_recovery_us is the longest time after a change for which any tap is more than 1 % off its value before the first change. It integrates by Gear, because the trapezoidal rule rings from step to step on the stiff nets of the extraction at its 0.5 µs step. The arithmetic of mux_ron and mux_leak is tested on behavioural stand-ins in tests/test_mux_benches.py, with known peaks at the ends and inside the range, 5.01 kΩ and 1.01 nA just past the rows, wrongly decoded gates, an out that reaches nothing and a missing pin. The project row select_recovery holds the select figure to 100 µs at every corner at 3.3 V. It is a stretch row for now, because it is not met at ss_rhigh (section 9). A fifth planted fault, decoder_overlap, decodes code 00 onto in1 as well as in0 in a copy of the tool, and the decoder test of tests/test_mux.py must fail.
+Three benches judge tapmux3. mux_ron holds a copy of the cell for each selected input, sweeps that input from 0.2 V to 2.0 V in 0.05 V steps with the other inputs at their tap voltages, draws 0.1 µA from out and prints ron_kohm, the worst drop divided by the test current over every input and point, with the worst of each input and the input voltage of the worst. On the first sizes, 1 µA read 1.8 % above a test current of 10 nA at ss, 2.5 V, −40 °C, in a run by hand on the schematic (doc/design_review.rst, section 7, row 1). A drop that is not positive or exceeds 500 kΩ times the test current comes from an open or wrongly decoded gate and prints every figure as failed. mux_leak holds four copies with every gate open, two by en low and two by code 11, each with out held at 2.0 V or 0.2 V and the taps on their own sources, and prints ileak_na, the largest current magnitude through a tap source. Three more copies with one gate on must carry more than 1 µA, so an out that reaches nothing can't pass as a cell without leakage. The select bench joins ref3tap and tapmux3 with 10 pF on out. From the operating point with code 10, the select steps every 250 µs through 01, 00, 10, 00, 01 and 10, and select_recovery_us is the longest time after a change for which any tap is more than 1 % off its value before the first change. It integrates by Gear, because the trapezoidal rule rings from step to step on the stiff nets of the extraction at its 0.5 µs step. The arithmetic of mux_ron and mux_leak is tested on behavioural stand-ins in tests/test_mux_benches.py, with known peaks at the ends and inside the range, 5.01 kΩ and 1.01 nA just past the rows, wrongly decoded gates, an out that reaches nothing and a missing pin. The project row select_recovery holds the select figure to 100 µs at every corner at 3.3 V. It is a stretch row for now, because it is not met at ss_rhigh (section 9). A fifth planted fault, decoder_overlap, decodes code 00 onto in1 as well as in0 in a copy of the tool, and the decoder test of tests/test_mux.py must fail.
 
 The tool's own figures, which sign-off does not simulate again, are held against a second source by the tests in tests/test_proof.py and tests/test_mux_proof.py, run by `make test` and in CI. The table below gives each comparison and its limit.
 
