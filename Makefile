@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CUTTAP := $(PYTHON) -m cuttap
 
-.PHONY: all size mux netlist tile test signoff update clean
+.PHONY: all size mux netlist tile layout-check test signoff update clean
 
 all: netlist tile
 
@@ -42,6 +42,9 @@ update:
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
+
+layout-check:
+	$(CUTTAP) layout-check ref3tap
 
 test:
 	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q pytest

@@ -39,6 +39,17 @@ def command_tile(arguments):
         print(f"cuttap: warning: Magic counts {result['drc']} rule errors, so sign-off will fail its drc check", file=sys.stderr)
 
 
+def command_layout_check(arguments):
+    from cuttap.layout import check
+
+    cell = _read(arguments)
+    gds = Path(arguments.gds or f"build/gds/{cell.cell}.gds")
+    status, output, errors = check.run(_sizing_path(arguments), gds)
+    print(output, end="")
+    print(errors, end="", file=sys.stderr)
+    return status
+
+
 def command_size(arguments):
     if arguments.ladder is not None or arguments.rtotal is not None:
         if arguments.spec or arguments.ladder is None or arguments.rtotal is None:
@@ -130,17 +141,22 @@ def parser():
     tile_command.add_argument("--sizing", help="sizing file (default sizing/CELL.toml)")
     tile_command.add_argument("--build", default="build", help="build folder (default build)")
     tile_command.set_defaults(run=command_tile)
+
+    check_command = commands.add_parser("layout-check", help="check rings, dummies and centroids in the GDS of a cell")
+    check_command.add_argument("cell")
+    check_command.add_argument("--sizing", help="sizing file (default sizing/CELL.toml)")
+    check_command.add_argument("--gds", help="layout to check (default build/gds/CELL.gds)")
+    check_command.set_defaults(run=command_layout_check)
     return top
 
 
 def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
-        arguments.run(arguments)
+        return arguments.run(arguments) or 0
     except CuttapError as error:
         print(f"cuttap: error: {error}", file=sys.stderr)
         return 2
-    return 0
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@
 
 from pathlib import Path
 
-from cuttap import kit
+from cuttap import arrays, kit
 
 
 def _number(value):
@@ -18,13 +18,15 @@ def _number(value):
 # Width of a source or drain stripe that the kit's generator draws, in um
 STRIPE = 0.29
 
-# Fingers in one drawn device at most
+# Fingers in one drawn device at most, and stages of a series column drawn
+# as one device outside an array
 MAX_FINGERS = 16
+MAX_STAGES  = 4
 
 
-def chunks(count):
+def chunks(count, most=MAX_FINGERS):
     """Finger counts of the drawn devices that share one array."""
-    pieces = -(-count // MAX_FINGERS)
+    pieces = -(-count // most)
     base, extra = divmod(count, pieces)
     return [base + (1 if index < extra else 0) for index in range(pieces)]
 
@@ -44,6 +46,27 @@ def junctions(w, fingers, finger):
     return {"ad": drain_area, "as": source_area, "pd": drain_perimeter, "ps": source_perimeter}
 
 
+def stage_places(series, whole=False):
+    """(stages of its drawn device, stage number in it) of each stage of a
+    column. A column outside an array is cut into devices of MAX_STAGES."""
+    places = []
+    for stages in ([series] if whole else chunks(series, MAX_STAGES)):
+        places += [(stages, stage) for stage in range(1, stages + 1)]
+    return places
+
+
+def series_junctions(w, fingers, finger):
+    """Junctions of one stage of a series column drawn as one device, whose
+    stripes run from the source at the left end to the drain at the right."""
+    def share(stripe):
+        if stripe in (0, fingers):
+            return STRIPE * w, 2 * (w + STRIPE)
+        return STRIPE * w / 2, w + STRIPE
+
+    (source_area, source_perimeter), (drain_area, drain_perimeter) = share(finger - 1), share(finger)
+    return {"ad": drain_area, "as": source_area, "pd": drain_perimeter, "ps": source_perimeter}
+
+
 def finger_places(count):
     """(fingers of its drawn device, finger number) of each column."""
     places = []
@@ -52,26 +75,64 @@ def finger_places(count):
     return places
 
 
-def mosfet_lines(device):
-    """Each column is a series stack. Columns share their inner nodes, as the
-    layout draws every stage of a stack as one multi-finger device. Each
-    finger carries the junctions that the layout draws for it."""
+def _size(w, l, geometry):
+    return f"w={_number(w)} l={_number(l)} " + " ".join(
+        f"{key}={_number(round(value, 6))}" for key, value in geometry.items())
+
+
+def mosfet_lines(device, plan=None):
+    """Each column is a series stack, drawn as one device whose fingers are
+    its stages, so each column has inner nodes of its own. Single devices
+    share multi-finger parts of at most MAX_FINGERS, and array units share
+    the fingers of their slot. Each finger carries the junctions that the
+    layout draws for it."""
     lines, model = [], kit.full_name(device.model)
     nets = device.nets
-    places = finger_places(device.parallel)
+    if plan is not None and plan.scheme == "grid":
+        fingers = plan.fingers[device.name]
+        places = [(fingers, index % fingers + 1) for index in range(device.parallel)]
+    else:
+        places = finger_places(device.parallel)
+    stem = device.name.lower()
+    stages = stage_places(device.series, whole=plan is not None)
     for column in range(1, device.parallel + 1):
-        geometry = junctions(device.w, *places[column - 1])
-        size = f"w={_number(device.w)} l={_number(device.l)} " + " ".join(
-            f"{key}={_number(round(value, 6))}" for key, value in geometry.items())
         for stage in range(1, device.series + 1):
-            source = nets["s"] if stage == 1 else f"{device.name.lower()}_s{stage - 1}"
-            drain = nets["d"] if stage == device.series else f"{device.name.lower()}_s{stage}"
+            if device.series > 1:
+                geometry = series_junctions(device.w, *stages[stage - 1])
+                inner = f"{stem}_{column}" if device.parallel > 1 else stem
+            else:
+                geometry = junctions(device.w, *places[column - 1])
+                inner = stem
+            source = nets["s"] if stage == 1 else f"{inner}_s{stage - 1}"
+            drain = nets["d"] if stage == device.series else f"{inner}_s{stage}"
             suffix = ""
             if device.parallel > 1:
                 suffix += f"_{column}"
             if device.series > 1:
                 suffix += f"_s{stage}"
-            lines.append(f"X{device.name}{suffix} {drain} {nets['g']} {source} {nets['b']} {model} {size}")
+            lines.append(f"X{device.name}{suffix} {drain} {nets['g']} {source} {nets['b']} {model} "
+                         + _size(device.w, device.l, geometry))
+    return lines
+
+
+def dummy_lines(plan):
+    """Dummies of an array, every terminal on the ring net. A grid dummy is
+    one finger; a stack dummy is a whole column with floating inner nodes."""
+    unit, rail = plan.dummy, plan.ring
+    model = kit.full_name(unit.model)
+    lines = []
+    for index in range(1, plan.dummies() + 1):
+        name = f"Xdummy_{plan.name}_{index}"
+        if plan.scheme == "grid":
+            size = _size(unit.w, unit.l, junctions(unit.w, 1, 1))
+            lines.append(f"{name} {rail} {rail} {rail} {rail} {model} {size}")
+            continue
+        for stage in range(1, unit.series + 1):
+            inner = f"dummy_{plan.name}_{index}"
+            source = rail if stage == 1 else f"{inner}_s{stage - 1}"
+            drain = rail if stage == unit.series else f"{inner}_s{stage}"
+            size = _size(unit.w, unit.l, series_junctions(unit.w, unit.series, stage))
+            lines.append(f"{name}_s{stage} {drain} {rail} {source} {rail} {model} {size}")
     return lines
 
 
@@ -128,14 +189,18 @@ def cell_text(sizing, source="sizing file"):
         "",
         f".subckt {sizing.cell} {' '.join(sizing.pins)}",
     ]
+    plans = arrays.plans(sizing)
     for device in sizing.devices:
         lines.append(f"* {device.name}")
         if device.kind == "mosfet":
-            lines += mosfet_lines(device)
+            lines += mosfet_lines(device, next((plan for plan in plans if device.name in plan.devices), None))
         elif device.kind == "resistor":
             lines += resistor_lines(device, substrate)
         else:
             lines += capacitor_lines(device)
+    for plan in plans:
+        lines.append(f"* dummies of {plan.name}")
+        lines += dummy_lines(plan)
     lines += [f".ends {sizing.cell}", ""]
     return "\n".join(lines)
 

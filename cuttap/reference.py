@@ -93,6 +93,17 @@ def devices(spec, counts, heights):
     ]
 
 
+def arrays():
+    """Matched groups drawn as arrays: the two pairs of the loop in common
+    centroid, the other mirrors interdigitated."""
+    return [
+        {"devices": ["M3", "M4"], "pattern": "centroid", "ring": "vss"},
+        {"devices": ["M9", "M10"], "pattern": "centroid", "ring": "vdd"},
+        {"devices": ["M1", "M2", "M7", "M5"], "pattern": "interdigitated", "ring": "vdd"},
+        {"devices": ["M6", "M8"], "pattern": "interdigitated", "ring": "vss"},
+    ]
+
+
 def sizing_text(spec, counts, heights, notes, source):
     units = spec.units
     lines = [
@@ -116,4 +127,7 @@ def sizing_text(spec, counts, heights, notes, source):
         lines += section(title)
         for fields, comment in entries:
             lines += toml_table("[[device]]", fields, comment)
+    lines += section("Arrays")
+    for fields in arrays():
+        lines += toml_table("[[array]]", fields)
     return "\n".join(lines) + "\n"

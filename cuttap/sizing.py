@@ -9,11 +9,13 @@ from pathlib import Path
 from cuttap import kit
 from cuttap.errors import input_error
 
-TOP_KEYS   = {"cell", "kit", "pins", "inputs", "unit", "device"}
+TOP_KEYS   = {"cell", "kit", "pins", "inputs", "unit", "device", "array"}
 UNIT_KEYS  = {"model", "w", "l", "series"}
 MOS_KEYS   = {"name", "model", "unit", "d", "g", "s", "b", "w", "l", "series", "units", "columns"}
 RES_KEYS   = {"name", "model", "unit", "ends", "l", "units", "strings", "taps", "dummies"}
 CAP_KEYS   = {"name", "model", "top", "bottom", "w", "l", "units"}
+ARRAY_KEYS = {"devices", "pattern", "ring"}
+PATTERNS   = ("centroid", "interdigitated")
 
 
 @dataclass
@@ -31,6 +33,17 @@ class Device:
 
 
 @dataclass
+class Array:
+    devices: list
+    pattern: str
+    ring:    str
+
+    @property
+    def name(self):
+        return "_".join(name.lower() for name in self.devices)
+
+
+@dataclass
 class Sizing:
     path:    Path
     cell:    str
@@ -38,6 +51,7 @@ class Sizing:
     pins:    list
     devices: list
     inputs:  list = field(default_factory=list)
+    arrays:  list = field(default_factory=list)
 
     def device(self, name):
         for device in self.devices:
@@ -234,4 +248,43 @@ def read(path):
         if pin not in pins:
             raise input_error(path, "inputs", f"{pin} is not a pin")
     sizing.inputs = inputs
+    sizing.arrays = _arrays(data.get("array", []), sizing, path)
     return sizing
+
+
+# ------------------------------------------------------------------------------
+# Arrays
+# ------------------------------------------------------------------------------
+
+def _arrays(entries, sizing, path):
+    if not isinstance(entries, list):
+        raise input_error(path, "array", "must be a list of [[array]] tables")
+    arrays, taken = [], set()
+    for index, entry in enumerate(entries):
+        where = f"array[{index}]"
+        no_extra(entry, ARRAY_KEYS, path, where)
+        names = _get(entry, "devices", list, path, where)
+        if len(names) < 2 or not all(isinstance(name, str) for name in names):
+            raise input_error(path, f"{where}.devices", "must name two devices or more")
+        devices = []
+        for name in names:
+            if name in taken:
+                raise input_error(path, f"{where}.devices", f"{name} is in two arrays")
+            try:
+                device = sizing.device(name)
+            except KeyError:
+                raise input_error(path, f"{where}.devices", f"no device {name}")
+            if device.kind != "mosfet":
+                raise input_error(path, f"{where}.devices", f"{name} is not a transistor")
+            taken.add(name)
+            devices.append(device)
+        if len({device.model for device in devices}) != 1:
+            raise input_error(path, f"{where}.devices", "devices of one array must share a model")
+        pattern = _get(entry, "pattern", str, path, where)
+        if pattern not in PATTERNS:
+            raise input_error(path, f"{where}.pattern", f"must be one of {', '.join(PATTERNS)}, not {pattern!r}")
+        ring = _net(entry, "ring", path, where)
+        if any(device.nets["b"] != ring for device in devices):
+            raise input_error(path, f"{where}.ring", f"the body of every device must be the ring net {ring}")
+        arrays.append(Array(names, pattern, ring))
+    return arrays

@@ -498,3 +498,115 @@ figures of row 6 come from the sign-off run of the README, section 9.
        then the row is a stretch row and the miss is listed.
      - select bench; row select_recovery (stretch); pending row
        cuttap:miss:select_recovery
+
+
+8 Arrays
+--------
+
+The cases below were found while the tile compiler learned to draw the
+matched groups as arrays with dummies and guard rings. They implement the
+layout of the plan, section 5, and change no part of the architecture, so no
+further review was held. The resistor counts come from the R+C extraction of
+``signoff run --only pex`` on builds made in the working tree, and the areas
+from ``cuttap tile``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The first arrays had their taps only in the ring, so the middle rows
+       of M3/M4 and the middle strips of the stacks lay more than 15 µm
+       from a tap. Magic counted 48 errors of LU.2 (N diffusion to P tap)
+       and 47 of LU.3 (P diffusion to N tap).
+     - high
+     - A tap rung crosses the ring wherever a diffusion would otherwise lie
+       more than 14 µm from the last tap.
+     - drc in sign-off
+   * - 2
+     - The first rungs carried a contact row along their whole length. The
+       R+C extraction of ref3tap grew from 10 208 resistors (the layout of
+       commit 0ece423) to 60 198, nearly all on vss and vdd, and the select
+       bench ran about 11 minutes a corner instead of about 2.5.
+     - high
+     - A rung has one contact every 5 µm under a continuous li strip. The
+       extraction holds 10 798 resistors, and the ring sides keep their
+       full contact rows.
+     - CI time; select bench
+   * - 3
+     - Rungs placed from the bottom up left the stack of M9/M10 uneven in
+       pitch, and the centroids of M9 and M10 lay 0.06 of a strip pitch
+       apart, 60 % of what the layout check allows.
+     - medium
+     - The rungs go into the gaps that need one and into their mirror
+       images, and every channel of a grid holds the same tracks, so rows
+       and strips keep the central symmetry. Every array now reads 0.00
+       pitch.
+     - layout check in CI
+   * - 4
+     - A stack draws each series column as one strip, so the columns of a
+       device no longer share their inner nodes as the drawing of one
+       multi-finger device for each stage did.
+     - medium
+     - The netlister gives every column its own inner nodes (m9_2_s1), and
+       each stage its junctions in the strip: the outer stripes whole, the
+       inner ones shared by the two stages beside them.
+     - lvs in sign-off; tests/test_netlist.py
+   * - 5
+     - M5 (W 2 µm, L 8 µm) is not a unit column and can't be interdigitated
+       with M1, M2 and M7.
+     - low
+     - M5 takes the middle strip of the stack, so the other three keep
+       their common centroid and M5 shares it. The layout check prints the
+       centroids of that array without judging them.
+     - layout check in CI
+   * - 6
+     - Part spacing of 1.5 µm gave 30 errors of nwell.8 in tapmux3: two HV
+       nwells must stand 2 µm apart.
+     - low
+     - Parts stand 2 µm apart.
+     - drc in sign-off
+   * - 7
+     - The planted fault c2_removed was no longer caught. Without C2, n6
+       carries 186 fF of wiring in the extraction of the new layout (144 fF
+       in the layout of commit 0ece423), and the stability bench at 5.5 V
+       and 27 °C read 0.0031 mV at tt, inside the 1 mV row. The same
+       extraction at −40 °C read 21.2 mV, because the loop has less margin
+       cold.
+     - high
+     - ctat_stability runs at −40 °C, 27 °C and 125 °C. With C2 every
+       corner reads at most 0.0005 mV there (``signoff sim`` of the
+       stability bench on the extraction, 5.5 V). C2 keeps its size, so the
+       design keeps its margin.
+     - ctat_stability row; fault c2_removed
+
+The area was cut in the steps below. Each figure is the bounding box that
+``cuttap tile`` reported for the build. Sign-off measures the GDS and reads
+a little more (36 193 µm² for the last step).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18
+
+   * - Step
+     - Area of ref3tap
+   * - every stage a generator part with its own ring, rows of one kind
+       (commit 0ece423)
+     - 60 507 µm²
+   * - arrays with dummies and rings, C1 and C2 over the stacks, N1 as one
+       part, rows of one kind
+     - 46 800 µm²
+   * - shelves by decreasing height with kinds mixed, N1 in parts of four
+       stages
+     - 39 563 µm²
+   * - parts 2 µm apart, channels 0.5 µm from their rows, tracks and spines
+       on a 0.7 µm pitch
+     - 36 747 µm²
+   * - row widths tried in steps of 2 µm rather than 20 µm
+     - 36 129 µm²
+

@@ -7,7 +7,8 @@ import pytest
 from conftest import CASES
 from cuttap import sizing
 from cuttap.errors import CuttapError
-from cuttap.layout import magfile, parts, route
+from cuttap.arrays import Plan
+from cuttap.layout import array, magfile, parts, route, tile
 from cuttap.layout.magfile import Rect
 from cuttap.layout.parts import Part, Pin
 
@@ -133,15 +134,26 @@ def test_touching_rectangles_are_one_island():
     assert sorted((island.x1, island.x2) for island in shapes) == [(0, 20), (50, 60)]
 
 
-def test_rows_break_on_width_and_kind():
-    def part(name, generator, kind, width):
-        item = Part(name, kind, generator, {})
+def test_rows_take_the_tallest_first_and_fill_the_first_gap():
+    def part(name, generator, width, height):
+        item = Part(name, "mosfet", generator, {})
+        item.box = Rect(0, 0, width, height)
+        return item
+    short = part("B", "sky130_fd_pr__nfet_g5v0d10v5", 150, 100)
+    middle = part("A", "sky130_fd_pr__pfet_g5v0d10v5", 400, 200)
+    tall = part("T", "sky130_fd_pr__nfet_g5v0d10v5", 600, 300)
+    for order in ([short, middle, tall], [tall, middle, short]):
+        rows = route.rows_of(order, 800 + route.PART_GAP)
+        assert [[item.name for item in row] for row in rows] == [["T", "B"], ["A"]]
+
+
+def test_a_part_wider_than_the_row_stands_alone():
+    def part(name, width):
+        item = Part(name, "mosfet", "sky130_fd_pr__nfet_g5v0d10v5", {})
         item.box = Rect(0, 0, width, 100)
         return item
-    nmos = [part(f"N{index}", "sky130_fd_pr__nfet_g5v0d10v5", "mosfet", 400) for index in range(3)]
-    pmos = [part("P0", "sky130_fd_pr__pfet_g5v0d10v5", "mosfet", 400)]
-    rows = route.rows_of(pmos + nmos, 400 * 2 + route.PART_GAP)
-    assert [[item.name for item in row] for row in rows] == [["N0", "N1"], ["N2"], ["P0"]]
+    rows = route.rows_of([part("W", 900), part("N", 300)], 800)
+    assert [[item.name for item in row] for row in rows] == [["N"], ["W"]]
 
 
 def test_smallest_layout_whatever_the_order_of_widths():
@@ -208,3 +220,43 @@ def test_metal_in_the_way_of_the_bar_fails():
     part, layers = two_fingers(158, extra=[Rect(300, 520, 340, 700)])
     with pytest.raises(CuttapError, match="no room for the gate bar"):
         parts.mosfet_pins(part, layers)
+
+
+# ------------------------------------------------------------------------------
+# Arrays and areas
+# ------------------------------------------------------------------------------
+
+PLAN = Plan("a_b", "centroid", "vss", "grid", {}, {}, [], None)
+
+
+def test_rungs_go_where_needed_and_into_their_mirror_images():
+    seen = []
+
+    def place(gaps):
+        seen.append(sorted(gaps))
+        far = 3 if 2 not in gaps else None
+        return "placed", far
+
+    assert array._symmetric(place, 8, PLAN) == ["placed"]
+    assert seen[-1] == [2, 4]
+
+
+def test_an_item_that_no_rung_brings_near_a_tap_fails():
+    with pytest.raises(CuttapError, match="too far from a tap"):
+        array._symmetric(lambda gaps: ("placed", 0), 5, PLAN)
+
+
+def test_area_split_by_group_adds_up_to_the_cell():
+    def placed(kind, generator, width, height, plates=()):
+        part = Part("X", kind, generator, {}, plan={"plates": list(plates)})
+        part.box = Rect(0, 0, width, height)
+        return route.Placed(part, 0, 0)
+
+    # 200 units are 1 um
+    items = [placed("array", "sky130_fd_pr__pfet_g5v0d10v5", 2000, 4000, [Rect(0, 0, 1000, 1000)]),
+             placed("mosfet", "sky130_fd_pr__nfet_g5v0d10v5", 1000, 400),
+             placed("resistor", "sky130_fd_pr__res_xhigh_po_0p69", 400, 1000)]
+    layout = route.Layout(items, [], [], Rect(0, 0, 4000, 6000), [])
+    groups = tile.area_by_group(layout, 600.0)
+    assert groups == {"PMOS": 200.0, "NMOS": 10.0, "resistors": 10.0, "MIM": 0.0,
+                      "routing and spacing": 380.0, "MIM over arrays": 25.0}

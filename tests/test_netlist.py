@@ -42,10 +42,10 @@ def test_unit_counts_of_small_cell():
     assert count(text, "CA") == 2
 
 
-def test_series_stack_shares_inner_nodes():
+def test_series_columns_keep_their_own_inner_nodes():
     text = netlist.cell_text(sizing.read(SMALL))
-    assert "XMA_1_s1 ma_s1 bias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20" in text
-    assert "XMA_2_s3 out bias ma_s2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20" in text
+    assert "XMA_1_s1 ma_1_s1 bias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20" in text
+    assert "XMA_2_s3 out bias ma_2_s2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20" in text
 
 
 def test_ladder_tap_sits_at_its_height():

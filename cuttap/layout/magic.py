@@ -24,8 +24,23 @@ def cell_name(part):
     return f"cuttap_{short}_{values}".replace(".", "p")
 
 
+def generate_items(parts):
+    """(cell, generator, params) of every distinct cell that the parts use."""
+    items, done = [], set()
+    for part in parts:
+        if part.kind == "array":
+            cells = part.plan["cells"].values()
+        else:
+            cells = [(cell_name(part), part.generator, part.params)]
+        for cell, generator, params in cells:
+            if cell not in done:
+                done.add(cell)
+                items.append((cell, generator, params))
+    return items
+
+
 def generate_script(parts, folder):
-    """Tcl that draws every distinct part once, as a cell of its own name."""
+    """Tcl that draws every distinct cell once, under its own name."""
     lines = [
         "# " + "=" * 78,
         "# generate.tcl          device cells from the kit's generators",
@@ -44,14 +59,9 @@ def generate_script(parts, folder):
         "    save $cell",
         "}",
     ]
-    done = set()
-    for part in parts:
-        cell = cell_name(part)
-        if cell in done:
-            continue
-        done.add(cell)
-        settings = " ".join(f"{key} {_value(value)}" for key, value in part.params.items())
-        lines.append(f"draw_part {cell} {part.generator} {{{settings}}}")
+    for cell, generator, params in generate_items(parts):
+        settings = " ".join(f"{key} {_value(value)}" for key, value in params.items())
+        lines.append(f"draw_part {cell} {generator} {{{settings}}}")
     lines += ["quit -noprompt", ""]
     return "\n".join(lines)
 
@@ -75,6 +85,11 @@ def top_script(cell, layout, folder, gds, lef, inputs=()):
         "# parts",
     ]
     for item in layout.placed:
+        if item.part.kind == "array":
+            for child, x, y, name in item.part.children:
+                lines.append(f"getcell {child} child 0 0 parent {item.x + x} {item.y + y}")
+                lines.append(f"identify {name}")
+            continue
         lines.append(f"getcell {item.part.cell} child 0 0 parent {item.x} {item.y}")
         lines.append(f"identify {item.part.name}")
 

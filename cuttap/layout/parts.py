@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from cuttap import kit
 from cuttap.errors import CuttapError
 from cuttap.layout.magfile import Rect, bounds
-from cuttap.netlist import chunks, resistor_nodes
+from cuttap.netlist import MAX_STAGES, chunks, resistor_nodes
 
 # Pads in Magic units of 5 nm
 VIA1      = 52
@@ -39,6 +39,7 @@ class Part:
     box:       Rect = None
     pins:      list = field(default_factory=list)
     paint:     list = field(default_factory=list)
+    children:  list = field(default_factory=list)
 
     @property
     def width(self):
@@ -53,7 +54,29 @@ class Part:
 # Parts from the sizing file
 # ------------------------------------------------------------------------------
 
+def series_parts(device):
+    """A series column drawn as devices whose fingers are its stages, at
+    most MAX_STAGES to a device."""
+    parts = []
+    for column in range(1, device.parallel + 1):
+        stem = device.name.lower() + (f"_{column}" if device.parallel > 1 else "")
+        first = 1
+        for index, stages in enumerate(chunks(device.series, MAX_STAGES), 1):
+            last = first + stages - 1
+            name = device.name + (f"_{column}" if device.parallel > 1 else "") + f"_{index}"
+            nets = dict(device.nets)
+            nets["s"] = device.nets["s"] if first == 1 else f"{stem}_s{first - 1}"
+            nets["d"] = device.nets["d"] if last == device.series else f"{stem}_s{last}"
+            params = {"w": device.w, "l": device.l, "nf": stages, "topc": 1, "botc": 0,
+                      "viasrc": 100, "viadrn": 100, "viagate": 100, "viagl": 100}
+            parts.append(Part(name, "mosfet", kit.full_name(device.model), params, nets, {"series": True}))
+            first = last + 1
+    return parts
+
+
 def mosfet_parts(device):
+    if device.series > 1:
+        return series_parts(device)
     parts = []
     for stage in range(1, device.series + 1):
         source = device.nets["s"] if stage == 1 else f"{device.name.lower()}_s{stage - 1}"
@@ -118,9 +141,12 @@ def capacitor_parts(device):
     return parts
 
 
-def build(sizing, substrate):
+def build(sizing, substrate, members=()):
+    """Parts of every device outside the arrays named in members."""
     parts = []
     for device in sizing.devices:
+        if device.name in members:
+            continue
         if device.kind == "mosfet":
             parts += mosfet_parts(device)
         elif device.kind == "resistor":
@@ -175,12 +201,17 @@ def mosfet_pins(part, layers):
         raise CuttapError(f"layout: part {part.name}: expected {part.params['nf']} fingers")
 
     pins, paint = [], []
+    series = part.plan.get("series", False)
     for index, stripe in enumerate(stripes):
         island = _over(metal, stripe, "diffusion contact", part)
+        if series and 0 < index < len(stripes) - 1:
+            continue
         net = part.nets["s"] if index % 2 == 0 else part.nets["d"]
+        if series:
+            net = part.nets["s"] if index == 0 else part.nets["d"]
         pins.append(Pin(net, stripe.xc, island.y2 - PAD_LONG // 2, "m1y"))
     contacts = [_over(metal, gate, "gate contact", part) for gate in gates]
-    if min(abs(gate.xc - stripe.xc) for gate in gates for stripe in stripes) >= LANE_PITCH:
+    if not series and min(abs(gate.xc - stripe.xc) for gate in gates for stripe in stripes) >= LANE_PITCH:
         pins += [Pin(part.nets["g"], gate.xc, island.yc, "m1x") for gate, island in zip(gates, contacts)]
     else:
         bar = _gate_bar(part, metal, contacts, stripes)

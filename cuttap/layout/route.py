@@ -11,19 +11,20 @@ from cuttap.errors import CuttapError
 from cuttap.layout.magfile import Rect
 from cuttap.layout.parts import LANE_PITCH, PAD_LONG, PAD_SHORT, VIA1
 
-# Magic units of 5 nm
-PART_GAP     = 500
-CHANNEL_GAP  = 300
-TRACK_PITCH  = 160
+# Magic units of 5 nm. Parts stand 2 um apart, the least spacing of two HV
+# nwells.
+PART_GAP     = 400
+CHANNEL_GAP  = 100
+TRACK_PITCH  = 140
 TRACK_WIDTH  = 80
 TRACK_GAP    = 200
 STUB_WIDTH   = 60
 STUB_PITCH   = LANE_PITCH
 VIA2         = 56
 VIA3         = 64
-SPINE_PITCH  = 160
+SPINE_PITCH  = 140
 SPINE_WIDTH  = 80
-SPINE_MARGIN = 600
+SPINE_MARGIN = 200
 
 
 @dataclass
@@ -50,26 +51,19 @@ class Layout:
     channels: list
 
 
-def _kind_order(part):
-    """Rows hold one kind: NMOS, PMOS in their wells, or passives."""
-    if part.kind == "mosfet":
-        return 0 if "nfet" in part.generator else 1
-    return 2
-
-
 def rows_of(parts, row_width):
-    rows, current, kind, used = [], [], None, 0
-    for part in sorted(parts, key=lambda item: (_kind_order(item), item.kind != "resistor")):
-        order = _kind_order(part)
-        needed = part.width + (PART_GAP if current else 0)
-        if current and (order != kind or used + needed > row_width):
-            rows.append(current)
-            current, used = [], 0
-            needed = part.width
-        current.append(part)
-        kind, used = order, used + needed
-    if current:
-        rows.append(current)
+    """Shelves: the parts by decreasing height, each in the first row with
+    room for it. Every part keeps its own ring and well, so kinds mix."""
+    rows, used = [], []
+    for part in sorted(parts, key=lambda item: (-item.height, item.name)):
+        for index, row in enumerate(rows):
+            if used[index] + PART_GAP + part.width <= row_width:
+                row.append(part)
+                used[index] += PART_GAP + part.width
+                break
+        else:
+            rows.append([part])
+            used.append(part.width)
     return rows
 
 
@@ -170,6 +164,8 @@ def place_and_route(parts, pins_of_cell, row_width):
             track = channel.tracks[net]
             shapes.append(("metal2", Rect(x - STUB_WIDTH // 2, low - PAD_LONG // 2, x + STUB_WIDTH // 2, track + 40)))
             for pin_y, shape in pins:
+                if shape == "m2":
+                    continue
                 if shape == "m3":
                     shapes.append(("via2", _box(x, pin_y, VIA2 // 2, VIA2 // 2)))
                     shapes.append(("metal2", _box(x, pin_y, 37, 37)))

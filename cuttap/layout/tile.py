@@ -6,12 +6,12 @@ import re
 import shutil
 from pathlib import Path
 
-from cuttap import kit, netlist
+from cuttap import arrays, kit, netlist
 from cuttap.errors import CuttapError
-from cuttap.layout import magfile, magic, parts as partlib, route
+from cuttap.layout import array, magfile, magic, parts as partlib, route
 
 # Row widths tried, in um
-ROW_WIDTHS_UM = range(200, 801, 20)
+ROW_WIDTHS_UM = range(200, 801, 2)
 
 
 def build(sizing, build_root="build", row_widths_um=ROW_WIDTHS_UM, log=print):
@@ -30,18 +30,27 @@ def build(sizing, build_root="build", row_widths_um=ROW_WIDTHS_UM, log=print):
 
     # device cells
     substrate = netlist.substrate_net(sizing)
-    parts = partlib.build(sizing, substrate)
+    plans = arrays.plans(sizing)
+    members = {name for plan in plans for name in plan.devices}
+    parts = [array.array_part(plan, sizing.cell) for plan in plans] + partlib.build(sizing, substrate, members)
     script = folder / "generate.tcl"
     script.write_text(magic.generate_script(parts, folder))
     log(f"cuttap: drawing {len(parts)} parts in Magic")
     magic.run(script, folder, sizing.kit, "generate.log")
 
-    for part in parts:
-        cell = magic.cell_name(part)
+    def read_cell(cell):
         path = folder / f"{cell}.mag"
         if not path.is_file():
-            raise CuttapError(f"magic: part {part.name} was not drawn, see {folder / 'generate.log'}")
-        partlib.attach(part, cell, magfile.read(path))
+            raise CuttapError(f"magic: cell {cell} was not drawn, see {folder / 'generate.log'}")
+        return magfile.read(path)
+
+    for part in parts:
+        if part.kind == "array":
+            array.attach(part, read_cell)
+        else:
+            cell = magic.cell_name(part)
+            partlib.attach(part, cell, read_cell(cell))
+    parts = array.carry(parts, read_cell)
 
     # placement and routing
     widths = [int(round(width / magfile.UNIT_UM)) for width in row_widths_um]
@@ -51,6 +60,8 @@ def build(sizing, build_root="build", row_widths_um=ROW_WIDTHS_UM, log=print):
     width = layout.box.x2 * magfile.UNIT_UM
     height = layout.box.y2 * magfile.UNIT_UM
     log(f"cuttap: {len(layout.placed)} parts in {len(layout.channels)} rows, {width:.1f} x {height:.1f} um")
+    groups = area_by_group(layout, width * height)
+    log("cuttap: area in um2 " + ", ".join(f"{name} {value:.0f}" for name, value in groups.items()))
     output = magic.run(script, folder, sizing.kit, f"{sizing.cell}.log")
 
     found = re.search(r"cuttap: drc count (\d+)", output)
@@ -59,4 +70,25 @@ def build(sizing, build_root="build", row_widths_um=ROW_WIDTHS_UM, log=print):
     if not gds.is_file():
         raise CuttapError(f"magic: no GDS written at {gds}")
     log(f"cuttap: Magic counts {found[1]} rule errors in {sizing.cell}")
-    return {"gds": gds, "lef": lef, "drc": int(found[1]), "width_um": width, "height_um": height}
+    return {"gds": gds, "lef": lef, "drc": int(found[1]), "width_um": width, "height_um": height, "groups": groups}
+
+
+def area_by_group(layout, total):
+    """Boxes of the placed parts by group; the rest of the cell is routing
+    and spacing. Capacitors that ride on arrays take no area of their own."""
+    square = magfile.UNIT_UM ** 2
+    groups = {"PMOS": 0.0, "NMOS": 0.0, "resistors": 0.0, "MIM": 0.0}
+    riding = 0.0
+    for item in layout.placed:
+        part = item.part
+        area = part.width * part.height * square
+        if part.kind == "capacitor":
+            groups["MIM"] += area
+        elif part.kind == "resistor":
+            groups["resistors"] += area
+        else:
+            groups["NMOS" if "nfet" in part.generator else "PMOS"] += area
+        riding += sum((plate.x2 - plate.x1) * (plate.y2 - plate.y1) * square for plate in part.plan.get("plates", []))
+    groups["routing and spacing"] = total - sum(groups.values())
+    groups["MIM over arrays"] = riding
+    return groups

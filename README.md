@@ -14,7 +14,7 @@ tapmux3 routes one of the three taps to a test or ADC pin. Each of its three gat
 | en | input | low opens every gate |
 | out | output | the selected tap, to the pin |
 
-The user's specification in `specs/ref3tap.toml` gives the tap voltages, the supply and temperature ranges and the device choices. `cuttap size` characterises the kit's devices in ngspice, solves Eq. 21 of the paper for the zero-TC ratio, chooses the unit counts and writes `sizing/ref3tap.toml` and `netlist/ref3tap.spice`. The netlister and the tile compiler read only the sizing file, so the schematic and the layout always describe the same circuit. The layout is drawn by the kit's Magic device generators, placed in rows and routed by the tool in metal 2 to 4.
+The user's specification in `specs/ref3tap.toml` gives the tap voltages, the supply and temperature ranges and the device choices. `cuttap size` characterises the kit's devices in ngspice, solves Eq. 21 of the paper for the zero-TC ratio, chooses the unit counts and writes `sizing/ref3tap.toml` and `netlist/ref3tap.spice`. The netlister and the tile compiler read only the sizing file, so the schematic and the layout always describe the same circuit. The matched devices are drawn as common-centroid and interdigitated arrays with dummies and guard rings, from units that the kit's Magic generators draw, and the cell is placed in rows and routed by the tool in metal 2 to 4.
 
 ## 2 Use
 
@@ -35,6 +35,7 @@ The machine must provide the tools below. `.ci/run` checks for each and installs
 | Magic | device generators, layout, GDS and LEF |
 | ngspice | benches and the tests of their arithmetic |
 | netgen, KLayout | called by `signoff` |
+| PYTHON_EXE | a Python that holds KLayout's `klayout.db`, which runs the layout check |
 | Python 3.11 and pytest | the tool and its tests |
 | PDK_ROOT | the folder that holds sky130A; every command that needs the kit stops with a message that names PDK_ROOT where it is unset or holds no kit, and hands the folder it resolved to Magic and ngspice |
 
@@ -49,8 +50,9 @@ The commands below are built. `python3 -m cuttap` runs them from the project's r
 | `cuttap mux --inputs 3 --vin 0.2:2.0 --vdd 2.5:5.5 --tmax 125 [--tmin -40] [--ron 4.5k] [--leak 0.9] [--jobs N]` | the command line, the kit's models | sizing/tapmux3.toml, netlist/tapmux3.spice, sweeps under build/mux/ |
 | `cuttap netlist CELL [--out FILE]` | sizing/CELL.toml | netlist/CELL.spice |
 | `cuttap tile CELL [--build DIR]` | sizing/CELL.toml | build/gds/CELL.gds, build/lef/CELL.lef |
+| `cuttap layout-check CELL [--gds FILE]` | sizing/CELL.toml, build/gds/CELL.gds | prints each array and resistor array, and PASS or FAIL |
 
-`make size` runs `cuttap size` on the default specification and `make mux` runs `cuttap mux` with the arguments above, and each rewrites its committed sizing file and netlist. `make all` builds the netlist and the layout under build/. `make update` rewrites the committed netlist, which sign-off compares with the built one. A wrong or missing input stops a command with exit status 2 and a message that names the file, the key and the reason. A kit that is not on the machine is refused, and so is an ngspice run that fails. `cuttap mux` names the argument that it can't use (a range such as `--vin 2.0:0.2` or `--vdd 5.5` without its second end, a letter in a number, an input count other than 3) and writes nothing.
+`make size` runs `cuttap size` on the default specification and `make mux` runs `cuttap mux` with the arguments above, and each rewrites its committed sizing file and netlist. `make all` builds the netlist and the layout under build/. `make update` rewrites the committed netlist, which sign-off compares with the built one. `make layout-check` runs the layout check on the built ref3tap, and exits with status 1 on a finding and 2 when it can't run. A wrong or missing input stops a command with exit status 2 and a message that names the file, the key and the reason. A kit that is not on the machine is refused, and so is an ngspice run that fails. `cuttap mux` names the argument that it can't use (a range such as `--vin 2.0:0.2` or `--vdd 5.5` without its second end, a letter in a number, an input count other than 3) and writes nothing.
 
 The ladder command splits a total resistance at the tap voltages, from the bottom of the ladder up. On the paper's targets it prints 65.5, 262.0 and 327.5 kΩ, against the published 65, 255 and 335 kΩ.
 
@@ -190,7 +192,7 @@ The solver then finds, at each temperature, the PTAT current at which ΔVGS34 eq
 
     ratio = PTAT / -(VGS6(T0) - VTH(T0) + KT + n Vt T0 d(ln I6)/dT)
 
-The numerator is T0 times the slope of ΔVGS34 along the loop's own current. Eq. 4 makes this equal to ΔVGS34(T0) only for an ideal weak-inversion pair. On this kit ΔVGS34 rises more slowly than T, so the slope gives 47.2 mV where ΔVGS34(T0) is 55.2 mV, and ΔVGS34(T0) in the numerator would put the ratio 15 % above the swept best (doc/design_review.rst, section 3). Every slope is a least-squares fit over the temperature range, so the ratio aims at the box temperature coefficient rather than the slope at T0. ΔVGS34 by Eq. 5 and the measured slope of VGS6 are printed beside them as comparisons. A ratio that is not positive stops the command with the fixed message "solve: the zero-TC ratio of Eq. 21 is not positive, so no PTAT and CTAT sum is flat in temperature".
+The numerator is T0 times the slope of ΔVGS34 along the loop's own current. Eq. 4 makes this equal to ΔVGS34(T0) only for an ideal weak-inversion pair. On this kit ΔVGS34 rises more slowly than T, so the slope gives 47.2 mV where ΔVGS34(T0) is 55.2 mV, and ΔVGS34(T0) in the numerator would put the ratio 15 % above the swept best (Design review of ref3tap, section 3). Every slope is a least-squares fit over the temperature range, so the ratio aims at the box temperature coefficient rather than the slope at T0. ΔVGS34 by Eq. 5 and the measured slope of VGS6 are printed beside them as comparisons. A ratio that is not positive stops the command with the fixed message "solve: the zero-TC ratio of Eq. 21 is not positive, so no PTAT and CTAT sum is flat in temperature".
 
 Every count in the search ranges is tried. The counted ratio takes each mirror at the ratio of its predicted currents, so output conductance is counted. A choice is kept when its supply current at typical lies within the budget, and its cost is the larger of the top tap's error and the ratio's error, each divided by its tolerance. Among the choices whose cost is at most 1 the least drawn area wins, and where none reaches 1 the least cost wins. R3 is then split at the taps. The command prints the extracted quantities, the ratio, the sizes, the predicted branch currents and taps at typical, and a Pelgrom estimate of σ/mean on vref_1p0 from the kit's own mismatch coefficients (8.2 mV·µm, 12 mV·µm and 4.64 %·µm for nfet_g5v0d10v5, pfet_g5v0d10v5 and res_xhigh_po).
 
@@ -232,19 +234,50 @@ The largest leakage into a tap is 0.642 nA at 2.5 V and 0.744 nA at 5.5 V, both 
 
 ## 7 Layout
 
-Each device stage is drawn once by the kit's generator with a guard ring and placed in rows, NMOS first, then PMOS, then the resistor arrays and the MIM units. The row width is the one between 200 µm and 800 µm that gives the least bounding area. Every terminal rises in metal 2 to a metal 3 track of its net in the channel above its row. A net that reaches more than one channel, and every pin, gets a metal 4 spine on the right that joins its tracks, and the pins are labelled on their spines. Each resistor array has one dummy unit at each end with both heads on vss, and its units are joined in series by metal 1 at alternate ends. A gate shorter than about 0.9 µm leaves no room for a metal 2 lane between the lanes of its stripes, so a metal 1 bar joins its gate contacts above the stripes and carries one gate lane right of the last stripe.
+### 7.1 Arrays
 
-tapmux3 is drawn by the same compiler from sizing/tapmux3.toml: one row of NMOS parts and one of PMOS parts, 144.1 µm × 50.5 µm (7272 µm² in the sign-off run of section 9), with the nine pins on metal 4 spines.
+The matched groups are drawn as arrays, listed by the `[[array]]` tables of the sizing file. Each table names its devices, a pattern (centroid or interdigitated) and the ring net, which must be the body of every device in it. ref3tap has the four arrays below.
 
-The first layout does not yet place M3/M4 and M9/M10 in common-centroid, nor dummy transistors at the ends of the arrays. Both stand in the pending list.
+| Array | Devices | Pattern | Form | Ring |
+|---|---|---|---|---|
+| m3_m4 | M3, M4 | centroid | grid | P+ on vss |
+| m9_m10 | M9, M10 | centroid | stack | N+ on vdd |
+| m1_m2_m7_m5 | M1, M2, M7, M5 | interdigitated | stack | N+ on vdd |
+| m6_m8 | M6, M8 | interdigitated | grid | P+ on vss |
+
+An array of single transistors is a grid. A slot holds two fingers when every unit count of the array is even and one finger otherwise, so M3 and M4 take 8 and 32 slots and M6 and M8 take 16 and 1. The slots stand in the number of rows, dividing the slot count and odd where the count is odd, that brings the array nearest to a square (5 rows of 8 for M3/M4, 1 row of 17 for M6/M8), and every row ends in a dummy unit of one finger at each side. An array of series columns is a stack. Each column is one strip whose fingers are its stages, with the inner stripes left unconnected, and the strips stand one above the other with a dummy column at the bottom and at the top. M5 is not a unit column (W 2 µm, L 8 µm), so it takes the middle strip of its stack and is not interdigitated itself.
+
+The slots are filled with central symmetry: a slot and the slot mirrored through the centre of the array hold the same device. A device with an odd slot count takes the centre, and the pairs are dealt in turn to the device furthest behind its share, so the devices interleave. Every device of an array therefore has its centroid at the centre of the array, in both axes, as long as at most one device has an odd slot count. The pattern is worked out from the unit counts of the sizing file each time, so it follows `cuttap size` when the counts change. The pattern of M3/M4 is given below as drawn, top row first, with D for a dummy.
+
+```
+D M3 M4 M4 M4 M4 M3 M4 M4 D
+D M4 M4 M4 M3 M4 M4 M4 M4 D
+D M4 M3 M4 M4 M4 M4 M3 M4 D
+D M4 M4 M4 M4 M3 M4 M4 M4 D
+D M4 M4 M3 M4 M4 M4 M4 M3 D
+```
+
+Each array sits inside one closed tap ring tied to its ring net: P+ for NMOS, and N+ inside one nwell for PMOS. The kit allows no diffusion further than 15 µm from a tap, so a tap rung crosses the ring between rows or strips wherever a diffusion would otherwise lie more than 14 µm from the last tap. The units are drawn by the kit's generator without rings of their own. Inside the ring only metal 1 and metal 2 are used. In a grid, stripes drop and gates rise in metal 1 to metal 2 tracks in the channels between the rows, and the tracks end on metal 1 verticals right of the ring. In a stack, each strip leaves at its source end, its drain end and its gate bar in metal 1, onto metal 2 verticals left and right of the ring. The capacitors ride on the stacks: each, largest first, is placed along the top of the stack with the most room left, its metal 3 plate just inside the ring, so C1 lies over m1_m2_m7_m5 and C2 over m9_m10.
+
+Dummies are real devices with every terminal on the ring net. The netlister writes them after the devices, under a comment `* dummies of ARRAY`, as `Xdummy_ARRAY_K`: one finger of the array's unit for a grid, and a whole column `Xdummy_ARRAY_K_s1` to `_sN` for a stack, whose inner nodes `dummy_ARRAY_K_sJ` float as they do in the layout. LVS therefore matches them device for device. Each series column has inner nodes of its own (`m9_2_s1` is the first inner node of the second column of M9). Resistor strings keep one dummy unit at each end with both heads on vss.
+
+### 7.2 Placement and routing
+
+The other devices are drawn by the generator with a guard ring of their own. A series column outside an array (N1) is drawn as devices of at most four stages. The parts are placed on shelves: by decreasing height, each in the first row with room for it. The row width is the one between 200 µm and 800 µm that gives the least bounding area. Every terminal rises in metal 2 to a metal 3 track of its net in the channel above its row. A net that reaches more than one channel, and every pin, gets a metal 4 spine on the right that joins its tracks, and the pins are labelled on their spines. A gate shorter than about 0.9 µm leaves no room for a metal 2 lane between the lanes of its stripes, so a metal 1 bar joins its gate contacts above the stripes and carries one gate lane right of the last stripe. `cuttap tile` prints the area of the cell split by group.
+
+tapmux3 is drawn by the same compiler from sizing/tapmux3.toml, with the nine pins on metal 4 spines.
+
+### 7.3 Layout check
+
+`cuttap layout-check CELL` reads the GDS and the sizing file and checks every array. The array must lie inside a closed ring of the right type (every unit inside a hole of one merged tap shape) whose net carries the ring net's label, and every row of a grid, or the column of a stack, must begin and end in a dummy whose gate and end stripes are on the ring net. In an array whose pattern is centroid, the centroids of its devices, taken over the boxes of their units, must agree within 0.1 of the unit pitch in both axes. The end columns of every resistor array must have both heads on the substrate net. The check runs in KLayout through $PYTHON_EXE, `make layout-check` runs it on ref3tap, and `.ci/run` runs it on the built layout.
 
 ## 8 Verification
 
 The benches are plain ngspice decks in benches/. `signoff` runs them on the extracted netlist at the corners of the specification and holds each figure against its row. The dcop bench prints idd_ua, v0p2, v1p0, v2p0 and tap_error_pct, the worst of the three taps against its target. The kit's resistor body lets Newton settle on false solutions, so the bench starts from nodesets at the three tap targets and at the usual bias of the inner nets PB, PC, NG, r1t, r2t and n6, and begins with gmin stepping. It accepts an operating point only when vref_1p0 is at least 0.5 V, the taps are ordered between the rails and keep the ladder's 3 : 15 : 30 within 5 %, and the inner nets lie within the rails. Where the first operating point fails that check, a second one starts from a transient power-up, and where both fail, every figure prints as failed. Its arithmetic is tested on stand-in cells in tests/cases/.
 
-The project adds two rows of its own to the specification. tap_accuracy holds tap_error_pct to 2 % at tt. ctat_stability holds the peak-to-peak of r2t, printed by the stability bench over the last 50 µs of a 200 µs power-up, to 1 mV at every corner at 5.5 V, where the review of C2 found the least phase margin, because the loop through M6 and M8 oscillates without C2. Four planted faults are patches under tests/faults/ that `signoff` applies to a copy: ladder_short joins two taps in the layout and must fail LVS, resistor_spacing draws a resistor body 0.2 µm from an array and must fail DRC, c2_removed takes C2 out of the sizing file and must fail ctat_stability, and kt_sign flips the sign of KT in the solver, so the ratio test must fail with the solver's fixed message.
+The project adds two rows of its own to the specification. tap_accuracy holds tap_error_pct to 2 % at tt. ctat_stability holds the peak-to-peak of r2t, printed by the stability bench over the last 50 µs of a 200 µs power-up, to 1 mV at every corner at 5.5 V, where the review of C2 found the least phase margin, and at −40 °C, 27 °C and 125 °C, because the loop through M6 and M8 oscillates without C2. Without C2 the wiring that the arrays put on n6 steadies the loop at 27 °C, but not at −40 °C (Design review of ref3tap, section 8, row 7). Five planted faults are patches under tests/faults/ that `signoff` applies to a copy: ladder_short joins two taps in the layout and must fail LVS, resistor_spacing draws a resistor body 0.2 µm from an array and must fail DRC, c2_removed takes C2 out of the sizing file and must fail ctat_stability, kt_sign flips the sign of KT in the solver, so the ratio test must fail with the solver's fixed message, and dummy_removed leaves out the left dummy of the bottom row of M3/M4, so the layout check must fail.
 
-Three benches judge tapmux3. mux_ron holds a copy of the cell for each selected input, sweeps that input from 0.2 V to 2.0 V in 0.05 V steps with the other inputs at their tap voltages, draws 0.1 µA from out and prints ron_kohm, the worst drop divided by the test current over every input and point, with the worst of each input and the input voltage of the worst. On the first sizes, 1 µA read 1.8 % above a test current of 10 nA at ss, 2.5 V, −40 °C, in a run by hand on the schematic (doc/design_review.rst, section 7, row 1). A drop that is not positive or exceeds 500 kΩ times the test current comes from an open or wrongly decoded gate and prints every figure as failed. mux_leak holds four copies with every gate open, two by en low and two by code 11, each with out held at 2.0 V or 0.2 V and the taps on their own sources, and prints ileak_na, the largest current magnitude through a tap source. Three more copies with one gate on must carry more than 1 µA, so an out that reaches nothing can't pass as a cell without leakage. The select bench joins ref3tap and tapmux3 with 10 pF on out. From the operating point with code 10, the select steps every 250 µs through 01, 00, 10, 00, 01 and 10, and select_recovery_us is the longest time after a change for which any tap is more than 1 % off its value before the first change. It integrates by Gear, because the trapezoidal rule rings from step to step on the stiff nets of the extraction at its 0.5 µs step. The arithmetic of mux_ron and mux_leak is tested on behavioural stand-ins in tests/test_mux_benches.py, with known peaks at the ends and inside the range, 5.01 kΩ and 1.01 nA just past the rows, wrongly decoded gates, an out that reaches nothing and a missing pin. The project row select_recovery holds the select figure to 100 µs at every corner at 3.3 V. It is a stretch row for now, because it is not met at ss_rhigh (section 9). A fifth planted fault, decoder_overlap, decodes code 00 onto in1 as well as in0 in a copy of the tool, and the decoder test of tests/test_mux.py must fail.
+Three benches judge tapmux3. mux_ron holds a copy of the cell for each selected input, sweeps that input from 0.2 V to 2.0 V in 0.05 V steps with the other inputs at their tap voltages, draws 0.1 µA from out and prints ron_kohm, the worst drop divided by the test current over every input and point, with the worst of each input and the input voltage of the worst. On the first sizes, 1 µA read 1.8 % above a test current of 10 nA at ss, 2.5 V, −40 °C, in a run by hand on the schematic (Design review of ref3tap, section 7, row 1). A drop that is not positive or exceeds 500 kΩ times the test current comes from an open or wrongly decoded gate and prints every figure as failed. mux_leak holds four copies with every gate open, two by en low and two by code 11, each with out held at 2.0 V or 0.2 V and the taps on their own sources, and prints ileak_na, the largest current magnitude through a tap source. Three more copies with one gate on must carry more than 1 µA, so an out that reaches nothing can't pass as a cell without leakage. The select bench joins ref3tap and tapmux3 with 10 pF on out. From the operating point with code 10, the select steps every 250 µs through 01, 00, 10, 00, 01 and 10, and select_recovery_us is the longest time after a change for which any tap is more than 1 % off its value before the first change. It integrates by Gear, because the trapezoidal rule rings from step to step on the stiff nets of the extraction at its 0.5 µs step. The arithmetic of mux_ron and mux_leak is tested on behavioural stand-ins in tests/test_mux_benches.py, with known peaks at the ends and inside the range, 5.01 kΩ and 1.01 nA just past the rows, wrongly decoded gates, an out that reaches nothing and a missing pin. The project row select_recovery holds the select figure to 100 µs at every corner at 3.3 V. It is a stretch row for now, because it is not met at ss_rhigh (section 9). A sixth planted fault, decoder_overlap, decodes code 00 onto in1 as well as in0 in a copy of the tool, and the decoder test of tests/test_mux.py must fail.
 
 The tool's own figures, which sign-off does not simulate again, are held against a second source by the tests in tests/test_proof.py and tests/test_mux_proof.py, run by `make test` and in CI. The table below gives each comparison and its limit.
 
@@ -264,7 +297,7 @@ The Pelgrom limit allows for the spread of a σ from 30 samples (about 13 %) and
 
 Three studies in studies/ are run by hand and gate nothing. ratio_sweep.py scales the unit length of R2 over 25 steps, sweeps the schematic netlist from −40 °C to 125 °C at tt and 3.3 V at each step, and writes the ratio of least box temperature coefficient and the ratio of zero slope at 27 °C to doc/ratio_sweep.toml and doc/ratio_sweep.md. ctat_loop.sp is a power-up transient that shows the swing of the CTAT loop at one corner. select_change.sp moves a 10 pF pin load from vref_2p0 to vref_1p0 through two ideal switches that stand in for the mux, and prints the peak of each tap and the time until all three are back within 1 %. The two decks must run under the same HSPICE compatibility as sign-off, as their headers say.
 
-The rows that are not met or not built yet stand in `signoff/pending`, which `.ci/run` prints. doc/design_review.rst holds the review findings and what covers each.
+The rows that are not met or not built yet stand in `signoff/pending`, which `.ci/run` prints. The Design review of ref3tap (doc/design_review.rst) holds the review findings and what covers each.
 
 ## 9 Status
 
@@ -290,8 +323,8 @@ The worst on-resistance of the mux at each supply and temperature, over the five
 | 5.5 V | −40 °C | 0.093 kΩ | ss_rhigh | 0.040 kΩ |
 | 5.5 V | 125 °C | 0.117 kΩ | ss_rhigh | 0.065 kΩ |
 
-The leakage into a tap at 125 °C was 0.131 to 0.661 nA at 2.5 V and 0.186 to 0.725 nA at 5.5 V over the corners, largest at sf. select_recovery_us was 96.9 µs at tt, 112.0 µs at ss_rhigh, 81.5 µs at ff_rlow, 96.5 µs at sf and 96.9 µs at fs, and the change from 00 to 10 was the slowest at every corner. The row is missed at ss_rhigh, and doc/design_review.rst, section 7, row 6, gives the reason. The area of tapmux3 is 7272 µm².
+The leakage into a tap at 125 °C was 0.131 to 0.661 nA at 2.5 V and 0.186 to 0.725 nA at 5.5 V over the corners, largest at sf. select_recovery_us was 96.9 µs at tt, 112.0 µs at ss_rhigh, 81.5 µs at ff_rlow, 96.5 µs at sf and 96.9 µs at fs, and the change from 00 to 10 was the slowest at every corner. The row is missed at ss_rhigh, and Design review of ref3tap, section 7, row 6, gives the reason. The area of tapmux3 is 7272 µm².
 
 The faults were caught as follows: ladder_short by LVS (vref_0p2 and vref_1p0 shorted), resistor_spacing by the KLayout rule poly.2 at three places, c2_removed by ctat_stability, with 213 mV to 307 mV of ripple at the five corners, kt_sign by the ratio test, which printed the solver's fixed message, and decoder_overlap by the decoder test. The faults took 529 s of the run. Of the 541 s of the rows, the select bench took about 370 s, mux_ron about 65 s and mux_leak about 15 s.
 
-The rows tempco_1v0, line_regulation, psrr_1k, settling and no_dead_state have no bench yet and stand in the pending list with the other parts not built. The dcop points over supply in doc/design_review.rst, section 5, show that line_regulation will not be met without the cascodes of the plan.
+The rows tempco_1v0, line_regulation, psrr_1k, settling and no_dead_state have no bench yet and stand in the pending list with the other parts not built. The dcop points over supply in Design review of ref3tap, section 5, show that line_regulation will not be met without the cascodes of the plan.
