@@ -174,7 +174,22 @@ The keys are listed below. Sizes are in µm. A list `inputs` at the top names th
 | dummies | resistor | dummy units at each end of the array, tied to vss (default 1) |
 | top, bottom, units | MIM | plate nets and the number of units in parallel |
 
-The netlister writes each unit as an instance of its own and never uses m=. The columns of a stack share their inner nodes, because the layout draws each stage of a stack as one multi-finger device. Each MOS finger carries the drain and source area and perimeter that the generator draws for it: stripes of 0.29 µm, with an inner stripe shared by the two fingers beside it, so the schematic leaks at 125 °C as the layout does.
+The matched groups follow as `[[array]]` tables, which the tile compiler draws as described in section 7.1. An example and the keys are given below.
+
+```toml
+[[array]]
+devices = ["M3", "M4"]
+pattern = "centroid"
+ring    = "vss"
+```
+
+| Key | Meaning |
+|---|---|
+| devices | two transistors or more of one model, each in no other array |
+| pattern | centroid (the layout check holds their centroids together) or interdigitated |
+| ring | net of the guard ring, which must be the body of every device of the array |
+
+The netlister writes each unit as an instance of its own and never uses m=. Each column of a series stack has inner nodes of its own, because the layout draws each column as one device whose fingers are its stages (section 7). Each MOS finger carries the drain and source area and perimeter that the generator draws for it: stripes of 0.29 µm, with an inner stripe shared by the two fingers beside it, so the schematic leaks at 125 °C as the layout does.
 
 ## 6 Sizing method
 
@@ -257,7 +272,7 @@ D M4 M4 M4 M4 M3 M4 M4 M4 D
 D M4 M4 M3 M4 M4 M4 M4 M3 D
 ```
 
-Each array sits inside one closed tap ring tied to its ring net: P+ for NMOS, and N+ inside one nwell for PMOS. The kit allows no diffusion further than 15 µm from a tap, so a tap rung crosses the ring between rows or strips wherever a diffusion would otherwise lie more than 14 µm from the last tap. The units are drawn by the kit's generator without rings of their own. Inside the ring only metal 1 and metal 2 are used. In a grid, stripes drop and gates rise in metal 1 to metal 2 tracks in the channels between the rows, and the tracks end on metal 1 verticals right of the ring. In a stack, each strip leaves at its source end, its drain end and its gate bar in metal 1, onto metal 2 verticals left and right of the ring. The capacitors ride on the stacks: each, largest first, is placed along the top of the stack with the most room left, its metal 3 plate just inside the ring, so C1 lies over m1_m2_m7_m5 and C2 over m9_m10.
+Each array sits inside one closed tap ring tied to its ring net: P+ for NMOS, and N+ inside one nwell for PMOS. The kit allows no diffusion further than 15 µm from a tap, so a tap rung crosses the ring between rows or strips wherever a diffusion would otherwise lie more than 14 µm from the last tap. The units are drawn by the kit's generator without rings of their own. Inside the ring only metal 1 and metal 2 are used. In a grid, stripes drop and gates rise in metal 1 to metal 2 tracks in the channels between the rows, and the tracks end on metal 1 verticals right of the ring. In a stack, each strip leaves at its source end, its drain end and its gate bar in metal 1, onto metal 2 verticals left and right of the ring. The capacitors ride on the stacks: each, largest first, is placed along the top of the stack with the most room left, its metal 3 plate just inside the ring, so one unit of C1 and C2 lie over m9_m10 and the other unit of C1 over m1_m2_m7_m5.
 
 Dummies are real devices with every terminal on the ring net. The netlister writes them after the devices, under a comment `* dummies of ARRAY`, as `Xdummy_ARRAY_K`: one finger of the array's unit for a grid, and a whole column `Xdummy_ARRAY_K_s1` to `_sN` for a stack, whose inner nodes `dummy_ARRAY_K_sJ` float as they do in the layout. LVS therefore matches them device for device. Each series column has inner nodes of its own (`m9_2_s1` is the first inner node of the second column of M9). Resistor strings keep one dummy unit at each end with both heads on vss.
 
@@ -301,30 +316,42 @@ The rows that are not met or not built yet stand in `signoff/pending`, which `.c
 
 ## 9 Status
 
-The figures below come from `.ci/run` on a clean clone of commit e580bb8 with an empty HOME, on 2 cores, which took 1194 s and ended in SIGNOFF OPEN. The 331 tests of `make test` passed in 117 s, the proofs of section 8 among them. DRC in KLayout and Magic, LVS, extraction and LEF of ref3tap and tapmux3, the two rebuilt netlists and the five planted faults passed. The DRC left out the density rules, which belong to the finished tile cuttap_top (not drawn yet), and antennas, which the sign-off command does not check. Every row was judged on the R+C extraction, which holds 4645 fF of wiring in ref3tap and 709 fF in tapmux3. The rows of both cells are listed below.
+The figures below come from `.ci/run` on a clean clone of commit 2e70c04 with an empty HOME, on 2 cores, which took 1543 s and ended in SIGNOFF OPEN. The 385 tests of `make test` passed in 113 s, the proofs of section 8 among them, and the layout check passed on the built ref3tap. DRC in KLayout and Magic, LVS, extraction and LEF of ref3tap and tapmux3, the two rebuilt netlists and the six planted faults passed. The DRC left out the density rules, which belong to the finished tile cuttap_top (not drawn yet), and antennas, which the sign-off command does not check. Every row was judged on the R+C extraction, which holds 3874 fF of wiring in ref3tap and 660 fF in tapmux3. The rows of both cells are listed below.
 
 | Row | Condition | Figure | Limit |
 |---|---|---|---|
-| supply_current | tt, ss_rhigh, ff_rlow, sf and fs, 5.5 V, 125 °C | 3.09 to 4.12 µA (ff_rlow) | at most 10 µA |
-| mismatch_1v0 | tt, 30 samples | σ/mean 0.44 % | at most 1 % |
-| tap_accuracy | tt | 0.73 % | at most 2 % |
-| ctat_stability | all five corners, 5.5 V | 0.0001 to 0.0006 mV | at most 1 mV |
-| area (stretch) | layout of ref3tap | 60 507 µm² | at most 30 000 µm² |
-| mux_on_resistance (stretch) | all five corners, 2.5 V and 5.5 V, −40 °C and 125 °C | 4.460 kΩ (ss_rhigh, 2.5 V, −40 °C) | at most 5 kΩ |
+| supply_current | tt, ss_rhigh, ff_rlow, sf and fs, 5.5 V, 125 °C | 3.10 to 4.13 µA (ff_rlow) | at most 10 µA |
+| mismatch_1v0 | tt, 30 samples | σ/mean 0.59 % | at most 1 % |
+| tap_accuracy | tt | 0.69 % | at most 2 % |
+| ctat_stability | all five corners, 5.5 V, −40 °C, 27 °C and 125 °C | 0 to 0.0008 mV | at most 1 mV |
+| area (stretch) | layout of ref3tap | 36 193 µm² | at most 30 000 µm² |
+| mux_on_resistance (stretch) | all five corners, 2.5 V and 5.5 V, −40 °C and 125 °C | 4.489 kΩ (ss_rhigh, 2.5 V, −40 °C) | at most 5 kΩ |
 | mux_off_leakage (stretch) | all five corners, 2.5 V and 5.5 V, 125 °C | 0.725 nA (sf, 5.5 V) | at most 1 nA |
-| select_recovery (stretch) | all five corners, 3.3 V | 81.5 to 112.0 µs (ss_rhigh) | at most 100 µs |
+| select_recovery (stretch) | all five corners, 3.3 V | 81.1 to 111.8 µs (ss_rhigh) | at most 100 µs |
 
-The worst on-resistance of the mux at each supply and temperature, over the five corners, is given below beside the prediction of `cuttap mux`. The extraction adds about 30 Ω to 50 Ω of wiring and contacts, which is most of the figure at 5.5 V.
+The 30 samples of mismatch_1v0 estimate σ only to about ±13 %. 300 samples of the dcop bench at tt (`signoff sim signoff/ref3tap.toml dcop --samples 300`, run by hand on the extraction of the working tree of commit 2e70c04 and of commit 0ece423) gave σ/mean of 0.537 % on the arrays and 0.551 % on the layout before them. The Monte Carlo of the kit draws a random VTH for each device and holds no gradient, so the placement of the arrays does not show in this row. A common centroid cancels a linear gradient, and the layout check reads the centroids of M3 and M4, and of M9 and M10, 0.00 pitch apart, where they stood 21.1 µm and 42.9 µm apart in the layout of commit 0ece423 (from the placements of its Magic cell).
+
+The area of ref3tap is split below by group, from the report of `cuttap tile` for the same build. Each group is the sum of the boxes of its parts (arrays with their rings and verticals), and routing and spacing is the rest of the box that `cuttap tile` draws around the cell (36 129 µm²). C1 and C2 ride on the PMOS stacks and take no area of their own.
+
+| Group | Area |
+|---|---|
+| PMOS: stacks m1_m2_m7_m5 and m9_m10, P1, P2 | 13 625 µm² |
+| NMOS: grids m3_m4 and m6_m8, N1 | 8 602 µm² |
+| resistors R1, R2 and R3 | 2 115 µm² |
+| MIM (C1 and C2 plates, over the stacks) | 0 µm² (2 200 µm² of plate) |
+| routing and spacing | 11 784 µm² |
+
+The worst on-resistance of the mux at each supply and temperature, over the five corners, is given below beside the prediction of `cuttap mux`. The extraction adds about 60 Ω to 80 Ω of wiring and contacts, which is most of the figure at 5.5 V.
 
 | Supply | Temperature | Sign-off | Corner | Predicted |
 |---|---|---|---|---|
-| 2.5 V | −40 °C | 4.460 kΩ | ss_rhigh | 4.410 kΩ |
-| 2.5 V | 125 °C | 0.517 kΩ | ss_rhigh | 0.475 kΩ |
-| 5.5 V | −40 °C | 0.093 kΩ | ss_rhigh | 0.040 kΩ |
-| 5.5 V | 125 °C | 0.117 kΩ | ss_rhigh | 0.065 kΩ |
+| 2.5 V | −40 °C | 4.489 kΩ | ss_rhigh | 4.410 kΩ |
+| 2.5 V | 125 °C | 0.542 kΩ | ss_rhigh | 0.475 kΩ |
+| 5.5 V | −40 °C | 0.098 kΩ | ss_rhigh | 0.040 kΩ |
+| 5.5 V | 125 °C | 0.123 kΩ | ss_rhigh | 0.065 kΩ |
 
-The leakage into a tap at 125 °C was 0.131 to 0.661 nA at 2.5 V and 0.186 to 0.725 nA at 5.5 V over the corners, largest at sf. select_recovery_us was 96.9 µs at tt, 112.0 µs at ss_rhigh, 81.5 µs at ff_rlow, 96.5 µs at sf and 96.9 µs at fs, and the change from 00 to 10 was the slowest at every corner. The row is missed at ss_rhigh, and Design review of ref3tap, section 7, row 6, gives the reason. The area of tapmux3 is 7272 µm².
+The leakage into a tap at 125 °C was 0.131 to 0.661 nA at 2.5 V and 0.186 to 0.725 nA at 5.5 V over the corners, largest at sf. select_recovery_us was 96.3 µs at tt, 111.8 µs at ss_rhigh, 81.1 µs at ff_rlow, 96.2 µs at sf and 96.2 µs at fs. The row is missed at ss_rhigh, and the Design review of ref3tap, section 7, row 6, gives the reason. tapmux3 is one row of 227.1 µm × 21.3 µm, 4830 µm².
 
-The faults were caught as follows: ladder_short by LVS (vref_0p2 and vref_1p0 shorted), resistor_spacing by the KLayout rule poly.2 at three places, c2_removed by ctat_stability, with 213 mV to 307 mV of ripple at the five corners, kt_sign by the ratio test, which printed the solver's fixed message, and decoder_overlap by the decoder test. The faults took 529 s of the run. Of the 541 s of the rows, the select bench took about 370 s, mux_ron about 65 s and mux_leak about 15 s.
+The faults were caught as follows: ladder_short by LVS (vref_0p2 and vref_1p0 shorted), resistor_spacing by the KLayout rule poly.2 at three places, c2_removed by ctat_stability, with 25.9 mV to 90.1 mV of ripple at −40 °C at the five corners, kt_sign by the ratio test, which printed the solver's fixed message, decoder_overlap by the decoder test, and dummy_removed by the layout check, which printed "m3_m4: row 1 has no dummy at its left end". The rows took 751 s of the run and the faults 671 s.
 
-The rows tempco_1v0, line_regulation, psrr_1k, settling and no_dead_state have no bench yet and stand in the pending list with the other parts not built. The dcop points over supply in Design review of ref3tap, section 5, show that line_regulation will not be met without the cascodes of the plan.
+The rows tempco_1v0, line_regulation, psrr_1k, settling and no_dead_state have no bench yet and stand in the pending list with the other parts not built. The dcop points over supply in the Design review of ref3tap, section 5, show that line_regulation will not be met without the cascodes of the plan.
