@@ -12,7 +12,7 @@
 
 from cuttap import arrays, kit
 from cuttap.errors import CuttapError
-from cuttap.layout.magfile import Rect
+from cuttap.layout.magfile import Rect, around as _box
 from cuttap.layout.parts import LANE_PITCH, PAD_LONG, PAD_SHORT, VIA1, Part, Pin, islands
 
 # Magic units of 5 nm
@@ -103,10 +103,6 @@ def _over(metal, rect, name):
 
 def _shift(rect, x, y):
     return Rect(rect.x1 + x, rect.y1 + y, rect.x2 + x, rect.y2 + y)
-
-
-def _box(x, y, half_x, half_y):
-    return Rect(x - half_x, y - half_y, x + half_x, y + half_y)
 
 
 def _via1(paint, x, y, along):
@@ -397,21 +393,19 @@ def carry(parts, read_cell):
     of the stack with the most room left, its plate just inside the ring.
     Returns the parts that are left on their own."""
     stacks = [part for part in parts if part.kind == "array" and part.plan["plan"].scheme == "stack"]
-    room = {part.name: [] for part in stacks}
-    left_over = []
     capacitors = sorted((part for part in parts if part.kind == "capacitor"), key=lambda part: -part.width * part.height)
+    plates = {capacitor.name: _plate(capacitor, read_cell) for capacitor in capacitors}
+    room = {part.name: [] for part in stacks}
     for capacitor in capacitors:
-        plate = _plate(capacitor, read_cell)
+        plate = plates[capacitor.name]
         best, space = None, -1
         for part in stacks:
             outer = part.plan["ring"]
-            used = sum(_plate(item, read_cell).x2 - _plate(item, read_cell).x1 + CAP_GAP for item in room[part.name])
+            used = sum(plates[item.name].x2 - plates[item.name].x1 + CAP_GAP for item in room[part.name])
             free = outer.x2 - outer.x1 - used - (plate.x2 - plate.x1)
             if free >= 0 and plate.y2 - plate.y1 <= outer.y2 - outer.y1 and free > space:
                 best, space = part, free
-        if best is None:
-            left_over.append(capacitor)
-        else:
+        if best is not None:
             room[best.name].append(capacitor)
 
     for part in stacks:
@@ -419,10 +413,10 @@ def carry(parts, read_cell):
         if not riders:
             continue
         outer = part.plan["ring"]
-        plates = [_plate(item, read_cell) for item in riders]
-        span = sum(plate.x2 - plate.x1 for plate in plates) + CAP_GAP * (len(plates) - 1)
+        drawn = [plates[item.name] for item in riders]
+        span = sum(plate.x2 - plate.x1 for plate in drawn) + CAP_GAP * (len(drawn) - 1)
         x = outer.xc - span // 2
-        for capacitor, plate in zip(riders, plates):
+        for capacitor, plate in zip(riders, drawn):
             dx, dy = x - plate.x1, outer.y2 - plate.y2
             part.children.append((capacitor.cell, dx, dy, capacitor.name))
             part.paint += [(layer, _shift(rect, dx, dy)) for layer, rect in capacitor.paint]
@@ -430,7 +424,7 @@ def carry(parts, read_cell):
             x += plate.x2 - plate.x1 + CAP_GAP
         part.box = _union([part.box] + [rect for _, rect in part.paint])
         part.plan["riders"] = [item.name for item in riders]
-        part.plan["plates"] = plates
+        part.plan["plates"] = drawn
     riding = {item.name for items in room.values() for item in items}
     return [part for part in parts if part.kind != "capacitor" or part.name not in riding]
 

@@ -28,6 +28,11 @@ class Rect:
         return f"Rect({self.x1}, {self.y1}, {self.x2}, {self.y2})"
 
 
+def around(x, y, half_x, half_y):
+    """Rectangle centred on a point."""
+    return Rect(x - half_x, y - half_y, x + half_x, y + half_y)
+
+
 def read(path):
     """Rectangles of a leaf cell by layer, in Magic internal units."""
     path = Path(path)

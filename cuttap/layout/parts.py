@@ -206,9 +206,8 @@ def mosfet_pins(part, layers):
         island = _over(metal, stripe, "diffusion contact", part)
         if series and 0 < index < len(stripes) - 1:
             continue
-        net = part.nets["s"] if index % 2 == 0 else part.nets["d"]
-        if series:
-            net = part.nets["s"] if index == 0 else part.nets["d"]
+        source = index == 0 if series else index % 2 == 0
+        net = part.nets["s"] if source else part.nets["d"]
         pins.append(Pin(net, stripe.xc, island.y2 - PAD_LONG // 2, "m1y"))
     contacts = [_over(metal, gate, "gate contact", part) for gate in gates]
     if not series and min(abs(gate.xc - stripe.xc) for gate in gates for stripe in stripes) >= LANE_PITCH:

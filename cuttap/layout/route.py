@@ -8,7 +8,7 @@
 from dataclasses import dataclass, field
 
 from cuttap.errors import CuttapError
-from cuttap.layout.magfile import Rect
+from cuttap.layout.magfile import Rect, around as _box
 from cuttap.layout.parts import LANE_PITCH, PAD_LONG, PAD_SHORT, VIA1
 
 # Magic units of 5 nm. Parts stand 2 um apart, the least spacing of two HV
@@ -99,10 +99,6 @@ def _assign_tracks(spans):
             tracks[net] = len(ends)
             ends.append(right)
     return tracks, len(ends)
-
-
-def _box(x, y, half_x, half_y):
-    return Rect(x - half_x, y - half_y, x + half_x, y + half_y)
 
 
 def smallest(parts, pins_of_cell, widths):
