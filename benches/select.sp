@@ -13,11 +13,12 @@ Cpin    out 0 10p
 
 * Same start as the dcop bench, so that the operating point is the live one.
 * Gear integration, because the trapezoidal rule rings from step to step on
-* the stiff nets of the extracted ladder at this step size.
+* the stiff nets of the extracted ladder at this step size. KLU solves the
+* large extracted netlists several times faster than Sparse.
 .nodeset v(vref_2p0)=2 v(vref_1p0)=1 v(vref_0p2)=0.2 v(out)=2
 .nodeset v(xdut.pb)={vdd - 1.3} v(xdut.pc)={vdd - 1.35}
 .nodeset v(xdut.ng)=0.55 v(xdut.r1t)=0.06 v(xdut.r2t)=0.6 v(xdut.n6)=1.5
-.option noopiter method=gear
+.option noopiter method=gear klu
 
 * ------------------------------------------------------------------------------
 * Select sequence

@@ -8,6 +8,8 @@
 Vsupply vdd 0 pwl(0 0 10u {vdd})
 Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 
+* KLU solves the large extracted netlist several times faster than Sparse.
+.option klu
 .tran 0.5u 200u
 
 * ------------------------------------------------------------------------------

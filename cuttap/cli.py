@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -99,6 +100,12 @@ def command_mux(arguments):
     print(f"cuttap: wrote {result.sizing} and {result.netlist}")
 
 
+def command_check(arguments):
+    from cuttap import check
+
+    return check.run(arguments.corners, arguments.temps, arguments.mc, arguments.jobs)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="cuttap", description="Sizing tool and tile compiler for the three-tap reference.")
     commands = top.add_subparsers(dest="command", required=True)
@@ -147,11 +154,28 @@ def parser():
     check_command.add_argument("--sizing", help="sizing file (default sizing/CELL.toml)")
     check_command.add_argument("--gds", help="layout to check (default build/gds/CELL.gds)")
     check_command.set_defaults(run=command_layout_check)
+
+    grid_command = commands.add_parser("check", help="run the benches over corners, temperatures and mismatch, then sign off")
+    grid_command.add_argument("--corners", help="corners, such as tt,ss,ff,sf,fs (default every corner of the limits)")
+    grid_command.add_argument("--temps", help="temperatures in C, such as -40,27,125 (default each row's own)")
+    grid_command.add_argument("--mc", help="mismatch samples at tt, 0 for none (default 0)")
+    grid_command.add_argument("--jobs", help="simulations at once (default one for each core)")
+    grid_command.set_defaults(run=command_check)
     return top
 
 
+def _joined(argv):
+    """argparse takes -40,27,125 for an option and not a value, so a list that
+    starts with a minus sign is joined to its option."""
+    argv = list(sys.argv[1:] if argv is None else argv)
+    for index in range(len(argv) - 1, 0, -1):
+        if argv[index - 1] == "--temps" and re.match(r"-[\d.]", argv[index]):
+            argv[index - 1:index + 1] = [f"--temps={argv[index]}"]
+    return argv
+
+
 def main(argv=None):
-    arguments = parser().parse_args(argv)
+    arguments = parser().parse_args(_joined(argv))
     try:
         return arguments.run(arguments) or 0
     except CuttapError as error:

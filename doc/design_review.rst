@@ -43,8 +43,10 @@ cover marked "not built yet" stands in the pending list until it exists.
        figure as failed when vref_1p0 is below 0.5 V or the ladder is not
        ordered between the rails. A fault startup_disabled must fail
        no_dead_state.
-     - dcop guard in tests/test_dcop_bench.py (built); startup bench and
-       fault startup_disabled not built yet
+     - dcop guard in tests/test_dcop_bench.py; startup bench, tested in
+       tests/test_startup_bench.py, and row no_dead_state, met at every
+       corner at −40 °C and 125 °C; fault startup_disabled, caught at
+       −40 °C only (section 9, row 5)
    * - 3
      - The output stack has no room for a cascode at 2.5 V. At fs and
        −40 °C the taps rise about 55 mV and leave 0.35 V, while M9 needs
@@ -54,14 +56,16 @@ cover marked "not built yet" stands in the pending list until it exists.
      - M9 and M10 become split-length devices at low current density. The
        stretch row line_regulation_extremes prints row 3 at −40 °C and
        125 °C, and both points join the crossing runs.
-     - line bench, stretch row and crossing runs, not built yet
+     - line bench and stretch row line_regulation_extremes, 2.05 to
+       2.51 %/V without cascodes (section 9); crossing runs not built yet
    * - 4
      - Settling did not close. At ss with high passives and −40 °C a C1 of
        11.2 pF behind 1.29 MΩ took 66 µs and PB about 95 µs.
      - high
      - C1 is 3 pF (two cap_mim_m3_1 units of 30 µm × 25 µm). Each slow node
        gets its own charging budget.
-     - C1 in sizing/ref3tap.toml (built); startup bench not built yet
+     - C1 in sizing/ref3tap.toml; startup bench and row settling, 59.6 to
+       91.5 µs at the five corners, worst at ss_rhigh and 125 °C
    * - 5
      - ngspice ignores tc1 and tc2 of the res_xhigh_po body, so sign-off
        sees less growth of the PTAT and supply currents at 125 °C than
@@ -98,7 +102,9 @@ cover marked "not built yet" stands in the pending list until it exists.
      - medium
      - sizing/ref3tap.toml is committed. The netlister and the tile compiler
        read only that file, so a design fault edits it and rebuilds both.
-     - netlister and tile compiler (built); design faults not built yet
+     - netlister and tile compiler; design faults c2_removed,
+       m4_one_unit, n1_wide_current and startup_disabled, and n1_wide_line
+       in the pending list while line_regulation is unmet
    * - 9
      - The supply budget used a growth of 1.7 times and 0.02 µA for the N1
        leg, against 1.95 times and about 0.13 µA from the kit.
@@ -164,7 +170,8 @@ Each was checked against the design as it stands, with the result below.
      - medium
      - With a grid, cuttap check also runs signoff run, prints its rows and
        verdict beside the grid figures and returns its exit status.
-     - not built yet; the rule stands in the pending row of the command
+     - cuttap check, tested with a stand-in for signoff in
+       tests/test_check.py
 
 3 Found in design work
 ----------------------
@@ -206,8 +213,10 @@ own, given only the requirements and the plan.
        −40, 27 and 125 °C, each nominal and with 30 mismatch samples, is
        given in section 5. The line and tempco benches must check every
        point of their sweeps the same way.
-     - dcop checks in tests/test_dcop_bench.py; line and tempco benches not
-       built yet
+     - dcop checks in tests/test_dcop_bench.py; the line and tempco
+       benches check every point and solve a failed one again from a
+       power-up, tested in tests/test_line_bench.py and
+       tests/test_tempco_bench.py
    * - 2
      - The loop through M6, n6, M8 and R2 has no dominant pole. The power-up
        transient of studies/ctat_loop.sp at tt, 3.3 V and 27 °C, on the
@@ -281,7 +290,7 @@ are listed below.
      - low
      - The psrr bench runs on the netlist with C2. The plan's text is not
        the project's to edit, so the point is kept here.
-     - psrr bench, not built yet
+     - psrr bench, which runs on the netlist with C2
 
 5 Operating-point grid
 ----------------------
@@ -610,3 +619,141 @@ a little more (36 193 µm² for the last step).
    * - row widths tried in steps of 2 µm rather than 20 µm
      - 36 129 µm²
 
+9 Reference benches
+-------------------
+
+The cases below were found while the tempco, line, psrr and startup benches
+and their design faults were built. None changes the architecture, so no
+further review was held. The figures come from ``signoff run`` and from
+ngspice runs of the benches on the extraction of the layout of commit
+4c01c6f, made by hand in the working tree, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The second solve of a failed sweep point never worked. Its loop
+       counter was made after the sweep, so it lived in the sweep's plot and
+       was out of reach once the operating point of the second solve made a
+       plot of its own. The first run of m4_one_unit on the schematic
+       stopped there with an ngspice error, which is no catch.
+     - high
+     - Every value that outlives an analysis is made before the first one,
+       in the constant plot of ngspice.
+     - stand-in standin_latched.spice, whose sweep lands in a false state
+       at every point and whose power-up finds the live one
+   * - 2
+     - At 125 °C a transient whose supply lay within a few millivolts of
+       0 V advanced in steps of nanoseconds. The 10 ms ramp had reached
+       2.5 µs after five minutes, and the 10 µs ramp crawled for minutes
+       or not at all depending on its first step.
+     - high
+     - Both ramps open with a 50 mV step in 10 ns, far below any threshold.
+       Each start-up run then takes 28 s to 36 s at tt on 8 busy cores.
+     - startup bench in sign-off at −40 °C and 125 °C; CI time
+   * - 3
+     - Sparse needed 129 s for the first 30 µs of the ramp at tt and 125 °C
+       on the extraction. The select bench had taken about 370 s of the
+       CI run on 2 cores.
+     - medium
+     - The new benches, the stability bench and the select bench solve
+       with KLU (16 s for the same 30 µs). KLU can't add a nodeset on a
+       node without a diagonal entry, so every stand-in tap has a load.
+     - CI time
+   * - 4
+     - A tap that rings by more than its 1 % band can sit inside the band
+       at the last sample, so settle_us read 998 µs instead of the run
+       length on a stand-in.
+     - low
+     - A tap that leaves its band anywhere in the last 100 µs, over which
+       its final value is taken, gives the run length.
+     - tests/test_startup_bench.py
+   * - 5
+     - Without P2 the loop starts through leakage at 125 °C. The fault
+       startup_disabled gave dead = 1 at −40 °C at all five corners and
+       dead = 0 at 125 °C at all five, where vref_1p0 ended the slow ramp
+       between 0.94 V and 1.02 V. After the fast ramp it had reached
+       0.98 V by 656 µs at ff_rlow and stayed under 0.1 V at fs and
+       ss_rhigh.
+     - low
+     - None in the design, which keeps P2. The fault is caught at −40 °C,
+       and no_dead_state is judged at both temperatures.
+     - fault startup_disabled
+   * - 6
+     - With M4 cut to the units of M3 the loop falls to near zero current
+       (vref_1p0 at 0.41 V at tt on the schematic), so every point of the
+       tempco sweep fails its check and the row fails on a figure that
+       prints as failed, not on a large coefficient.
+     - low
+     - None. A dead loop must not pass any row, and sign-off counts the
+       fault as caught.
+     - fault m4_one_unit
+   * - 7
+     - The psrr bench printed each figure twice, once from its measure and
+       once from its echo, so the row judged two values at each corner.
+     - low
+     - The measures take other names, and only the echoes carry figures.
+     - psrr row in sign-off
+
+The figures of the four benches at the five corners are given below. They
+come from the sign-off run of the README, section 9. tempco is taken at
+3.3 V, line at 27 °C, psrr at 3.3 V and settling at 2.5 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 14 14 16 16
+
+   * - Corner
+     - tc of vref_1p0
+     - Line, 27 °C
+     - Line, −40 °C and 125 °C
+     - PSRR, 100 Hz and 1 kHz
+     - Settling, −40 °C and 125 °C
+     - Dead state
+   * - tt
+     - 76.4 ppm/°C
+     - 2.17 %/V
+     - 2.07 and 2.40 %/V
+     - −36.7 and −32.6 dB
+     - 66.8 and 82.1 µs
+     - 0 and 0
+   * - ss_rhigh
+     - 61.7 ppm/°C
+     - 2.17 %/V
+     - 2.08 and 2.41 %/V
+     - −36.4 and −31.7 dB
+     - 73.9 and 91.5 µs
+     - 0 and 0
+   * - ff_rlow
+     - 99.2 ppm/°C
+     - 2.15 %/V
+     - 2.05 and 2.38 %/V
+     - −37.1 and −33.6 dB
+     - 59.6 and 73.2 µs
+     - 0 and 0
+   * - sf
+     - 79.4 ppm/°C
+     - 2.13 %/V
+     - 2.05 and 2.34 %/V
+     - −36.8 and −32.7 dB
+     - 68.1 and 82.6 µs
+     - 0 and 0
+   * - fs
+     - 73.8 ppm/°C
+     - 2.23 %/V
+     - 2.10 and 2.51 %/V
+     - −36.6 and −32.5 dB
+     - 66.2 and 81.9 µs
+     - 0 and 0
+
+The taps of 0.2 V and 2.0 V lie within 0.03 ppm/°C of vref_1p0 at every
+corner, as one current into one ladder must give. The coupling from vdd
+rises by about 4 dB from 100 Hz to 1 kHz and reaches −15 to −17 dB at
+10 kHz, so a capacitive path already adds to the DC error of the
+uncascoded mirrors at 1 kHz.

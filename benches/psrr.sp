@@ -1,0 +1,85 @@
+* psrr.sp          supply rejection of the ref3tap taps
+
+* ------------------------------------------------------------------------------
+* Supply and cell
+* ------------------------------------------------------------------------------
+
+.param vdd=3.3
+Vsupply vdd 0 dc {vdd} ac 1
+Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
+
+* Same start as the dcop bench.
+.nodeset v(vref_2p0)=2 v(vref_1p0)=1 v(vref_0p2)=0.2
+.nodeset v(xdut.pb)={vdd - 1.3} v(xdut.pc)={vdd - 1.35}
+.nodeset v(xdut.ng)=0.55 v(xdut.r1t)=0.06 v(xdut.r2t)=0.6 v(xdut.n6)=1.5
+* KLU solves the large extracted netlists several times faster than Sparse.
+.option noopiter klu
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+* psrr_1k_db is 20 log10(|v(vref_1p0)| / |v(vdd)|) at 1 kHz with 1 V of AC on
+* the supply. The operating point is checked as in the dcop bench, and where
+* it fails a second one starts from a transient power-up. The AC analysis
+* solves its own operating point with the same options from the same start,
+* so it lands on the point that was checked. A point that fails twice prints
+* every figure as failed.
+
+.control
+
+let attempt = 0
+let alive   = 0
+while attempt < 2
+  if attempt = 1
+    optran 0 0 0 1u 200u 20u
+  end
+  op
+  let vlow   = v(vref_0p2)
+  let vmid   = v(vref_1p0)
+  let vtop   = v(vref_2p0)
+  let vsup   = v(vdd)
+  let inside = vsup + 0.1
+  let alive  = 0
+  if vmid >= 0.5 & vlow >= 0 & vlow <= vmid & vmid <= vtop & vtop <= vsup
+    if abs(vmid / (0.5 * vtop) - 1) <= 0.05 & abs(vlow / (0.1 * vtop) - 1) <= 0.05
+      if v(xdut.pb) >= -0.1 & v(xdut.pb) <= inside & v(xdut.ng) >= -0.1 & v(xdut.ng) <= inside
+        if v(xdut.pc) >= -0.1 & v(xdut.pc) <= inside & v(xdut.n6) >= -0.1 & v(xdut.n6) <= inside
+          if v(xdut.r1t) >= -0.1 & v(xdut.r2t) >= -0.1
+            let alive = 1
+          end
+        end
+      end
+    end
+  end
+  if alive > 0
+    break
+  end
+  let attempt = attempt + 1
+end
+
+* ------------------------------------------------------------------------------
+* Rejection
+* ------------------------------------------------------------------------------
+
+if alive > 0
+  ac dec 10 10 1meg
+  let gain_mid = vdb(vref_1p0) - vdb(vdd)
+  let gain_low = vdb(vref_0p2) - vdb(vdd)
+  let gain_top = vdb(vref_2p0) - vdb(vdd)
+  meas ac mid_1k find gain_mid at=1k
+  meas ac mid_100 find gain_mid at=100
+  meas ac mid_10k find gain_mid at=10k
+  meas ac low_1k find gain_low at=1k
+  meas ac top_1k find gain_top at=1k
+  echo "psrr_1k_db = $&mid_1k"
+  echo "psrr_100_db = $&mid_100"
+  echo "psrr_10k_db = $&mid_10k"
+  echo "psrr_1k_0p2_db = $&low_1k"
+  echo "psrr_1k_2p0_db = $&top_1k"
+else
+  echo "psrr_1k_db = failed"
+  echo "psrr_100_db = failed"
+end
+.endc
+
+.end

@@ -1,0 +1,77 @@
+# ==============================================================================
+# test_startup_bench.py          arithmetic of the startup bench on stand-ins
+# ==============================================================================
+
+import math
+
+import pytest
+
+DECK   = "benches/startup.sp"
+LENGTH = 1000.0
+
+
+def entry_us(tau_us):
+    """Time after the ramp at which 1 - exp(-t / tau) enters its 1 % band."""
+    return tau_us * math.log(100)
+
+
+def test_settling_known_by_hand(bench):
+    figures, _ = bench(DECK, "standin_rising.spice")
+    assert figures["settle_us"] == pytest.approx(entry_us(20), rel=1e-3)
+    assert figures["dead"] == 0
+
+
+@pytest.mark.parametrize("slow", ["tau_low", "tau_mid", "tau_top"])
+def test_latest_tap_is_taken(bench, slow):
+    figures, _ = bench(DECK, "standin_rising.spice", **{slow: "30u"})
+    assert figures["settle_us"] == pytest.approx(entry_us(30), rel=1e-3)
+
+
+@pytest.mark.parametrize("low, top", [("25u", "35u"), ("35u", "25u")])
+def test_latest_in_both_orders(bench, low, top):
+    figures, _ = bench(DECK, "standin_rising.spice", tau_low=low, tau_top=top)
+    assert figures["settle_us"] == pytest.approx(entry_us(35), rel=1e-3)
+    assert figures["settle_0p2_us"] == pytest.approx(entry_us(float(low[:-1])), rel=1e-3)
+    assert figures["settle_2p0_us"] == pytest.approx(entry_us(float(top[:-1])), rel=1e-3)
+
+
+@pytest.mark.parametrize("settle, passes", [(200.5, False), (199.5, True)])
+def test_just_either_side_of_the_row(bench, settle, passes):
+    tau = settle / math.log(100)
+    figures, _ = bench(DECK, "standin_rising.spice", tau_mid=f"{tau:.6f}u")
+    assert figures["settle_us"] == pytest.approx(settle, rel=1e-3)
+    assert (figures["settle_us"] <= 200) is passes
+
+
+@pytest.mark.parametrize("end, length", [(0.89, True), (1.11, True), (0.91, False), (1.09, False)])
+def test_final_value_far_from_target_gives_run_length(bench, end, length):
+    figures, _ = bench(DECK, "standin_rising.spice", end_mid=end)
+    if length:
+        assert figures["settle_us"] == pytest.approx(LENGTH)
+    else:
+        assert figures["settle_us"] == pytest.approx(entry_us(20), rel=1e-3)
+
+
+def test_tap_that_never_stays_in_band_gives_run_length(bench):
+    figures, _ = bench(DECK, "standin_rising.spice", ring=0.02)
+    assert figures["settle_us"] == pytest.approx(LENGTH)
+
+
+@pytest.mark.parametrize("tap", ["end_low", "end_mid", "end_top"])
+def test_tap_below_half_its_target_is_dead(bench, tap):
+    figures, _ = bench(DECK, "standin_rising.spice", **{tap: 0.49})
+    assert figures["dead"] == 1
+    assert figures["settle_us"] == pytest.approx(LENGTH)
+
+
+@pytest.mark.parametrize("tap", ["end_low", "end_top"])
+def test_tap_just_above_half_is_live(bench, tap):
+    figures, _ = bench(DECK, "standin_rising.spice", **{tap: 0.51})
+    assert figures["dead"] == 0
+
+
+def test_missing_pin_is_an_error(bench):
+    figures, log = bench(DECK, "standin_short_pins.spice")
+    assert "error" in log.lower()
+    assert figures.get("dead") != 0
+    assert not figures.get("settle_us")

@@ -51,8 +51,11 @@ The commands below are built. `python3 -m cuttap` runs them from the project's r
 | `cuttap netlist CELL [--out FILE]` | sizing/CELL.toml | netlist/CELL.spice |
 | `cuttap tile CELL [--build DIR]` | sizing/CELL.toml | build/gds/CELL.gds, build/lef/CELL.lef |
 | `cuttap layout-check CELL [--gds FILE]` | sizing/CELL.toml, build/gds/CELL.gds | prints each array and resistor array, and PASS or FAIL |
+| `cuttap check [--corners tt,ss,ff,sf,fs] [--temps -40,27,125] [--mc 30] [--jobs N]` | signoff/ref3tap.toml and its limits | runs in build/check/sim and build/check/mc, build/check/grid.md, and prints the figures and the verdict of `signoff run` |
 
 `make size` runs `cuttap size` on the default specification and `make mux` runs `cuttap mux` with the arguments above, and each rewrites its committed sizing file and netlist. `make all` builds the netlist and the layout under build/. `make update` rewrites the committed netlist, which sign-off compares with the built one. `make layout-check` runs the layout check on the built ref3tap, and exits with status 1 on a finding and 2 when it can't run. A wrong or missing input stops a command with exit status 2 and a message that names the file, the key and the reason. A kit that is not on the machine is refused, and so is an ngspice run that fails. `cuttap mux` names the argument that it can't use (a range such as `--vin 2.0:0.2` or `--vdd 5.5` without its second end, a letter in a number, an input count other than 3) and writes nothing.
+
+`cuttap check` without options runs `signoff run signoff/ref3tap.toml` and exits with its status. Given a grid, it first refuses with exit status 2 any corner that the limits file does not name, a temperature that is not a number, an empty list and a sample count that is not a whole number or is 1, which `signoff sim` refuses. The short names ss and ff stand for the corners ss_rhigh and ff_rlow. It then runs the ref3tap benches of the configuration over the corners and temperatures with `signoff sim`, and the mismatch samples at tt where --mc is above 0. It prints one table of the main figures by corner, temperature and supply and the mean and sigma of dcop.v1p0 over the samples, and writes the same table to build/check/grid.md. The figures are shown and not judged. Last it runs `signoff run` and passes on its exit status, except that a pass becomes status 1 when a `signoff sim` run failed or printed a figure line that could not be read. A `signoff sim` run also exits with status 1 where a row misses at a corner of the grid, and that alone is left for `signoff run` to judge.
 
 The ladder command splits a total resistance at the tap voltages, from the bottom of the ladder up. On the paper's targets it prints 65.5, 262.0 and 327.5 kΩ, against the published 65, 255 and 335 kΩ.
 
@@ -290,7 +293,22 @@ tapmux3 is drawn by the same compiler from sizing/tapmux3.toml, with the nine pi
 
 The benches are plain ngspice decks in benches/. `signoff` runs them on the extracted netlist at the corners of the specification and holds each figure against its row. The dcop bench prints idd_ua, v0p2, v1p0, v2p0 and tap_error_pct, the worst of the three taps against its target. The kit's resistor body lets Newton settle on false solutions, so the bench starts from nodesets at the three tap targets and at the usual bias of the inner nets PB, PC, NG, r1t, r2t and n6, and begins with gmin stepping. It accepts an operating point only when vref_1p0 is at least 0.5 V, the taps are ordered between the rails and keep the ladder's 3 : 15 : 30 within 5 %, and the inner nets lie within the rails. Where the first operating point fails that check, a second one starts from a transient power-up, and where both fail, every figure prints as failed. Its arithmetic is tested on stand-in cells in tests/cases/.
 
-The project adds two rows of its own to the specification. tap_accuracy holds tap_error_pct to 2 % at tt. ctat_stability holds the peak-to-peak of r2t, printed by the stability bench over the last 50 µs of a 200 µs power-up, to 1 mV at every corner at 5.5 V, where the review of C2 found the least phase margin, and at −40 °C, 27 °C and 125 °C, because the loop through M6 and M8 oscillates without C2. Without C2 the wiring that the arrays put on n6 steadies the loop at 27 °C, but not at −40 °C (Design review of ref3tap, section 8, row 7). Five planted faults are patches under tests/faults/ that `signoff` applies to a copy: ladder_short joins two taps in the layout and must fail LVS, resistor_spacing draws a resistor body 0.2 µm from an array and must fail DRC, c2_removed takes C2 out of the sizing file and must fail ctat_stability, kt_sign flips the sign of KT in the solver, so the ratio test must fail with the solver's fixed message, and dummy_removed leaves out the left dummy of the bottom row of M3/M4, so the layout check must fail.
+Four more benches judge the binding rows of ref3tap, and the table below lists them. Each starts from the nodesets of the dcop bench and solves with KLU, which solves the extracted netlist several times faster than Sparse (the first 30 µs of a ramp to 2.5 V at tt and 125 °C took 16 s against 129 s).
+
+| Bench | Analysis | Figures |
+|---|---|---|
+| tempco | DC sweep of temperature from −40 °C to 125 °C in 5 °C steps, 34 points | tc_ppm, (Vmax − Vmin) / (Vmean × 165 °C) of vref_1p0, and tc_0p2_ppm and tc_2p0_ppm of the other taps |
+| line | DC sweep of vdd from 2.5 V to 5.5 V in 0.1 V steps, 31 points | reg_pct_per_v, (Vmax − Vmin) / (Vmean × 3.0 V) of vref_1p0, and the same for the other taps |
+| psrr | checked operating point, then AC with 1 V on vdd from 10 Hz to 1 MHz | psrr_1k_db, 20 log10(\|v(vref_1p0)\| / \|v(vdd)\|) at 1 kHz, and the same at 100 Hz and 10 kHz and for the other taps at 1 kHz |
+| startup | a 10 µs ramp from 0 V with 1 ms after it, then a 10 ms ramp with 1 ms after it | settle_us, the latest tap to enter its 1 % band and stay, counted from the end of the fast ramp; dead, 1 where a tap ends the slow ramp below half its target |
+
+A DC sweep carries each solution on to the next point, so it follows the branch on which it started. Every point of both sweeps is checked as the dcop bench checks its one point. A point that fails is solved again from a transient power-up at its own temperature or supply, and where that fails too every figure prints as failed. The bench prints points_solved_again, the count of such points. The psrr bench checks its operating point the same way, and the AC analysis solves its own from the same start with the same options, so it lands on the point that was checked.
+
+The start-up figures judge each tap against its target, never against the end of the same run alone, because a dead loop settles too. The band of settle_us lies around the mean of the last 100 µs. A tap whose mean lies more than 10 % from its target, or that leaves its band anywhere in those last 100 µs, gives the run length of 1000 µs, and the crossing of the band is interpolated between samples. Both ramps open with a 50 mV step in 10 ns, far below any threshold, because at 125 °C the kit's models held ngspice to steps of nanoseconds while the supply stayed within a few millivolts of 0 V, and the 10 ms ramp had reached 2.5 µs after five minutes. The slow ramp rises by 0.25 mV/µs, so a start-up that works only on a fast edge ends dead there.
+
+The arithmetic of the four benches is tested on stand-in cells in tests/cases/ whose answers are worked out by hand in the tests: taps that rise and fall with temperature and supply, sines whose extremes lie inside the sweep, 150.5 ppm/°C, 0.301 %/V, −39.9 dB and 200.5 µs just past the rows and the same just inside, a point that fails twice at either end and in the middle of a sweep, a latched stand-in whose sweep lands in a false state at every point and whose power-up finds the true one, the latest tap in both orders, a tap that ends at 0.49 and 0.51 of its target, a tap ending 11 % off or ringing, and a missing net or pin, which must fail.
+
+The project adds two rows of its own to the specification. tap_accuracy holds tap_error_pct to 2 % at tt. ctat_stability holds the peak-to-peak of r2t, printed by the stability bench over the last 50 µs of a 200 µs power-up, to 1 mV at every corner at 5.5 V, where the review of C2 found the least phase margin, and at −40 °C, 27 °C and 125 °C, because the loop through M6 and M8 oscillates without C2. Without C2 the wiring that the arrays put on n6 steadies the loop at 27 °C, but not at −40 °C (Design review of ref3tap, section 8, row 7). Nine planted faults are patches under tests/faults/ that `signoff` applies to a copy: ladder_short joins two taps in the layout and must fail LVS, resistor_spacing draws a resistor body 0.2 µm from an array and must fail DRC, c2_removed takes C2 out of the sizing file and must fail ctat_stability, kt_sign flips the sign of KT in the solver, so the ratio test must fail with the solver's fixed message, and dummy_removed leaves out the left dummy of the bottom row of M3/M4, so the layout check must fail. Four design faults edit the sizing file and rebuild netlist and layout with `make netlist tile`, so LVS still passes and the row makes the catch. m4_one_unit cuts M4 to the 16 units of M3 and must fail tempco_1v0. n1_wide (one N1 of W 10 µm, L 1 µm) stands as two entries, n1_wide_current, which must fail supply_current, and n1_wide_line, which must fail line_regulation and stands in the pending list while that row is unmet. startup_disabled takes P2 out and must fail no_dead_state.
 
 Three benches judge tapmux3. mux_ron holds a copy of the cell for each selected input, sweeps that input from 0.2 V to 2.0 V in 0.05 V steps with the other inputs at their tap voltages, draws 0.1 µA from out and prints ron_kohm, the worst drop divided by the test current over every input and point, with the worst of each input and the input voltage of the worst. On the first sizes, 1 µA read 1.8 % above a test current of 10 nA at ss, 2.5 V, −40 °C, in a run by hand on the schematic (Design review of ref3tap, section 7, row 1). A drop that is not positive or exceeds 500 kΩ times the test current comes from an open or wrongly decoded gate and prints every figure as failed. mux_leak holds four copies with every gate open, two by en low and two by code 11, each with out held at 2.0 V or 0.2 V and the taps on their own sources, and prints ileak_na, the largest current magnitude through a tap source. Three more copies with one gate on must carry more than 1 µA, so an out that reaches nothing can't pass as a cell without leakage. The select bench joins ref3tap and tapmux3 with 10 pF on out. From the operating point with code 10, the select steps every 250 µs through 01, 00, 10, 00, 01 and 10, and select_recovery_us is the longest time after a change for which any tap is more than 1 % off its value before the first change. It integrates by Gear, because the trapezoidal rule rings from step to step on the stiff nets of the extraction at its 0.5 µs step. The arithmetic of mux_ron and mux_leak is tested on behavioural stand-ins in tests/test_mux_benches.py, with known peaks at the ends and inside the range, 5.01 kΩ and 1.01 nA just past the rows, wrongly decoded gates, an out that reaches nothing and a missing pin. The project row select_recovery holds the select figure to 100 µs at every corner at 3.3 V. It is a stretch row for now, because it is not met at ss_rhigh (section 9). A sixth planted fault, decoder_overlap, decodes code 00 onto in1 as well as in0 in a copy of the tool, and the decoder test of tests/test_mux.py must fail.
 
@@ -354,4 +372,4 @@ The leakage into a tap at 125 °C was 0.131 to 0.661 nA at 2.5 V and 0.186 to 0.
 
 The faults were caught as follows: ladder_short by LVS (vref_0p2 and vref_1p0 shorted), resistor_spacing by the KLayout rule poly.2 at three places, c2_removed by ctat_stability, with 25.9 mV to 90.1 mV of ripple at −40 °C at the five corners, kt_sign by the ratio test, which printed the solver's fixed message, decoder_overlap by the decoder test, and dummy_removed by the layout check, which printed "m3_m4: row 1 has no dummy at its left end". The rows took 751 s of the run and the faults 671 s.
 
-The rows tempco_1v0, line_regulation, psrr_1k, settling and no_dead_state have no bench yet and stand in the pending list with the other parts not built. The dcop points over supply in the Design review of ref3tap, section 5, show that line_regulation will not be met without the cascodes of the plan.
+line_regulation and psrr_1k are not met and stand in the pending list with their worst figures. Both need the cascodes of the plan.
