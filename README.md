@@ -334,11 +334,16 @@ The rows that are not met or not built yet stand in `signoff/pending`, which `.c
 
 ## 9 Status
 
-The figures below come from `.ci/run` on a clean clone of commit 2e70c04 with an empty HOME, on 2 cores, which took 1543 s and ended in SIGNOFF OPEN. The 385 tests of `make test` passed in 113 s, the proofs of section 8 among them, and the layout check passed on the built ref3tap. DRC in KLayout and Magic, LVS, extraction and LEF of ref3tap and tapmux3, the two rebuilt netlists and the six planted faults passed. The DRC left out the density rules, which belong to the finished tile cuttap_top (not drawn yet), and antennas, which the sign-off command does not check. Every row was judged on the R+C extraction, which holds 3874 fF of wiring in ref3tap and 660 fF in tapmux3. The rows of both cells are listed below.
+The figures below come from `.ci/run` on a clean clone of commit 03e8335 with an empty HOME, held to 2 cores, which took 1474 s and ended in SIGNOFF OPEN. The 487 tests of `make test` passed in 122 s, the proofs of section 8 among them, and the layout check passed on the built ref3tap. DRC in KLayout and Magic, LVS, extraction and LEF of ref3tap and tapmux3, the two rebuilt netlists and nine of the ten planted faults passed. The tenth, n1_wide_line, can catch nothing while line_regulation fails without it, and stands in the pending list. The DRC left out the density rules, which belong to the finished tile cuttap_top (not drawn yet), and antennas, which the sign-off command does not check. Every row was judged on the R+C extraction, which holds 3874 fF of wiring in ref3tap and 660 fF in tapmux3. The rows of both cells are listed below.
 
 | Row | Condition | Figure | Limit |
 |---|---|---|---|
 | supply_current | tt, ss_rhigh, ff_rlow, sf and fs, 5.5 V, 125 °C | 3.10 to 4.13 µA (ff_rlow) | at most 10 µA |
+| tempco_1v0 | all five corners, 3.3 V, −40 °C to 125 °C | 61.7 to 99.2 ppm/°C (ff_rlow) | at most 150 ppm/°C |
+| line_regulation (unmet) | all five corners, 27 °C | 2.13 to 2.23 %/V (fs) | at most 0.3 %/V |
+| psrr_1k (unmet) | all five corners, 3.3 V | −33.6 to −31.7 dB (ss_rhigh) | at most −40 dB |
+| settling | all five corners, 2.5 V, −40 °C and 125 °C | 59.6 to 91.5 µs (ss_rhigh, 125 °C) | at most 200 µs |
+| no_dead_state | all five corners, 2.5 V, −40 °C and 125 °C | 0 at every point | 0 |
 | mismatch_1v0 | tt, 30 samples | σ/mean 0.59 % | at most 1 % |
 | tap_accuracy | tt | 0.69 % | at most 2 % |
 | ctat_stability | all five corners, 5.5 V, −40 °C, 27 °C and 125 °C | 0 to 0.0008 mV | at most 1 mV |
@@ -346,6 +351,8 @@ The figures below come from `.ci/run` on a clean clone of commit 2e70c04 with an
 | mux_on_resistance (stretch) | all five corners, 2.5 V and 5.5 V, −40 °C and 125 °C | 4.489 kΩ (ss_rhigh, 2.5 V, −40 °C) | at most 5 kΩ |
 | mux_off_leakage (stretch) | all five corners, 2.5 V and 5.5 V, 125 °C | 0.725 nA (sf, 5.5 V) | at most 1 nA |
 | select_recovery (stretch) | all five corners, 3.3 V | 81.1 to 111.8 µs (ss_rhigh) | at most 100 µs |
+| tempco_1v0_tt (stretch) | tt | 76.4 ppm/°C | at most 60 ppm/°C |
+| line_regulation_extremes (stretch) | all five corners, −40 °C and 125 °C | 2.05 to 2.51 %/V (fs, 125 °C) | at most 0.3 %/V |
 
 The 30 samples of mismatch_1v0 estimate σ only to about ±13 %. 300 samples of the dcop bench at tt (`signoff sim signoff/ref3tap.toml dcop --samples 300`, run by hand on the extraction of the working tree of commit 2e70c04 and of commit 0ece423) gave σ/mean of 0.537 % on the arrays and 0.551 % on the layout before them. The Monte Carlo of the kit draws a random VTH for each device and holds no gradient, so the placement of the arrays does not show in this row. A common centroid cancels a linear gradient, and the layout check reads the centroids of M3 and M4, and of M9 and M10, 0.00 pitch apart, where they stood 21.1 µm and 42.9 µm apart in the layout of commit 0ece423 (from the placements of its Magic cell).
 
@@ -370,6 +377,8 @@ The worst on-resistance of the mux at each supply and temperature, over the five
 
 The leakage into a tap at 125 °C was 0.131 to 0.661 nA at 2.5 V and 0.186 to 0.725 nA at 5.5 V over the corners, largest at sf. select_recovery_us was 96.3 µs at tt, 111.8 µs at ss_rhigh, 81.1 µs at ff_rlow, 96.2 µs at sf and 96.2 µs at fs. The row is missed at ss_rhigh, and the Design review of ref3tap, section 7, row 6, gives the reason. tapmux3 is one row of 227.1 µm × 21.3 µm, 4830 µm².
 
-The faults were caught as follows: ladder_short by LVS (vref_0p2 and vref_1p0 shorted), resistor_spacing by the KLayout rule poly.2 at three places, c2_removed by ctat_stability, with 25.9 mV to 90.1 mV of ripple at −40 °C at the five corners, kt_sign by the ratio test, which printed the solver's fixed message, decoder_overlap by the decoder test, and dummy_removed by the layout check, which printed "m3_m4: row 1 has no dummy at its left end". The rows took 751 s of the run and the faults 671 s.
+The faults were caught as follows: ladder_short by LVS (vref_0p2 and vref_1p0 shorted), resistor_spacing by the KLayout rule poly.2 at three places, c2_removed by ctat_stability, with 25.6 mV to 42.5 mV of ripple at −40 °C at the five corners, kt_sign by the ratio test, which printed the solver's fixed message, decoder_overlap by the decoder test, and dummy_removed by the layout check, which printed "m3_m4: row 1 has no dummy at its left end". n1_wide_current was caught by supply_current, with 300 µA to 353 µA at 5.5 V and 125 °C. m4_one_unit was caught by tempco_1v0, where every sweep failed its check at all five corners because the loop falls to near zero current. startup_disabled was caught by no_dead_state at −40 °C at all five corners. At 125 °C the loop started through leakage without P2 and ended the slow ramp live at every corner (Design review of ref3tap, section 9, row 5). The rows took 665 s of the run and the faults 680 s.
+
+The per-tap figures of the new benches are in the Design review of ref3tap, section 9. `cuttap check --corners tt,ss,ff,sf,fs --temps -40,27,125 --mc 30`, run by hand on 8 cores in the working tree while commit 03e8335 was written (its benches differ from the commit only in comments and the order of lines), took 14 min and ended with the same verdict. Its grid figures lie within 0.1 µs of settling and 0.01 of the other figures of the sign-off run. Its mismatch table gave σ/mean of 0.588 % on vref_1p0 over 30 samples, as the mismatch_1v0 row of the same run did.
 
 line_regulation and psrr_1k are not met and stand in the pending list with their worst figures. Both need the cascodes of the plan.
