@@ -51,6 +51,9 @@ Vlive_in1         live_in1 0 2.0
 Vlive_in2         live_in2 0 0.2
 
 .control
+
+* One thread a run, because sign-off runs several decks at once.
+set num_threads=1
 op
 
 * ------------------------------------------------------------------------------

@@ -27,6 +27,9 @@ Itest_in1         out_in1 0 {itest}
 Itest_in2         out_in2 0 {itest}
 
 .control
+
+* One thread a run, because sign-off runs several decks at once.
+set num_threads=1
 dc Vsweep 0.2 2.0 0.05
 
 * ------------------------------------------------------------------------------

@@ -51,6 +51,9 @@ Vsel0 sel0 0 pwl(0 0
 * between the rails before the first change print every figure as failed.
 
 .control
+
+* One thread a run, because sign-off runs several decks at once.
+set num_threads=1
 run
 meas tran low_settled find v(vref_0p2) at=19u
 meas tran mid_settled find v(vref_1p0) at=19u

@@ -20,6 +20,9 @@ Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 * every figure as failed, as in the dcop bench.
 
 .control
+
+* One thread a run, because sign-off runs several decks at once.
+set num_threads=1
 run
 meas tran r2t_high max v(xdut.r2t) from=150u to=200u
 meas tran r2t_low min v(xdut.r2t) from=150u to=200u

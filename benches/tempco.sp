@@ -27,6 +27,9 @@ Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 
 .control
 
+* One thread a run, because sign-off runs several decks at once.
+set num_threads=1
+
 * ------------------------------------------------------------------------------
 * Storage
 * ------------------------------------------------------------------------------

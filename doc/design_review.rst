@@ -700,6 +700,19 @@ ngspice runs of the benches on the extraction of the layout of commit
      - low
      - The measures take other names, and only the echoes carry figures.
      - psrr row in sign-off
+   * - 8
+     - Two clean-clone CI runs of the same decks, at commits 03e8335 and
+       6017ebe, gave settle_us 0.4 µs apart at ss_rhigh and 125 °C (91.88
+       and 91.50 µs), and the ripple of c2_removed at ff_rlow and −40 °C
+       of 42.5 and 496 mV. Magic wrote the same extraction (3874 fF and
+       11 380 resistors) with other net names and another device order,
+       and the transients followed the order. The DC figures agreed
+       exactly.
+     - low
+     - None. Each figure in the documents names the run that made it, and
+       the rows hold with a wide margin. Every bench now runs ngspice on
+       one thread, because sign-off runs several decks at once.
+     - settling row; fault c2_removed
 
 The figures of the four benches at the five corners are given below. They
 come from the sign-off run of the README, section 9. tempco is taken at
