@@ -334,7 +334,7 @@ The rows that are not met or not built yet stand in `signoff/pending`, which `.c
 
 ## 9 Status
 
-The figures below come from `.ci/run` on a clean clone of commit 03e8335 with an empty HOME, held to 2 cores, which took 1474 s and ended in SIGNOFF OPEN. The 487 tests of `make test` passed in 122 s, the proofs of section 8 among them, and the layout check passed on the built ref3tap. DRC in KLayout and Magic, LVS, extraction and LEF of ref3tap and tapmux3, the two rebuilt netlists and nine of the ten planted faults passed. The tenth, n1_wide_line, can catch nothing while line_regulation fails without it, and stands in the pending list. The DRC left out the density rules, which belong to the finished tile cuttap_top (not drawn yet), and antennas, which the sign-off command does not check. Every row was judged on the R+C extraction, which holds 3874 fF of wiring in ref3tap and 660 fF in tapmux3. The rows of both cells are listed below.
+The figures below come from `.ci/run` on a clean clone of commit 2db283b with an empty HOME, held to 2 cores, which took 1560 s and ended in SIGNOFF OPEN. The 487 tests of `make test` passed in 121 s, the proofs of section 8 among them, and the layout check passed on the built ref3tap. DRC in KLayout and Magic, LVS, extraction and LEF of ref3tap and tapmux3, the two rebuilt netlists and nine of the ten planted faults passed. The tenth, n1_wide_line, can catch nothing while line_regulation fails without it, and stands in the pending list. The DRC left out the density rules, which belong to the finished tile cuttap_top (not drawn yet), and antennas, which the sign-off command does not check. Every row was judged on the R+C extraction, which holds 3874 fF of wiring in ref3tap and 660 fF in tapmux3. The rows of both cells are listed below.
 
 | Row | Condition | Figure | Limit |
 |---|---|---|---|
@@ -377,8 +377,8 @@ The worst on-resistance of the mux at each supply and temperature, over the five
 
 The leakage into a tap at 125 °C was 0.131 to 0.661 nA at 2.5 V and 0.186 to 0.725 nA at 5.5 V over the corners, largest at sf. select_recovery_us was 96.3 µs at tt, 111.8 µs at ss_rhigh, 81.1 µs at ff_rlow, 96.2 µs at sf and 96.2 µs at fs. The row is missed at ss_rhigh, and the Design review of ref3tap, section 7, row 6, gives the reason. tapmux3 is one row of 227.1 µm × 21.3 µm, 4830 µm².
 
-The faults were caught as follows: ladder_short by LVS (vref_0p2 and vref_1p0 shorted), resistor_spacing by the KLayout rule poly.2 at three places, c2_removed by ctat_stability, with 25.6 mV to 42.5 mV of ripple at −40 °C at the five corners, kt_sign by the ratio test, which printed the solver's fixed message, decoder_overlap by the decoder test, and dummy_removed by the layout check, which printed "m3_m4: row 1 has no dummy at its left end". n1_wide_current was caught by supply_current, with 300 µA to 353 µA at 5.5 V and 125 °C. m4_one_unit was caught by tempco_1v0, where every sweep failed its check at all five corners because the loop falls to near zero current. startup_disabled was caught by no_dead_state at −40 °C at all five corners. At 125 °C the loop started through leakage without P2 and ended the slow ramp live at every corner (Design review of ref3tap, section 9, row 5). The rows took 665 s of the run and the faults 680 s.
+The faults were caught as follows: ladder_short by LVS (vref_0p2 and vref_1p0 shorted), resistor_spacing by the KLayout rule poly.2 at three places, c2_removed by ctat_stability, with 36.0 mV to 115.7 mV of ripple at −40 °C at the five corners, kt_sign by the ratio test, which printed the solver's fixed message, decoder_overlap by the decoder test, and dummy_removed by the layout check, which printed "m3_m4: row 1 has no dummy at its left end". n1_wide_current was caught by supply_current, with 300 µA to 353 µA at 5.5 V and 125 °C. m4_one_unit was caught by tempco_1v0, where every sweep failed its check at all five corners because the loop falls to near zero current. startup_disabled was caught by no_dead_state at −40 °C at all five corners. At 125 °C the loop started through leakage without P2 and ended the slow ramp live at every corner (Design review of ref3tap, section 9, row 5). The rows took 609 s of the run and the faults 822 s. The transient figures move a little from one build to the next, because Magic orders the same extraction differently (Design review of ref3tap, section 9, row 8).
 
-The per-tap figures of the new benches are in the Design review of ref3tap, section 9. `cuttap check --corners tt,ss,ff,sf,fs --temps -40,27,125 --mc 30`, run by hand on 8 cores in the working tree while commit 03e8335 was written (its benches differ from the commit only in comments and the order of lines), took 14 min and ended with the same verdict. Its grid figures lie within 0.1 µs of settling and 0.01 of the other figures of the sign-off run. Its mismatch table gave σ/mean of 0.588 % on vref_1p0 over 30 samples, as the mismatch_1v0 row of the same run did.
+The per-tap figures of the new benches are in the Design review of ref3tap, section 9. `cuttap check --corners tt,ss,ff,sf,fs --temps -40,27,125 --mc 30`, run by hand on 8 cores in the working tree while commit 03e8335 was written (its benches differ from 2db283b only in comments, the order of lines and the thread count), took 14 min and ended with the same verdict. Its grid figures lie within 0.4 µs of the settling figures and within 0.01 of the other figures of the sign-off run. Its mismatch table gave σ/mean of 0.588 % on vref_1p0 over 30 samples, as the mismatch_1v0 row of the same run did.
 
 line_regulation and psrr_1k are not met and stand in the pending list with their worst figures. Both need the cascodes of the plan.
