@@ -8,11 +8,11 @@ import pty
 import re
 import statistics
 import subprocess
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from cuttap.errors import CuttapError
+from cuttap.sizing import read_toml
 
 CELL   = "ref3tap"
 CONFIG = Path("signoff/ref3tap.toml")
@@ -56,12 +56,10 @@ class Spread:
 # ------------------------------------------------------------------------------
 
 def _load(path):
-    try:
-        return tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
+    path = Path(path)
+    if not path.is_file():
         raise CuttapError(f"{path}: not found; run cuttap check from the project's root")
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CuttapError(f"{path}: {error}")
+    return read_toml(path)
 
 
 def read_setup(config=CONFIG):

@@ -65,7 +65,7 @@ cover marked "not built yet" stands in the pending list until it exists.
      - C1 is 3 pF (two cap_mim_m3_1 units of 30 µm × 25 µm). Each slow node
        gets its own charging budget.
      - C1 in sizing/ref3tap.toml; startup bench and row settling, 59.6 to
-       91.5 µs at the five corners, worst at ss_rhigh and 125 °C
+       91.5 µs at the five corners, worst at ss_rhigh and 125 °C (section 9)
    * - 5
      - ngspice ignores tc1 and tc2 of the res_xhigh_po body, so sign-off
        sees less growth of the PTAT and supply currents at 125 °C than
