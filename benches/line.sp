@@ -3,28 +3,41 @@
 * ------------------------------------------------------------------------------
 * Supply and cell
 * ------------------------------------------------------------------------------
+* The supply powers up to 2.5 V in 10 us and holds it to 1 ms, rises to
+* 5.5 V in 30 ms, holds 1 ms, falls back to 2.5 V in 30 ms and holds 1 ms:
+* 0.1 V a millisecond, so every point is reached from the one before it on
+* the working branch. The run starts with every net at 0 V (uic), which is
+* exact with the supply at 0 V and needs no operating point. The bench sets
+* no nodesets, because ngspice takes them as the start of a uic run.
+*
+* A DC sweep of the cascoded circuit needed gmin stepping at every supply
+* above 3.2 V, about 7 s a point on the extraction, and Newton steps from
+* the nodesets could overflow a power in the kit's resistor body, an error
+* that voids the run.
 
 .param vdd=3.3
-Vsupply vdd 0 {vdd}
+Vsupply vdd 0 pwl(0 0 10n 50m 10u 2.5 1m 2.5 31m 5.5 32m 5.5 62m 2.5 63m 2.5)
 Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 
-* Same start as the dcop bench, with the nodesets of the lowest supply. The
-* sweep carries each solution on to the next supply, so only its first point
-* starts from them.
-.nodeset v(vref_2p0)=2 v(vref_1p0)=1 v(vref_0p2)=0.2
-.nodeset v(xdut.pb)=1.2 v(xdut.pc)=1.15
-.nodeset v(xdut.ng)=0.55 v(xdut.r1t)=0.06 v(xdut.r2t)=0.6 v(xdut.n6)=1.5
-* KLU solves the large extracted netlists several times faster than Sparse.
-.option noopiter klu
+* KLU, Gear and three spice3 gmin steps for the first operating point. The
+* dynamic gmin stepping of ngspice can overflow the resistor body.
+* 1 TOhm from every net to ground keeps the matrix from going singular
+* where a resistor body's inner nodes float; without it a Newton step
+* overflowed the body at ss_rhigh on the extraction.
+.option klu method=gear gminsteps=3 rshunt=1e12
 
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-* reg_pct_per_v is (Vmax - Vmin) / (Vmean x 3.0 V) of vref_1p0 over 31 supplies
-* from 2.5 V to 5.5 V; reg_0p2_pct_per_v and reg_2p0_pct_per_v are the same
-* for the other taps. Each point is checked as the dcop bench checks its one
-* point. A point that fails is solved again from a transient power-up at its
-* supply, and a point that fails again prints every figure as failed.
+* Each tap is read at the 31 supplies from 2.5 V to 5.5 V on both ramps, and
+* the mean of the two readings is its value there, so the lag of the slow
+* nets cancels. At 2.5 V the readings are the ends of the first and the last
+* hold, and at 5.5 V the end of the middle hold, where every net has settled. reg_pct_per_v is (Vmax - Vmin) / (Vmean x 3.0 V) of vref_1p0;
+* reg_0p2_pct_per_v and reg_2p0_pct_per_v are the same for the other taps.
+* headroom_pct is 100 x |V(2.5 V) - V(3.3 V)| / V(3.3 V) of vref_2p0.
+*
+* Every reading on both ramps is checked as the dcop bench checks its one
+* point, and a reading that fails prints every figure as failed.
 
 .control
 
@@ -37,107 +50,92 @@ set num_threads=1
 * Made before the first analysis, so that they live in the constant plot and
 * stay in reach of every later one.
 
-let points  = 31
-let first   = 2.5
-let step    = 0.1
-let lows    = vector(31) * 0
-let mids    = vector(31) * 0
-let tops    = vector(31) * 0
-let good    = vector(31) * 0
-let tried   = 0
-let found   = 0
-let alive   = 0
-let index   = 0
+let points   = 31
+let lows     = vector(31) * 0
+let mids     = vector(31) * 0
+let tops     = vector(31) * 0
+let alive    = 0
+let bad      = 0
+let index    = 0
+let up       = 0
+let down     = 0
+let shown    = 0
 
 * ------------------------------------------------------------------------------
-* Sweep and check
+* Ramps and check
 * ------------------------------------------------------------------------------
-* Every test is written so that a missing net reads as false.
+* The run is put on a 100 us grid, so the reading at supply 2.5 + 0.1 k lies
+* at sample 10 + 10 k of the rising ramp and 320 + 10 (30 - k) of the
+* falling one. Every test is written so that a missing net reads as false,
+* and without a division, which fails on a dead tap.
 
-dc Vsupply 2.5 5.5 0.1
-set sweep = $curplot
+tran 100u 63m 0 50u uic
+linearize
 let vlow   = v(vref_0p2)
 let vmid   = v(vref_1p0)
 let vtop   = v(vref_2p0)
 let vsup   = v(vdd)
 let inside = vsup + 0.1
+let checked = 0
 let order  = (vmid ge 0.5) and (vlow ge 0) and (vlow le vmid) and (vmid le vtop) and (vtop le vsup)
-let ratio  = (abs(vmid / (0.5 * vtop) - 1) le 0.05) and (abs(vlow / (0.1 * vtop) - 1) le 0.05)
+let ratio  = (abs(vmid - 0.5 * vtop) le 0.025 * vtop) and (abs(vlow - 0.1 * vtop) le 0.005 * vtop)
 let rails  = (v(xdut.pb) ge -0.1) and (v(xdut.pb) le inside) and (v(xdut.ng) ge -0.1) and (v(xdut.ng) le inside)
 let rails  = rails and (v(xdut.pc) ge -0.1) and (v(xdut.pc) le inside) and (v(xdut.n6) ge -0.1) and (v(xdut.n6) le inside)
+let rails  = rails and (v(xdut.pbc) ge -0.1) and (v(xdut.pbc) le inside) and (v(xdut.pcc) ge -0.1) and (v(xdut.pcc) le inside)
+let rails  = rails and (v(xdut.ngc) ge -0.1) and (v(xdut.ngc) le inside) and (v(xdut.z) ge -0.1) and (v(xdut.z) le inside)
 let rails  = rails and (v(xdut.r1t) ge -0.1) and (v(xdut.r2t) ge -0.1)
 let checked = order and ratio and rails
-if length(checked) = points
-  let lows  = vlow
-  let mids  = vmid
-  let tops  = vtop
-  let good  = checked
+if length(checked) < 631
+  let bad = 1
+end
+while index < points & bad = 0
+  let up   = 10 + 10 * index
+  let down = 320 + 10 * (30 - index)
+  if index = 0
+    let down = 630
+  end
+  if index = 30
+    let up = 320
+  end
+  if checked[up] < 1 | checked[down] < 1
+    let bad = 1
+    let shown = index + 1
+    echo "reading at $&shown of 31 failed its check"
+  else
+    let lows[index] = (vlow[up] + vlow[down]) / 2
+    let mids[index] = (vmid[up] + vmid[down]) / 2
+    let tops[index] = (vtop[up] + vtop[down]) / 2
+  end
+  let index = index + 1
+end
+if bad = 0
   let alive = 1
 end
 
 * ------------------------------------------------------------------------------
-* Second solve of failed points
-* ------------------------------------------------------------------------------
-
-if alive > 0
-  while index < points
-    if good[index] < 1
-      let tried = tried + 1
-      let supply = first + step * index
-      alter Vsupply dc = $&supply
-      optran 0 0 0 1u 200u 20u
-      op
-      let plow  = v(vref_0p2)
-      let pmid  = v(vref_1p0)
-      let ptop  = v(vref_2p0)
-      let psup  = v(vdd)
-      let pin   = psup + 0.1
-      let pgood = 0
-      if pmid >= 0.5 & plow >= 0 & plow <= pmid & pmid <= ptop & ptop <= psup
-        if abs(pmid / (0.5 * ptop) - 1) <= 0.05 & abs(plow / (0.1 * ptop) - 1) <= 0.05
-          if v(xdut.pb) >= -0.1 & v(xdut.pb) <= pin & v(xdut.ng) >= -0.1 & v(xdut.ng) <= pin
-            if v(xdut.pc) >= -0.1 & v(xdut.pc) <= pin & v(xdut.n6) >= -0.1 & v(xdut.n6) <= pin
-              if v(xdut.r1t) >= -0.1 & v(xdut.r2t) >= -0.1
-                let pgood = 1
-              end
-            end
-          end
-        end
-      end
-      if pgood > 0
-        let lows[index] = plow
-        let mids[index] = pmid
-        let tops[index] = ptop
-        let good[index] = 1
-        let found = found + 1
-      else
-        let alive = 0
-      end
-    end
-    let index = index + 1
-  end
-end
-
-* ------------------------------------------------------------------------------
-* Regulation
+* Figures
 * ------------------------------------------------------------------------------
 
 if alive > 0
   let reg_pct_per_v     = (vecmax(mids) - vecmin(mids)) / (mean(mids) * 3.0) * 100
   let reg_0p2_pct_per_v = (vecmax(lows) - vecmin(lows)) / (mean(lows) * 3.0) * 100
   let reg_2p0_pct_per_v = (vecmax(tops) - vecmin(tops)) / (mean(tops) * 3.0) * 100
+  let headroom_pct      = abs(tops[0] - tops[8]) / tops[8] * 100
   let v1p0_min          = vecmin(mids)
   let v1p0_max          = vecmax(mids)
   echo "reg_pct_per_v = $&reg_pct_per_v"
   echo "reg_0p2_pct_per_v = $&reg_0p2_pct_per_v"
   echo "reg_2p0_pct_per_v = $&reg_2p0_pct_per_v"
+  echo "headroom_pct = $&headroom_pct"
   echo "v1p0_min = $&v1p0_min"
   echo "v1p0_max = $&v1p0_max"
-  echo "points_solved_again = $&found"
 else
   echo "reg_pct_per_v = failed"
   echo "reg_0p2_pct_per_v = failed"
   echo "reg_2p0_pct_per_v = failed"
+  echo "headroom_pct = failed"
+  echo "v1p0_min = failed"
+  echo "v1p0_max = failed"
 end
 .endc
 

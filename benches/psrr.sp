@@ -10,10 +10,17 @@ Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 
 * Same start as the dcop bench.
 .nodeset v(vref_2p0)=2 v(vref_1p0)=1 v(vref_0p2)=0.2
-.nodeset v(xdut.pb)={vdd - 1.3} v(xdut.pc)={vdd - 1.35}
-.nodeset v(xdut.ng)=0.55 v(xdut.r1t)=0.06 v(xdut.r2t)=0.6 v(xdut.n6)=1.5
+.nodeset v(xdut.pb)={vdd - 1.15} v(xdut.pbc)={vdd - 1.3} v(xdut.pc)={vdd - 1.2} v(xdut.pcc)={vdd - 1.4}
+.nodeset v(xdut.ng)=0.62 v(xdut.ngc)=0.87 v(xdut.r1t)=0.054 v(xdut.r2t)=0.63 v(xdut.n6)=1.68
+.nodeset v(xdut.x3)=0.15 v(xdut.x4)=0.2 v(xdut.z)={min(vdd, 2.9)}
+.nodeset v(xdut.x8)={min(vdd, 2.9) - 1.3} v(xdut.y4)={min(vdd, 2.9) - 1.3}
 * KLU solves the large extracted netlists several times faster than Sparse.
-.option noopiter klu
+* Three spice3 gmin steps where Newton fails, because the dynamic gmin
+* stepping can overflow a power in the kit's resistor body.
+* 1 TOhm from every net to ground keeps the matrix from going singular
+* where a resistor body's inner nodes float; without it a Newton step
+* overflowed the body at ss_rhigh on the extraction.
+.option klu gminsteps=3 rshunt=1e12
 
 * ------------------------------------------------------------------------------
 * Figures
@@ -47,8 +54,12 @@ while attempt < 2
     if abs(vmid / (0.5 * vtop) - 1) <= 0.05 & abs(vlow / (0.1 * vtop) - 1) <= 0.05
       if v(xdut.pb) >= -0.1 & v(xdut.pb) <= inside & v(xdut.ng) >= -0.1 & v(xdut.ng) <= inside
         if v(xdut.pc) >= -0.1 & v(xdut.pc) <= inside & v(xdut.n6) >= -0.1 & v(xdut.n6) <= inside
-          if v(xdut.r1t) >= -0.1 & v(xdut.r2t) >= -0.1
-            let alive = 1
+          if v(xdut.pbc) >= -0.1 & v(xdut.pbc) <= inside & v(xdut.pcc) >= -0.1 & v(xdut.pcc) <= inside
+            if v(xdut.ngc) >= -0.1 & v(xdut.ngc) <= inside & v(xdut.z) >= -0.1 & v(xdut.z) <= inside
+              if v(xdut.r1t) >= -0.1 & v(xdut.r2t) >= -0.1
+                let alive = 1
+              end
+            end
           end
         end
       end

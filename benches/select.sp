@@ -18,7 +18,11 @@ Cpin    out 0 10p
 .nodeset v(vref_2p0)=2 v(vref_1p0)=1 v(vref_0p2)=0.2 v(out)=2
 .nodeset v(xdut.pb)={vdd - 1.3} v(xdut.pc)={vdd - 1.35}
 .nodeset v(xdut.ng)=0.55 v(xdut.r1t)=0.06 v(xdut.r2t)=0.6 v(xdut.n6)=1.5
-.option noopiter method=gear klu
+* Three spice3 gmin steps where Newton fails, because the dynamic gmin
+* stepping can overflow a power in the kit's resistor body. 1 TOhm from
+* every net to ground, because at 125 C the slow ramp on the cascoded
+* extraction stopped with a time step too small on a fragment of vss.
+.option method=gear klu gminsteps=3 rshunt=1e12
 
 * ------------------------------------------------------------------------------
 * Select sequence

@@ -5,12 +5,20 @@
 * ------------------------------------------------------------------------------
 
 .param vdd=3.3
-Vsupply vdd 0 pwl(0 0 10u {vdd})
+* The ramp opens with a 50 mV step in 10 ns, as the start-up bench's does,
+* because at 125 C ngspice crawls while the supply is within millivolts of 0 V.
+Vsupply vdd 0 pwl(0 0 10n 50m 10u {vdd})
 Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 
 * KLU solves the large extracted netlist several times faster than Sparse.
-.option klu
-.tran 0.5u 200u
+* Three spice3 gmin steps where Newton fails, because the dynamic gmin
+* stepping can overflow a power in the kit's resistor body. 1 TOhm from
+* every net to ground, because at 125 C the slow ramp on the cascoded
+* extraction stopped with a time step too small on a fragment of vss.
+.option klu gminsteps=3 rshunt=1e12
+* Every net starts at 0 V with the supply (uic), so no operating point is
+* solved, whose Newton steps overflowed the resistor body at sf and -40 C.
+.tran 0.5u 200u uic
 
 * ------------------------------------------------------------------------------
 * Figures

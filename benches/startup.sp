@@ -8,7 +8,12 @@
 * with a 50 mV step in 10 ns, far below any threshold, because at 125 C the
 * kit's models held ngspice to steps of nanoseconds while the supply was
 * within a few millivolts of 0 V. The 10 ms ramp without the step had
-* reached 2.5 us after five minutes on the extraction.
+* reached 2.5 us after five minutes on the extraction. Both runs start
+* with every net at 0 V (uic), which is exact with the supply at 0 V: an
+* operating point there landed on a false solution of the kit's resistor
+* body at ss_rhigh and 125 C on the cascoded schematic.
+* Steps of at most 2 us and 40 us, because the cascoded extraction made
+* every step several times dearer; the crossing of the band is interpolated.
 
 .param vdd=3.3
 Vsupply vdd 0 pwl(0 0 10n 50m 10u {vdd})
@@ -17,7 +22,11 @@ Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 * Gear integration, because the trapezoidal rule rings from step to step on
 * the stiff nets of the extracted ladder. KLU, because Sparse needed about
 * 130 s for the first 30 us of the ramp at 125 C on the extraction.
-.option method=gear klu
+* Three spice3 gmin steps where Newton fails, because the dynamic gmin
+* stepping can overflow a power in the kit's resistor body. 1 TOhm from
+* every net to ground, because at 125 C the slow ramp on the cascoded
+* extraction stopped with a time step too small on a fragment of vss.
+.option method=gear klu gminsteps=3 rshunt=1e12
 
 * ------------------------------------------------------------------------------
 * Figures
@@ -43,7 +52,7 @@ set num_threads=1
 * Fast ramp
 * ------------------------------------------------------------------------------
 
-tran 0.1u 1010u 0 0.5u
+tran 0.5u 1010u 0 2u uic
 
 let ramp       = 10u
 let runlength  = 1000
@@ -107,7 +116,7 @@ echo "final_1p0 = $&final_1p0"
 
 let supply = v(vdd)[length(time) - 1]
 alter @Vsupply[pwl] = [ 0 0 10n 50m 10m $&supply ]
-tran 10u 11m 0 10u
+tran 10u 11m 0 40u uic
 
 let last = length(time) - 1
 let dead = 1

@@ -17,6 +17,11 @@ VTH_CURRENT = 100e-9
 RES_BIAS    = 0.1
 VGS_SWEEP   = (0.1, 1.3, 0.004)
 
+# Figures of the pmos deck at each column current: the diode's VSG, the
+# current of one output column over the diode's (M1, M10, M5, M14 from pb and
+# M9 from pc), and the startup leg's current
+COLUMN_KEYS = ("current", "vsg", "low", "top", "m5", "z", "top7", "leg")
+
 
 def thermal_voltage(temp):
     return K_OVER_Q * (temp + KELVIN)
@@ -95,9 +100,10 @@ class Tables:
         xs = [(temp + KELVIN) / (self.t0 + KELVIN) - 1 for temp in self.grid]
         return line_fit(xs, [self.vth(temp) for temp in self.grid])[0]
 
-    # pmos column, M5 and startup leg, against the current of one column
+    # cascoded pmos mirrors and the startup leg, against the current of one
+    # column of the diode
     def column(self, temp, current, key):
-        index = {"vsg": 1, "low": 2, "top": 3, "m5": 4, "leg": 5}[key]
+        index = COLUMN_KEYS.index(key)
         rows = self.pmos[temp]
         return interpolate([math.log(row[0]) for row in rows], [row[index] for row in rows],
                            math.log(current), f"pmos column current at {temp:g} C, ln")
@@ -136,6 +142,29 @@ def _stack(prefix, drain, gate, source, body, model, w, l, series):
     return lines
 
 
+def _columns(prefix, drain, gate, source, body, unit, count):
+    """count series columns of a unit in parallel, each its own stack."""
+    lines = []
+    for column in range(1, count + 1):
+        lines += _stack(f"{prefix}c{column}s", drain, gate, source, body, unit["model"], unit["w"], unit["l"],
+                        unit["series"])
+    return lines
+
+
+def _units(prefix, drain, gate, source, body, model, size, count):
+    return [f"X{prefix}u{index} {drain} {gate} {source} {body} {kit.full_name(model)} "
+            f"w={ngspice.number(size['w'])} l={ngspice.number(size['l'])}" for index in range(1, count + 1)]
+
+
+def _chain(prefix, top, bottom, units, taps, resistor):
+    """units resistor units from top to bottom; taps maps a net to the units
+    between it and top."""
+    names = {0: top, units: bottom} | {count: net for net, count in taps.items()}
+    nodes = [names.get(index, f"{prefix}_{index}") for index in range(units + 1)]
+    return [f"X{prefix}{index} {nodes[index - 1]} {nodes[index]} 0 {kit.full_name(resistor['model'])} "
+            f"l={ngspice.number(resistor['l'])}" for index in range(1, units + 1)]
+
+
 def nmos_deck(spec, temps):
     nmos, resistor = spec.units["nmos"], spec.units["resistor"]
     start, stop, step = VGS_SWEEP
@@ -161,25 +190,52 @@ def nmos_deck(spec, temps):
     return "\n".join(lines) + "\n"
 
 
-def pmos_deck(spec, temps, column_currents):
-    pmos, fixed = spec.units["pmos"], spec.fixed
+def pmos_deck(spec, temps, column_currents, bias):
+    """The PTAT and CTAT diodes with their self-biased cascodes and bias
+    resistors, and one output of two columns and its cascode for each
+    mirror, drained where the circuit holds it."""
+    pmos, nmos, fixed, resistor = spec.units["pmos"], spec.units["nmos"], spec.fixed, spec.units["resistor"]
+    model, cascode = pmos["model"], fixed["cascode"]
     vdd = spec.vdd_nominal
     top = max(spec.taps.values())
-    column = (pmos["model"], pmos["w"], pmos["l"], pmos["series"])
-    lines = _header(spec, "pmos column, M5 and startup leg", temps)
+    char = spec.characterise
+    m2, m7 = fixed["m2_columns"], fixed["m7_columns"]
+    lines = _header(spec, "cascoded pmos mirrors and startup leg", temps)
     lines += [
         f"Vdd   vdd  0 {ngspice.number(vdd)}",
         f"Vleg  vleg 0 {ngspice.number(vdd)}",
-        "Idiode gate 0 1n",
-        *_stack("diode", "gate", "gate", "vdd", "vdd", *column),
-        *_stack("low", "dlow", "gate", "vdd", "vdd", *column),
-        *_stack("top", "dtop", "gate", "vdd", "vdd", *column),
-        f"Vlow  dlow 0 {ngspice.number(spec.characterise['drain_m1'])}",
+
+        # PTAT diode
+        f"Idiode pbc 0 {ngspice.number(m2 * 1e-9)}",
+        *_columns("m2", "x2", "pb", "vdd", "vdd", pmos, m2),
+        *_units("m2c", "pb", "pbc", "x2", "vdd", model, cascode, -(-m2 // 2)),
+        *_chain("rb2", "pb", "pbc", bias["rb2"], {"pbo": bias["pbo"]}, resistor),
+
+        # CTAT diode
+        f"Ictat pcc 0 {ngspice.number(m7 * 1e-9)}",
+        *_columns("m7", "x7", "pc", "vdd", "vdd", pmos, m7),
+        *_units("m7c", "pc", "pcc", "x7", "vdd", model, cascode, -(-m7 // 2)),
+        *_chain("rb7", "pc", "pcc", bias["rb7"], {"pco": bias["pco"]}, resistor),
+
+        # outputs
+        *_columns("m1", "x1", "pb", "vdd", "vdd", pmos, fixed["m1_columns"]),
+        *_units("m1c", "dlow", "pbc", "x1", "vdd", model, cascode, -(-fixed["m1_columns"] // 2)),
+        f"Vlow  dlow 0 {ngspice.number(char['drain_m1'])}",
+        *_columns("m10", "x10", "pb", "vdd", "vdd", pmos, 2),
+        *_units("m10c", "dtop", "pbo", "x10", "vdd", model, cascode, 1),
         f"Vtop  dtop 0 {ngspice.number(top)}",
-        *_stack("m5", "dm5", "gate", "vdd", "vdd", pmos["model"], fixed["m5"]["w"], fixed["m5"]["l"], 1),
-        f"Vm5   dm5  0 {ngspice.number(spec.characterise['drain_m6'])}",
-        *_stack("p1", "st", "gate", "vleg", "vdd", pmos["model"], fixed["p1"]["w"], fixed["p1"]["l"], 1),
-        *_stack("n1", "st", "gate", "0", "0", spec.units["nmos"]["model"], fixed["n1"]["w"], fixed["n1"]["l"],
+        *_columns("m5", "x5", "pb", "vdd", "vdd", pmos, 2),
+        *_units("m5c", "dm5", "pbc", "x5", "vdd", model, cascode, 1),
+        f"Vm5   dm5  0 {ngspice.number(char['drain_m6'])}",
+        *_columns("m14", "x14", "pb", "vdd", "vdd", pmos, 2),
+        *_units("m14c", "dz", "pbc", "x14", "vdd", model, cascode, 1),
+        f"Vz    dz   0 {ngspice.number(char['drain_z'])}",
+        *_columns("m9", "x9", "pc", "vdd", "vdd", pmos, 2),
+        *_units("m9c", "dtop7", "pco", "x9", "vdd", model, cascode, 1),
+        f"Vtop7 dtop7 0 {ngspice.number(top)}",
+
+        # startup leg, with st pulled to vdd by P1
+        *_stack("n1", "vleg", "vleg", "0", "0", nmos["model"], fixed["n1"]["w"], fixed["n1"]["l"],
                 fixed["n1"].get("series", 1)),
         ".control",
     ]
@@ -188,17 +244,22 @@ def pmos_deck(spec, temps, column_currents):
         for current in column_currents:
             value = ngspice.number(current)
             lines += [
-                f"alter Idiode dc = {value}",
+                f"alter Idiode dc = {ngspice.number(current * m2)}",
+                f"alter Ictat dc = {ngspice.number(current * m7)}",
                 "op",
                 f'echo "current = {value}"',
-                "let vsg = v(vdd) - v(gate)",
+                "let vsg = v(vdd) - v(pb)",
                 'echo "vsg = $&vsg"',
-                f"let low = i(Vlow) / {value}",
+                f"let low = i(Vlow) / ({value} * {fixed['m1_columns']})",
                 'echo "low = $&low"',
-                f"let top = i(Vtop) / {value}",
+                f"let top = i(Vtop) / ({value} * 2)",
                 'echo "top = $&top"',
-                f"let m5 = i(Vm5) / {value}",
+                f"let m5 = i(Vm5) / ({value} * 2)",
                 'echo "m5 = $&m5"',
+                f"let z = i(Vz) / ({value} * 2)",
+                'echo "z = $&z"',
+                f"let top7 = i(Vtop7) / ({value} * 2)",
+                'echo "top7 = $&top7"',
                 "let leg = -i(Vleg)",
                 'echo "leg = $&leg"',
             ]
@@ -206,27 +267,31 @@ def pmos_deck(spec, temps, column_currents):
     return "\n".join(lines) + "\n"
 
 
-def pair_deck(spec, temps, points):
-    """points: for each temperature, (M4 current, M3 current, drain of M4)
-    of each run."""
-    nmos, fixed = spec.units["nmos"], spec.fixed
-    unit = (nmos["model"], nmos["w"], nmos["l"], nmos["series"])
-    lines = _header(spec, "M3 and M4 at forced currents", temps)
+def pair_deck(spec, temps, points, bias):
+    """M3 and M4 with their cascodes M3C and M4C and the bias resistor RB3,
+    M3's branch fed at ngc and M4 drawn from its source. points: for each
+    temperature, (M4 current, M3 current) of each run."""
+    nmos, fixed, resistor = spec.units["nmos"], spec.fixed, spec.units["resistor"]
+    model, cascode = nmos["model"], fixed["pair_cascode"]
+    unit = {"model": model, "w": nmos["w"], "l": nmos["l"], "series": nmos["series"]}
+    lines = _header(spec, "M3 and M4 with their cascodes at forced currents", temps)
     lines += [
-        "I3   0  ng 1n",
-        *_stack("m3", "ng", "ng", "0", "0", *unit),
-        *_stack("m4", "d4", "ng", "s4", "0", *unit),
-        "Vd4  d4 0 1",
+        "I3   0  ngc 1n",
+        *_chain("rb3", "ngc", "ng", bias["rb3"], {}, resistor),
+        *_units("m3c", "ng", "ngc", "x3", "0", model, cascode, fixed["m3c_units"]),
+        *_columns("m3", "x3", "ng", "0", "0", unit, fixed["m3_units"]),
+        *_columns("m4", "x4", "ng", "s4", "0", unit, fixed["m4_units"]),
+        *_units("m4c", "y4", "ngc", "x4", "0", model, cascode, fixed["m4c_units"]),
+        f"Vy4  y4 0 {ngspice.number(spec.characterise['drain_y4'])}",
         "I4   s4 0 1n",
         ".control",
     ]
     for temp, runs in zip(temps, points):
         lines.append(f"option temp = {ngspice.number(temp)}")
-        for current, current3, drain in runs:
+        for current, current3 in runs:
             lines += [
-                f"alter I3 dc = {ngspice.number(current3 / fixed['m3_units'])}",
-                f"alter I4 dc = {ngspice.number(current / fixed['m4_units'])}",
-                f"alter Vd4 dc = {ngspice.number(drain)}",
+                f"alter I3 dc = {ngspice.number(current3)}",
+                f"alter I4 dc = {ngspice.number(current)}",
                 "op",
                 f'echo "current = {ngspice.number(current)}"',
                 'echo "dvgs = $&v(s4)"',
@@ -251,8 +316,9 @@ def _take(values, key, count, source):
     return found
 
 
-def run(spec, folder, workers=None, progress=None):
-    """Sweep the kit's devices at the sizes and voltages of the design."""
+def run(spec, bias, folder, workers=None, progress=None):
+    """Sweep the kit's devices at the sizes and voltages of the design, with
+    the cascode bias resistors of bias."""
     start = time.monotonic()
     folder = Path(folder)
     grid, temps = temperatures(spec)
@@ -266,7 +332,7 @@ def run(spec, folder, workers=None, progress=None):
     jobs = []
     for index, chunk in enumerate(chunks):
         jobs.append((nmos_deck(spec, chunk), folder / f"nmos_{index}", "nmos"))
-        jobs.append((pmos_deck(spec, chunk, columns), folder / f"pmos_{index}", "pmos"))
+        jobs.append((pmos_deck(spec, chunk, columns, bias), folder / f"pmos_{index}", "pmos"))
     results = ngspice.run_all(jobs, workers, progress)
     for index, chunk in enumerate(chunks):
         nmos_values, pmos_values = results[2 * index], results[2 * index + 1]
@@ -280,13 +346,12 @@ def run(spec, folder, workers=None, progress=None):
                 raise CuttapError(f"characterise: {source}: the nmos sweep at {temp:g} C has too few points with current")
         source = folder / f"pmos_{index}"
         count = len(chunk) * len(columns)
-        keys = ("current", "vsg", "low", "top", "m5", "leg")
-        rows = list(zip(*[_take(pmos_values, key, count, source) for key in keys]))
+        rows = list(zip(*[_take(pmos_values, key, count, source) for key in COLUMN_KEYS]))
         for position, temp in enumerate(chunk):
             tables.pmos[temp] = rows[position * len(columns):(position + 1) * len(columns)]
     tables.runs += len(jobs)
 
-    # M3/M4 pair, with M3 fed through M1 and M4 drained at the diode of M2
+    # M3/M4 pair, with M3 fed through M1
     fixed = spec.fixed
     jobs = []
     for index, chunk in enumerate(chunks):
@@ -296,10 +361,9 @@ def run(spec, folder, workers=None, progress=None):
             for current in currents:
                 per_column = current / fixed["m2_columns"]
                 ratio = tables.column(temp, per_column, "low") * fixed["m1_columns"] / fixed["m2_columns"]
-                drain = spec.vdd_nominal - tables.column(temp, per_column, "vsg")
-                runs.append((current, current * ratio, drain))
+                runs.append((current, current * ratio))
             points.append(runs)
-        jobs.append((pair_deck(spec, chunk, points), folder / f"pair_{index}", "pair"))
+        jobs.append((pair_deck(spec, chunk, points, bias), folder / f"pair_{index}", "pair"))
     results = ngspice.run_all(jobs, workers, progress)
     for index, chunk in enumerate(chunks):
         source = folder / f"pair_{index}"

@@ -100,3 +100,42 @@ def pelgrom(kit_name):
         except ValueError:
             raise CuttapError(f"PDK_ROOT: {path}: {parameter}: unreadable value {match[1]!r}")
     return coefficients
+
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+# The sign-off corners: a transistor corner of the kit's library, with the
+# passives moved to their high or low corner where named.
+
+CORNERS = {
+    "tt":       ("tt", None),
+    "ss_rhigh": ("ss", "high"),
+    "ff_rlow":  ("ff", "low"),
+    "sf":       ("sf", None),
+    "fs":       ("fs", None),
+}
+
+
+def corner_lines(kit_name, corner):
+    """Model lines of one corner: the kit's library section, with its
+    resistor and capacitor files swapped for the passive corner."""
+    if corner not in CORNERS:
+        raise CuttapError(f"corner: unknown corner '{corner}' (known: {', '.join(CORNERS)})")
+    library = model_library(kit_name)
+    section, passives = CORNERS[corner]
+    found = re.search(rf"^\.lib {section}\s*$(.*?)^\.endl", library.read_text(), re.MULTILINE | re.DOTALL)
+    if not found:
+        raise CuttapError(f"PDK_ROOT: {library}: no section {section}")
+    lines = []
+    for line in found[1].splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if passives:
+            line = line.replace("_res_nom", f"_res_{passives}").replace("_cap_nom", f"_cap_{passives}")
+            line = line.replace("res_typical__cap_typical", f"res_{passives}__cap_{passives}")
+        if line.startswith(".include "):
+            line = f".include {library.parent / line.split(None, 1)[1]}"
+        lines.append(line)
+    return lines

@@ -26,6 +26,12 @@ RUN_SECONDS = 300
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|simulation interrupted|doanalyses: iteration limit", re.IGNORECASE)
 
+# A power of the kit's resistor body that overflows during dynamic gmin
+# stepping is reported as an error, and ngspice then goes on with true gmin
+# stepping. Such a line counts only where no gmin step follows it.
+OVERFLOW = re.compile(r"^\s*error: \S+, \S+ out of range for \^", re.IGNORECASE)
+CARRIED  = re.compile(r"gmin stepping (failed|completed)", re.IGNORECASE)
+
 
 def model_line(kit_name, corner="tt"):
     return f'.lib "{kit.model_library(kit_name)}" {corner}'
@@ -58,11 +64,24 @@ def run(deck, folder, name="run"):
         raise CuttapError(f"ngspice: {path}: no result within {RUN_SECONDS} s")
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = [line.strip() for line in log.splitlines() if ERROR.search(line)]
+    bad = errors(log)
     if done.returncode != 0 or bad:
         reason = bad[0] if bad else f"exit status {done.returncode}"
         raise CuttapError(f"ngspice: {path}: run failed ({reason}); see {folder / (name + '.log')}")
     return read_values(log, path)
+
+
+def errors(log):
+    """Lines of a log that mark a failed run."""
+    lines = log.splitlines()
+    found = []
+    for index, line in enumerate(lines):
+        if not ERROR.search(line):
+            continue
+        if OVERFLOW.search(line) and any(CARRIED.search(later) for later in lines[index + 1:index + 6]):
+            continue
+        found.append(line.strip())
+    return found
 
 
 def read_values(log, source="output"):

@@ -38,9 +38,16 @@ def _mos(name, model, nets, size):
     return {"name": name, **model, "d": drain, "g": gate, "s": source, "b": body, **size}
 
 
-def devices(spec, counts, heights):
-    """Every device of the paper's circuit, grouped as the sizing file
-    lists them: (section, [(fields, comment)])."""
+def cascode_units(columns):
+    """One cascode device for two columns of its mirror."""
+    return -(-columns // 2)
+
+
+def devices(spec, counts, heights, bias):
+    """Every device of the cascoded circuit, grouped as the sizing file lists
+    them: (section, [(fields, comment)]). bias holds the units of RB2, RB3
+    and RB7 and the taps of the output cascode gates, pbo and pco units below
+    pb and pc."""
     fixed = spec.fixed
     nmos, pmos, resistor = {"unit": "nmos"}, {"unit": "pmos"}, {"unit": "resistor"}
     nfet, pfet = {"model": spec.units["nmos"]["model"]}, {"model": spec.units["pmos"]["model"]}
@@ -49,9 +56,16 @@ def devices(spec, counts, heights):
 
     def sized(key):
         size = {"w": fixed[key]["w"], "l": fixed[key]["l"]}
-        if fixed[key].get("series", 1) > 1:
-            size["series"] = fixed[key]["series"]
+        for count in ("series", "units"):
+            if fixed[key].get(count, 1) > 1:
+                size[count] = fixed[key][count]
         return size
+
+    def cascode(columns):
+        return {"w": fixed["cascode"]["w"], "l": fixed["cascode"]["l"], "units": cascode_units(columns)}
+
+    def pair_cascode(units):
+        return {"w": fixed["pair_cascode"]["w"], "l": fixed["pair_cascode"]["l"], "units": units}
 
     def plates(key, upper):
         fields = {"name": key.upper(), **cap, "top": upper, "bottom": "vss", "w": fixed[key]["w"], "l": fixed[key]["l"]}
@@ -59,34 +73,64 @@ def devices(spec, counts, heights):
             fields["units"] = fixed[key]["units"]
         return fields
 
+    def bias_resistor(name, upper, lower, units, tap=None):
+        fields = {"name": name, **resistor, "ends": [upper, lower], "units": units}
+        if tap:
+            fields["taps"] = {tap[0]: units - tap[1]}
+        return fields
+
     taps = {name: height for name, height in sorted(heights.items(), key=lambda item: -item[1]) if name != top}
     loop_comment = ["The loop through M6 and M8 oscillates without a dominant pole on n6, so C2",
                     "holds about five times the capacitance that stops it at tt."]
+    z_comment = ["M4D and M8D take the supply's swing above the lowest supply, so that the",
+                 "substrate current of M4C and M8 stays low."]
     return [
         ("Startup", [
             (_mos("P1", pfet, ("st", "pb", "vdd", "vdd"), sized("p1")), None),
-            (_mos("N1", nfet, ("st", "pb", "vss", "vss"), sized("n1")), None),
+            (_mos("N1", nfet, ("st", "vdd", "vss", "vss"), sized("n1")), None),
             (_mos("P2", pfet, ("ng", "st", "vdd", "vdd"), sized("p2")), None),
+            (_mos("P3", pfet, ("z", "st", "vdd", "vdd"), sized("p3")), None),
         ]),
         ("PTAT generator", [
-            (_mos("M1", pmos, ("ng", "pb", "vdd", "vdd"), {"columns": fixed["m1_columns"]}), None),
-            (_mos("M2", pmos, ("pb", "pb", "vdd", "vdd"), {"columns": fixed["m2_columns"]}), None),
-            (_mos("M3", nmos, ("ng", "ng", "vss", "vss"), {"units": fixed["m3_units"]}), None),
-            (_mos("M4", nmos, ("pb", "ng", "r1t", "vss"), {"units": fixed["m4_units"]}), None),
+            (_mos("M1", pmos, ("x1", "pb", "vdd", "vdd"), {"columns": fixed["m1_columns"]}), None),
+            (_mos("M1C", pfet, ("w1", "pbc", "x1", "vdd"), cascode(fixed["m1_columns"])), None),
+            (_mos("MD1", nmos, ("w1", "w1", "ngc", "vss"), {"units": fixed["md1_units"]}), None),
+            (_mos("M2", pmos, ("x2", "pb", "vdd", "vdd"), {"columns": fixed["m2_columns"]}), None),
+            (_mos("M2C", pfet, ("pb", "pbc", "x2", "vdd"), cascode(fixed["m2_columns"])), None),
+            (bias_resistor("RB2", "pb", "pbc", bias["rb2"], ("pbo", bias["pbo"])), None),
+            (_mos("M4D", nmos, ("pbc", "z", "y4", "vss"), {"units": fixed["m4d_units"]}), z_comment),
+            (_mos("M4C", nfet, ("y4", "ngc", "x4", "vss"), pair_cascode(fixed["m4c_units"])), None),
+            (bias_resistor("RB3", "ngc", "ng", bias["rb3"]), None),
+            (_mos("M3C", nfet, ("ng", "ngc", "x3", "vss"), pair_cascode(fixed["m3c_units"])), None),
+            (_mos("M3", nmos, ("x3", "ng", "vss", "vss"), {"units": fixed["m3_units"]}), None),
+            (_mos("M4", nmos, ("x4", "ng", "r1t", "vss"), {"units": fixed["m4_units"]}), None),
             ({"name": "R1", **resistor, "ends": ["r1t", "vss"], "strings": fixed["r1_strings"],
               "units": counts["r1_units"]}, None),
         ]),
         ("CTAT generator", [
-            (_mos("M5", pfet, ("n6", "pb", "vdd", "vdd"), sized("m5")), None),
+            (_mos("M5", pmos, ("x5", "pb", "vdd", "vdd"), {"columns": fixed["m5_columns"]}), None),
+            (_mos("M5C", pfet, ("n6", "pbc", "x5", "vdd"), cascode(fixed["m5_columns"])), None),
             (_mos("M6", nmos, ("n6", "r2t", "vss", "vss"), {"units": fixed["m6_units"]}), None),
-            (_mos("M7", pmos, ("pc", "pc", "vdd", "vdd"), {"columns": fixed["m7_columns"]}), None),
-            (_mos("M8", nmos, ("pc", "n6", "r2t", "vss"), {"units": fixed["m8_units"]}), None),
+            (_mos("M7", pmos, ("x7", "pc", "vdd", "vdd"), {"columns": fixed["m7_columns"]}), None),
+            (_mos("M7C", pfet, ("pc", "pcc", "x7", "vdd"), cascode(fixed["m7_columns"])), None),
+            (bias_resistor("RB7", "pc", "pcc", bias["rb7"], ("pco", bias["pco"])), None),
+            (_mos("M8D", nmos, ("pcc", "z", "x8", "vss"), {"units": fixed["m8d_units"]}), None),
+            (_mos("M8", nmos, ("x8", "n6", "r2t", "vss"), {"units": fixed["m8_units"]}), None),
             (plates("c2", "n6"), loop_comment),
             ({"name": "R2", **resistor, "ends": ["r2t", "vss"], "units": counts["r2_units"]}, None),
         ]),
+        ("Upper cascode bias", [
+            (_mos("M14", pmos, ("x14", "pb", "vdd", "vdd"), {"columns": fixed["m14_columns"]}), None),
+            (_mos("M14C", pfet, ("z", "pbc", "x14", "vdd"), cascode(fixed["m14_columns"])), None),
+            (_mos("MZ1", nmos, ("z", "z", "z1", "vss"), {"units": 1}), None),
+            (_mos("MZ2", nmos, ("z1", "z1", "z2", "vss"), {"units": 1}), None),
+            (_mos("MZ3", nmos, ("z2", "z2", "vss", "vss"), {"units": 1}), None),
+        ]),
         ("Output", [
-            (_mos("M9", pmos, (top, "pc", "vdd", "vdd"), {"columns": counts["m9_columns"]}), None),
-            (_mos("M10", pmos, (top, "pb", "vdd", "vdd"), {"columns": counts["m10_columns"]}), None),
+            (_mos("M9", pmos, ("x9", "pc", "vdd", "vdd"), {"columns": counts["m9_columns"]}), None),
+            (_mos("M9C", pfet, (top, "pco", "x9", "vdd"), cascode(counts["m9_columns"])), None),
+            (_mos("M10", pmos, ("x10", "pb", "vdd", "vdd"), {"columns": counts["m10_columns"]}), None),
+            (_mos("M10C", pfet, (top, "pbo", "x10", "vdd"), cascode(counts["m10_columns"])), None),
             ({"name": "R3", **resistor, "ends": [top, "vss"], "units": counts["r3_units"], "taps": taps}, None),
             (plates("c1", "vref_1p0"), None),
         ]),
@@ -94,17 +138,22 @@ def devices(spec, counts, heights):
 
 
 def arrays():
-    """Matched groups drawn as arrays: the two pairs of the loop in common
-    centroid, the other mirrors interdigitated."""
+    """Matched groups drawn as arrays: the PTAT pair, its cascodes and the
+    output pair in common centroid, the other mirrors and cascodes
+    interdigitated."""
     return [
         {"devices": ["M3", "M4"], "pattern": "centroid", "ring": "vss"},
+        {"devices": ["M3C", "M4C"], "pattern": "centroid", "ring": "vss"},
         {"devices": ["M9", "M10"], "pattern": "centroid", "ring": "vdd"},
-        {"devices": ["M1", "M2", "M7", "M5"], "pattern": "interdigitated", "ring": "vdd"},
+        {"devices": ["M9C", "M10C"], "pattern": "centroid", "ring": "vdd"},
+        {"devices": ["M1", "M2", "M7", "M5", "M14"], "pattern": "interdigitated", "ring": "vdd"},
+        {"devices": ["M1C", "M2C", "M7C", "M5C", "M14C"], "pattern": "interdigitated", "ring": "vdd"},
         {"devices": ["M6", "M8"], "pattern": "interdigitated", "ring": "vss"},
+        {"devices": ["M4D", "M8D", "MD1", "MZ1", "MZ2", "MZ3"], "pattern": "interdigitated", "ring": "vss"},
     ]
 
 
-def sizing_text(spec, counts, heights, notes, source):
+def sizing_text(spec, counts, heights, bias, notes, source):
     units = spec.units
     lines = [
         "# " + "=" * 78,
@@ -123,7 +172,7 @@ def sizing_text(spec, counts, heights, notes, source):
     lines += toml_table("[unit.pmos]", {"model": units["pmos"]["model"], "w": units["pmos"]["w"], "l": units["pmos"]["l"],
                                     "series": units["pmos"]["series"]})
     lines += toml_table("[unit.resistor]", {"model": units["resistor"]["model"], "l": units["resistor"]["l"]})
-    for title, entries in devices(spec, counts, heights):
+    for title, entries in devices(spec, counts, heights, bias):
         lines += section(title)
         for fields, comment in entries:
             lines += toml_table("[[device]]", fields, comment)

@@ -56,7 +56,7 @@ def bias(spec, tables, r1_units):
         per_column = current / fixed["m2_columns"]
         result.i2[temp] = current
         result.dvgs[temp] = tables.dvgs(temp, current)
-        result.i5[temp] = tables.column(temp, per_column, "m5") * per_column
+        result.i5[temp] = tables.column(temp, per_column, "m5") * per_column * fixed["m5_columns"]
         result.vgs6[temp] = tables.vgs(temp, result.i5[temp] / fixed["m6_units"])
     return result
 
@@ -127,7 +127,8 @@ class Design:
 
 def branch_currents(spec, tables, loop, counts, temp):
     """Currents of every branch at one temperature, from the characterised
-    devices: M1, M2 (I2), M5, M7 (I7), M9 (IC), M10 (IP) and the N1 leg."""
+    devices: M1, M2 (I2), M5, M7 (I7), M9 (IC), M10 (IP), the z branch
+    (M14) and the N1 leg."""
     fixed = spec.fixed
     resistance = tables.resistor[temp]
     i2 = loop.i2[temp]
@@ -139,8 +140,9 @@ def branch_currents(spec, tables, loop, counts, temp):
         "M2":  i2,
         "M5":  loop.i5[temp],
         "M7":  i7,
-        "M9":  tables.column(temp, per_column7, "top") * per_column7 * counts["m9_columns"],
+        "M9":  tables.column(temp, per_column7, "top7") * per_column7 * counts["m9_columns"],
         "M10": tables.column(temp, per_column2, "top") * per_column2 * counts["m10_columns"],
+        "M14": tables.column(temp, per_column2, "z") * per_column2 * fixed["m14_columns"],
         "N1":  tables.column(temp, per_column2, "leg"),
     }
     currents["vdd"] = sum(currents.values())
@@ -293,9 +295,9 @@ def pelgrom(spec, tables, loop, design, tap):
     per_column7 = currents["M7"] / fixed["m7_columns"]
     pair = math.hypot(vth_sigma(nmos["model"], nmos_area * fixed["m3_units"]),
                       vth_sigma(nmos["model"], nmos_area * fixed["m4_units"]))
-    m5_area = fixed["m5"]["w"] * fixed["m5"]["l"]
     m5_pair = _pmos_gm_over_i(tables, t0, per_column2) * math.hypot(
-        vth_sigma(pmos["model"], m5_area), vth_sigma(pmos["model"], column_area * fixed["m2_columns"]))
+        vth_sigma(pmos["model"], column_area * fixed["m5_columns"]),
+        vth_sigma(pmos["model"], column_area * fixed["m2_columns"]))
     r1_count = counts["r1_units"] * fixed["r1_strings"]
     height = design.heights[tap]
 

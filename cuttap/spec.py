@@ -9,15 +9,21 @@ from cuttap import kit
 from cuttap.errors import input_error
 from cuttap.sizing import no_extra, read_toml
 
-TOP_KEYS          = {"cell", "kit", "target", "unit", "fixed", "search", "characterise"}
+TOP_KEYS          = {"cell", "kit", "target", "unit", "fixed", "search", "characterise", "bias"}
 TARGET_KEYS       = {"taps", "vdd", "vdd_nominal", "temp", "temp_nominal", "tap_tolerance", "ratio_tolerance", "supply_ua"}
 UNIT_NAMES        = {"nmos": "nfet_g5v0d10v5", "pmos": "pfet_g5v0d10v5", "resistor": "res_xhigh_po_0p69"}
 UNIT_KEYS         = {"model", "w", "l", "series"}
-FIXED_COUNTS      = ("m1_columns", "m2_columns", "m3_units", "m4_units", "m6_units", "m7_columns", "m8_units", "r1_strings")
-FIXED_SIZES       = ("m5", "p1", "n1", "p2", "c1", "c2")
+FIXED_COUNTS      = ("m1_columns", "m2_columns", "m5_columns", "m7_columns", "m14_columns", "m3_units", "m4_units",
+                     "m6_units", "m8_units", "m3c_units", "m4c_units", "md1_units", "m4d_units", "m8d_units",
+                     "r1_strings")
+FIXED_SIZES       = ("p1", "n1", "p2", "p3", "cascode", "pair_cascode", "c1", "c2")
 SIZE_KEYS         = {"w", "l", "series", "units"}
 SEARCH_KEYS       = ("r1_units", "r2_units", "m9_columns", "m10_columns", "r3_units")
-CHARACTERISE_KEYS = {"temps", "currents", "current_range", "column_range", "drain_m6", "drain_m1"}
+CHARACTERISE_KEYS = {"temps", "currents", "current_range", "column_range", "drain_m6", "drain_m1", "drain_z",
+                     "drain_y4"}
+BIAS_KEYS         = {"margin", "corners", "temps", "rounds", "start"}
+BIAS_START        = ("rb2", "rb3", "rb7", "pbo", "pco")
+CORNERS           = ("tt", "ss_rhigh", "ff_rlow", "sf", "fs")
 
 
 @dataclass
@@ -37,6 +43,7 @@ class Spec:
     fixed:           dict
     search:          dict
     characterise:    dict
+    bias:            dict
 
     @property
     def top_tap(self):
@@ -180,6 +187,8 @@ def _characterise(data, path):
         "column_range":  _pair(table, "column_range", path, "characterise"),
         "drain_m6":      _number(table, "drain_m6", path, "characterise"),
         "drain_m1":      _number(table, "drain_m1", path, "characterise"),
+        "drain_z":       _number(table, "drain_z", path, "characterise"),
+        "drain_y4":      _number(table, "drain_y4", path, "characterise"),
     }
     for key in ("temps", "currents"):
         if values[key] < 3:
@@ -187,6 +196,32 @@ def _characterise(data, path):
     for key in ("current_range", "column_range"):
         if values[key][0] <= 0 or values[key][0] >= values[key][1]:
             raise input_error(path, f"characterise.{key}", "must be two positive currents, low then high")
+    return values
+
+
+def _bias(data, path):
+    table = _table(data, "bias", path, "")
+    no_extra(table, BIAS_KEYS, path, "bias")
+    values = {"margin": _number(table, "margin", path, "bias"), "rounds": _count(table, "rounds", path, "bias")}
+    corners = table.get("corners")
+    if not isinstance(corners, list) or not corners:
+        raise input_error(path, "bias.corners", "must be a list of corner names")
+    for corner in corners:
+        if corner not in CORNERS:
+            raise input_error(path, "bias.corners", f"unknown corner {corner!r} (known: {', '.join(CORNERS)})")
+    temps = table.get("temps")
+    if not isinstance(temps, list) or not temps or any(
+            isinstance(temp, bool) or not isinstance(temp, (int, float)) for temp in temps):
+        raise input_error(path, "bias.temps", "must be a list of temperatures")
+    start = _table(table, "start", path, "bias.")
+    no_extra(start, BIAS_START, path, "bias.start")
+    values["corners"] = list(corners)
+    values["temps"] = [float(temp) for temp in temps]
+    values["start"] = {key: _count(start, key, path, "bias.start") for key in BIAS_START}
+    if values["start"]["pbo"] >= values["start"]["rb2"]:
+        raise input_error(path, "bias.start.pbo", "must lie inside RB2, below its count")
+    if values["start"]["pco"] >= values["start"]["rb7"]:
+        raise input_error(path, "bias.start.pco", "must lie inside RB7, below its count")
     return values
 
 
@@ -207,4 +242,4 @@ def read(path):
 
     target = _target(data, path)
     return Spec(path=path, cell=cell, kit=kit_name, units=_units(data, path), fixed=_fixed(data, path),
-                search=_search(data, path), characterise=_characterise(data, path), **target)
+                search=_search(data, path), characterise=_characterise(data, path), bias=_bias(data, path), **target)

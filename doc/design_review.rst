@@ -770,3 +770,220 @@ corner, as one current into one ladder must give. The coupling from vdd
 rises by about 4 dB from 100 Hz to 1 kHz and reaches −15 to −17 dB at
 10 kHz, so a capacitive path already adds to the DC error of the
 uncascoded mirrors at 1 kHz.
+
+10 Cascodes
+-----------
+
+The cascoded circuit of the plan was built through the tool, the layout and
+sign-off. The cases below are those of the review of the cascoded plan and
+of the start-up without a gate on pb (Design review of the plan, sections 7
+and 8), and those found while the circuit was built. The start-up study of
+the plan left one case open, the state in which P2 held the loop below its
+working point; it is row 5. The figures come from the sign-off run of the
+README, section 9, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - PSRR at 1 kHz is capacitive. 100 fF more from pb to vss fails the
+       row on the schematic, and the gate of N1 sat on pb (review of the
+       plan, section 7, case 1).
+     - high
+     - N1's gate on vdd, no NMOS gate on pb, pbc, pc or pcc, and the six
+       PMOS gate nets routed between vdd tracks with vdd over them and
+       nwell under their lanes. Their extracted capacitance to vss is 4.0
+       to 41.0 fF (pb, 27 fF of which is the gate of its fingers), against
+       6.9 to 52.6 fF without the shield. PSRR at 1 kHz is −40.7 dB at fs
+       and −40.8 dB at ss_rhigh, inside the row but short of the −45 dB
+       aim, which stands in the pending list.
+     - psrr_1k on the extraction at every corner; studies/shield_caps.py
+       with its test
+   * - 2
+     - Output stack at fs, 125 °C, 2.5 V: M10C and M9C kept 28 and 37 mV
+       of margin with a shared cascode gate (review of the plan, section
+       7, case 2).
+     - medium
+     - M10C and M9C take their gates from taps pbo and pco, chosen by the
+       tool's margin rule. M10 keeps 59.4 mV (sf, −40 °C) and M10C
+       48.5 mV (fs, 125 °C) on the schematic; one unit of pbo moves 14 mV
+       between them, so the rule leaves M10C just under 50 mV.
+     - low_supply_headroom at −40 °C, 27 °C and 125 °C at every corner;
+       the margin table of the sizing file
+   * - 3
+     - M1C at fs, −40 °C, 2.5 V had 34 mV of margin (review of the plan,
+       section 7, case 3).
+     - low
+     - MD1 four units wide. M1C keeps 138.2 mV at fs, −40 °C.
+     - the margin table of the sizing file
+   * - 4
+     - Mismatch rose with the PMOS mirrors in moderate inversion (review
+       of the plan, section 7, case 4).
+     - low
+     - None here; the area is spent in the next step of the work.
+     - mismatch_1v0
+   * - 5
+     - A state that a supply glitch could leave (st low, pb 1.04 V under
+       vdd, sf, −40 °C, 5.5 V) held the loop with P2 injecting 275 µA
+       (start-up study of the plan, section 4). Run again from that state,
+       the loop released in 19.5 µs with P2 at W 2 µm, L 2 µm, and in
+       under 53 µs from every one of 32 states (sf and fs, −40 °C and
+       125 °C, 2.5 V and 5.5 V, pb 0.8 to 1.5 V under vdd) at each of five
+       sizes of P2. The only runs that stayed stuck had landed on the
+       branch of the kit's resistor body that turns negative above about
+       150 V across a unit (ngc at 145 kV), which no size of P2 leaves.
+     - medium
+     - P2 at W 2 µm, L 8 µm, a quarter of the injection, with the same
+       release. studies/stuck_state.sp run on the committed netlist
+       releases in 33.5 µs and 29.0 µs (sf and fs, −40 °C, 5.5 V, pb
+       1.04 V under vdd) and 22.9 µs and 22.5 µs (pb 1.5 V under vdd).
+     - upset_recovery at 5.5 V, −40 °C and 125 °C at every corner;
+       no_dead_state
+   * - 6
+     - A DC operating point of the cascoded circuit can land on a state of
+       several times the working current with the taps in order and in
+       ratio (vref_1p0 at 1.97 V and r2t at −0.87 V at tt, 4.0 V), which
+       the ratio test of the taps alone passes.
+     - high
+     - Every check also holds the inner nets inside the rails, and the
+       tool's margin runs hold every tap within 10 % of its target.
+     - the benches' checks; tests/test_cascode.py
+   * - 7
+     - The kit's resistor body overflows a power when a Newton step puts
+       hundreds of volts across a unit, and ngspice prints an error. The
+       DC sweeps of the cascoded circuit needed gmin stepping at every
+       supply above 3.2 V, and dynamic gmin stepping or noopiter voided
+       line runs at sf, ss_rhigh and ff_rlow.
+     - high
+     - Every bench solves with three spice3 gmin steps where Newton
+       fails. The line bench reads the taps on a slow supply ramp up and
+       down (0.1 V a millisecond) and takes the mean of the two readings,
+       which agrees with the DC sweep within 0.0002 %/V at tt on the
+       extraction (0.0560 against 0.0558 %/V) and takes 33 s instead of
+       164 s to 229 s. The tool's own runs carry the error where a gmin step
+       follows it.
+     - tests/test_line_bench.py (a lagged stand-in); tests/test_ngspice.py
+   * - 8
+     - The search of the bias resistors swung between two counts when the
+       first round started far from the answer.
+     - low
+     - A count once found short of the margin is never tried again.
+     - tests/test_cascode.py
+   * - 9
+     - At 2.5 V the three diodes of the z branch ask for more than the
+       supply, so M14 and M14C leave saturation and M4D and M8D run as
+       switches.
+     - low
+     - None; by design. The margin rule leaves them out.
+     - low_supply_headroom
+   * - 10
+     - Two DC solutions at tt, 3.3 V, 27 °C differ by 0.19 µA of supply
+       current with every node within 0.5 mV, the difference lying in the
+       inner nodes of the resistor bodies.
+     - low
+     - None. The supply row has more than twice its figure in hand.
+     - supply_current
+   * - 11
+     - The Eq. 21 ratio of 0.0883 lies 4.2 % below the swept best of
+       0.0922, where the box coefficient is steep: 94.5 ppm/°C at the
+       chosen counts against 36.8 ppm/°C at the best, on the schematic at
+       tt.
+     - low
+     - None yet; the ratio lies inside the proof's 15 %.
+     - tempco_1v0; the stretch row tempco_1v0_tt, listed in the pending
+       list
+   * - 12
+     - With the gate nets shielded against vss, PSRR at 1 kHz was still
+       −39.8 dB at fs and ss_rhigh on the extraction, against −44.0 dB for
+       the schematic with the same capacitance to vss. Inside the cascode
+       grid the tracks stood in alphabetical order, so pb ran beside n6
+       (19.4 fF) and pcc beside w1 (22.7 fF), both nets that do not follow
+       vdd.
+     - high
+     - The grids order their tracks and verticals vdd first, then the gate
+       nets, then the PMOS sources, then the rest. PSRR rose by about 1 dB,
+       and the capacitance of pb to vss and such nets fell from 96.6 to
+       78.6 fF.
+     - psrr_1k; studies/shield_caps.py, which now sums both
+   * - 13
+     - The upset bench holds each case at its checked operating point
+       through .ic and requires every stored net within 0.2 mV of it after
+       10 µs. On the R+C extraction the held piece of a net is one of
+       several, and 7 of 10 runs found the start left and printed no
+       figure.
+     - medium
+     - None yet. The row upset_recovery is a stretch row with a miss in
+       the pending list; on the schematic every case ended at the working
+       point, and studies/stuck_state.sp releases from the stuck state.
+     - cuttap:miss:upset_recovery
+   * - 14
+     - The cascoded extraction holds about 27 000 resistors, two thirds of
+       them on vss, against 11 380 before. Start-up runs at 125 °C took up
+       to 9 minutes with 8 runs at once, and the 125 °C line runs up to
+       5 minutes, so the CI time on 2 cores nears its 60 minutes.
+     - high
+     - Tap contacts every 5 µm along the array rings (22 000 resistors),
+       steps of at most 2 µs and 40 µs in the start-up bench.
+     - CI time, measured in the closing of the issue
+
+The figures of the benches at the five corners on the extraction are given
+below, from the sign-off run of the README, section 9, and tempco from
+``signoff sim signoff/ref3tap.toml tempco`` with the shunt. tempco is taken at
+3.3 V, line at 27 °C, −40 °C and 125 °C, psrr at 3.3 V, headroom at
+2.5 V against 3.3 V at −40 °C, 27 °C and 125 °C, and settling at 2.5 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 18 14 16 16 14
+
+   * - Corner
+     - tc of vref_1p0
+     - Line, 27, −40 and 125 °C
+     - PSRR, 100 Hz and 1 kHz
+     - Headroom, worst of three
+     - Settling, −40 °C and 125 °C
+     - Supply, 5.5 V, 125 °C
+   * - tt
+     - 103.9 ppm/°C
+     - 0.056, 0.052 and 0.111 %/V
+     - −62.2 and −43.0 dB
+     - 0.054 %
+     - 61.2 and 66.2 µs
+     - 3.06 µA
+   * - ss_rhigh
+     - 80.1 ppm/°C
+     - 0.054, 0.052 and 0.099 %/V
+     - −60.3 and −40.8 dB
+     - 0.057 %
+     - 73.3 and 76.4 µs
+     - 2.68 µA
+   * - ff_rlow
+     - 123.7 ppm/°C
+     - 0.059, 0.052 and 0.123 %/V
+     - −63.7 and −44.9 dB
+     - 0.051 %
+     - 50.8 and 56.6 µs
+     - 3.56 µA
+   * - sf
+     - 103.2 ppm/°C
+     - 0.065, 0.058 and 0.130 %/V
+     - −62.4 and −43.3 dB
+     - 0.055 %
+     - 63.7 and 66.1 µs
+     - 3.03 µA
+   * - fs
+     - 105.3 ppm/°C
+     - 0.050, 0.048 and 0.097 %/V
+     - −60.2 and −40.7 dB
+     - 0.053 %
+     - 59.1 and 64.2 µs
+     - 3.09 µA
+
+The dead state was 0 at every corner and both temperatures, and σ/mean of
+vref_1p0 over the 30 samples at tt was 0.70 %.

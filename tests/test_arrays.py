@@ -55,28 +55,101 @@ def test_slots_that_do_not_fill_the_grid_fail():
         arrays.symmetric({"A": 3, "B": 4}, 2, 4)
 
 
+@pytest.mark.parametrize("counts, rows, columns", [
+    ({"M9": 9, "M10": 11, arrays.DUMMY: 1}, 21, 1),
+    ({"M10": 11, "M9": 9, arrays.DUMMY: 1}, 1, 21),
+    ({"M9": 9, "M10": 11, arrays.DUMMY: 1}, 7, 3),
+    ({"A": 3, "B": 5, arrays.DUMMY: 1}, 3, 3),
+    ({"A": 3, "B": 3, arrays.DUMMY: 1}, 7, 1),
+])
+def test_two_odd_counts_share_a_centroid_about_a_centre_dummy(counts, rows, columns):
+    grid = arrays.symmetric(counts, rows, columns)
+    assert grid[rows // 2][columns // 2] == arrays.DUMMY
+    for name in counts:
+        assert centroid(grid, name) == ((rows - 1) / 2, (columns - 1) / 2)
+
+
+def test_without_a_core_the_odd_slots_sit_nearest_the_centre():
+    grid = arrays.symmetric({"A": 1, "B": 3, arrays.DUMMY: 1}, 5, 1)
+    assert sorted(labels[0] for labels in grid[1:4]) == sorted(["A", "B", arrays.DUMMY])
+
+
+def test_centroid_pair_with_two_odd_counts_gets_a_centre_dummy(tmp_path):
+    path = write_case(PAIRS, tmp_path, "columns = 2", "columns = 3")
+    stack = next(plan for plan in arrays.plans(sizing.read(path)) if plan.name == "pa_pb")
+    inner = stack.rows[1:-1]
+    assert sum(labels.count(arrays.DUMMY) for labels in inner) == 1
+    assert centroid(inner, "PA") == centroid(inner, "PB")
+
+
+def test_interdigitated_array_with_odd_counts_gets_no_centre_dummy(tmp_path):
+    path = write_case(PAIRS, tmp_path, 'pattern = "centroid"\nring    = "vdd"', 'pattern = "interdigitated"\nring    = "vdd"')
+    path = write_case(path, tmp_path, "columns = 2", "columns = 3")
+    stack = next(plan for plan in arrays.plans(sizing.read(path)) if plan.name == "pa_pb")
+    assert sum(labels.count(arrays.DUMMY) for labels in stack.rows[1:-1]) == 0
+
+
+# ------------------------------------------------------------------------------
+# Shapes
+# ------------------------------------------------------------------------------
+
+def unit(w, l, series=1):
+    return sizing.Device("U", "mosfet", "pfet_g5v0d10v5", w=w, l=l, series=series)
+
+
+def test_long_stack_folds_into_strip_columns():
+    assert arrays.stack_columns(36, unit(4.0, 20.0, 2), 8) == 2
+    assert arrays.stack_columns(5, unit(2.0, 2.0, 2), 3) == 1
+
+
+def test_a_stack_folds_to_the_height_of_the_tallest_grid():
+    assert arrays.stack_columns(21, unit(4.0, 20.0, 2), 5, 85.0) == 3
+    assert arrays.stack_columns(5, unit(2.0, 2.0, 2), 3, 40.0) == 1
+
+
+def test_stacks_of_the_cases_fold_only_when_tall():
+    folded = {plan.name: plan for plan in arrays.plans(sizing.read(CASES / "sizing_folded.toml"))}
+    pairs = {plan.name: plan for plan in arrays.plans(sizing.read(PAIRS))}
+    assert len(folded["pa_pb"].rows[0]) == 3 and len(pairs["pa_pb"].rows[0]) == 1
+
+
+def test_a_prime_count_stays_one_column():
+    assert arrays.stack_columns(7, unit(4.0, 20.0, 2)) in (1, 7)
+
+
+def test_channel_tracks_make_grid_rows_taller():
+    # Without its tracks 18 short units stand in three rows; fifteen nets
+    # of tracks in every row bring that down to two.
+    assert arrays.grid_rows(18, 1, unit(10.0, 4.0)) == 3
+    assert arrays.grid_rows(18, 1, unit(10.0, 4.0), 15) == 2
+
+
 # ------------------------------------------------------------------------------
 # Plans of the reference
 # ------------------------------------------------------------------------------
 
 def test_reference_arrays():
-    plans = {plan.name: plan for plan in arrays.plans(sizing.read(REFERENCE))}
-    assert sorted(plans) == ["m1_m2_m7_m5", "m3_m4", "m6_m8", "m9_m10"]
+    """Every array of the reference, whatever its counts: each device holds
+    its units, a grid row or a stack column ends in dummies at both ends,
+    and the devices of a centroid array share one centroid."""
+    cell = sizing.read(REFERENCE)
+    for plan in arrays.plans(cell):
+        for name, device in plan.devices.items():
+            slots = device.parallel if plan.scheme == "stack" else device.parallel // plan.fingers[name]
+            assert len(plan.slots(name)) == slots, (plan.name, name)
+        if plan.scheme == "grid":
+            assert all(labels[0] == labels[-1] == arrays.DUMMY for labels in plan.rows), plan.name
+        else:
+            assert plan.rows[0] == plan.rows[-1] == [arrays.DUMMY] * len(plan.rows[0]), plan.name
+        if plan.pattern == "centroid":
+            inner = plan.rows[1:-1] if plan.scheme == "stack" else [labels[1:-1] for labels in plan.rows]
+            centres = {centroid(inner, name) for name in plan.devices}
+            assert len(centres) == 1, (plan.name, centres)
 
-    pair = plans["m3_m4"]
-    assert pair.scheme == "grid" and pair.fingers == {"M3": 2, "M4": 2}
-    assert all(labels[0] == labels[-1] == arrays.DUMMY for labels in pair.rows)
-    assert len(pair.slots("M3")) == 8 and len(pair.slots("M4")) == 32
 
-    output = plans["m9_m10"]
-    assert output.scheme == "stack" and output.rows[0] == output.rows[-1] == [arrays.DUMMY]
-    assert len(output.slots("M9")) == 4 and len(output.slots("M10")) == 7
-
-    mirrors = plans["m1_m2_m7_m5"]
-    assert mirrors.slots("M5") == [(len(mirrors.rows) // 2, 0)]
-
-    loop = plans["m6_m8"]
-    assert len(loop.rows) == 1 and loop.slots("M8") == [(0, len(loop.rows[0]) // 2)]
+def test_mirrors_and_cascodes_are_arrays_of_their_own():
+    names = {plan.name for plan in arrays.plans(sizing.read(REFERENCE))}
+    assert {"m3_m4", "m9_m10"} <= names
 
 
 def test_pattern_follows_the_unit_counts(tmp_path):

@@ -4,6 +4,8 @@
 
 import pytest
 
+from conftest import CASES
+
 DECK    = "benches/dcop.sp"
 FIGURES = ("idd_ua", "v0p2", "v1p0", "v2p0", "tap_error_pct")
 
@@ -72,6 +74,36 @@ def test_inner_net_outside_the_rails_fails(bench, pb):
 def test_inner_net_inside_the_rails_passes(bench):
     figures, _ = bench(DECK, "standin_skewed.spice", pb=3.3)
     assert figures["v1p0"] == pytest.approx(1.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("z", [-0.2, 3.5])
+def test_cascode_gate_outside_the_rails_fails(bench, z):
+    figures, _ = bench(DECK, "standin_skewed.spice", z=z)
+    assert all(figures[name] is None for name in FIGURES)
+
+
+def test_cascode_gate_inside_the_rails_passes(bench):
+    figures, _ = bench(DECK, "standin_skewed.spice", z=3.3)
+    assert figures["v1p0"] == pytest.approx(1.0, rel=1e-4)
+
+
+def test_nodeset_on_a_missing_net_is_ignored(bench, tmp_path):
+    text = (CASES / "standin_alive.spice").read_text()
+    assert "Rx3    x3  vss 1Meg\n" in text
+    standin = tmp_path / "standin_no_x3.spice"
+    standin.write_text(text.replace("Rx3    x3  vss 1Meg\n", ""))
+    figures, log = bench(DECK, str(standin))
+    assert "Nodeset on non-existent node - xdut.x3, ignored" in log
+    assert figures["v1p0"] == pytest.approx(1.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("back, alive", [("2.01u", False), ("1.99u", True)])
+def test_cell_that_feeds_vdd_fails(bench, back, alive):
+    figures, _ = bench(DECK, "standin_backfed.spice", back=back)
+    if alive:
+        assert figures["idd_ua"] == pytest.approx(0.01, rel=1e-3)
+    else:
+        assert all(figures[name] is None for name in FIGURES)
 
 
 def test_missing_pin_is_an_error(bench):

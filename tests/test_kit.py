@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_kit.py          kit folder from PDK_ROOT and the tools given it
+# test_kit.py          kit folder, sign-off corners and tool environments
 # ==============================================================================
 
 import os
@@ -93,3 +93,54 @@ def test_resolved_root_goes_to_magic(tmp_path, monkeypatch, linked_root):
 def test_unknown_kit_is_refused():
     with pytest.raises(CuttapError, match="nokit"):
         kit.kit_folder("nokit")
+
+
+# ------------------------------------------------------------------------------
+# Sign-off corners
+# ------------------------------------------------------------------------------
+
+def included(lines):
+    return [Path(line.split(None, 1)[1]) for line in lines if line.startswith(".include ")]
+
+
+@pytest.mark.parametrize("corner, fet, passive", [
+    ("tt",       "tt", None),
+    ("ss_rhigh", "ss", "high"),
+    ("ff_rlow",  "ff", "low"),
+    ("sf",       "sf", None),
+    ("fs",       "fs", None),
+])
+def test_corner_takes_its_fet_and_passive_files(corner, fet, passive):
+    names = [path.name for path in included(kit.corner_lines("sky130", corner))]
+    assert f"parameters_fet_{fet}.spice" in names
+    if passive:
+        assert {f"parameters_res_{passive}.spice", f"parameters_cap_{passive}.spice",
+                f"res_{passive}__cap_{passive}.spice"} <= set(names)
+        assert not any("_nom" in name or "typical" in name for name in names)
+    else:
+        assert {"parameters_res_nom.spice", "parameters_cap_nom.spice",
+                "res_typical__cap_typical.spice"} <= set(names)
+        assert not any("high" in name or "low" in name for name in names)
+
+
+@pytest.mark.parametrize("corner", sorted(kit.CORNERS))
+def test_every_corner_file_is_in_the_kit(corner):
+    paths = included(kit.corner_lines("sky130", corner))
+    assert len(paths) > 10
+    assert [path for path in paths if not path.is_absolute() or not path.is_file()] == []
+
+
+def test_unknown_corner_is_refused():
+    with pytest.raises(CuttapError, match="corner: unknown corner 'ss'"):
+        kit.corner_lines("sky130", "ss")
+
+
+def test_corner_without_the_kit_folder_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(CuttapError, match="PDK_ROOT: kit sky130 is not installed"):
+        kit.corner_lines("sky130", "tt")
+
+
+def test_corner_of_an_unknown_kit_fails():
+    with pytest.raises(CuttapError, match="nokit"):
+        kit.corner_lines("nokit", "tt")

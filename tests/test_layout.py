@@ -50,6 +50,21 @@ def test_every_join_and_pin_lands_on_its_own_net(units, taps, strings):
     assert {"top", "vss", *taps} <= nets
 
 
+@pytest.mark.parametrize("units, taps", [(8, {"pbo": 1}), (6, {"pco": 1}), (5, {"low": 1, "high": 4}), (30, {"a": 3})])
+def test_no_column_carries_pins_of_two_nets(units, taps):
+    plan = ladder(units, taps)
+    nets = {}
+    for index, _, net in plan["pins"]:
+        nets.setdefault(index, set()).add(net)
+    assert all(len(found) == 1 for found in nets.values())
+    assert {net for found in nets.values() for net in found} >= {"top", "vss", *taps}
+
+
+def test_a_tap_one_unit_up_takes_the_next_column():
+    plan = ladder(3, {"f": 1})
+    assert (1, "bottom", "vss") in plan["pins"] and (2, "top", "f") in plan["pins"]
+
+
 # ------------------------------------------------------------------------------
 # Lanes and tracks
 # ------------------------------------------------------------------------------
@@ -144,7 +159,7 @@ def test_rows_take_the_tallest_first_and_fill_the_first_gap():
     tall = part("T", "sky130_fd_pr__nfet_g5v0d10v5", 600, 300)
     for order in ([short, middle, tall], [tall, middle, short]):
         rows = route.rows_of(order, 800 + route.PART_GAP)
-        assert [[item.name for item in row] for row in rows] == [["T", "B"], ["A"]]
+        assert rows == [["T", "B"], ["A"]]
 
 
 def test_a_part_wider_than_the_row_stands_alone():
@@ -153,7 +168,7 @@ def test_a_part_wider_than_the_row_stands_alone():
         item.box = Rect(0, 0, width, 100)
         return item
     rows = route.rows_of([part("W", 900), part("N", 300)], 800)
-    assert [[item.name for item in row] for row in rows] == [["N"], ["W"]]
+    assert rows == [["N"], ["W"]]
 
 
 def test_smallest_layout_whatever_the_order_of_widths():
@@ -163,7 +178,7 @@ def test_smallest_layout_whatever_the_order_of_widths():
         return item
     items = [part(f"N{index}") for index in range(4)]
     one_row, two_rows = 4 * 1000 + 3 * route.PART_GAP, 2 * 1000 + route.PART_GAP
-    areas = {width: route.place_and_route(items, ["a"], width).box for width in (one_row, two_rows, 1000)}
+    areas = {width: route.place_and_route(items, ["a"], width, stacked=False).box for width in (one_row, two_rows, 1000)}
     best = min(areas, key=lambda width: areas[width].x2 * areas[width].y2)
     for widths in ([one_row, two_rows, 1000], [1000, two_rows, one_row]):
         chosen = route.smallest(items, ["a"], widths).box
@@ -260,3 +275,243 @@ def test_area_split_by_group_adds_up_to_the_cell():
     groups = tile.area_by_group(layout, 600.0)
     assert groups == {"PMOS": 200.0, "NMOS": 10.0, "resistors": 10.0, "MIM": 0.0,
                       "routing and spacing": 380.0, "MIM over arrays": 25.0}
+
+
+# ------------------------------------------------------------------------------
+# Rungs of tall grids
+# ------------------------------------------------------------------------------
+
+class Tall:
+    """A unit of W 10 um with its contacts, in Magic units."""
+    box = Rect(0, -60, 400, 2060)
+    diffusion = Rect(20, 0, 380, 2000)
+
+
+def test_a_rung_below_the_first_row_has_no_mirror():
+    seen = []
+
+    def place(gaps):
+        seen.append(sorted(gaps))
+        return "placed", None if -1 in gaps else 0
+
+    assert array._symmetric(place, 3, PLAN) == ["placed"]
+    assert seen[-1] == [-1]
+
+
+def test_tall_grid_gets_a_rung_between_its_first_row_and_the_tracks_below():
+    rows = [[("A", Tall(), 0)]]
+    below = [f"net{index}" for index in range(9)]
+    _, _, rungs, _, far = array._grid_rows(rows, below, ["vss"], set())
+    assert far == 0 and rungs == []
+
+    tracks, placed, rungs, _ = array._symmetric(
+        lambda gaps: array._grid_rows(rows, below, ["vss"], gaps), len(rows), PLAN)
+    last_track = max(y for (side, _, _), y in tracks.items() if side == "below")
+    assert len(rungs) == 1
+    assert last_track + array.TRACK_PITCH // 2 < rungs[0] - array.RING_WIDTH // 2
+    assert rungs[0] + array.RING_WIDTH // 2 + array.RING_GAP <= placed[0] + Tall.box.y1
+
+
+def test_every_row_of_a_tall_grid_gets_its_own_rung():
+    rows = [[("A", Tall(), 0)] for _ in range(3)]
+    below = [f"net{index}" for index in range(9)]
+    _, placed, rungs, _ = array._symmetric(lambda gaps: array._grid_rows(rows, below, ["vss"], gaps), 3, PLAN)
+    assert len(rungs) == 3
+    for rung, base in zip(rungs, placed):
+        assert 0 < base + Tall.box.y1 - rung < array.RING_GAP + array.RING_WIDTH
+
+
+# ------------------------------------------------------------------------------
+# Turned strips
+# ------------------------------------------------------------------------------
+
+def test_a_turned_unit_keeps_its_source_at_the_far_end():
+    layers = {"mvpdiff": [Rect(-100, 0, 100, 400)], "mvpdiffc": [Rect(-90, 20, -60, 380), Rect(60, 20, 90, 380)],
+              "mvpmos": [Rect(-40, 0, 40, 400)], "polycont": [Rect(-20, 420, 20, 460)],
+              "metal1": [Rect(-95, 15, -55, 385), Rect(55, 15, 95, 385), Rect(-25, 415, 25, 465)]}
+    plain = array.Unit("u", layers, "pfet")
+    turned = plain.turn()
+    assert (plain.source.x1, plain.drain.x1) == (-95, 55)
+    assert (turned.source.x1, turned.drain.x1) == (55, -95)
+    assert turned.gates[0].y2 == -415 and plain.gates[0].y1 == 415
+    assert turned.turn().source.x1 == plain.source.x1
+
+
+# ------------------------------------------------------------------------------
+# Groups, shields and spines
+# ------------------------------------------------------------------------------
+
+def array_part(name, devices):
+    nets = {device: sizing.Device(device, "mosfet", "pfet_g5v0d10v5", nets=dict(zip("dgs", terminals)))
+            for device, terminals in devices.items()}
+    part = Part(name, "array", "sky130_fd_pr__pfet_g5v0d10v5", {}, plan={"plan": Plan(name, "centroid", "vdd", "grid",
+                                                                                      nets, {}, [], None)})
+    part.box = Rect(0, 0, 1000, 1000)
+    return part
+
+
+def test_a_cascode_stands_beside_the_mirror_that_feeds_it():
+    mirror = array_part("m1_m2", {"M1": ("x1", "pb", "vdd"), "M2": ("x2", "pb", "vdd")})
+    cascode = array_part("m1c_m2c", {"M1C": ("w1", "pbc", "x1"), "M2C": ("pb", "pbc", "x2")})
+    lower = array_part("m6", {"M6": ("x8", "n6", "vss")})
+    upper = array_part("m8d", {"M8D": ("pcc", "z", "x8"), "M4D": ("pbc", "z", "w1")})
+    groups = route.groups_of([upper, lower, cascode, mirror])
+    names = sorted([part.name for part in group] for group in groups)
+    assert names == [["m1_m2", "m1c_m2c"], ["m6", "m8d"]]
+
+
+def test_a_cascode_fed_by_two_arrays_goes_to_the_mirror():
+    mirror = array_part("m3_m4", {"M4": ("x4", "ng", "r1t")})
+    cascode = array_part("m4c", {"M4C": ("y4", "ngc", "x4")})
+    upper = array_part("m4d", {"M4D": ("pbc", "z", "y4"), "M8D": ("pcc", "z", "x8")})
+    other = array_part("m8", {"M8": ("x8", "n6", "r2t")})
+    groups = {group[0].name: [part.name for part in group] for group in route.groups_of([upper, other, cascode, mirror])}
+    assert groups == {"m3_m4": ["m3_m4", "m4c"], "m8": ["m8", "m4d"]}
+
+
+SHIELDS = {"pb": "vdd", "pc": "vdd"}
+
+
+def test_shielded_nets_run_between_shield_tracks_at_the_bottom():
+    spans = {"pb": (0, 1000), "pc": (500, 2000), "x1": (0, 3000), "vdd": (100, 200)}
+    order, count = route._channel_tracks(spans, SHIELDS, {"vdd": [2500]})
+    keys = sorted(order, key=order.get)
+    assert keys == ["vdd", "pb", ("vdd", 1), "pc", ("vdd", 2), "x1"] and count == 6
+    for key in ("vdd", ("vdd", 1), ("vdd", 2)):
+        left, right = spans[key]
+        assert right >= 2500
+    assert spans["vdd"][0] <= -route.STUB_PITCH and spans[("vdd", 1)][0] <= -route.STUB_PITCH
+    assert spans[("vdd", 2)][0] <= 500 - route.STUB_PITCH
+
+
+def test_a_channel_without_shielded_nets_is_packed_as_before():
+    spans = {"a": (0, 1000), "b": (1000 + route.TRACK_GAP + 1, 3000)}
+    assert route._channel_tracks(dict(spans), SHIELDS, {}) == route._assign_tracks(spans)
+
+
+def test_two_shields_in_one_channel_fail():
+    with pytest.raises(CuttapError, match="different shields"):
+        route._channel_tracks({"pb": (0, 100), "ng": (0, 100)}, {"pb": "vdd", "ng": "vss"}, {})
+
+
+def test_spines_of_shielded_nets_stand_between_spines_of_their_shield():
+    assert route._blocks(["a", "pb", "vdd"], SHIELDS) == [["a"], ["vdd", "pb", "vdd"], ["vdd"]]
+    assert route._flanked(["a", "pb", "pc"], SHIELDS) == ["vdd", "pb", "vdd", "pc", "vdd", "a"]
+
+
+def test_a_spine_takes_the_free_slot_nearest_its_lanes():
+    taken = {0: [(1000, 1400)], 1: [(2000, 2100)]}
+    assert route._free_slot(taken, [0], 1, 1200, 5000) == 1000
+    start = route._free_slot(taken, [0, 1], 3, 2000, 5000)
+    assert start + 2 * route.SPINE_PITCH <= 2000 or start >= 2100
+    assert route._free_slot({0: [(100, 2000)]}, [0], 1, 700, 1500) is None
+
+
+def placed_part(name, pins, width=1000, height=1000):
+    part = Part(name, "mosfet", "sky130_fd_pr__pfet_g5v0d10v5", {}, pins=list(pins))
+    part.box = Rect(0, 0, width, height)
+    return part
+
+
+def test_a_shielded_stub_gets_guards_and_its_tracks_a_cover():
+    part = placed_part("P", [Pin("pb", 500, 900, "m1y"), Pin("vdd", 200, 900, "m1y"), Pin("x", 800, 900, "m1y")])
+    layout = route.place_and_route([part], ["vdd", "x"], 10000, stacked=False, shields={"pb": "vdd"})
+    channel = layout.channels[0]
+    assert sorted(channel.order, key=channel.order.get)[:3] == ["vdd", "pb", ("vdd", 1)]
+    stubs = {rect.xc for layer, rect in layout.shapes if layer == "metal2" and rect.y2 > 1000}
+    assert stubs == {200, 500 - route.STUB_PITCH, 500, 500 + route.STUB_PITCH, 800}
+    covers = [rect for layer, rect in layout.shapes if layer == "metal4" and rect.x2 - rect.x1 > route.SPINE_WIDTH]
+    assert covers and all(rect.y1 <= channel.tracks["pb"] <= rect.y2 for rect in covers)
+
+
+def test_no_guard_where_a_lane_of_another_net_is_too_near():
+    part = placed_part("P", [Pin("pb", 500, 900, "m1y"), Pin("vdd", 200, 900, "m1y"), Pin("x", 680, 900, "m1y")])
+    layout = route.place_and_route([part], ["vdd", "x"], 10000, stacked=False, shields={"pb": "vdd"})
+    stubs = {rect.xc for layer, rect in layout.shapes if layer == "metal2" and rect.y2 > 1000}
+    assert stubs == {200, 500 - route.STUB_PITCH, 500, 680}
+
+
+def test_without_shields_a_channel_has_no_cover():
+    part = placed_part("P", [Pin("pb", 500, 900, "m1y"), Pin("vdd", 200, 900, "m1y")])
+    layout = route.place_and_route([part], ["vdd"], 10000, stacked=False)
+    assert not [rect for layer, rect in layout.shapes if layer == "metal4" and rect.x2 - rect.x1 > route.SPINE_WIDTH]
+
+
+# ------------------------------------------------------------------------------
+# Connectivity of the routing
+# ------------------------------------------------------------------------------
+
+JOINS = {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3"), "via3": ("metal3", "metal4")}
+
+
+def touch(a, b):
+    return a.x1 <= b.x2 and b.x1 <= a.x2 and a.y1 <= b.y2 and b.y1 <= a.y2
+
+
+def pieces(shapes):
+    """Connected pieces of the routing: index of the piece of each shape."""
+    parent = list(range(len(shapes)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    for first, (layer, rect) in enumerate(shapes):
+        for second in range(first):
+            other, box = shapes[second]
+            joined = layer == other and layer not in JOINS
+            joined |= other in JOINS.get(layer, ()) or layer in JOINS.get(other, ())
+            if joined and touch(rect, box):
+                parent[root(first)] = root(second)
+    return [root(index) for index in range(len(shapes))]
+
+
+def nets_of_pieces(layout):
+    shapes = layout.shapes
+    piece = pieces(shapes)
+    found = {}
+    for item in layout.placed:
+        for pin in item.part.pins:
+            x, y = item.x + pin.x, item.y + pin.y
+            index = next(index for index, (layer, rect) in enumerate(shapes)
+                         if layer == "metal1" and rect.x1 <= x <= rect.x2 and rect.y1 <= y <= rect.y2)
+            found.setdefault(pin.net, set()).add(piece[index])
+    return found
+
+
+@pytest.mark.parametrize("stacked", [True, False])
+def test_routing_joins_every_net_and_keeps_nets_apart(stacked):
+    tall = placed_part("T", [Pin("vdd", 100, 2900, "m1y"), Pin("pb", 400, 2900, "m1y"), Pin("a", 700, 2900, "m1y")],
+                       height=3000)
+    low = placed_part("S1", [Pin("pb", 200, 500, "m1y"), Pin("c", 500, 500, "m1y")], width=800, height=600)
+    high = placed_part("S2", [Pin("c", 300, 500, "m1y"), Pin("vdd", 600, 500, "m1y"), Pin("a", 100, 500, "m1y")],
+                       width=800, height=600)
+    layout = route.place_and_route([tall, low, high], ["vdd", "a"], 5000, stacked=stacked, shields={"pb": "vdd"})
+    found = nets_of_pieces(layout)
+    assert all(len(indices) == 1 for indices in found.values()), found
+    owners = [net for net, indices in found.items() for _ in indices]
+    assert len(set(index for indices in found.values() for index in indices)) == len(owners)
+
+
+def test_a_stacked_column_climbs_to_its_shelf_on_risers(monkeypatch):
+    tall = placed_part("T", [Pin("vdd", 100, 2900, "m1y"), Pin("pb", 400, 2900, "m1y"), Pin("a", 700, 2900, "m1y")],
+                       height=3000)
+    low = placed_part("S1", [Pin("pb", 200, 500, "m1y"), Pin("c", 500, 500, "m1y")], width=800, height=600)
+    high = placed_part("S2", [Pin("c", 300, 500, "m1y"), Pin("vdd", 600, 500, "m1y"), Pin("a", 100, 500, "m1y")],
+                       width=800, height=600)
+    shelf = route.Shelf([[[[tall]]], [[[low]], [[high]]]])
+    monkeypatch.setattr(route, "shelves_of", lambda *arguments: [shelf])
+    layout = route.place_and_route([tall, low, high], ["vdd", "a"], 5000, shields={"pb": "vdd"})
+    lower = [channel for channel in layout.channels if channel.column == 1]
+    assert len(lower) == 1 and sorted(map(str, lower[0].order))[:3] == ["('vdd', 1)", "c", "pb"]
+
+    # risers stand right of the column, the shielded one between two of vdd
+    edge = max(item.x + item.part.box.x2 for item in layout.placed if item.part is not tall)
+    risers = sorted(rect.xc for layer, rect in layout.shapes
+                    if layer == "metal4" and rect.x2 - rect.x1 == route.SPINE_WIDTH and rect.x1 > edge)
+    assert len(risers) >= 4
+    found = nets_of_pieces(layout)
+    assert all(len(indices) == 1 for indices in found.values()), found
+    assert len({index for indices in found.values() for index in indices}) == len(found)

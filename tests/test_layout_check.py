@@ -233,3 +233,39 @@ def test_unset_python_exe_is_an_input_error(clean):
     done = layout_check(clean, environment=environment)
     assert done.returncode == 2
     assert "PYTHON_EXE: not set" in done.stderr
+
+
+# ------------------------------------------------------------------------------
+# Folded stack
+# ------------------------------------------------------------------------------
+
+FOLDED = CASES / "sizing_folded.toml"
+
+
+@pytest.fixture(scope="module")
+def folded(tmp_path_factory):
+    python_exe()
+    folder = tmp_path_factory.mktemp("folded")
+    command = [sys.executable, "-m", "cuttap", "tile", "folded", "--sizing", str(FOLDED), "--build", str(folder)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder / "gds" / "folded.gds"
+
+
+def test_folded_stack_passes_with_its_centre_dummy(folded):
+    done = layout_check(folded, cell="folded", sizing_path=FOLDED)
+    lines = done.stdout.splitlines()
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert lines[0].startswith("pa_pb: 3 columns of 9, N+ ring on vdd, 7 dummies on vdd,")
+    offset = re.search(r"largest offset PA-PB ([+-][\d.]+) x ([+-][\d.]+) pitch", lines[0])
+    assert offset and abs(float(offset[1])) < 0.1 and abs(float(offset[2])) < 0.1
+    assert lines[1].startswith("na_nb_nc_nd: 1 row of 6, P+ ring on vss, 2 dummies on vss,")
+
+
+def test_folded_stack_names_the_strip_column_without_its_dummy(folded, tmp_path):
+    target = tmp_path / "damaged.gds"
+    done = subprocess.run([python_exe(), str(EDIT), str(folded), str(target), "drop", "folded_dummy_pa_pb"],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = findings(layout_check(target, cell="folded", sizing_path=FOLDED))
+    assert "pa_pb: column 1 has no dummy at its bottom end" in found

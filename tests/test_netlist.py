@@ -10,7 +10,7 @@ import pytest
 
 import conftest
 from conftest import CASES, ROOT
-from cuttap import netlist, sizing
+from cuttap import arrays, netlist, sizing
 from cuttap.errors import CuttapError
 
 SMALL = CASES / "sizing_small.toml"
@@ -68,17 +68,22 @@ def test_no_multiplier_anywhere():
 
 
 def test_reference_unit_counts():
-    text = netlist.cell_text(sizing.read(ROOT / "sizing" / "ref3tap.toml"))
-    assert count(text, "M3") == 16
-    assert count(text, "M4") == 64
-    assert count(text, "M1") == 4 * 4
-    assert count(text, "M10") == 7 * 4
-    assert count(text, "N1") == 10
-    assert count(text, "R1") == 2 * 6 + 2
-    assert count(text, "R3") == 30 + 2
-    assert count(text, "C1") == 2
-    assert count(text, "C2") == 1
-    assert ".subckt ref3tap vdd vss vref_0p2 vref_1p0 vref_2p0" in text
+    """Every device of the sizing file, and every dummy of its arrays,
+    appears once for each drawn unit, whatever the solver chose."""
+    cell = sizing.read(ROOT / "sizing" / "ref3tap.toml")
+    text = netlist.cell_text(cell)
+    for device in cell.devices:
+        if device.kind == "mosfet":
+            expected = device.parallel * device.series
+        elif device.kind == "resistor":
+            expected = device.parallel * device.series + 2 * device.dummies
+        else:
+            expected = device.parallel
+        assert count(text, device.name) == expected, device.name
+    for plan in arrays.plans(cell):
+        stages = plan.dummy.series if plan.scheme == "stack" else 1
+        assert count(text, f"dummy_{plan.name}") == plan.dummies() * stages
+    assert f".subckt ref3tap {' '.join(cell.pins)}" in text
 
 
 def test_header_names_the_generator():

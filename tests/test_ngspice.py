@@ -66,3 +66,27 @@ def test_garbled_table_fails(tmp_path):
     path.write_text(" 1.0 2.0\n 1.5 x\n")
     with pytest.raises(CuttapError, match="unreadable"):
         ngspice.read_table(path, 2)
+
+
+# ------------------------------------------------------------------------------
+# Errors carried past
+# ------------------------------------------------------------------------------
+
+OVERFLOW = "Error: 4.23048e+207, 2 out of range for ^\n    in line b.xdut.xr3_1.x0.brbody\n\n"
+
+
+def test_overflow_before_a_gmin_step_is_carried():
+    assert ngspice.errors(OVERFLOW + "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n") == []
+
+
+def test_overflow_with_no_gmin_step_after_it_fails():
+    assert ngspice.errors(OVERFLOW + "x = 1\n") == ["Error: 4.23048e+207, 2 out of range for ^"]
+
+
+def test_gmin_step_far_below_the_overflow_does_not_carry_it():
+    log = OVERFLOW + "a = 1\nb = 2\nc = 3\nNote: Dynamic gmin stepping completed\n"
+    assert len(ngspice.errors(log)) == 1
+
+
+def test_other_errors_before_a_gmin_step_still_fail():
+    assert ngspice.errors("Error: no such vector v(x)\nNote: Dynamic gmin stepping completed\n") != []

@@ -20,13 +20,24 @@ SAMPLES = 30
 START = """Vsupply vdd 0 3.3
 Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 .nodeset v(vref_2p0)=2 v(vref_1p0)=1 v(vref_0p2)=0.2
-.nodeset v(xdut.pb)=2.0 v(xdut.pc)=1.95
-.nodeset v(xdut.ng)=0.55 v(xdut.r1t)=0.06 v(xdut.r2t)=0.6 v(xdut.n6)=1.5
+.nodeset v(xdut.pb)=2.1 v(xdut.pbc)=1.85 v(xdut.pc)=2.05 v(xdut.pcc)=1.85
+.nodeset v(xdut.ng)=0.6 v(xdut.ngc)=0.8 v(xdut.r1t)=0.06 v(xdut.r2t)=0.6 v(xdut.n6)=1.6
+.nodeset v(xdut.x3)=0.2 v(xdut.x4)=0.26 v(xdut.z)=1.9
 .option noopiter
 .temp 27
 """
 
-ALIVE = """if v(vref_1p0) >= 0.5 & v(vref_0p2) < v(vref_1p0) & v(vref_1p0) < v(vref_2p0) & v(vref_2p0) < 3.3
+# A sample that lands outside the working state is solved again from a
+# transient power-up, as the dcop bench does.
+RETRY = """if abs(v(vref_1p0) - 1) > 0.1 | abs(v(vref_2p0) - 2) > 0.2
+  optran 0 0 0 1u 300u 30u
+  op
+end
+"""
+
+# The taps near their targets, because the kit's resistor body also admits a
+# state of several times the working current with the taps in order.
+ALIVE = """if abs(v(vref_1p0) - 1) <= 0.1 & abs(v(vref_2p0) - 2) <= 0.2 & v(vref_0p2) < v(vref_1p0) & v(vref_1p0) < v(vref_2p0)
   echo "alive = 1"
 else
   echo "alive = 0"
@@ -69,11 +80,12 @@ def test_branch_currents_match_ngspice(sized, tmp_path):
     cell = sizing.read(sized.sizing)
     lines = ["* branch currents of the written netlist", ngspice.model_line(cell.kit),
              f".include {sized.netlist}", START, ".control", "op", ALIVE]
-    for name in ("M1", "M2", "M5", "M7", "M9", "M10", "N1"):
+    for name in ("M1", "M2", "M5", "M7", "M9", "M10", "M14", "N1"):
         stages = drain_stages(cell.device(name))
         lines += [f"let current = abs({' + '.join(stages)})", f'echo "{name.lower()} = $&current"']
     lines += ["let current = -i(Vsupply)", 'echo "vdd = $&current"',
-              'echo "drain_m6 = $&v(xdut.n6)"', 'echo "drain_m1 = $&v(xdut.ng)"', ".endc", ".end"]
+              'echo "drain_m6 = $&v(xdut.n6)"', 'echo "drain_m1 = $&v(xdut.w1)"', 'echo "drain_z = $&v(xdut.z)"',
+              'echo "drain_y4 = $&v(xdut.y4)"', ".endc", ".end"]
     values = ngspice.run("\n".join(lines) + "\n", tmp_path)
     assert values["alive"] == [1.0]
 
@@ -82,7 +94,7 @@ def test_branch_currents_match_ngspice(sized, tmp_path):
     assert ok, f"{name} predicted {error * 100:+.1f} % from ngspice"
 
     # the sweeps held these drains where the circuit sets them
-    pairs = {name: (sized.spec.characterise[name], values[name][0]) for name in ("drain_m6", "drain_m1")}
+    pairs = {name: (sized.spec.characterise[name], values[name][0]) for name in ("drain_m6", "drain_m1", "drain_z", "drain_y4")}
     ok, name, error = compare.agree(pairs, LIMITS["drains"])
     assert ok, f"characterise.{name} lies {error * 100:+.1f} % from the written circuit"
 
@@ -112,7 +124,7 @@ def test_pelgrom_estimate_against_mismatch_run(sized, tmp_path):
     lines = ["* mismatch samples of the written netlist", ngspice.model_line("sky130", "tt_mm"),
              f".include {sized.netlist}", START, ".control"]
     for seed in range(1, SAMPLES + 1):
-        lines += [f"setseed {seed}", "mc_source", "op", ALIVE, 'echo "v1p0 = $&v(vref_1p0)"']
+        lines += [f"setseed {seed}", "mc_source", "op", RETRY, ALIVE, 'echo "v1p0 = $&v(vref_1p0)"']
     lines += [".endc", ".end"]
     values = ngspice.run("\n".join(lines) + "\n", tmp_path)
     assert values["alive"] == [1.0] * SAMPLES

@@ -18,9 +18,12 @@ PTAT_T0   = 0.05
 SLOPE     = 2.0
 VTH_T0    = 0.75
 KT        = -0.4
-M5_RATIO  = 5.0
 LEG       = 0.1e-6
 GM_OVER_I = 10.0
+
+# Current of one output column over one diode column, a little off 1 and
+# different for each mirror so that a mirror read from the wrong figure shows
+COPY = {"low": 1.02, "top": 0.98, "m5": 0.96, "z": 1.04, "top7": 0.97}
 
 
 def kelvin(temp):
@@ -33,7 +36,7 @@ def vth(temp, kt=KT):
 
 def hand_tables(kt=KT):
     """An ideal weak-inversion nmos unit of W/L 2.5, a PTAT pair that does
-    not depend on current, pmos columns of fixed gm/I and exact mirrors."""
+    not depend on current, and pmos columns of fixed gm/I and copy ratios."""
     tables = Tables(temps=sorted(GRID + [T0]), grid=GRID, t0=T0, unit_w=10.0, unit_l=4.0)
     on_current = characterise.VTH_CURRENT * 2.5
     for temp in tables.temps:
@@ -42,8 +45,9 @@ def hand_tables(kt=KT):
         tables.nmos[temp] = [(vgs, on_current * math.exp((vgs - vth(temp, kt)) / (SLOPE * thermal)))
                              for vgs in [vth(temp, kt) - 0.4 + 0.005 * step for step in range(161)]]
         columns = [1e-9 * 1.5 ** step for step in range(20)]
-        tables.pmos[temp] = [(current, 1.0 + math.log(current / 1e-7) / GM_OVER_I, 1.0, 1.0, M5_RATIO, LEG)
-                             for current in columns]
+        rows = [{"current": current, "vsg": 1.0 + math.log(current / 1e-7) / GM_OVER_I, **COPY, "leg": LEG}
+                for current in columns]
+        tables.pmos[temp] = [tuple(row[key] for key in characterise.COLUMN_KEYS) for row in rows]
         tables.pair[temp] = [(1e-9 * 1.5 ** step, PTAT_T0 * kelvin(temp) / kelvin(T0)) for step in range(20)]
     return tables
 
@@ -73,9 +77,9 @@ def test_eq21_by_hand(reference):
     tables = hand_tables()
     loop = solve.bias(reference, tables, 6)
 
-    # R1 is two strings of six units, M5 carries five times one M2 column
+    # R1 is two strings of six units, and M5 has ten columns to eight of M2
     i2 = PTAT_T0 / (RESISTOR * 3)
-    i6_unit = M5_RATIO * i2 / 4 / 16
+    i6_unit = COPY["m5"] * i2 * 10 / 8 / 16
     thermal = K_OVER_Q * kelvin(T0)
     vgs6 = VTH_T0 + SLOPE * thermal * math.log(i6_unit / 250e-9)
     log_slope = (math.log(kelvin(GRID[1])) - math.log(kelvin(GRID[0]))) / (GRID[1] - GRID[0])
@@ -100,11 +104,12 @@ def test_rising_threshold_stops_with_fixed_message(reference):
 def test_branch_currents_by_hand(reference):
     tables = hand_tables()
     loop = solve.bias(reference, tables, 6)
-    counts = {"r1_units": 6, "r2_units": 19, "m9_columns": 4, "m10_columns": 7, "r3_units": 30}
+    counts = {"r1_units": 6, "r2_units": 19, "m9_columns": 8, "m10_columns": 14, "r3_units": 30}
     currents = solve.branch_currents(reference, tables, loop, counts, T0)
     i2 = PTAT_T0 / (RESISTOR * 3)
     i7 = loop.vgs6[T0] / (RESISTOR * 19)
-    expected = {"M1": i2, "M2": i2, "M5": 1.25 * i2, "M7": i7, "M9": i7, "M10": 1.75 * i2, "N1": LEG}
+    expected = {"M1": 1.02 * i2, "M2": i2, "M5": 0.96 * 1.25 * i2, "M7": i7, "M9": 0.97 * i7,
+                "M10": 0.98 * 1.75 * i2, "M14": 1.04 * 0.25 * i2, "N1": LEG}
     for name, value in expected.items():
         assert currents[name] == pytest.approx(value, rel=1e-9), name
     assert currents["vdd"] == pytest.approx(sum(expected.values()), rel=1e-9)
@@ -114,7 +119,7 @@ def test_taps_follow_the_ladder(reference):
     tables = hand_tables()
     loop = solve.bias(reference, tables, 6)
     ratio = solve.eq21(reference, tables, loop)
-    counts = {"r1_units": 6, "r2_units": 19, "m9_columns": 4, "m10_columns": 7, "r3_units": 30}
+    counts = {"r1_units": 6, "r2_units": 19, "m9_columns": 8, "m10_columns": 14, "r3_units": 30}
     design = solve.evaluate(reference, tables, loop, ratio, counts, solve.ladder_heights(reference, 30))
     top = (design.currents["M9"] + design.currents["M10"]) * RESISTOR * 30
     assert design.heights == {"vref_0p2": 3, "vref_1p0": 15, "vref_2p0": 30}
@@ -175,7 +180,7 @@ def test_supply_budget_just_either_side(reference, scale, kept):
     tables = hand_tables()
     loop = solve.bias(reference, tables, 6)
     ratio = solve.eq21(reference, tables, loop)
-    counts = {"r1_units": 6, "r2_units": 19, "m9_columns": 4, "m10_columns": 7, "r3_units": 30}
+    counts = {"r1_units": 6, "r2_units": 19, "m9_columns": 8, "m10_columns": 14, "r3_units": 30}
     supply = solve.branch_currents(reference, tables, loop, counts, T0)["vdd"]
     reference.supply_ua = supply * 1e6 * scale
     assert (solve.cost(reference, tables, loop, ratio, counts) is not None) == kept

@@ -10,7 +10,7 @@ import pytest
 
 import conftest
 from conftest import ROOT
-from cuttap import spec
+from cuttap import kit, spec
 
 DEFAULT = ROOT / "specs" / "ref3tap.toml"
 
@@ -51,18 +51,70 @@ def test_unknown_kit(tmp_path):
     ("tap_tolerance   = 0.01", "tap_tolerance   = 0", "target.tap_tolerance"),
     ("supply_ua       = 4.0", "supply_ua       = 4.0\ncurrent = 1", "target.current"),
     ('model = "nfet_g5v0d10v5"', 'model = "pfet_g5v0d10v5"', "unit.nmos.model"),
-    ("m3_units       = 16\n", "", "fixed.m3_units"),
-    ("m4_units       = 64", "m4_units       = 6.4", "fixed.m4_units"),
-    ("m5             = { w = 2.0, l = 8.0 }", "m5             = { w = 2.0 }", "fixed.m5.l"),
+    ("m3_units     = 16\n", "", "fixed.m3_units"),
+    ("m4_units     = 64", "m4_units     = 6.4", "fixed.m4_units"),
+    ("m5_columns   = 10", "m5_columns   = 0", "fixed.m5_columns"),
+    ("m4c_units    = 16\n", "", "fixed.m4c_units"),
+    ("m5_columns   = 10", "m5_columns   = 10\nm5           = { w = 2.0, l = 8.0 }", "fixed.m5"),
+    ("cascode      = { w = 10.0, l = 4.0 }", "cascode      = { w = 10.0 }", "fixed.cascode.l"),
+    ("pair_cascode = { w = 10.0, l = 2.0 }", 'pair_cascode = { w = "10", l = 2.0 }', "fixed.pair_cascode.w"),
+    ("p3           = { w = 2.0, l = 2.0 }\n", "", "fixed.p3"),
     ("r2_units    = [8, 40]", "r2_units    = [8]", "search.r2_units"),
     ("r2_units    = [8, 40]", "r2_units    = [0, 40]", "search.r2_units"),
-    ("m9_columns  = [2, 8]", "m9_columns  = [2.5, 8]", "search.m9_columns"),
+    ("m9_columns  = [4, 16]", "m9_columns  = [4.5, 16]", "search.m9_columns"),
     ("temps          = 12", "temps          = 2", "characterise.temps"),
     ("current_range  = [0.06e-6, 1.5e-6]", "current_range  = [1.5e-6, 0.06e-6]", "characterise.current_range"),
+    ("drain_z        = 2.9\n", "", "characterise.drain_z"),
+    ("drain_y4       = 1.65", 'drain_y4       = "1.65"', "characterise.drain_y4"),
     ("[characterise]", "[characterize]", "characterize"),
 ])
 def test_bad_value_names_its_key(tmp_path, old, new, key):
     assert key in read_error(write_case(tmp_path, old, new))
+
+
+# ------------------------------------------------------------------------------
+# Cascode bias
+# ------------------------------------------------------------------------------
+
+START = "start   = { rb2 = 8, rb3 = 11, rb7 = 8, pbo = 7, pco = 7 }"
+
+
+def test_bias_section_as_written():
+    bias = spec.read(DEFAULT).bias
+    assert bias["margin"] == 0.05 and bias["rounds"] == 6
+    assert bias["corners"] == ["tt", "ss_rhigh", "ff_rlow", "sf", "fs"]
+    assert bias["temps"] == [-40.0, 27.0, 125.0]
+    assert bias["start"] == {"rb2": 8, "rb3": 11, "rb7": 8, "pbo": 7, "pco": 7}
+
+
+def test_corner_names_match_the_kit():
+    assert spec.CORNERS == tuple(kit.CORNERS)
+
+
+@pytest.mark.parametrize("old, new, key", [
+    ('"ff_rlow", "sf"', '"ff_rlow", "ss", "sf"', "bias.corners"),
+    ('corners = ["tt", "ss_rhigh", "ff_rlow", "sf", "fs"]', "corners = []", "bias.corners"),
+    ("temps   = [-40.0, 27.0, 125.0]", "temps   = []", "bias.temps"),
+    ("temps   = [-40.0, 27.0, 125.0]", 'temps   = [-40.0, "hot"]', "bias.temps"),
+    ("pbo = 7", "pbo = 8", "bias.start.pbo"),
+    ("pco = 7", "pco = 9", "bias.start.pco"),
+    (", pco = 7 }", " }", "bias.start.pco"),
+    ("rb3 = 11", "rb3 = 0", "bias.start.rb3"),
+    ("rb3 = 11", "rb3 = 11, rb4 = 3", "bias.start.rb4"),
+    ("margin  = 0.05", 'margin  = "50m"', "bias.margin"),
+    ("margin  = 0.05", "margin  = -0.05", "bias.margin"),
+    ("margin  = 0.05\n", "", "bias.margin"),
+    ("rounds  = 6", "rounds  = 1.5", "bias.rounds"),
+    (START, "", "bias.start"),
+    ("[bias]", "[biasing]", "biasing"),
+])
+def test_bad_bias_names_its_key(tmp_path, old, new, key):
+    assert key in read_error(write_case(tmp_path, old, new))
+
+
+def test_unknown_corner_is_named(tmp_path):
+    message = read_error(write_case(tmp_path, '"sf", "fs"]', '"sf", "nocorner"]'))
+    assert "nocorner" in message and "ss_rhigh" in message
 
 
 def test_size_command_stops_with_file_and_key(tmp_path):

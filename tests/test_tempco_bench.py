@@ -64,7 +64,7 @@ def test_a_point_that_fails_twice_fails_every_figure(bench, bad):
     assert all(figures[name] is None for name in FIGURES)
 
 
-def test_false_state_is_solved_again_from_power_up(bench):
+def test_sweep_with_no_good_point_starts_from_power_up(bench):
     figures, _ = bench(DECK, "standin_latched.spice", slope=1e-4)
     assert figures["tc_ppm"] == pytest.approx(box_ppm(linear(1e-4)), rel=1e-4)
     assert figures["points_solved_again"] == 34

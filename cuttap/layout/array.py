@@ -7,8 +7,10 @@
 #
 # A grid joins its stripes and gates over metal2 tracks in the channels
 # between rows, and the tracks end on metal1 verticals right of the ring. A
-# stack leaves each strip at both ends in metal1, on metal2 verticals left and
-# right of the ring.
+# stack leaves each strip at both ends in metal1, on metal2 verticals in the
+# channels between its strip columns and left and right of the ring.
+
+import copy
 
 from cuttap import arrays, kit
 from cuttap.errors import CuttapError
@@ -87,6 +89,29 @@ class Unit:
         metal = islands(layers.get("metal1", []))
         self.stripes = [_over(metal, rect, name) for rect in sorted(layers[names["contact"]], key=lambda rect: rect.x1)]
         self.gates = [_over(metal, rect, name) for rect in sorted(layers["polycont"], key=lambda rect: rect.x1)]
+        self.turned = False
+
+    def turn(self):
+        """The unit as placed with orientation 180, so its source stripe is
+        the last from the left and its gates lie below the diffusion."""
+        other = copy.copy(self)
+        other.diffusion, other.box = _turn(self.diffusion), _turn(self.box)
+        other.stripes = [_turn(rect) for rect in reversed(self.stripes)]
+        other.gates = [_turn(rect) for rect in reversed(self.gates)]
+        other.turned = not self.turned
+        return other
+
+    @property
+    def source(self):
+        return self.stripes[-1] if self.turned else self.stripes[0]
+
+    @property
+    def drain(self):
+        return self.stripes[0] if self.turned else self.stripes[-1]
+
+
+def _turn(rect):
+    return Rect(-rect.x2, -rect.y2, -rect.x1, -rect.y1)
 
 
 def _union(rects):
@@ -116,9 +141,24 @@ def _via1(paint, x, y, along):
 # Ring
 # ------------------------------------------------------------------------------
 
+def _spots(strip, along):
+    """Contact squares along a strip, one every RUNG_CONTACT from its start
+    and one at its end."""
+    length = strip.x2 - strip.x1 if along == "x" else strip.y2 - strip.y1
+    offsets = list(range(0, max(length - RING_CONTACT, 0) + 1, RUNG_CONTACT))
+    if offsets[-1] != length - RING_CONTACT and length >= RING_CONTACT:
+        offsets.append(length - RING_CONTACT)
+    if along == "x":
+        return [Rect(strip.x1 + offset, strip.y1, strip.x1 + offset + RING_CONTACT, strip.y2) for offset in offsets]
+    return [Rect(strip.x1, strip.y1 + offset, strip.x2, strip.y1 + offset + RING_CONTACT) for offset in offsets]
+
+
 def _contact(paint, names, strip, along):
-    """Tap contacts with local interconnect past both ends."""
-    paint.append((names["tap_contact"], strip))
+    """Tap contacts with local interconnect past both ends. A full row of
+    contacts along every ring side put about 19 000 resistors on vss in the
+    R+C extraction of the cascoded cell, so a side has one every 5 um."""
+    for spot in _spots(strip, along):
+        paint.append((names["tap_contact"], spot))
     if along == "x":
         paint.append(("locali", Rect(strip.x1 - 16, strip.y1, strip.x2 + 16, strip.y2)))
     else:
@@ -153,7 +193,8 @@ def ring(paint, inner, kind, metal_sides, rungs=()):
         along = "x" if name in ("bottom", "top") else "y"
         _contact(paint, names, strip, along)
         if name in metal_sides:
-            paint.append(("viali", strip))
+            for spot in _spots(strip, along):
+                paint.append(("viali", spot))
             if along == "x":
                 paint.append(("metal1", Rect(strip.x1 - 12, strip.y1 - 6, strip.x2 + 12, strip.y2 + 6)))
             else:
@@ -174,6 +215,15 @@ def ring(paint, inner, kind, metal_sides, rungs=()):
     return outer, strips
 
 
+def _well_under(paint, kind, outer, xs):
+    """The nwell of a PMOS array widened under its lanes, so that the gate
+    nets there see the supply below rather than the substrate."""
+    well = LAYERS[kind]["well"]
+    if well and xs:
+        paint.append((well, Rect(min(outer.x1, min(xs) - PAD_LONG // 2) - WELL_MARGIN, outer.y1 - WELL_MARGIN,
+                                 max(outer.x2, max(xs) + PAD_LONG // 2) + WELL_MARGIN, outer.y2 + WELL_MARGIN)))
+
+
 # ------------------------------------------------------------------------------
 # Rungs
 # ------------------------------------------------------------------------------
@@ -181,17 +231,19 @@ def ring(paint, inner, kind, metal_sides, rungs=()):
 def _symmetric(place, count, plan):
     """Placement with a rung in the gaps that need one, working up from the
     bottom, and in their mirror images, so the rows or strips keep the
-    central symmetry of the pattern. place(gaps) returns its result and the
-    first item too far from a tap, or None."""
+    central symmetry of the pattern. Gap g lies below item g + 1, so gap -1
+    is a rung below the first item, which changes no pitch and has no
+    mirror. place(gaps) returns its result and the first item too far from
+    a tap, or None."""
     gaps = set()
     while True:
         *result, far = place(gaps)
         if far is None:
             break
-        if far - 1 in gaps or far == 0:
+        if far - 1 in gaps:
             raise CuttapError(f"layout: array {plan.name}: item {far} lies too far from a tap")
         gaps.add(far - 1)
-    gaps |= {count - 2 - gap for gap in gaps}
+    gaps |= {count - 2 - gap for gap in gaps if gap >= 0}
     *result, far = place(gaps)
     if far is not None:
         raise CuttapError(f"layout: array {plan.name}: item {far} lies too far from a tap")
@@ -204,19 +256,23 @@ def _symmetric(place, count, plan):
 
 def _grid_rows(rows, below, above, gaps):
     """Tracks by (side, row, net), row origins, rungs and height, bottom up.
-    Every channel holds the same tracks, so the rows keep one pitch."""
+    Every channel holds the same tracks, so the rows keep one pitch. A rung
+    lies between a row and the tracks below it, where the stubs cross it in
+    metal1, because tall units with many nets leave no room for the tracks
+    between the row and the last tap."""
     y, tracks, placed, rungs, tap, far = 0, {}, [], [], -RING_GAP, None
     for index, row in enumerate(rows):
-        if index - 1 in gaps:
-            y += RUNG_MARGIN
-            rungs.append(y + RING_WIDTH // 2)
-            y += RING_WIDTH + RUNG_MARGIN
-            tap = y
         for net in below:
             tracks[("below", index, net)] = y + TRACK_PITCH // 2
             y += TRACK_PITCH
+        gap = CHANNEL_GAP
+        if index - 1 in gaps:
+            y += RUNG_MARGIN
+            rungs.append(y + RING_WIDTH // 2)
+            y += RING_WIDTH
+            tap, gap = y, RING_GAP
         bottom = min(unit.box.y1 for _, unit, _ in row)
-        base = y + CHANNEL_GAP - bottom
+        base = y + gap - bottom
         if far is None and base + max(unit.diffusion.y2 for _, unit, _ in row) - tap > LATCH_LIMIT:
             far = index
         placed.append(base)
@@ -236,7 +292,18 @@ def _slot_nets(plan, label):
     return [device.nets["s"] if index % 2 == 0 else device.nets["d"] for index in range(fingers + 1)], device.nets["g"]
 
 
-def grid(plan, units, kind):
+def _net_order(plan, kind, quiet):
+    """Sort key of the tracks and verticals of an array: the ring net, then
+    the quiet nets and the sources of a PMOS array, then the rest. The gate
+    nets of the PMOS mirrors sit far above the supply, so they must lie
+    beside nets that follow it and never beside a net tied to ground."""
+    sources = set()
+    if kind == "pfet":
+        sources = {device.nets["s"] for device in plan.devices.values()}
+    return lambda net: (net != plan.ring, net not in quiet, net not in sources, net)
+
+
+def grid(plan, units, kind, quiet=()):
     children, paint = [], []
 
     # slots of each row, left to right
@@ -252,7 +319,7 @@ def grid(plan, units, kind):
     width = max(left + unit.diffusion.x2 for row in rows for _, unit, left in row[-1:])
 
     # rows and their tracks, with rungs placed alike from both ends
-    order = lambda net: (net != plan.ring, net)
+    order = _net_order(plan, kind, set(quiet))
     below = sorted({net for labels in plan.rows for label in labels
                     for net in (_slot_nets(plan, label)[0] or [plan.ring])}, key=order)
     above = sorted({_slot_nets(plan, label)[1] for labels in plan.rows for label in labels}, key=order)
@@ -291,6 +358,7 @@ def grid(plan, units, kind):
         paint.append(("metal1", Rect(x - PAD_SHORT // 2, low - PAD_LONG // 2, x + PAD_SHORT // 2, top)))
     tie = strips["right"]
     paint.append(("metal1", Rect(tie.x1 - 6, tie.y1 - 6, verticals[plan.ring] + PAD_SHORT // 2, tie.y2 + 6)))
+    _well_under(paint, kind, outer, list(verticals.values()))
 
     pins = [Pin(net, x, top - PAD_LONG // 2, "m1y") for net, x in verticals.items()]
     return children, paint, pins, outer
@@ -300,91 +368,130 @@ def grid(plan, units, kind):
 # Stack
 # ------------------------------------------------------------------------------
 
-def _stack_strips(plan, units, gaps):
-    """Strips with their origins, rungs and height, bottom up."""
-    strips, rungs, y, tap, far = [], [], 0, -RING_GAP, None
+def _stack_rows(plan, units, gaps):
+    """Strips of each row with their origins, rungs and height, bottom up.
+    Every second strip column is turned, so that two columns face each
+    other across a channel with their drains and gates."""
+    rows, rungs, y, tap, far = [], [], 0, -RING_GAP, None
     for index, labels in enumerate(plan.rows):
-        unit = units[labels[0]]
-        if index - 1 in gaps:
+        strips = [units[label].turn() if column % 2 else units[label] for column, label in enumerate(labels)]
+        if index > 0 and index - 1 in gaps:
             rungs.append(y + RING_GAP - STRIP_GAP + RING_WIDTH // 2)
             tap = y + RING_GAP - STRIP_GAP + RING_WIDTH
             y = tap + RING_GAP
-        base = y - unit.box.y1
-        if far is None and base + unit.diffusion.y2 - tap > LATCH_LIMIT:
+        base = y - min(unit.box.y1 for unit in strips)
+        if far is None and base + max(unit.diffusion.y2 for unit in strips) - tap > LATCH_LIMIT:
             far = index
-        strips.append((labels[0], unit, base))
-        y = base + unit.box.y2 + STRIP_GAP
-    return strips, rungs, y - STRIP_GAP, far
+        rows.append((list(zip(labels, strips)), base))
+        y = base + max(unit.box.y2 for unit in strips) + STRIP_GAP
+    return rows, rungs, y - STRIP_GAP, far
+
+
+def _strip_nets(plan, label):
+    if label == arrays.DUMMY:
+        return plan.ring, plan.ring, plan.ring
+    nets = plan.devices[label].nets
+    return nets["s"], nets["d"], nets["g"]
 
 
 def stack(plan, units, kind):
-    children, paint = [], []
-    strips, rungs, height = _symmetric(lambda gaps: _stack_strips(plan, units, gaps), len(plan.rows), plan)
-    for index, (label, unit, base) in enumerate(strips):
-        children.append((unit.name, 0, base, f"{plan.name}_{index}"))
-    half = max(max(-unit.box.x1, unit.box.x2) for _, unit, _ in strips)
+    children, paint, turned = [], [], set()
+    rows, rungs, height = _symmetric(lambda gaps: _stack_rows(plan, units, gaps), len(plan.rows), plan)
+    count = len(plan.rows[0])
 
-    # nets left and right
-    left_nets, right_nets = {plan.ring}, {plan.ring}
-    for label, _, _ in strips:
-        if label != arrays.DUMMY:
-            device = plan.devices[label]
-            left_nets.add(device.nets["s"])
-            right_nets |= {device.nets["d"], device.nets["g"]}
+    # Channel c lies left of strip column c. A plain column leaves at its
+    # source on the left and at its drain and gate bar on the right, and a
+    # turned one the other way round.
+    channels = [{plan.ring} for _ in range(count + 1)]
+    for labels in plan.rows:
+        for column, label in enumerate(labels):
+            source, drain, gate_net = _strip_nets(plan, label)
+            outward, inward = (column + 1, column) if column % 2 else (column, column + 1)
+            channels[outward].add(source)
+            channels[inward] |= {drain, gate_net}
     order = lambda net: (net != plan.ring, net)
-    inner = Rect(-half - RING_GAP, -RING_GAP, half + RING_GAP, height + RING_GAP)
-    outer, ring_strips = ring(paint, inner, kind, ("top", "bottom"), rungs)
-    left = {net: outer.x1 - SIDE_GAP - index * LANE_PITCH for index, net in enumerate(sorted(left_nets, key=order))}
-    right = {net: outer.x2 + SIDE_GAP + index * LANE_PITCH for index, net in enumerate(sorted(right_nets, key=order))}
+    channels = [sorted(nets, key=order) for nets in channels]
 
-    # strips: source left, drain right, gates on a bar to the right
-    for label, unit, base in strips:
-        if label == arrays.DUMMY:
-            source = drain = gate_net = plan.ring
-        else:
-            device = plan.devices[label]
-            source, drain, gate_net = device.nets["s"], device.nets["d"], device.nets["g"]
-        first, last = _shift(unit.stripes[0], 0, base), _shift(unit.stripes[-1], 0, base)
-        middle = _shift(unit.diffusion, 0, base).yc
-        paint.append(("metal1", Rect(left[source], middle - STUB_WIDTH // 2, first.x2, middle + STUB_WIDTH // 2)))
-        _via1(paint, left[source], middle, "x")
-        paint.append(("metal1", Rect(last.x1, middle - STUB_WIDTH // 2, right[drain], middle + STUB_WIDTH // 2)))
-        _via1(paint, right[drain], middle, "x")
-        gates = [_shift(gate, 0, base) for gate in unit.gates]
-        bar = Rect(min(gate.x1 for gate in gates), min(gate.y1 for gate in gates),
-                   right[gate_net] + PAD_LONG // 2, max(gate.y2 for gate in gates))
-        paint.append(("metal1", bar))
-        _via1(paint, right[gate_net], bar.yc, "x")
+    # strip columns and the lanes between them
+    halves = [max(max(-strips[column][1].box.x1, strips[column][1].box.x2) for strips, _ in rows)
+              for column in range(count)]
+    centres, lanes, x = [], {}, 0
+    for column, half in enumerate(halves):
+        if column:
+            x += SIDE_GAP
+            for index, net in enumerate(channels[column]):
+                lanes[(column, net)] = x + index * LANE_PITCH
+            x += (len(channels[column]) - 1) * LANE_PITCH + SIDE_GAP
+        centres.append(x + half)
+        x += 2 * half
+    inner = Rect(-RING_GAP, -RING_GAP, x + RING_GAP, height + RING_GAP)
+    outer, ring_strips = ring(paint, inner, kind, ("top", "bottom"), rungs)
+    for index, net in enumerate(channels[0]):
+        lanes[(0, net)] = outer.x1 - SIDE_GAP - index * LANE_PITCH
+    for index, net in enumerate(channels[count]):
+        lanes[(count, net)] = outer.x2 + SIDE_GAP + index * LANE_PITCH
+
+    # Strips of a plain column leave above their middle, and those of a
+    # turned one below it, so the stubs from both sides of a channel never
+    # meet whatever the order of its lanes.
+    for index, (strips, base) in enumerate(rows):
+        for column, (label, unit) in enumerate(strips):
+            name = f"{plan.name}_{index}" + (f"_{column}" if count > 1 else "")
+            children.append((unit.name, centres[column], base, name))
+            if unit.turned:
+                turned.add(name)
+            source_net, drain_net, gate_net = _strip_nets(plan, label)
+            left, right = (column, column + 1) if not unit.turned else (column + 1, column)
+            source = _shift(unit.source, centres[column], base)
+            drain = _shift(unit.drain, centres[column], base)
+            diffusion = _shift(unit.diffusion, centres[column], base)
+            y = diffusion.yc + (diffusion.y2 - diffusion.y1) // 4 * (-1 if unit.turned else 1)
+            for net, stripe, channel in ((source_net, source, left), (drain_net, drain, right)):
+                x = lanes[(channel, net)]
+                paint.append(("metal1", Rect(min(x, stripe.x1), y - STUB_WIDTH // 2, max(x, stripe.x2), y + STUB_WIDTH // 2)))
+                _via1(paint, x, y, "x")
+            gates = [_shift(gate, centres[column], base) for gate in unit.gates]
+            x = lanes[(right, gate_net)]
+            bar = Rect(min(x - PAD_LONG // 2, *(gate.x1 for gate in gates)), min(gate.y1 for gate in gates),
+                       max(x + PAD_LONG // 2, *(gate.x2 for gate in gates)), max(gate.y2 for gate in gates))
+            paint.append(("metal1", bar))
+            _via1(paint, x, bar.yc, "x")
 
     # ring ties at the bottom and top
+    ties = [x for (_, net), x in lanes.items() if net == plan.ring]
     for side in ("bottom", "top"):
         strip = ring_strips[side]
-        paint.append(("metal1", Rect(left[plan.ring] - PAD_LONG // 2, strip.y1 - 6, right[plan.ring] + PAD_LONG // 2, strip.y2 + 6)))
-        _via1(paint, left[plan.ring], strip.yc, "x")
-        _via1(paint, right[plan.ring], strip.yc, "x")
+        paint.append(("metal1", Rect(min(ties) - PAD_LONG // 2, strip.y1 - 6, max(ties) + PAD_LONG // 2, strip.y2 + 6)))
+        for x in ties:
+            _via1(paint, x, strip.yc, "x")
 
+    _well_under(paint, kind, outer, list(lanes.values()))
     top = outer.y2 + TOP_MARGIN
     low = outer.y1 - TOP_MARGIN
-    for x in [*left.values(), *right.values()]:
+    for x in lanes.values():
         paint.append(("metal2", Rect(x - STUB_WIDTH // 2, low, x + STUB_WIDTH // 2, top)))
-    pins = [Pin(net, x, top - PAD_LONG // 2, "m2") for net, x in [*left.items(), *right.items()]]
-    return children, paint, pins, outer
+    pins = [Pin(net, x, top - PAD_LONG // 2, "m2") for (_, net), x in lanes.items()]
+    return children, paint, pins, outer, turned
 
 
 # ------------------------------------------------------------------------------
 # Attach
 # ------------------------------------------------------------------------------
 
-def attach(part, read_cell):
+def attach(part, read_cell, quiet=()):
     """Draw the array from its generated units; read_cell gives the layers of
-    a unit cell by name."""
+    a unit cell by name, and quiet names the nets that must lie beside the
+    ring net or beside each other in a grid."""
     plan = part.plan["plan"]
     kind = "nfet" if "nfet" in part.generator else "pfet"
     units = {label: Unit(cell, read_cell(cell), kind) for label, (cell, _, _) in part.plan["cells"].items()}
-    draw = stack if plan.scheme == "stack" else grid
-    children, paint, pins, outer = draw(plan, units, kind)
+    if plan.scheme == "stack":
+        children, paint, pins, outer, turned = stack(plan, units, kind)
+    else:
+        (children, paint, pins, outer), turned = grid(plan, units, kind, quiet), set()
     part.children, part.paint, part.pins = children, paint, pins
     part.plan["ring"] = outer
+    part.plan["turned"] = turned
     part.box = _union([rect for _, rect in paint])
 
 
@@ -415,18 +522,36 @@ def carry(parts, read_cell):
         outer = part.plan["ring"]
         drawn = [plates[item.name] for item in riders]
         span = sum(plate.x2 - plate.x1 for plate in drawn) + CAP_GAP * (len(drawn) - 1)
-        x = outer.xc - span // 2
+        x = _rider_start(part, riders, drawn, outer, span)
+        placed = []
         for capacitor, plate in zip(riders, drawn):
             dx, dy = x - plate.x1, outer.y2 - plate.y2
+            placed.append(_shift(plate, dx, dy))
             part.children.append((capacitor.cell, dx, dy, capacitor.name))
             part.paint += [(layer, _shift(rect, dx, dy)) for layer, rect in capacitor.paint]
             part.pins += [Pin(pin.net, pin.x + dx, pin.y + dy, pin.shape) for pin in capacitor.pins]
             x += plate.x2 - plate.x1 + CAP_GAP
         part.box = _union([part.box] + [rect for _, rect in part.paint])
         part.plan["riders"] = [item.name for item in riders]
-        part.plan["plates"] = drawn
+        part.plan["plates"] = placed
     riding = {item.name for items in room.values() for item in items}
     return [part for part in parts if part.kind != "capacitor" or part.name not in riding]
+
+
+def _rider_start(part, riders, drawn, outer, span):
+    """Left end of the row of plates nearest the middle of the ring whose
+    pins keep a lane pitch from the lanes of the array, which rise past
+    them to the same channel."""
+    offsets, x = [], 0
+    for capacitor, plate in zip(riders, drawn):
+        offsets += [x - plate.x1 + pin.x for pin in capacitor.pins]
+        x += plate.x2 - plate.x1 + CAP_GAP
+    lanes = [pin.x for pin in part.pins]
+    middle = outer.xc - span // 2
+    for start in sorted(range(outer.x1, outer.x2 - span + 1, 10), key=lambda start: (abs(start - middle), start)):
+        if all(abs(start + offset - lane) >= LANE_PITCH for offset in offsets for lane in lanes):
+            return start
+    raise CuttapError(f"layout: array {part.name}: no room for the pins of {', '.join(item.name for item in riders)}")
 
 
 def _plate(capacitor, read_cell):

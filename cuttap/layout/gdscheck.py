@@ -212,22 +212,26 @@ def um(layout, point):
     return f"({point.x * layout.dbu:.3f}, {point.y * layout.dbu:.3f})"
 
 
-def lines_of(placed):
-    """Rows bottom to top, each left to right, and whether the array is a
-    single column."""
+def lines_of(placed, scheme):
+    """Rows of a grid bottom to top, each left to right, or the strip
+    columns of a stack left to right, each bottom to top."""
+    if scheme == "stack":
+        width = min(item.box.width() for item in placed) * ROW_TOLERANCE
+        columns = []
+        for item in sorted(placed, key=lambda item: (item.x, item.y, item.cell)):
+            if columns and item.x - columns[-1][0].x <= width:
+                columns[-1].append(item)
+            else:
+                columns.append([item])
+        return [sorted(column, key=lambda item: (item.y, item.cell)) for column in columns]
     height = min(item.box.height() for item in placed) * ROW_TOLERANCE
-    width = min(item.box.width() for item in placed) * ROW_TOLERANCE
     rows = []
     for item in sorted(placed, key=lambda item: (item.y, item.x, item.cell)):
         if rows and item.y - rows[-1][0].y <= height:
             rows[-1].append(item)
         else:
             rows.append([item])
-    rows = [sorted(row, key=lambda item: (item.x, item.cell)) for row in rows]
-    xs = [item.x for item in placed]
-    if all(len(row) == 1 for row in rows) or max(xs) - min(xs) <= width:
-        return [sorted(placed, key=lambda item: (item.y, item.cell))], True
-    return rows, False
+    return [sorted(row, key=lambda item: (item.x, item.cell)) for row in rows]
 
 
 def ring_of(polygons, boxes):
@@ -269,19 +273,26 @@ def check_ring(plan, placed, taps, licon, nets, report):
     return f"{kind} ring on {plan.ring}"
 
 
-def check_ends(plan, rows, column, dummy, report):
+def line_name(index, lines, column):
+    if not column:
+        return f"row {index}"
+    return "column" if len(lines) == 1 else f"column {index}"
+
+
+def check_ends(plan, lines, column, dummy, report):
     ends = ("bottom", "top") if column else ("left", "right")
-    for index, row in enumerate(rows, 1):
-        for end, item in zip(ends, (row[0], row[-1])):
+    for index, line in enumerate(lines, 1):
+        for end, item in zip(ends, (line[0], line[-1])):
             if item.cell != dummy:
-                where = "column" if column else f"row {index}"
-                report.findings.append(f"{plan.name}: {where} has no dummy at its {end} end")
+                report.findings.append(f"{plan.name}: {line_name(index, lines, column)} has no dummy at its {end} end")
 
 
-def place_name(index, position, row, column):
+def place_name(index, position, lines, column):
+    line = lines[index - 1]
     if column:
-        return "bottom" if position == 0 else "top" if position == len(row) - 1 else f"strip {position + 1}"
-    end = "left" if position == 0 else "right" if position == len(row) - 1 else f"column {position + 1}"
+        where = "bottom" if position == 0 else "top" if position == len(line) - 1 else f"strip {position + 1}"
+        return where if len(lines) == 1 else f"column {index} {where}"
+    end = "left" if position == 0 else "right" if position == len(line) - 1 else f"column {position + 1}"
     return f"row {index} {end}"
 
 
@@ -289,15 +300,15 @@ def check_dummies(plan, rows, column, dummy, layout, nets, report):
     gates, stripes = contacts(layout, layout.cell(dummy)) if layout.has_cell(dummy) else ([], [])
     probes = [(f"gate {index}" if len(gates) > 1 else "gate", gate) for index, gate in enumerate(gates, 1)]
     probes += [("left stripe", stripes[0]), ("right stripe", stripes[-1])] if len(stripes) > 1 else []
-    found = [(index, position, row, item) for index, row in enumerate(rows, 1)
+    found = [(index, position, item) for index, row in enumerate(rows, 1)
              for position, item in enumerate(row) if item.cell == dummy]
     if found and (not gates or len(stripes) < 2):
         report.findings.append(f"{plan.name}: dummy cell {dummy} has no gate or stripe contacts")
         return f"{len(found)} dummies unread"
 
     off = 0
-    for index, position, row, item in found:
-        where = place_name(index, position, row, column)
+    for index, position, item in found:
+        where = place_name(index, position, rows, column)
         wrong = [(what, item.trans * point) for what, point in probes if not nets.on(item.trans * point, plan.ring)]
         for what, point in wrong:
             report.findings.append(f"{plan.name}: dummy at {where} has its {what} off {plan.ring} (on {nets.name(point)})")
@@ -320,8 +331,10 @@ def check_centroids(plan, rows, column, cells, layout, report):
     width = mean([item.box.width() for item in every])
     height = mean([item.box.height() for item in every])
     if column:
-        pitch_x = width
-        pitch_y = spacing([item.y for item in every]) if len(every) > 1 else height
+        tall = [spacing([item.y for item in line]) for line in units if len(line) > 1]
+        lefts = [mean([item.x for item in line]) for line in units if line]
+        pitch_x = spacing(lefts) if len(lefts) > 1 else width
+        pitch_y = mean(tall) if tall else height
     else:
         wide = [spacing([item.x for item in row]) for row in units if len(row) > 1]
         heights = [mean([item.y for item in row]) for row in units if row]
@@ -361,9 +374,10 @@ def check_array(plan, cell, placed, taps, licon, layout, nets, report):
         report.lines.append(f"{plan.name}: units missing")
         return
     mine = [item for item in placed if item.cell in cells.values() or item.cell == dummy]
-    rows, column = lines_of(mine)
+    column = plan.scheme == "stack"
+    rows = lines_of(mine, plan.scheme)
     if column:
-        shape = f"column of {len(rows[0])}"
+        shape = f"column of {len(rows[0])}" if len(rows) == 1 else f"{len(rows)} columns of {max(len(line) for line in rows)}"
     else:
         shape = f"{len(rows)} row{'s' if len(rows) > 1 else ''} of {max(len(row) for row in rows)}"
     ring = check_ring(plan, mine, taps, licon, nets, report)

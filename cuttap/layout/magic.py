@@ -86,8 +86,10 @@ def top_script(cell, layout, folder, gds, lef, inputs=()):
     ]
     for item in layout.placed:
         if item.part.kind == "array":
+            turned = item.part.plan.get("turned", ())
             for child, x, y, name in item.part.children:
-                lines.append(f"getcell {child} child 0 0 parent {item.x + x} {item.y + y}")
+                orientation = "180 " if name in turned else ""
+                lines.append(f"getcell {child} {orientation}child 0 0 parent {item.x + x} {item.y + y}")
                 lines.append(f"identify {name}")
             continue
         lines.append(f"getcell {item.part.cell} child 0 0 parent {item.x} {item.y}")

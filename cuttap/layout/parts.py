@@ -115,9 +115,15 @@ def resistor_plan(device, substrate):
         pins.append((first, "bottom", nodes[0]))
         last = first + device.series - 1
         pins.append((last, "bottom" if device.series % 2 == 0 else "top", nodes[-1]))
+
+        # A tap joins the heads of two columns. Its pin takes the left one
+        # unless an end of the string already holds that column, because
+        # every pin of a column rises in one lane.
         for net, height in device.taps.items():
             side = "top" if height % 2 else "bottom"
-            pins.append((first + height - 1, side, net))
+            taken = {index for index, _, other in pins if other != net}
+            column = first + height - 1 if first + height - 1 not in taken else first + height
+            pins.append((column, side, net))
     for _ in range(device.dummies):
         columns.append({"bottom": substrate, "top": substrate, "dummy": True})
     for index, column in enumerate(columns):

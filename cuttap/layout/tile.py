@@ -46,7 +46,7 @@ def build(sizing, build_root="build", row_widths_um=ROW_WIDTHS_UM, log=print):
 
     for part in parts:
         if part.kind == "array":
-            array.attach(part, read_cell)
+            array.attach(part, read_cell, shields(plans))
         else:
             cell = magic.cell_name(part)
             partlib.attach(part, cell, read_cell(cell))
@@ -54,7 +54,7 @@ def build(sizing, build_root="build", row_widths_um=ROW_WIDTHS_UM, log=print):
 
     # placement and routing
     widths = [int(round(width / magfile.UNIT_UM)) for width in row_widths_um]
-    layout = route.smallest(parts, sizing.pins, widths)
+    layout = route.smallest(parts, sizing.pins, widths, shields(plans))
     script = folder / f"{sizing.cell}.tcl"
     script.write_text(magic.top_script(sizing.cell, layout, folder, gds, lef, sizing.inputs))
     width = layout.box.x2 * magfile.UNIT_UM
@@ -71,6 +71,14 @@ def build(sizing, build_root="build", row_widths_um=ROW_WIDTHS_UM, log=print):
         raise CuttapError(f"magic: no GDS written at {gds}")
     log(f"cuttap: Magic counts {found[1]} rule errors in {sizing.cell}")
     return {"gds": gds, "lef": lef, "drc": int(found[1]), "width_um": width, "height_um": height, "groups": groups}
+
+
+def shields(plans):
+    """The gates of the PMOS arrays, mirrors and cascodes, sit high above
+    the supply, and every femtofarad from them to ground costs supply
+    rejection, so each runs between tracks of the array's ring net."""
+    return {device.nets["g"]: plan.ring for plan in plans if "pfet" in plan.dummy.model
+            for device in plan.devices.values() if device.nets["g"] != plan.ring}
 
 
 def area_by_group(layout, total):

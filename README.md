@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-`cuttap` sizes, netlists and lays out ref3tap, a three-tap current-mode CMOS voltage reference on SKY130 after the weak-inversion reference paper (Xia, Xie and Sun, "A CMOS Voltage Reference Based on VGS and ΔVGS in the Weak Inversion Region", section 2). A PTAT current from ΔVGS of M3/M4 across R1 and a CTAT current from VGS of M6 across R2 are mirrored by M10 and M9 into a tapped ladder R3. The taps give 0.2 V, 1.0 V and 2.0 V from a supply of 2.5 V to 5.5 V. C1 (3 pF) filters the 1.0 V tap, and C2 (about 1 pF) on the drain of M6 is the dominant pole of the CTAT loop, which oscillates without it. The devices are nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po_0p69 units and cap_mim_m3_1.
+`cuttap` sizes, netlists and lays out ref3tap, a three-tap current-mode CMOS voltage reference on SKY130 after the weak-inversion reference paper (Xia, Xie and Sun, "A CMOS Voltage Reference Based on VGS and ΔVGS in the Weak Inversion Region", section 2). A PTAT current from ΔVGS of M3/M4 across R1 and a CTAT current from VGS of M6 across R2 are mirrored by M10 and M9 into a tapped ladder R3. The taps give 0.2 V, 1.0 V and 2.0 V from a supply of 2.5 V to 5.5 V. Every mirror has a low-voltage self-biased cascode: a bias resistor between the mirror gate and the cascode gate (RB2 between pb and pbc, RB3 between ngc and ng, RB7 between pc and pcc) sets the drain voltage of the device below near I × RB. M4 and M8, whose drains would otherwise follow vdd, have a second NMOS cascode (M4D, M8D) on a gate z held three diodes above vss by its own branch (M14, M14C, MZ1 to MZ3), so the supply's swing and the impact ionisation that comes with it stay out of the loop. The output cascodes M10C and M9C take their gates from taps pbo and pco on RB2 and RB7, so the output pair and its cascodes fit in the 0.5 V that the 2.0 V tap leaves at 2.5 V. The start-up pulls st low through N1, fifteen W 0.42 µm, L 20 µm devices in series with the gate on vdd, so that no NMOS gate loads pb, pbc, pc or pcc; while the loop is off P2 injects into ng and P3 lifts z, and once it runs P1 lifts st to vdd. C1 (3 pF) filters the 1.0 V tap, and C2 (about 1 pF) on the drain of M6 is the dominant pole of the CTAT loop, which oscillates without it. The devices are nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po_0p69 units and cap_mim_m3_1.
 
 tapmux3 routes one of the three taps to a test or ADC pin. Each of its three gates is an nfet_g5v0d10v5 and a pfet_g5v0d10v5 in parallel, with the NMOS body on vss and the PMOS body on vdd, and a decoder of inverters and three-input NAND gates drawn from the same devices gives each gate a true and a complement drive at vdd levels. The pins are listed below.
 
@@ -78,25 +78,37 @@ ratio_tolerance = 0.01
 supply_ua       = 4.0
 
 [fixed]
-m3_units   = 16
-m4_units   = 64
-r1_strings = 2
-m5         = { w = 2.0, l = 8.0 }
+m1_columns   = 8
+m3_units     = 16
+m4_units     = 64
+r1_strings   = 2
+n1           = { w = 0.42, l = 20.0, series = 15 }
+cascode      = { w = 10.0, l = 4.0 }
+pair_cascode = { w = 10.0, l = 2.0 }
 
 [search]
-r1_units    = [5, 7]
+r1_units    = [6, 6]
 r2_units    = [8, 40]
-m9_columns  = [2, 8]
-m10_columns = [3, 12]
+m9_columns  = [4, 16]
+m10_columns = [6, 28]
 r3_units    = [20, 40]
 
 [characterise]
 temps         = 12
 currents      = 13
 current_range = [0.06e-6, 1.5e-6]
-column_range  = [0.01e-6, 1.0e-6]
+column_range  = [0.004e-6, 0.2e-6]
 drain_m6      = 1.7
-drain_m1      = 0.62
+drain_m1      = 1.83
+drain_z       = 2.9
+drain_y4      = 1.65
+
+[bias]
+margin  = 0.05
+corners = ["tt", "ss_rhigh", "ff_rlow", "sf", "fs"]
+temps   = [-40.0, 27.0, 125.0]
+rounds  = 6
+start   = { rb2 = 8, rb3 = 11, rb7 = 8, pbo = 7, pco = 7 }
 ```
 
 The keys are listed below. Voltages are in V, currents in A except supply_ua, sizes in µm.
@@ -110,13 +122,19 @@ The keys are listed below. Voltages are in V, currents in A except supply_ua, si
 | target.ratio_tolerance | allowed error of the counted ratio against the Eq. 21 ratio, relative |
 | target.supply_ua | supply current budget at typical, nominal supply and temperature |
 | unit.nmos, unit.pmos, unit.resistor | unit devices, with the keys of the sizing file |
-| fixed.m1_columns ... fixed.r1_strings | counts of M1, M2, M3, M4, M6, M7, M8 and the strings of R1 |
-| fixed.m5, p1, n1, p2 | w, l and series of single devices |
+| fixed.m1_columns, m2_columns, m5_columns, m7_columns, m14_columns | columns of the PMOS mirrors; each mirror's cascode takes one device for two columns |
+| fixed.m3_units ... fixed.m8d_units, fixed.r1_strings | units of M3, M4, M6, M8, M3C, M4C, MD1, M4D and M8D, and the strings of R1 |
+| fixed.p1, n1, p2, p3 | w, l, series and units of the start-up devices |
+| fixed.cascode, pair_cascode | w and l of the PMOS cascodes and of M3C and M4C |
 | fixed.c1, c2 | w, l and units of the MIM capacitors |
 | search.r1_units, r2_units, m9_columns, m10_columns, r3_units | lowest and highest count searched; R3 takes only multiples of the least ladder that puts every tap on a unit boundary |
 | characterise.temps | temperatures of the sweeps, evenly spaced over target.temp; T0 is added |
 | characterise.currents, current_range, column_range | points and span of the M4 current and of the current of one PMOS column |
-| characterise.drain_m6, drain_m1 | drain voltages of M6 and M1 at the nominal supply, as the circuit sets them |
+| characterise.drain_m6, drain_m1, drain_z, drain_y4 | drain voltages of M6, M1C, M14C and M4C at the nominal supply, as the circuit sets them |
+| bias.margin | least saturation margin, in V, of every device below a cascode at the lowest supply |
+| bias.corners, temps | corners and temperatures at which the margin must hold |
+| bias.rounds | most rounds of operating points in the search of the bias resistors |
+| bias.start | counts that start the search: units of RB2, RB3 and RB7, and pbo and pco, the units of RB2 and RB7 between pb or pc and the gate of M10C or M9C |
 
 ## 5 Sizing file
 
@@ -131,24 +149,24 @@ pins = ["vdd", "vss", "vref_0p2", "vref_1p0", "vref_2p0"]
 model  = "pfet_g5v0d10v5"
 w      = 4.0
 l      = 20.0
-series = 4
+series = 2
 
 [[device]]
 name    = "M1"
 unit    = "pmos"
-d       = "ng"
+d       = "x1"
 g       = "pb"
 s       = "vdd"
 b       = "vdd"
-columns = 4
+columns = 8
 
 [[device]]
 name  = "R3"
 model = "res_xhigh_po_0p69"
 l     = 20.0
 ends  = ["vref_2p0", "vss"]
-units = 30
-taps  = { vref_1p0 = 15, vref_0p2 = 3 }
+units = 40
+taps  = { vref_1p0 = 20, vref_0p2 = 4 }
 
 [[device]]
 name   = "C1"
@@ -203,8 +221,8 @@ The netlister writes each unit as an instance of its own and never uses m=. Each
 | Sweep | Devices | Gives |
 |---|---|---|
 | nmos | one nfet_g5v0d10v5 unit, ID against VGS at the drain voltage of M6, body on vss; one resistor unit at 0.1 V | VGS at any current, the slope factor n, VTH by a constant current of 100 nA × W/L, KT, the unit resistance |
-| pmos | a diode column, two output columns at the drains of M1 and of the top tap, M5 at the drain of M6, and the startup leg P1 and N1 | VSG of a column, the mirror ratios with their output conductance, the current of M5, the N1 leg current |
-| pair | M3 fed through the measured M1 ratio and M4 with its source on a current sink, body on vss, drain at the gate of M2 | ΔVGS34 against the current of M4 |
+| pmos | the PTAT diode M2 with M2C and RB2, and the CTAT diode M7 with M7C and RB7, at the same current per column; M1 with M1C at the drain of MD1, and two columns with their cascode for each of M10, M5, M14 and M9, drained at the top tap, the drain of M6, z and the top tap; the N1 leg with st at vdd | VSG of a column, the ratio of each cascoded mirror, the N1 leg current |
+| pair | M3 and M4 with M3C, M4C and RB3, M3's branch fed at ngc through the measured M1 ratio, M4 with its source on a current sink and M4C's drain held where M4D holds it, body on vss | ΔVGS34 against the current of M4 |
 
 The solver then finds, at each temperature, the PTAT current at which ΔVGS34 equals the drop on R1, the current of M5 that follows it, and VGS6 at that current. Eq. 21 is taken in the paper's form, with the bias-law term of M6 added to its denominator:
 
@@ -214,24 +232,41 @@ The numerator is T0 times the slope of ΔVGS34 along the loop's own current. Eq.
 
 Every count in the search ranges is tried. The counted ratio takes each mirror at the ratio of its predicted currents, so output conductance is counted. A choice is kept when its supply current at typical lies within the budget, and its cost is the larger of the top tap's error and the ratio's error, each divided by its tolerance. Among the choices whose cost is at most 1 the least drawn area wins, and where none reaches 1 the least cost wins. R3 is then split at the taps. The command prints the extracted quantities, the ratio, the sizes, the predicted branch currents and taps at typical, and a Pelgrom estimate of σ/mean on vref_1p0 from the kit's own mismatch coefficients (8.2 mV·µm, 12 mV·µm and 4.64 %·µm for nfet_g5v0d10v5, pfet_g5v0d10v5 and res_xhigh_po).
 
-The figures below come from `cuttap size specs/ref3tap.toml` at commit 840d720, which made 12 ngspice runs in 7.9 s on 8 cores (27.5 s with `--jobs 2` on 2 cores).
+The bias resistors follow from operating points of the written circuit. RB2, RB3 and RB7 take the fewest units that keep every device below a cascode (M1, M2, M5 and M10 under the PTAT cascodes, M3 and M4 under M3C and M4C, M7 and M9 under the CTAT cascodes) at least bias.margin (50 mV) inside saturation, as |VDS| less the model's VDsat, at the lowest supply (2.5 V) at every corner and temperature of the bias section. pbo and pco, the units between pb or pc and the gates of M10C and M9C, follow the same rule for M10 and M9 alone, so the output pair takes as little of the 0.5 V above the top tap as the rule allows. M14, M14C, M4D and M8D are left out, because at 2.5 V the three diodes of the z branch ask for more than the supply and the upper cascodes run as switches by design. Each round writes the netlist, solves a checked operating point at each of the 15 conditions (a second try from a transient power-up where the taps lie more than 10 % from their targets) and reads every margin and the drop of one unit of each bias resistor. Each count then moves by the units that bring its worst device to the margin, rounded up, and a count once found short is never tried again, so the search can't swing between two counts. It ends when no count moves, within bias.rounds. Because the bias resistors enter the pmos and pair sweeps, the sweeps and Eq. 21 are taken again with the chosen counts until they no longer move (at most three passes). The command prints the least margin of every lower device and cascode, with its corner and temperature, and writes them to the header of the sizing file.
+
+The figures below come from `cuttap size specs/ref3tap.toml` in the working tree of this issue's commit, which made 12 ngspice sweep runs and 15 operating points in 13.2 s on 8 cores, in one pass and one round.
 
 | Quantity at 27 °C, tt | Value |
 |---|---|
-| slope factor n (at the current of one M6 unit) | 2.189 |
+| slope factor n (at the current of one M6 unit) | 2.202 |
 | VTH of an nmos unit, 100 nA × W/L | 766.8 mV |
 | KT | −443.7 mV |
-| ΔVGS34 (Eq. 5 gives) | 55.17 mV (78.48 mV) |
-| PTAT voltage, T0 dΔVGS34/dT | 47.22 mV |
-| VGS6 | 647.5 mV |
-| bias-law term | 40.1 mV |
-| denominator of Eq. 21 (T0 dVGS6/dT) | −522.9 mV (−519.0 mV) |
-| Eq. 21 ratio S9 S2 R1 / (S7 S10 R2) | 0.0903 |
-| ratio of the chosen counts | 0.0902 |
-| predicted vref_2p0 | 1.9871 V |
-| Pelgrom estimate of σ/mean on vref_1p0 | 0.587 % |
+| ΔVGS34 (Eq. 5 gives) | 53.94 mV (78.94 mV) |
+| PTAT voltage, T0 dΔVGS34/dT | 46.69 mV |
+| VGS6 | 633.0 mV |
+| bias-law term | 48.5 mV |
+| denominator of Eq. 21 (T0 dVGS6/dT) | −529.0 mV (−524.4 mV) |
+| Eq. 21 ratio S9 S2 R1 / (S7 S10 R2) | 0.0883 |
+| ratio of the chosen counts | 0.0877 |
+| predicted vref_2p0 | 2.0034 V |
+| predicted supply current | 2.471 µA |
+| Pelgrom estimate of σ/mean on vref_1p0 | 0.699 % |
 
-The solver chose R1 of two strings of 6 units, R2 of 19 units, R3 of 30 units (taps at 3 and 15), M9 of 4 columns and M10 of 7 columns. These are the sizes that were drawn by hand for the first layout. Three choices meet both tolerances, and this one has the least drawn area. The written netlist gives 1.9872 V on vref_2p0 in an ngspice operating point at tt, against the predicted 1.9871 V. The swept search of doc/ratio_sweep.md, run at the same commit (26 ngspice runs in 35.3 s on 8 cores), puts the least box temperature coefficient at a ratio of 0.0917 (74.6 ppm/°C on the schematic at tt) and zero slope at 27 °C at 0.0977. The Eq. 21 ratio lies 1.5 % below the first and 7.6 % below the second.
+The solver chose R1 of two strings of 6 units, R2 of 28 units, R3 of 40 units (taps at 4 and 20), M9 of 9 columns and M10 of 11 columns, and the margin rule RB2 of 8 units with pbo at 7, RB3 of 11 units and RB7 of 8 units with pco at 7. The least margins at 2.5 V are given below.
+
+| Device | Least margin | Where |
+|---|---|---|
+| M1, M2, M5 | 67.3, 68.7, 67.5 mV | sf, −40 °C |
+| M10 | 59.4 mV | sf, −40 °C |
+| M3, M4 | 55.4, 56.0 mV | fs, −40 °C |
+| M7 | 63.7 mV | sf, 125 °C |
+| M9 | 56.4 mV | sf, 125 °C |
+| M10C | 48.5 mV | fs, 125 °C |
+| M9C | 84.3 mV | fs, 125 °C |
+| M1C, M5C, M3C | 138.2, 251.0, 208.9 mV | fs −40 °C, fs −40 °C, sf 125 °C |
+| M2C, M7C, M4C | 575.3, 591.2, 907.9 mV | fs 125 °C, fs 125 °C, sf 125 °C |
+
+The output stack is the tightest: one unit more of pbo gives M10 14 mV more and takes the same from M10C, whose least margin lies at another corner. The written netlist gives 2.0038 V on vref_2p0 in an ngspice operating point at tt against the predicted 2.0034 V. The swept search of doc/ratio_sweep.md puts the least box temperature coefficient at a ratio of 0.0922 (36.8 ppm/°C on the schematic at tt), where the chosen counts give 0.0877 and 94.5 ppm/°C. The Eq. 21 ratio of 0.0883 lies 4.2 % below the swept best, inside the 15 % of the proof, but the box coefficient is steep there (section 9).
 
 ### 6.2 Gates of the mux
 
@@ -254,34 +289,44 @@ The largest leakage into a tap is 0.642 nA at 2.5 V and 0.744 nA at 5.5 V, both 
 
 ### 7.1 Arrays
 
-The matched groups are drawn as arrays, listed by the `[[array]]` tables of the sizing file. Each table names its devices, a pattern (centroid or interdigitated) and the ring net, which must be the body of every device in it. ref3tap has the four arrays below.
+The matched groups are drawn as arrays, listed by the `[[array]]` tables of the sizing file. Each table names its devices, a pattern (centroid or interdigitated) and the ring net, which must be the body of every device in it. ref3tap has the eight arrays below, each cascode array beside the array of its mirror.
 
 | Array | Devices | Pattern | Form | Ring |
 |---|---|---|---|---|
-| m3_m4 | M3, M4 | centroid | grid | P+ on vss |
-| m9_m10 | M9, M10 | centroid | stack | N+ on vdd |
-| m1_m2_m7_m5 | M1, M2, M7, M5 | interdigitated | stack | N+ on vdd |
-| m6_m8 | M6, M8 | interdigitated | grid | P+ on vss |
+| m3_m4 | M3, M4 | centroid | grid, 5 rows | P+ on vss |
+| m3c_m4c | M3C, M4C | centroid | grid, 2 rows | P+ on vss |
+| m9_m10 | M9, M10 | centroid | stack, 3 strip columns of 9 | N+ on vdd |
+| m9c_m10c | M9C, M10C | centroid | grid, 1 row | N+ on vdd |
+| m1_m2_m7_m5_m14 | M1, M2, M7, M5, M14 | interdigitated | stack, 3 strip columns of 14 | N+ on vdd |
+| m1c_m2c_m7c_m5c_m14c | M1C, M2C, M7C, M5C, M14C | interdigitated | grid, 2 rows | N+ on vdd |
+| m6_m8 | M6, M8 | interdigitated | grid, 1 row | P+ on vss |
+| m4d_m8d_md1_mz1_mz2_mz3 | M4D, M8D, MD1, MZ1, MZ2, MZ3 | interdigitated | grid, 3 rows | P+ on vss |
 
-An array of single transistors is a grid. A slot holds two fingers when every unit count of the array is even and one finger otherwise, so M3 and M4 take 8 and 32 slots and M6 and M8 take 16 and 1. The slots stand in the number of rows, dividing the slot count and odd where the count is odd, that brings the array nearest to a square (5 rows of 8 for M3/M4, 1 row of 17 for M6/M8), and every row ends in a dummy unit of one finger at each side. An array of series columns is a stack. Each column is one strip whose fingers are its stages, with the inner stripes left unconnected, and the strips stand one above the other with a dummy column at the bottom and at the top. M5 is not a unit column (W 2 µm, L 8 µm), so it takes the middle strip of its stack and is not interdigitated itself.
+An array of single transistors is a grid. A slot holds two fingers when every unit count of the array is even and one finger otherwise. The slots stand in the number of rows, dividing the slot count and odd where the count is odd, that brings the array nearest to a square once the channel tracks of each row are counted, and every row ends in a dummy unit of one finger at each side. An array of series columns is a stack. Each column is one strip whose fingers are its stages, with the inner stripes left unconnected. The strips stand one above the other in one strip column or more, with a dummy column at the bottom and the top of each; a stack takes the fewest strip columns that keep it no taller than the tallest grid, and every second strip column is turned by 180°, so that two strip columns share one channel of drain and gate lanes.
 
-The slots are filled with central symmetry: a slot and the slot mirrored through the centre of the array hold the same device. A device with an odd slot count takes the centre, and the pairs are dealt in turn to the device furthest behind its share, so the devices interleave. Every device of an array therefore has its centroid at the centre of the array, in both axes, as long as at most one device has an odd slot count. The pattern is worked out from the unit counts of the sizing file each time, so it follows `cuttap size` when the counts change. The pattern of M3/M4 is given below as drawn, top row first, with D for a dummy.
+The slots are filled with central symmetry: a slot and the slot mirrored through the centre of the array hold the same device. A device with an odd slot count takes the centre, and the pairs are dealt in turn to the device furthest behind its share, so the devices interleave. Where two devices of a centroid array both have an odd count, as M9 and M10 with 9 and 11 columns, the centre holds a dummy and three slots of each device stand balanced around it, so both centroids still fall on the centre. The pattern is worked out from the unit counts of the sizing file each time, so it follows `cuttap size` when the counts change. The pattern of M9/M10 is given below as drawn, top row first, with D for a dummy.
 
 ```
-D M3 M4 M4 M4 M4 M3 M4 M4 D
-D M4 M4 M4 M3 M4 M4 M4 M4 D
-D M4 M3 M4 M4 M4 M4 M3 M4 D
-D M4 M4 M4 M4 M3 M4 M4 M4 D
-D M4 M4 M3 M4 M4 M4 M4 M3 D
+D   D   D
+M10 M9  M10
+M9  M10 M9
+M10 M10 M9
+M9  D   M10
+M10 M9  M10
+M9  M10 M9
+M10 M9  M10
+D   D   D
 ```
 
-Each array sits inside one closed tap ring tied to its ring net: P+ for NMOS, and N+ inside one nwell for PMOS. The kit allows no diffusion further than 15 µm from a tap, so a tap rung crosses the ring between rows or strips wherever a diffusion would otherwise lie more than 14 µm from the last tap. The units are drawn by the kit's generator without rings of their own. Inside the ring only metal 1 and metal 2 are used. In a grid, stripes drop and gates rise in metal 1 to metal 2 tracks in the channels between the rows, and the tracks end on metal 1 verticals right of the ring. In a stack, each strip leaves at its source end, its drain end and its gate bar in metal 1, onto metal 2 verticals left and right of the ring. The capacitors ride on the stacks: each, largest first, is placed along the top of the stack with the most room left, its metal 3 plate just inside the ring, so one unit of C1 and C2 lie over m9_m10 and the other unit of C1 over m1_m2_m7_m5.
+Each array sits inside one closed tap ring tied to its ring net: P+ for NMOS, and N+ inside one nwell for PMOS. The kit allows no diffusion further than 15 µm from a tap, so a tap rung crosses the ring between rows or strips wherever a diffusion would otherwise lie more than 14 µm from the last tap. A rung may also stand between a row and the tracks below it, under the first row too, because a W 10 µm unit with many tracks below it is taller than that distance. The units are drawn by the kit's generator without rings of their own. Inside the ring only metal 1 and metal 2 are used. In a grid, stripes drop and gates rise in metal 1 to metal 2 tracks in the channels between the rows, and the tracks end on metal 1 verticals right of the ring. In a stack, each strip leaves at its source end, its drain end and its gate bar in metal 1, onto metal 2 verticals left and right of the ring. The capacitors ride on the stacks: each, largest first, is placed along the top of the stack with the most room left, its metal 3 plate just inside the ring, so C1 and C2 lie over the two stacks.
 
 Dummies are real devices with every terminal on the ring net. The netlister writes them after the devices, under a comment `* dummies of ARRAY`, as `Xdummy_ARRAY_K`: one finger of the array's unit for a grid, and a whole column `Xdummy_ARRAY_K_s1` to `_sN` for a stack, whose inner nodes `dummy_ARRAY_K_sJ` float as they do in the layout. LVS therefore matches them device for device. Each series column has inner nodes of its own (`m9_2_s1` is the first inner node of the second column of M9). Resistor strings keep one dummy unit at each end with both heads on vss.
 
 ### 7.2 Placement and routing
 
-The other devices are drawn by the generator with a guard ring of their own. A series column outside an array (N1) is drawn as devices of at most four stages. The parts are placed on shelves: by decreasing height, each in the first row with room for it. The row width is the one between 200 µm and 800 µm that gives the least bounding area. Every terminal rises in metal 2 to a metal 3 track of its net in the channel above its row. A net that reaches more than one channel, and every pin, gets a metal 4 spine on the right that joins its tracks, and the pins are labelled on their spines. A gate shorter than about 0.9 µm leaves no room for a metal 2 lane between the lanes of its stripes, so a metal 1 bar joins its gate contacts above the stripes and carries one gate lane right of the last stripe. `cuttap tile` prints the area of the cell split by group.
+The other devices are drawn by the generator with a guard ring of their own. A series column outside an array (N1) is drawn as devices of at most four stages. The parts are placed in groups: each array is followed by the cascode arrays whose sources its drains feed, and the resistors, the bias resistors among them, stand together. The groups stand on shelves, by decreasing height, each in the first shelf with room for it, and short parts stack in columns inside a shelf. The row width is the one between 200 µm and 800 µm that gives the least bounding area. Every terminal rises in metal 2 to a metal 3 track of its net in the channel above its row. The top part of a column uses the channel above the shelf, and a part under it a channel of its own, whose tracks reach a metal 4 riser right of the column that climbs to the shelf's channel. A net that reaches more than one shelf, and every pin, gets a metal 4 spine that joins its tracks, and the pins are labelled on their spines. A gate shorter than about 0.9 µm leaves no room for a metal 2 lane between the lanes of its stripes, so a metal 1 bar joins its gate contacts above the stripes and carries one gate lane right of the last stripe. `cuttap tile` prints the area of the cell split by group.
+
+The gates of the PMOS arrays (pb, pbc, pbo, pc, pcc and pco) sit about 200 kΩ above vdd, and their capacitance to vss turns supply ripple at 1 kHz into a mirror error. They are routed with vdd as a shield: in each channel they take the lowest tracks, each between two vdd tracks, under a metal 4 strip of vdd, with vdd guard wires beside their metal 2 stubs, and their risers and spines stand between vdd risers and spines. The nwell of the PMOS arrays reaches under their lanes. Inside the grids the tracks and verticals stand in the order vdd, the gate nets, the PMOS sources (x1, x2, x5, x7, x14) and then the other nets, so a gate net has only vdd, another gate net or a net that follows vdd beside it; in alphabetical order pb ran beside n6 and pcc beside w1, which cost 1 dB of PSRR at 1 kHz. In Magic's extraction only vdd beside a wire and nwell below it take capacitance from vss; the metal 4 above changes nothing. About 27 fF of pb is the gate of its PMOS fingers (0.435 fF for each W 4 µm, L 20 µm finger), which no routing removes. `python3 studies/shield_caps.py` sums the extracted capacitance of each of these nets, all its fragments included, to vss, to the signal nets that do not follow vdd and to vdd, and exits with status 1 where the sum of the first two reaches 50 fF.
 
 tapmux3 is drawn by the same compiler from sizing/tapmux3.toml, with the nine pins on metal 4 spines.
 
@@ -291,24 +336,25 @@ tapmux3 is drawn by the same compiler from sizing/tapmux3.toml, with the nine pi
 
 ## 8 Verification
 
-The benches are plain ngspice decks in benches/. `signoff` runs them on the extracted netlist at the corners of the specification and holds each figure against its row. The dcop bench prints idd_ua, v0p2, v1p0, v2p0 and tap_error_pct, the worst of the three taps against its target. The kit's resistor body lets Newton settle on false solutions, so the bench starts from nodesets at the three tap targets and at the usual bias of the inner nets PB, PC, NG, r1t, r2t and n6, and begins with gmin stepping. It accepts an operating point only when vref_1p0 is at least 0.5 V, the taps are ordered between the rails and keep the ladder's 3 : 15 : 30 within 5 %, and the inner nets lie within the rails. Where the first operating point fails that check, a second one starts from a transient power-up, and where both fail, every figure prints as failed. Its arithmetic is tested on stand-in cells in tests/cases/.
+The benches are plain ngspice decks in benches/. `signoff` runs them on the extracted netlist at the corners of the specification and holds each figure against its row. The dcop bench prints idd_ua, v0p2, v1p0, v2p0 and tap_error_pct, the worst of the three taps against its target. The kit's resistor body lets Newton settle on false solutions, so the bench starts from nodesets at the three tap targets and at the usual bias of the inner nets (pb, pbc, pc, pcc, ng, ngc, r1t, r2t, n6, x3, x4, z, x8 and y4), and where Newton fails it takes three spice3 gmin steps. The dynamic gmin stepping of ngspice, and noopiter, which starts every solve with it, can overflow a power in the kit's resistor body, and sign-off voids a run on that error. It accepts an operating point only when vref_1p0 is at least 0.5 V, the taps are ordered between the rails and keep the ladder's 3 : 15 : 30 within 5 %, the inner nets pb, pbc, pc, pcc, ng, ngc, n6 and z lie within the rails, r1t and r2t lie above vss and the cell draws current from vdd. A state of several times the working current keeps the taps in order and in ratio, with r2t below vss, and one mismatch sample on an extraction drew −23 µA with every tap in place. Where the first operating point fails that check, a second one starts from a transient power-up, and where both fail, every figure prints as failed. Its arithmetic is tested on stand-in cells in tests/cases/.
 
-Four more benches judge the binding rows of ref3tap, and the table below lists them. Each starts from the nodesets of the dcop bench and solves with KLU, which solves the extracted netlist several times faster than Sparse (the first 30 µs of a ramp to 2.5 V at tt and 125 °C took 16 s against 129 s).
+Five more benches judge the binding rows of ref3tap and the project's rows on the supply, and the table below lists them. Each starts from the nodesets of the dcop bench and solves with KLU, which solves the extracted netlist several times faster than Sparse (the first 30 µs of a ramp to 2.5 V at tt and 125 °C took 16 s against 129 s).
 
 | Bench | Analysis | Figures |
 |---|---|---|
 | tempco | DC sweep of temperature from −40 °C to 125 °C in 5 °C steps, 34 points | tc_ppm, (Vmax − Vmin) / (Vmean × 165 °C) of vref_1p0, and tc_0p2_ppm and tc_2p0_ppm of the other taps |
-| line | DC sweep of vdd from 2.5 V to 5.5 V in 0.1 V steps, 31 points | reg_pct_per_v, (Vmax − Vmin) / (Vmean × 3.0 V) of vref_1p0, and the same for the other taps |
+| line | transient: vdd holds 2.5 V for 1 ms, rises to 5.5 V in 30 ms, holds 1 ms, falls to 2.5 V in 30 ms and holds 1 ms; the taps are read at 31 supplies from 2.5 V to 5.5 V on both ramps | reg_pct_per_v, (Vmax − Vmin) / (Vmean × 3.0 V) of vref_1p0 over the means of the two readings, the same for the other taps, and headroom_pct, 100 × \|V(2.5 V) − V(3.3 V)\| / V(3.3 V) of vref_2p0 |
 | psrr | checked operating point, then AC with 1 V on vdd from 10 Hz to 1 MHz | psrr_1k_db, 20 log10(\|v(vref_1p0)\| / \|v(vdd)\|) at 1 kHz, and the same at 100 Hz and 10 kHz and for the other taps at 1 kHz |
 | startup | a 10 µs ramp from 0 V with 1 ms after it, then a 10 ms ramp with 1 ms after it | settle_us, the latest tap to enter its 1 % band and stay, counted from the end of the fast ramp; dead, 1 where a tap ends the slow ramp below half its target |
+| upset | from checked operating points: a drop-out of vdd to 0 V and one to 1.0 V for 10 µs with 1 µs edges, and a 1 µs step from 2.5 V to 5.5 V, each followed by 1 ms | upset_dead, 1 where a tap ends a case more than 1 % from the checked operating point at the case's final supply or more than 10 % from its target; upset_settle_us, the latest time after a disturbance from which every tap stays within 1 % of that point, with the time of each case |
 
-A DC sweep carries each solution on to the next point, so it follows the branch on which it started. Every point of both sweeps is checked as the dcop bench checks its one point. A point that fails is solved again from a transient power-up at its own temperature or supply, and where that fails too every figure prints as failed. The bench prints points_solved_again, the count of such points. The psrr bench checks its operating point the same way, and the AC analysis solves its own from the same start with the same options, so it lands on the point that was checked.
+The tempco sweep carries each solution on to the next temperature, so it follows the branch on which it started, and every point is checked as the dcop bench checks its one point. A point that fails is solved again from its good neighbour: the 17 stored nets of the neighbour (the taps and the inner nets of the nodesets) hold the operating point of a transient at the failed temperature through .ic, must equal their stored values at its start, and are released for 300 µs, whose end must pass the check with every tap within 10 ppm of its value at 250 µs. A point that is not found prints every figure as failed, and the bench prints points_solved_again. The line bench reads its taps on a slow ramp instead, because a DC sweep of vdd needed gmin stepping at every supply above 3.2 V (about 7 s a point on the extraction) and voided runs with the overflow above. At 0.1 V a millisecond each reading is reached from the one before it, the mean of the rising and falling readings cancels the lag of the slow nets, and the 1 ms holds let every net settle at the ends. Every one of the 61 readings is checked as the dcop bench checks its point; where one fails, the run is taken again from an operating point found by a transient power-up (powered_up = 1), and where one fails again every figure prints as failed. At tt on the extraction the ramp gave 0.0560 %/V against 0.0558 %/V from a DC sweep. The psrr bench checks its operating point the same way, and the AC analysis solves its own from the same start with the same options, so it lands on the point that was checked.
 
 The start-up figures judge each tap against its target, never against the end of the same run alone, because a dead loop settles too. The band of settle_us lies around the mean of the last 100 µs. A tap whose mean lies more than 10 % from its target, or that leaves its band anywhere in those last 100 µs, gives the run length of 1000 µs, and the crossing of the band is interpolated between samples. Both ramps open with a 50 mV step in 10 ns, far below any threshold, because at 125 °C the kit's models held ngspice to steps of nanoseconds while the supply stayed within a few millivolts of 0 V, and the 10 ms ramp had reached 2.5 µs after five minutes. The slow ramp rises by 0.25 mV/µs, so a start-up that works only on a fast edge ends dead there.
 
 The arithmetic of the four benches is tested on stand-in cells in tests/cases/ whose answers are worked out by hand in the tests: taps that rise and fall with temperature and supply, sines whose extremes lie inside the sweep, 150.5 ppm/°C, 0.301 %/V, −39.9 dB and 200.5 µs just past the rows and the same just inside, a point that fails twice at either end and in the middle of a sweep, a latched stand-in whose sweep lands in a false state at every point and whose power-up finds the true one, the latest tap in both orders, a tap that ends at 0.49 and 0.51 of its target, a tap ending 11 % off or ringing, and a missing net or pin, which must fail.
 
-The project adds two rows of its own to the specification. tap_accuracy holds tap_error_pct to 2 % at tt. ctat_stability holds the peak-to-peak of r2t, printed by the stability bench over the last 50 µs of a 200 µs power-up, to 1 mV at every corner at 5.5 V, where the review of C2 found the least phase margin, and at −40 °C, 27 °C and 125 °C, because the loop through M6 and M8 oscillates without C2. Without C2 the wiring that the arrays put on n6 steadies the loop at 27 °C, but not at −40 °C (Design review of ref3tap, section 8, row 7). Nine planted faults are patches under tests/faults/ that `signoff` applies to a copy: ladder_short joins two taps in the layout and must fail LVS, resistor_spacing draws a resistor body 0.2 µm from an array and must fail DRC, c2_removed takes C2 out of the sizing file and must fail ctat_stability, kt_sign flips the sign of KT in the solver, so the ratio test must fail with the solver's fixed message, and dummy_removed leaves out the left dummy of the bottom row of M3/M4, so the layout check must fail. Four design faults edit the sizing file and rebuild netlist and layout with `make netlist tile`, so LVS still passes and the row makes the catch. m4_one_unit cuts M4 to the 16 units of M3 and must fail tempco_1v0. n1_wide (one N1 of W 10 µm, L 1 µm) stands as two entries, n1_wide_current, which must fail supply_current, and n1_wide_line, which must fail line_regulation and stands in the pending list while that row is unmet. startup_disabled takes P2 out and must fail no_dead_state.
+The project adds rows of its own to the specification. tap_accuracy holds tap_error_pct to 2 % at tt. low_supply_headroom holds headroom_pct of the line bench to 0.3 % at every corner at −40 °C, 27 °C and 125 °C, because the line row is judged at 27 °C alone and the tempco row at 3.3 V alone, so neither sees the output stack leave saturation at 2.5 V. upset_recovery holds upset_dead to 0 at every corner at 5.5 V, −40 °C and 125 °C, where a glitch could leave st low with pb far under vdd. ctat_stability holds the peak-to-peak of r2t, printed by the stability bench over the last 50 µs of a 200 µs power-up, to 1 mV at every corner at 5.5 V, where the review of C2 found the least phase margin, and at −40 °C, 27 °C and 125 °C, because the loop through M6 and M8 oscillates without C2. Without C2 the wiring that the arrays put on n6 steadies the loop at 27 °C, but not at −40 °C (Design review of ref3tap, section 8, row 7). Nine planted faults are patches under tests/faults/ that `signoff` applies to a copy: ladder_short joins two taps in the layout and must fail LVS, resistor_spacing draws a resistor body 0.2 µm from an array and must fail DRC, c2_removed takes C2 out of the sizing file and must fail ctat_stability, kt_sign flips the sign of KT in the solver, so the ratio test must fail with the solver's fixed message, and dummy_removed leaves out the left dummy of the bottom row of M3/M4, so the layout check must fail. Four design faults edit the sizing file and rebuild netlist and layout with `make netlist tile`, so LVS still passes and the row makes the catch. m4_one_unit cuts M4 to the 16 units of M3 and must fail tempco_1v0. n1_wide (one N1 of W 10 µm, L 1 µm) stands as two entries, n1_wide_current, which must fail supply_current, and n1_wide_line, which must fail line_regulation. startup_disabled takes P2 out and must fail no_dead_state. z_cut drains M14C into its own source, so the z branch carries no current, M4D and M8D lose their gate once P3 lets go and the loop settles far below its working point; it must fail tap_accuracy.
 
 Three benches judge tapmux3. mux_ron holds a copy of the cell for each selected input, sweeps that input from 0.2 V to 2.0 V in 0.05 V steps with the other inputs at their tap voltages, draws 0.1 µA from out and prints ron_kohm, the worst drop divided by the test current over every input and point, with the worst of each input and the input voltage of the worst. On the first sizes, 1 µA read 1.8 % above a test current of 10 nA at ss, 2.5 V, −40 °C, in a run by hand on the schematic (Design review of ref3tap, section 7, row 1). A drop that is not positive or exceeds 500 kΩ times the test current comes from an open or wrongly decoded gate and prints every figure as failed. mux_leak holds four copies with every gate open, two by en low and two by code 11, each with out held at 2.0 V or 0.2 V and the taps on their own sources, and prints ileak_na, the largest current magnitude through a tap source. Three more copies with one gate on must carry more than 1 µA, so an out that reaches nothing can't pass as a cell without leakage. The select bench joins ref3tap and tapmux3 with 10 pF on out. From the operating point with code 10, the select steps every 250 µs through 01, 00, 10, 00, 01 and 10, and select_recovery_us is the longest time after a change for which any tap is more than 1 % off its value before the first change. It integrates by Gear, because the trapezoidal rule rings from step to step on the stiff nets of the extraction at its 0.5 µs step. The arithmetic of mux_ron and mux_leak is tested on behavioural stand-ins in tests/test_mux_benches.py, with known peaks at the ends and inside the range, 5.01 kΩ and 1.01 nA just past the rows, wrongly decoded gates, an out that reaches nothing and a missing pin. The project row select_recovery holds the select figure to 100 µs at every corner at 3.3 V. It is a stretch row for now, because it is not met at ss_rhigh (section 9). A sixth planted fault, decoder_overlap, decodes code 00 onto in1 as well as in0 in a copy of the tool, and the decoder test of tests/test_mux.py must fail.
 
@@ -317,7 +363,7 @@ The tool's own figures, which sign-off does not simulate again, are held against
 | Figure of the tool | Second source | Limit |
 |---|---|---|
 | committed sizing file | the file that `cuttap size` writes from the default specification | equal |
-| predicted currents of M1, M2, M5, M7, M9, M10, the N1 leg and vdd | ngspice operating point of the written netlist at tt, 3.3 V, 27 °C | 10 % |
+| predicted currents of M1, M2, M5, M7, M9, M10, M14, the N1 leg and vdd | ngspice operating point of the written netlist at tt, 3.3 V, 27 °C | 10 % |
 | Eq. 21 ratio | least box temperature coefficient of the swept search in doc/ratio_sweep.toml, which must have been run on the committed sizes | 15 % |
 | denominator of Eq. 21 | T0 times the slope of VGS6 measured along the bias law | 5 % |
 | Pelgrom estimate of σ/mean on vref_1p0 | 30 mismatch samples (seeds 1 to 30) of the written netlist in ngspice at tt | 35 % |
@@ -328,57 +374,44 @@ The tool's own figures, which sign-off does not simulate again, are held against
 
 The Pelgrom limit allows for the spread of a σ from 30 samples (about 13 %) and still rejects an estimate that is half or twice the measured one. The comparisons themselves are tested just inside and just past each limit, and with garbled figures. The arithmetic of the swept search (box temperature coefficient, slope, the least and zero-slope ratios in both orders of the steps, and its check of each solution) is tested on hand-made curves in tests/test_ratio_sweep.py. The solver is tested on hand-made device tables whose PTAT current, Eq. 21 ratio and branch currents are worked out by hand in the test, and a threshold that rises with temperature must stop it with its fixed message.
 
-Three studies in studies/ are run by hand and gate nothing. ratio_sweep.py scales the unit length of R2 over 25 steps, sweeps the schematic netlist from −40 °C to 125 °C at tt and 3.3 V at each step, and writes the ratio of least box temperature coefficient and the ratio of zero slope at 27 °C to doc/ratio_sweep.toml and doc/ratio_sweep.md. ctat_loop.sp is a power-up transient that shows the swing of the CTAT loop at one corner. select_change.sp moves a 10 pF pin load from vref_2p0 to vref_1p0 through two ideal switches that stand in for the mux, and prints the peak of each tap and the time until all three are back within 1 %. The two decks must run under the same HSPICE compatibility as sign-off, as their headers say.
+Five studies in studies/ are run by hand and gate nothing. stuck_state.sp sets a stuck start-up state with .ic (st low, pb a given drop under vdd, the taps near 0 V and the CTAT loop off) on the committed netlist and prints whether the loop leaves it (released, release_us, the current of P2 at the start and the end), with outside_rails_v to flag a run that landed on the negative branch of the kit's resistor body. shield_caps.py is described in section 7.2. ratio_sweep.py scales the unit length of R2 over 25 steps, sweeps the schematic netlist from −40 °C to 125 °C at tt and 3.3 V at each step, and writes the ratio of least box temperature coefficient and the ratio of zero slope at 27 °C to doc/ratio_sweep.toml and doc/ratio_sweep.md. ctat_loop.sp is a power-up transient that shows the swing of the CTAT loop at one corner. select_change.sp moves a 10 pF pin load from vref_2p0 to vref_1p0 through two ideal switches that stand in for the mux, and prints the peak of each tap and the time until all three are back within 1 %. The three decks must run under the same HSPICE compatibility as sign-off, as their headers say.
 
 The rows that are not met or not built yet stand in `signoff/pending`, which `.ci/run` prints. The Design review of ref3tap (doc/design_review.rst) holds the review findings and what covers each.
 
 ## 9 Status
 
-The figures below come from `.ci/run` on a clean clone of commit 2db283b with an empty HOME, held to 2 cores, which took 1560 s and ended in SIGNOFF OPEN. The 487 tests of `make test` passed in 121 s, the proofs of section 8 among them, and the layout check passed on the built ref3tap. DRC in KLayout and Magic, LVS, extraction and LEF of ref3tap and tapmux3, the two rebuilt netlists and nine of the ten planted faults passed. The tenth, n1_wide_line, can catch nothing while line_regulation fails without it, and stands in the pending list. The DRC left out the density rules, which belong to the finished tile cuttap_top (not drawn yet), and antennas, which the sign-off command does not check. Every row was judged on the R+C extraction, which holds 3874 fF of wiring in ref3tap and 660 fF in tapmux3. The rows of both cells are listed below.
+The figures below come from `signoff run signoff/ref3tap.toml`, run by hand on 8 cores in the working tree of the commit that brought the cascodes, before four late changes to the benches: 1 TΩ from every net to ground in the dcop, line, psrr and tempco benches, longer largest steps in the start-up bench, tap contacts every 5 µm along the array rings, and the upset row made a stretch row. That run ended in SIGNOFF FAIL on two items that the changes address: two tempco runs at ss_rhigh and one more were voided by the overflow of the resistor body that the shunt removes, and the upset bench gave no value at 7 of 10 points. DRC in KLayout and Magic, LVS, extraction and LEF of ref3tap and tapmux3 and the two rebuilt netlists passed, and 10 of the 12 rows of the specification and the project. The closing of the clean-clone CI run of the commit gives its own figures. The rows of ref3tap are listed below.
 
 | Row | Condition | Figure | Limit |
 |---|---|---|---|
-| supply_current | tt, ss_rhigh, ff_rlow, sf and fs, 5.5 V, 125 °C | 3.10 to 4.13 µA (ff_rlow) | at most 10 µA |
-| tempco_1v0 | all five corners, 3.3 V, −40 °C to 125 °C | 61.7 to 99.2 ppm/°C (ff_rlow) | at most 150 ppm/°C |
-| line_regulation (unmet) | all five corners, 27 °C | 2.13 to 2.23 %/V (fs) | at most 0.3 %/V |
-| psrr_1k (unmet) | all five corners, 3.3 V | −33.6 to −31.7 dB (ss_rhigh) | at most −40 dB |
-| settling | all five corners, 2.5 V, −40 °C and 125 °C | 59.6 to 91.5 µs (ss_rhigh, 125 °C) | at most 200 µs |
+| supply_current | all five corners, 5.5 V, 125 °C | 2.68 to 3.56 µA (ff_rlow) | at most 10 µA |
+| tempco_1v0 | all five corners, 3.3 V, −40 °C to 125 °C | 80.1 to 123.7 ppm/°C (ff_rlow), from `signoff sim signoff/ref3tap.toml tempco` with the shunt; two runs of the sign-off run were voided | at most 150 ppm/°C |
+| line_regulation | all five corners, 27 °C | 0.050 to 0.065 %/V (sf) | at most 0.3 %/V |
+| psrr_1k | all five corners, 3.3 V | −44.9 to −40.7 dB (fs) | at most −40 dB |
+| settling | all five corners, 2.5 V, −40 °C and 125 °C | 50.8 to 76.4 µs (ss_rhigh, 125 °C) | at most 200 µs |
 | no_dead_state | all five corners, 2.5 V, −40 °C and 125 °C | 0 at every point | 0 |
-| mismatch_1v0 | tt, 30 samples | σ/mean 0.59 % | at most 1 % |
-| tap_accuracy | tt | 0.69 % | at most 2 % |
-| ctat_stability | all five corners, 5.5 V, −40 °C, 27 °C and 125 °C | 0 to 0.0008 mV | at most 1 mV |
-| area (stretch) | layout of ref3tap | 36 193 µm² | at most 30 000 µm² |
-| mux_on_resistance (stretch) | all five corners, 2.5 V and 5.5 V, −40 °C and 125 °C | 4.489 kΩ (ss_rhigh, 2.5 V, −40 °C) | at most 5 kΩ |
-| mux_off_leakage (stretch) | all five corners, 2.5 V and 5.5 V, 125 °C | 0.725 nA (sf, 5.5 V) | at most 1 nA |
-| select_recovery (stretch) | all five corners, 3.3 V | 81.1 to 111.8 µs (ss_rhigh) | at most 100 µs |
-| tempco_1v0_tt (stretch) | tt | 76.4 ppm/°C | at most 60 ppm/°C |
-| line_regulation_extremes (stretch) | all five corners, −40 °C and 125 °C | 2.05 to 2.51 %/V (fs, 125 °C) | at most 0.3 %/V |
+| mismatch_1v0 | tt, 30 samples | σ/mean 0.70 % | at most 1 % |
+| tap_accuracy | tt | 0.24 % | at most 2 % |
+| ctat_stability | all five corners, 5.5 V, −40 °C, 27 °C and 125 °C | 0.0007 to 0.0049 mV | at most 1 mV |
+| low_supply_headroom | all five corners, −40 °C, 27 °C and 125 °C | 0.035 to 0.057 % (ss_rhigh, −40 °C) | at most 0.3 % |
+| line_regulation_extremes (stretch) | all five corners, −40 °C and 125 °C | 0.048 to 0.130 %/V (sf, 125 °C) | at most 0.3 %/V |
+| upset_recovery (stretch) | all five corners, 5.5 V, −40 °C and 125 °C | no value at 7 of 10 points | 0 |
+| tempco_1v0_tt (stretch) | tt | 103.9 ppm/°C (with the shunt) | at most 60 ppm/°C |
+| area (stretch) | layout of ref3tap | 65 198 µm² | at most 30 000 µm² |
+| select_recovery (stretch) | all five corners, 3.3 V | 108.3 to 151.1 µs (ss_rhigh), no value at tt and fs | at most 100 µs |
 
-The 30 samples of mismatch_1v0 estimate σ only to about ±13 %. 300 samples of the dcop bench at tt (`signoff sim signoff/ref3tap.toml dcop --samples 300`, run by hand on the extraction of the working tree of commit 2e70c04 and of commit 0ece423) gave σ/mean of 0.537 % on the arrays and 0.551 % on the layout before them. The Monte Carlo of the kit draws a random VTH for each device and holds no gradient, so the placement of the arrays does not show in this row. A common centroid cancels a linear gradient, and the layout check reads the centroids of M3 and M4, and of M9 and M10, 0.00 pitch apart, where they stood 21.1 µm and 42.9 µm apart in the layout of commit 0ece423 (from the placements of its Magic cell).
+PSRR at 100 Hz was −60.2 (fs) to −63.7 dB, so the path from vdd is capacitive, 20 dB a decade below 1 kHz. The extracted capacitance of the mirror gate nets to vss is pb 41.0, pbc 30.5, pbo 4.0, pc 15.3, pcc 14.5 and pco 5.5 fF, and to vss and the nets that do not follow vdd together pb 78.6, pbc 53.6, pbo 10.6, pc 31.8, pcc 45.0 and pco 11.3 fF (`python3 studies/shield_caps.py` on the extraction of a copy of the working tree). Line regulation at −40 °C was 0.048 to 0.058 %/V and at 125 °C 0.097 to 0.130 %/V. The least saturation margin of the output pair at 2.5 V is given by the tool on the schematic (section 6.1): M10 59.4 mV at sf, −40 °C and M10C 48.5 mV at fs, 125 °C.
 
-The area of ref3tap is split below by group, from the report of `cuttap tile` for the same build. Each group is the sum of the boxes of its parts (arrays with their rings and verticals), and routing and spacing is the rest of the box that `cuttap tile` draws around the cell (36 129 µm²). C1 and C2 ride on the PMOS stacks and take no area of their own.
+The area of ref3tap is split below by group, from the report of `cuttap tile`. Each group is the sum of the boxes of its parts, and routing and spacing is the rest of the box.
 
 | Group | Area |
 |---|---|
-| PMOS: stacks m1_m2_m7_m5 and m9_m10, P1, P2 | 13 625 µm² |
-| NMOS: grids m3_m4 and m6_m8, N1 | 8 602 µm² |
-| resistors R1, R2 and R3 | 2 115 µm² |
+| PMOS: stacks and grids of the mirrors and cascodes, P1, P2, P3 | 21 622 µm² |
+| NMOS: grids of M3/M4, M3C/M4C, M6/M8, the upper cascodes and z diodes, N1 | 12 541 µm² |
+| resistors R1, R2, R3, RB2, RB3 and RB7 | 3 778 µm² |
 | MIM (C1 and C2 plates, over the stacks) | 0 µm² (2 200 µm² of plate) |
-| routing and spacing | 11 784 µm² |
+| routing and spacing | 26 983 µm² |
 
-The worst on-resistance of the mux at each supply and temperature, over the five corners, is given below beside the prediction of `cuttap mux`. The extraction adds about 60 Ω to 80 Ω of wiring and contacts, which is most of the figure at 5.5 V.
+The faults were caught as before, and n1_wide_line now by line_regulation, with 23.4 to 24.4 %/V at the five corners. z_cut was caught by tap_accuracy, whose dcop run found no working point. m4_one_unit gave 1666 ppm/°C or failed sweeps, startup_disabled dead = 1, and n1_wide_current and c2_removed were caught by their rows.
 
-| Supply | Temperature | Sign-off | Corner | Predicted |
-|---|---|---|---|---|
-| 2.5 V | −40 °C | 4.489 kΩ | ss_rhigh | 4.410 kΩ |
-| 2.5 V | 125 °C | 0.542 kΩ | ss_rhigh | 0.475 kΩ |
-| 5.5 V | −40 °C | 0.098 kΩ | ss_rhigh | 0.040 kΩ |
-| 5.5 V | 125 °C | 0.123 kΩ | ss_rhigh | 0.065 kΩ |
-
-The leakage into a tap at 125 °C was 0.131 to 0.661 nA at 2.5 V and 0.186 to 0.725 nA at 5.5 V over the corners, largest at sf. select_recovery_us was 96.3 µs at tt, 111.8 µs at ss_rhigh, 81.1 µs at ff_rlow, 96.2 µs at sf and 96.2 µs at fs. The row is missed at ss_rhigh, and the Design review of ref3tap, section 7, row 6, gives the reason. tapmux3 is one row of 227.1 µm × 21.3 µm, 4830 µm².
-
-The faults were caught as follows: ladder_short by LVS (vref_0p2 and vref_1p0 shorted), resistor_spacing by the KLayout rule poly.2 at three places, c2_removed by ctat_stability, with 36.0 mV to 115.7 mV of ripple at −40 °C at the five corners, kt_sign by the ratio test, which printed the solver's fixed message, decoder_overlap by the decoder test, and dummy_removed by the layout check, which printed "m3_m4: row 1 has no dummy at its left end". n1_wide_current was caught by supply_current, with 300 µA to 353 µA at 5.5 V and 125 °C. m4_one_unit was caught by tempco_1v0, where every sweep failed its check at all five corners because the loop falls to near zero current. startup_disabled was caught by no_dead_state at −40 °C at all five corners. At 125 °C the loop started through leakage without P2 and ended the slow ramp live at every corner (Design review of ref3tap, section 9, row 5). The rows took 609 s of the run and the faults 822 s. The transient figures move a little from one build to the next, because Magic orders the same extraction differently (Design review of ref3tap, section 9, row 8).
-
-The per-tap figures of the new benches are in the Design review of ref3tap, section 9. `cuttap check --corners tt,ss,ff,sf,fs --temps -40,27,125 --mc 30`, run by hand on 8 cores in the working tree while commit 03e8335 was written (its benches differ from 2db283b only in comments, the order of lines and the thread count), took 14 min and ended with the same verdict. Its grid figures lie within 0.4 µs of the settling figures and within 0.01 of the other figures of the sign-off run. Its mismatch table gave σ/mean of 0.588 % on vref_1p0 over 30 samples, as the mismatch_1v0 row of the same run did.
-
-line_regulation and psrr_1k are not met and stand in the pending list with their worst figures. Both need the cascodes of the plan.
+The extraction holds about 27 000 resistors, two thirds of them on vss, against 11 380 before the cascodes, and every transient bench takes several times longer. The start-up runs at 125 °C took up to 9 minutes each with 8 runs at once.
