@@ -19,10 +19,12 @@ Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 .nodeset v(xdut.ng)=0.62 v(xdut.ngc)=0.87 v(xdut.r1t)=0.054 v(xdut.r2t)=0.63 v(xdut.n6)=1.68
 .nodeset v(xdut.x3)=0.15 v(xdut.x4)=0.2 v(xdut.z)={min(vdd, 2.9)}
 .nodeset v(xdut.x8)={min(vdd, 2.9) - 1.3} v(xdut.y4)={min(vdd, 2.9) - 1.3}
-* 1 TOhm from every net to ground keeps the matrix from going singular
-* where a resistor body's inner nodes float; without it a Newton step
-* overflowed the body at ss_rhigh on the extraction.
-.option klu gminsteps=3 rshunt=1e12
+* 1 POhm from every net to ground keeps the matrix from going singular
+* where a resistor body's inner nodes float; without a shunt a Newton step
+* overflowed the body at ss_rhigh on the extraction. 1 TOhm, which the
+* power-up benches take, moved vref_1p0 by 1.4 mV at tt by its leakage from
+* the many nodes of the ladder; 1 POhm moves it by microvolts.
+.option klu gminsteps=3 rshunt=1e15
 
 * ------------------------------------------------------------------------------
 * Figures

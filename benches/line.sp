@@ -8,7 +8,10 @@
 * 0.1 V a millisecond, so every point is reached from the one before it on
 * the working branch. The run starts with every net at 0 V (uic), which is
 * exact with the supply at 0 V and needs no operating point. The bench sets
-* no nodesets, because ngspice takes them as the start of a uic run.
+* no nodesets, because ngspice takes them as the start of a uic run. The
+* power-up opens with a step to 0.3 V in 1 ns, below the threshold of every
+* device, as the start-up bench's does, because at 125 C ngspice crawls
+* while the supply is under 0.3 V.
 *
 * A DC sweep of the cascoded circuit needed gmin stepping at every supply
 * above 3.2 V, about 7 s a point on the extraction, and Newton steps from
@@ -16,14 +19,18 @@
 * that voids the run.
 
 .param vdd=3.3
-Vsupply vdd 0 pwl(0 0 10n 50m 10u 2.5 1m 2.5 31m 5.5 32m 5.5 62m 2.5 63m 2.5)
+Vsupply vdd 0 pwl(0 0 1n 0.3 10u 2.5 1m 2.5 31m 5.5 32m 5.5 62m 2.5 63m 2.5)
 Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 
 * KLU, Gear and three spice3 gmin steps for the first operating point. The
 * dynamic gmin stepping of ngspice can overflow the resistor body.
-* 1 TOhm from every net to ground keeps the matrix from going singular
-* where a resistor body's inner nodes float; without it a Newton step
-* overflowed the body at ss_rhigh on the extraction.
+* 1 TOhm from every net to ground keeps each power-up on its branch: with
+* 10 TOhm or 1 POhm, runs of the upset bench at sf, -40 C stopped with a
+* time step too small or ran off to hundreds of kilovolts on the resistor
+* bodies, and with 1 TOhm 75 power-up runs on the extraction did neither.
+* Its leakage from the nodes of the ladder moves the taps by about 0.15 %
+* (3 mV on vref_2p0 at tt) and raises the line figure from 0.056 to
+* 0.130 %/V at tt, a bias against the design.
 .option klu method=gear gminsteps=3 rshunt=1e12
 
 * ------------------------------------------------------------------------------
@@ -38,6 +45,12 @@ Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 *
 * Every reading on both ramps is checked as the dcop bench checks its one
 * point, and a reading that fails prints every figure as failed.
+*
+* A run with any probed net more than 0.1 V outside the rails at any sample
+* has left the physical solution (the kit's resistor body admits such
+* states), and is run again with half the largest step, three runs at most;
+* attempts prints how many were needed. A run inside the rails is judged,
+* never run again.
 
 .control
 
@@ -51,6 +64,9 @@ set num_threads=1
 * stay in reach of every later one.
 
 let points   = 31
+let attempts = 0
+let physical = 0
+let largest  = 50u
 let lows     = vector(31) * 0
 let mids     = vector(31) * 0
 let tops     = vector(31) * 0
@@ -69,23 +85,33 @@ let shown    = 0
 * falling one. Every test is written so that a missing net reads as false,
 * and without a division, which fails on a dead tap.
 
-tran 100u 63m 0 50u uic
-linearize
-let vlow   = v(vref_0p2)
-let vmid   = v(vref_1p0)
-let vtop   = v(vref_2p0)
-let vsup   = v(vdd)
-let inside = vsup + 0.1
-let checked = 0
-let order  = (vmid ge 0.5) and (vlow ge 0) and (vlow le vmid) and (vmid le vtop) and (vtop le vsup)
-let ratio  = (abs(vmid - 0.5 * vtop) le 0.025 * vtop) and (abs(vlow - 0.1 * vtop) le 0.005 * vtop)
-let rails  = (v(xdut.pb) ge -0.1) and (v(xdut.pb) le inside) and (v(xdut.ng) ge -0.1) and (v(xdut.ng) le inside)
-let rails  = rails and (v(xdut.pc) ge -0.1) and (v(xdut.pc) le inside) and (v(xdut.n6) ge -0.1) and (v(xdut.n6) le inside)
-let rails  = rails and (v(xdut.pbc) ge -0.1) and (v(xdut.pbc) le inside) and (v(xdut.pcc) ge -0.1) and (v(xdut.pcc) le inside)
-let rails  = rails and (v(xdut.ngc) ge -0.1) and (v(xdut.ngc) le inside) and (v(xdut.z) ge -0.1) and (v(xdut.z) le inside)
-let rails  = rails and (v(xdut.r1t) ge -0.1) and (v(xdut.r2t) ge -0.1)
-let checked = order and ratio and rails
-if length(checked) < 631
+while attempts < 3 & physical = 0
+  tran 100u 63m 0 $&largest uic
+  let attempts = attempts + 1
+  linearize
+  let vlow   = v(vref_0p2)
+  let vmid   = v(vref_1p0)
+  let vtop   = v(vref_2p0)
+  let vsup   = v(vdd)
+  let inside = vsup + 0.1
+  let checked = 0
+  let order  = (vmid ge 0.5) and (vlow ge 0) and (vlow le vmid) and (vmid le vtop) and (vtop le vsup)
+  let ratio  = (abs(vmid - 0.5 * vtop) le 0.025 * vtop) and (abs(vlow - 0.1 * vtop) le 0.005 * vtop)
+  let rails  = (v(xdut.pb) ge -0.1) and (v(xdut.pb) le inside) and (v(xdut.ng) ge -0.1) and (v(xdut.ng) le inside)
+  let rails  = rails and (v(xdut.pc) ge -0.1) and (v(xdut.pc) le inside) and (v(xdut.n6) ge -0.1) and (v(xdut.n6) le inside)
+  let rails  = rails and (v(xdut.pbc) ge -0.1) and (v(xdut.pbc) le inside) and (v(xdut.pcc) ge -0.1) and (v(xdut.pcc) le inside)
+  let rails  = rails and (v(xdut.ngc) ge -0.1) and (v(xdut.ngc) le inside) and (v(xdut.z) ge -0.1) and (v(xdut.z) le inside)
+  let rails  = rails and (v(xdut.r1t) ge -0.1) and (v(xdut.r2t) ge -0.1)
+  let checked = order and ratio and rails
+  if vecmin(rails) > 0
+    let physical = 1
+  else
+    echo "line: attempt $&attempts left the rails"
+    let largest = largest / 2
+  end
+end
+echo "attempts = $&attempts"
+if length(checked) < 631 | physical = 0
   let bad = 1
 end
 while index < points & bad = 0

@@ -17,10 +17,12 @@ Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 * KLU solves the large extracted netlists several times faster than Sparse.
 * Three spice3 gmin steps where Newton fails, because the dynamic gmin
 * stepping can overflow a power in the kit's resistor body.
-* 1 TOhm from every net to ground keeps the matrix from going singular
-* where a resistor body's inner nodes float; without it a Newton step
-* overflowed the body at ss_rhigh on the extraction.
-.option klu gminsteps=3 rshunt=1e12
+* 1 POhm from every net to ground keeps the matrix from going singular
+* where a resistor body's inner nodes float; without a shunt a Newton step
+* overflowed the body at ss_rhigh on the extraction. 1 TOhm, which the
+* power-up benches take, moved vref_1p0 by 1.4 mV at tt by its leakage from
+* the many nodes of the ladder; 1 POhm moves it by microvolts.
+.option klu gminsteps=3 rshunt=1e15
 
 * ------------------------------------------------------------------------------
 * Figures

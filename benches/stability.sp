@@ -5,43 +5,83 @@
 * ------------------------------------------------------------------------------
 
 .param vdd=3.3
-* The ramp opens with a 50 mV step in 10 ns, as the start-up bench's does,
-* because at 125 C ngspice crawls while the supply is within millivolts of 0 V.
-Vsupply vdd 0 pwl(0 0 10n 50m 10u {vdd})
+* The ramp opens with a step to 0.3 V in 1 ns, below the threshold of every
+* device, because at 125 C ngspice crawls while the supply is under 0.3 V:
+* the first 10 us of the start-up bench took 248 s with a 50 mV opening step
+* and 45 s with this one on the extraction at tt.
+Vsupply vdd 0 pwl(0 0 1n 0.3 10u {vdd})
 Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 
 * KLU solves the large extracted netlist several times faster than Sparse.
 * Three spice3 gmin steps where Newton fails, because the dynamic gmin
-* stepping can overflow a power in the kit's resistor body. 1 TOhm from
-* every net to ground, because at 125 C the slow ramp on the cascoded
-* extraction stopped with a time step too small on a fragment of vss.
+* stepping can overflow a power in the kit's resistor body.
+* 1 TOhm from every net to ground keeps each power-up on its branch: with
+* 10 TOhm or 1 POhm, runs of the upset bench at sf, -40 C stopped with a
+* time step too small or ran off to hundreds of kilovolts on the resistor
+* bodies, and with 1 TOhm 75 power-up runs on the extraction did neither.
+* Its leakage from the nodes of the ladder moves the taps by about 0.15 %
+* (3 mV on vref_2p0 at tt) and raises the line figure from 0.056 to
+* 0.130 %/V at tt, a bias against the design.
 .option klu gminsteps=3 rshunt=1e12
-* Every net starts at 0 V with the supply (uic), so no operating point is
-* solved, whose Newton steps overflowed the resistor body at sf and -40 C.
-.tran 0.5u 200u uic
 
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
+* Every net starts at 0 V with the supply (uic), so no operating point is
+* solved, whose Newton steps overflowed the resistor body at sf and -40 C.
+*
 * r2t carries VGS6 and swings by hundreds of millivolts where the loop through
-* M6 and M8 oscillates. Taps out of order or outside the rails at the end print
-* every figure as failed, as in the dcop bench.
+* M6 and M8 oscillates. Taps out of order at the end print every figure as
+* failed, as in the dcop bench.
+*
+* A run that ends with any probed net more than 0.1 V outside the rails has
+* left the physical solution: the kit's resistor body admits such states
+* (r2t at -0.93 V, vref_1p0 at 2.75 V on a 5.5 V supply), and no net of this
+* circuit can lie there. The power-up is then run again with half the largest
+* step, three runs at most; attempts prints how many were needed.
 
 .control
 
 * One thread a run, because sign-off runs several decks at once.
 set num_threads=1
-run
+set nets = ( vref_0p2 vref_1p0 vref_2p0 xdut.pb xdut.pbc xdut.pc xdut.pcc xdut.ng xdut.ngc xdut.r1t xdut.r2t xdut.n6 xdut.z )
+let attempts = 0
+let physical = 0
+let largest  = 0.5u
+let outside  = 0
+let probe    = 0
+let last     = 0
+let vsup     = 0
+while attempts < 3 & physical = 0
+  tran 0.5u 200u 0 $&largest uic
+  let attempts = attempts + 1
+  let last     = length(time) - 1
+  let vsup     = v(vdd)[last]
+  let outside  = 0
+  foreach net $nets
+    let probe = 1e9
+    let probe = v($net)[last]
+    if probe < -0.1 | probe > vsup + 0.1
+      let outside = outside + 1
+    end
+  end
+  if outside = 0
+    let physical = 1
+  else
+    echo "stability: attempt $&attempts ended outside the rails on $&outside nets"
+    let largest = largest / 2
+  end
+end
+echo "attempts = $&attempts"
+
 meas tran r2t_high max v(xdut.r2t) from=150u to=200u
 meas tran r2t_low min v(xdut.r2t) from=150u to=200u
 meas tran mid_high max v(vref_1p0) from=150u to=200u
 meas tran mid_low min v(vref_1p0) from=150u to=200u
-let last  = length(time) - 1
 let vlow  = v(vref_0p2)[last]
 let vmid  = v(vref_1p0)[last]
 let vtop  = v(vref_2p0)[last]
-let vsup  = v(vdd)[last]
-let alive = 1
+let alive = physical
 if vmid < 0.5
   let alive = 0
 end

@@ -3,29 +3,43 @@
 * ------------------------------------------------------------------------------
 * Supply and cell
 * ------------------------------------------------------------------------------
-* The supply ramps from 0 V to {vdd} in 10 us and the run goes on 1 ms past
-* the ramp. A second run ramps over 10 ms and holds 1 ms. Each ramp opens
-* with a 50 mV step in 10 ns, far below any threshold, because at 125 C the
-* kit's models held ngspice to steps of nanoseconds while the supply was
-* within a few millivolts of 0 V. The 10 ms ramp without the step had
-* reached 2.5 us after five minutes on the extraction. Both runs start
-* with every net at 0 V (uic), which is exact with the supply at 0 V: an
+* The supply ramps from 0 V to {vdd} in 10 us and the run goes on 500 us
+* past the ramp, more than twice the 200 us of the settling row. A second
+* run ramps over 10 ms and holds 1 ms. Each ramp opens with a step to 0.3 V
+* in 1 ns, below the threshold of every device, because at 125 C ngspice
+* crawls while the supply is under 0.3 V: the first run, then 1 ms long,
+* took 248 s on the extraction at tt with an opening step of 50 mV in 10 ns,
+* and 45 s with this one, which moved settle_us by 0.3 us. Both runs start with
+* every net at 0 V (uic), which is exact with the supply at 0 V: an
 * operating point there landed on a false solution of the kit's resistor
 * body at ss_rhigh and 125 C on the cascoded schematic.
 * Steps of at most 2 us and 40 us, because the cascoded extraction made
 * every step several times dearer; the crossing of the band is interpolated.
+* Steps of 100 us in the slow run ended outside the rails at four of seven
+* points on the extraction; steps of 40 us at none of ten in one run and at
+* two of ten in another, both found inside the rails with 20 us.
+*
+* A run that ends with any probed net more than 0.1 V outside the rails has
+* left the physical solution (the kit's resistor body admits such states),
+* and is run again with half the largest step, three runs at most. A dead
+* loop lies inside the rails, so it is judged, never run again.
 
 .param vdd=3.3
-Vsupply vdd 0 pwl(0 0 10n 50m 10u {vdd})
+Vsupply vdd 0 pwl(0 0 1n 0.3 10u {vdd})
 Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 
 * Gear integration, because the trapezoidal rule rings from step to step on
 * the stiff nets of the extracted ladder. KLU, because Sparse needed about
 * 130 s for the first 30 us of the ramp at 125 C on the extraction.
 * Three spice3 gmin steps where Newton fails, because the dynamic gmin
-* stepping can overflow a power in the kit's resistor body. 1 TOhm from
-* every net to ground, because at 125 C the slow ramp on the cascoded
-* extraction stopped with a time step too small on a fragment of vss.
+* stepping can overflow a power in the kit's resistor body.
+* 1 TOhm from every net to ground keeps each power-up on its branch: with
+* 10 TOhm or 1 POhm, runs of the upset bench at sf, -40 C stopped with a
+* time step too small or ran off to hundreds of kilovolts on the resistor
+* bodies, and with 1 TOhm 75 power-up runs on the extraction did neither.
+* Its leakage from the nodes of the ladder moves the taps by about 0.15 %
+* (3 mV on vref_2p0 at tt) and raises the line figure from 0.056 to
+* 0.130 %/V at tt, a bias against the design.
 .option method=gear klu gminsteps=3 rshunt=1e12
 
 * ------------------------------------------------------------------------------
@@ -38,7 +52,7 @@ Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 * counted from the end of the 10 us ramp. The band lies around the tap's final
 * value, the mean of the last 100 us. A tap whose final value lies more than
 * 10 % from its target, or that is outside its band anywhere in those last
-* 100 us, gives the run length of 1000 us. The crossing is interpolated
+* 100 us, gives the run length of 500 us. The crossing is interpolated
 * between the samples.
 *
 * dead is 1 where any tap ends the 10 ms ramp below half its target, else 0.
@@ -47,15 +61,44 @@ Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 
 * One thread a run, because sign-off runs several decks at once.
 set num_threads=1
+set nets = ( vref_0p2 vref_1p0 vref_2p0 xdut.pb xdut.pbc xdut.pc xdut.pcc xdut.ng xdut.ngc xdut.r1t xdut.r2t xdut.n6 xdut.z )
+let attempts      = 0
+let slow_attempts = 0
+let physical      = 0
+let largest       = 2u
+let outside       = 0
+let probe         = 0
+let final_index   = 0
+let supply        = 0
 
 * ------------------------------------------------------------------------------
 * Fast ramp
 * ------------------------------------------------------------------------------
 
-tran 0.5u 1010u 0 2u uic
+while attempts < 3 & physical = 0
+  tran 0.5u 510u 0 $&largest uic
+  let attempts    = attempts + 1
+  let final_index = length(time) - 1
+  let supply      = v(vdd)[final_index]
+  let outside     = 0
+  foreach net $nets
+    let probe = 1e9
+    let probe = v($net)[final_index]
+    if probe < -0.1 | probe > supply + 0.1
+      let outside = outside + 1
+    end
+  end
+  if outside = 0
+    let physical = 1
+  else
+    echo "startup: fast attempt $&attempts ended outside the rails on $&outside nets"
+    let largest = largest / 2
+  end
+end
+echo "attempts = $&attempts"
 
 let ramp       = 10u
-let runlength  = 1000
+let runlength  = 500
 let targets    = vector(3)
 let targets[0] = 0.2
 let targets[1] = 1.0
@@ -75,15 +118,15 @@ while tap < 3
   if tap = 2
     let wave = v(vref_2p0)
   end
-  meas tran final avg wave from=910u to=1010u
+  meas tran final avg wave from=410u to=510u
   let finals[tap] = final
   let settle = runlength
-  if abs(final / targets[tap] - 1) <= 0.1
+  if abs(final / targets[tap] - 1) <= 0.1 & physical > 0
     let deviation = abs(wave / final - 1)
     let off       = (deviation gt 0.01) and (time gt ramp)
     let index     = vector(length(time))
     let worst     = vecmax(off * index)
-    if time[worst] < 910u
+    if time[worst] < 410u
       let settle = 0
       if worst > 0
         let before = deviation[worst]
@@ -112,18 +155,38 @@ echo "final_1p0 = $&final_1p0"
 * ------------------------------------------------------------------------------
 * Slow ramp
 * ------------------------------------------------------------------------------
-* A missing tap leaves dead at 1.
+* A missing tap leaves dead at 1, and so does a run outside the rails three
+* times.
 
-let supply = v(vdd)[length(time) - 1]
-alter @Vsupply[pwl] = [ 0 0 10n 50m 10m $&supply ]
-tran 10u 11m 0 40u uic
+alter @Vsupply[pwl] = [ 0 0 1n 0.3 10m $&supply ]
+let physical = 0
+let largest  = 40u
+while slow_attempts < 3 & physical = 0
+  tran 10u 11m 0 $&largest uic
+  let slow_attempts = slow_attempts + 1
+  let final_index   = length(time) - 1
+  let outside       = 0
+  foreach net $nets
+    let probe = 1e9
+    let probe = v($net)[final_index]
+    if probe < -0.1 | probe > supply + 0.1
+      let outside = outside + 1
+    end
+  end
+  if outside = 0
+    let physical = 1
+  else
+    echo "startup: slow attempt $&slow_attempts ended outside the rails on $&outside nets"
+    let largest = largest / 2
+  end
+end
+echo "slow_attempts = $&slow_attempts"
 
-let last = length(time) - 1
 let dead = 1
-if v(vref_0p2)[last] >= 0.1 & v(vref_1p0)[last] >= 0.5 & v(vref_2p0)[last] >= 1.0
+if physical > 0 & v(vref_0p2)[final_index] >= 0.1 & v(vref_1p0)[final_index] >= 0.5 & v(vref_2p0)[final_index] >= 1.0
   let dead = 0
 end
-let slow_1p0 = v(vref_1p0)[last]
+let slow_1p0 = v(vref_1p0)[final_index]
 echo "dead = $&dead"
 echo "slow_1p0 = $&slow_1p0"
 .endc

@@ -31,10 +31,12 @@ Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 * steps where it fails: the dynamic gmin stepping of ngspice, and noopiter,
 * which sends every point through it, can overflow a power in the kit's
 * resistor body, an error that voids the run.
-* 1 TOhm from every net to ground keeps the matrix from going singular
-* where a resistor body's inner nodes float; without it a Newton step
-* overflowed the body at ss_rhigh on the extraction.
-.option klu method=gear gminsteps=3 rshunt=1e12
+* 1 POhm from every net to ground keeps the matrix from going singular
+* where a resistor body's inner nodes float; without a shunt a Newton step
+* overflowed the body at ss_rhigh on the extraction. 1 TOhm, which the
+* power-up benches take, moved vref_1p0 by 1.4 mV at tt by its leakage from
+* the many nodes of the ladder; 1 POhm moves it by microvolts.
+.option klu method=gear gminsteps=3 rshunt=1e15
 
 * ------------------------------------------------------------------------------
 * Figures

@@ -117,7 +117,8 @@ def mosfet_lines(device, plan=None):
 
 def dummy_lines(plan):
     """Dummies of an array, every terminal on the ring net. A grid dummy is
-    one finger; a stack dummy is a whole column with floating inner nodes."""
+    one finger; a stack dummy is a whole column, whose inner nodes are tied
+    to the ring net too."""
     unit, rail = plan.dummy, plan.ring
     model = kit.full_name(unit.model)
     lines = []
@@ -128,11 +129,8 @@ def dummy_lines(plan):
             lines.append(f"{name} {rail} {rail} {rail} {rail} {model} {size}")
             continue
         for stage in range(1, unit.series + 1):
-            inner = f"dummy_{plan.name}_{index}"
-            source = rail if stage == 1 else f"{inner}_s{stage - 1}"
-            drain = rail if stage == unit.series else f"{inner}_s{stage}"
             size = _size(unit.w, unit.l, series_junctions(unit.w, unit.series, stage))
-            lines.append(f"{name}_s{stage} {drain} {rail} {source} {rail} {model} {size}")
+            lines.append(f"{name}_s{stage} {rail} {rail} {rail} {rail} {model} {size}")
     return lines
 
 

@@ -779,8 +779,10 @@ sign-off. The cases below are those of the review of the cascoded plan and
 of the start-up without a gate on pb (Design review of the plan, sections 7
 and 8), and those found while the circuit was built. The start-up study of
 the plan left one case open, the state in which P2 held the loop below its
-working point; it is row 5. The figures come from the sign-off run of the
-README, section 9, unless a row names another run.
+working point; it is row 5. The figures of rows 1 to 14 come from the
+sign-off run by hand of the commit that brought the cascodes, and those of
+rows 15 to 20 and of the table below from runs of the commit that made the
+power-up benches safe (README, section 9), unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -918,10 +920,8 @@ README, section 9, unless a row names another run.
        several, and 7 of 10 runs found the start left and printed no
        figure.
      - medium
-     - None yet. The row upset_recovery is a stretch row with a miss in
-       the pending list; on the schematic every case ended at the working
-       point, and studies/stuck_state.sp releases from the stuck state.
-     - cuttap:miss:upset_recovery
+     - The bench of row 17, which holds no net.
+     - upset_recovery
    * - 14
      - The cascoded extraction holds about 27 000 resistors, two thirds of
        them on vss, against 11 380 before. Start-up runs at 125 °C took up
@@ -931,12 +931,81 @@ README, section 9, unless a row names another run.
      - Tap contacts every 5 µm along the array rings (22 000 resistors),
        steps of at most 2 µs and 40 µs in the start-up bench.
      - CI time, measured in the closing of the issue
+   * - 15
+     - Magic's resistance extraction is not repeatable: two extractions of
+       the same GDS gave 26 691 and 26 684 resistors with other node
+       names, so each sign-off run solves a slightly different network.
+       A power-up that one extraction survives can land on a state of the
+       resistor body outside the rails on another (r2t at −0.93 V and
+       vref_1p0 at 2.75 V on a 5.5 V supply in one CI run), and one start-up
+       run stopped with a time step too small.
+     - high
+     - Every power-up bench (stability, startup, line, upset) checks that
+       each probed net lies within 0.1 V of the rails where it judges, and
+       runs again with half the largest step where one does not, three
+       runs at most, printing attempts. A state inside the rails is judged
+       as it is, so a dead or stuck loop is never run again.
+     - tests/test_stability_bench.py, tests/test_startup_bench.py,
+       tests/test_line_bench.py, tests/test_upset_bench.py (nets just
+       inside and just outside the rails)
+   * - 16
+     - At 125 °C ngspice needs about 20 Newton iterations a step while the
+       supply lies under about 0.3 V, so the opening 50 mV step of the
+       power-ups left most of a run's time below 0.3 V: the first start-up
+       run took 248 s at tt on the extraction.
+     - high
+     - Every power-up opens with a step to 0.3 V in 1 ns, below the
+       threshold of every device; the same run took 45 s and settle_us
+       moved by 0.3 µs.
+     - settling and no_dead_state at every corner; CI time
+   * - 17
+     - The upset bench held each case at an operating point through .ic
+       and required every stored net within 0.2 mV of it after 10 µs, which
+       the pieces of a net on the R+C extraction do not keep; 6 of 10 runs
+       gave no value, so the glitch case was not judged at all.
+     - high
+     - One power-up run carries the three cases in turn, each judged
+       against the taps' settled values before them, with 300 µs after
+       each; no operating point is solved and no net is held.
+     - upset_recovery; tests/test_upset_bench.py
+   * - 18
+     - A shunt from every net to ground, added against an overflow of the
+       resistor body, leaks from the many nodes of the ladder: 1 TΩ moved
+       vref_2p0 by 3 mV and vref_1p0 by 1.4 mV at tt and doubled the line
+       figure at 27 °C (0.130 against 0.056 %/V at tt). With 10 TΩ or 1 PΩ,
+       runs of the upset bench at sf, −40 °C stopped with a time step too
+       small or ran off to hundreds of kilovolts on the resistor bodies.
+     - medium
+     - The dcop, tempco and psrr benches take 1 PΩ, which gave the line
+       figure of no shunt within 0.0001 %/V. The power-up benches keep
+       1 TΩ, with which 75 power-up runs on the extraction neither stopped
+       nor ran off; their line and headroom figures carry the bias, against
+       the design. The bias stands in the pending list.
+     - line_regulation, low_supply_headroom and tap_accuracy at their
+       corners; cuttap:miss:shunt_bias
+   * - 19
+     - The select bench started from an operating point solved from the
+       dcop bench's nodesets, which landed at tt on a state with every tap
+       at 0.43 of its target; the bench had no test of its arithmetic.
+     - medium
+     - The select bench powers the cells up from 0 V and holds 300 µs
+       before the first change, and its arithmetic is tested on stand-ins.
+     - select_recovery (stretch); tests/test_select_bench.py
+   * - 20
+     - The inner nodes of the stack dummies floated, 26 nets held only by
+       the leakage of off devices, which a shunt to ground pulled by up to
+       2.2 V.
+     - low
+     - The inner stripes of a stack dummy are joined to its end stripes on
+       the ring net, in the layout and in the netlist.
+     - LVS; tests/test_netlist.py
 
 The figures of the benches at the five corners on the extraction are given
-below, from the sign-off run of the README, section 9, and tempco from
-``signoff sim signoff/ref3tap.toml tempco`` with the shunt. tempco is taken at
-3.3 V, line at 27 °C, −40 °C and 125 °C, psrr at 3.3 V, headroom at
-2.5 V against 3.3 V at −40 °C, 27 °C and 125 °C, and settling at 2.5 V.
+below, from the run of ``signoff run signoff/ref3tap.toml --only pex,spec``
+of the README, section 9. tempco is taken at 3.3 V, line at 27 °C, −40 °C
+and 125 °C, psrr at 3.3 V, headroom at 2.5 V against 3.3 V at −40 °C, 27 °C
+and 125 °C, and settling at 2.5 V. The line and headroom figures carry the
+bias of the 1 TΩ shunt of row 18.
 
 .. list-table::
    :header-rows: 1
@@ -950,40 +1019,40 @@ below, from the sign-off run of the README, section 9, and tempco from
      - Settling, −40 °C and 125 °C
      - Supply, 5.5 V, 125 °C
    * - tt
-     - 103.9 ppm/°C
-     - 0.056, 0.052 and 0.111 %/V
+     - 103.0 ppm/°C
+     - 0.130, 0.128 and 0.182 %/V
      - −62.2 and −43.0 dB
-     - 0.054 %
-     - 61.2 and 66.2 µs
+     - 0.124 %
+     - 59.8 and 65.3 µs
      - 3.06 µA
    * - ss_rhigh
-     - 80.1 ppm/°C
-     - 0.054, 0.052 and 0.099 %/V
+     - 79.0 ppm/°C
+     - 0.139, 0.139 and 0.181 %/V
      - −60.3 and −40.8 dB
-     - 0.057 %
-     - 73.3 and 76.4 µs
+     - 0.138 %
+     - 72.5 and 76.0 µs
      - 2.68 µA
    * - ff_rlow
-     - 123.7 ppm/°C
-     - 0.059, 0.052 and 0.123 %/V
+     - 123.0 ppm/°C
+     - 0.122, 0.117 and 0.184 %/V
      - −63.7 and −44.9 dB
-     - 0.051 %
-     - 50.8 and 56.6 µs
+     - 0.110 %
+     - 48.6 and 55.8 µs
      - 3.56 µA
    * - sf
-     - 103.2 ppm/°C
-     - 0.065, 0.058 and 0.130 %/V
-     - −62.4 and −43.3 dB
-     - 0.055 %
-     - 63.7 and 66.1 µs
+     - 102.3 ppm/°C
+     - 0.142, 0.137 and 0.205 %/V
+     - −62.4 and −43.4 dB
+     - 0.127 %
+     - 62.3 and 65.4 µs
      - 3.03 µA
    * - fs
-     - 105.3 ppm/°C
-     - 0.050, 0.048 and 0.097 %/V
+     - 104.4 ppm/°C
+     - 0.122, 0.122 and 0.166 %/V
      - −60.2 and −40.7 dB
-     - 0.053 %
-     - 59.1 and 64.2 µs
+     - 0.119 %
+     - 57.6 and 63.5 µs
      - 3.09 µA
 
-The dead state was 0 at every corner and both temperatures, and σ/mean of
-vref_1p0 over the 30 samples at tt was 0.70 %.
+The dead state and upset_dead were 0 at every corner and both temperatures,
+and σ/mean of vref_1p0 over the 30 samples at tt was 0.70 %.

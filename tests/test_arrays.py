@@ -209,11 +209,10 @@ def test_dummies_sit_on_the_ring_net():
     assert len(grid) == 2 * rows
     assert all(line.split()[1:5] == ["vss"] * 4 and "w=2 l=1 " in line for line in grid)
 
-    # a stack dummy is a whole column, its inner node left floating
+    # a stack dummy is a whole column, its inner node on the ring net too
     assert [line.split()[0] for line in stack] == ["Xdummy_pa_pb_1_s1", "Xdummy_pa_pb_1_s2",
                                                    "Xdummy_pa_pb_2_s1", "Xdummy_pa_pb_2_s2"]
-    assert stack[0].split()[1:5] == ["dummy_pa_pb_1_s1", "vdd", "vdd", "vdd"]
-    assert stack[1].split()[1:5] == ["vdd", "vdd", "dummy_pa_pb_1_s1", "vdd"]
+    assert all(line.split()[1:5] == ["vdd"] * 4 for line in stack)
 
 
 def test_grid_units_take_the_junctions_of_their_slot():

@@ -139,6 +139,19 @@ def test_false_reading_fails_every_figure(bench, reading, window):
     assert all(figures[name] is None for name in FIGURES)
 
 
+@pytest.mark.parametrize("time", ["5m", "40m"])
+def test_run_outside_the_rails_is_run_three_times_and_fails(bench, time):
+    figures, log = bench(DECK, "standin_window.spice", gain=1e-3, tout=time)
+    assert figures["attempts"] == 3 and log.count("left the rails") == 3
+    assert all(figures[name] is None for name in FIGURES)
+
+
+def test_run_just_inside_the_rails_is_judged_once(bench):
+    figures, _ = bench(DECK, "standin_window.spice", gain=1e-3, tout="40m", rail_dip="-0.09")
+    assert figures["attempts"] == 1
+    assert_figures(figures, by_hand(linear(1e-3)))
+
+
 def test_power_up_start_misses_the_false_state_of_a_solve(bench):
     figures, _ = bench(DECK, "standin_latched.spice", gain=1e-3)
     assert_figures(figures, by_hand(linear(1e-3)))

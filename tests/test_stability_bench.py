@@ -24,6 +24,24 @@ def test_low_or_dead_tap_fails(bench, current):
     assert figures["r2t_pp_mv"] is None and figures["v1p0_pp_mv"] is None
 
 
+def test_one_attempt_where_every_net_lies_inside_the_rails(bench):
+    figures, _ = bench(DECK, "standin_ripple.spice")
+    assert figures["attempts"] == 1
+
+
+@pytest.mark.parametrize("level", ["-0.93", "-0.11"])
+def test_net_outside_the_rails_is_run_three_times_and_fails(bench, level):
+    figures, log = bench(DECK, "standin_ripple.spice", r2t_dc=level)
+    assert figures["attempts"] == 3
+    assert log.count("ended outside the rails on 1 nets") == 3
+    assert figures["r2t_pp_mv"] is None and figures["v1p0_pp_mv"] is None
+
+
+def test_net_just_inside_the_rails_passes(bench):
+    figures, _ = bench(DECK, "standin_ripple.spice", r2t_dc="-0.09", amp="0")
+    assert figures["attempts"] == 1 and figures["r2t_pp_mv"] == pytest.approx(0.0, abs=1e-4)
+
+
 def test_missing_inner_node_is_an_error(bench):
     figures, log = bench(DECK, "standin_bare.spice")
     assert "error" in log.lower() or "no such vector" in log.lower()

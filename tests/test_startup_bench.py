@@ -7,7 +7,7 @@ import math
 import pytest
 
 DECK   = "benches/startup.sp"
-LENGTH = 1000.0
+LENGTH = 500.0
 
 
 def entry_us(tau_us):
@@ -75,3 +75,35 @@ def test_missing_pin_is_an_error(bench):
     assert "error" in log.lower()
     assert figures.get("dead") != 0
     assert not figures.get("settle_us")
+
+
+def test_one_attempt_each_where_every_net_lies_inside_the_rails(bench):
+    figures, _ = bench(DECK, "standin_rising.spice")
+    assert figures["attempts"] == 1 and figures["slow_attempts"] == 1
+
+
+@pytest.mark.parametrize("level", ["-0.93", "-0.11"])
+def test_fast_run_outside_the_rails_runs_three_times_and_fails(bench, level):
+    figures, log = bench(DECK, "standin_rising.spice", fast_r2t=level)
+    assert figures["attempts"] == 3
+    assert log.count("fast attempt") == 3
+    assert figures["settle_us"] == LENGTH
+    assert figures["slow_attempts"] == 1 and figures["dead"] == 0
+
+
+def test_slow_run_outside_the_rails_runs_three_times_and_is_dead(bench):
+    figures, log = bench(DECK, "standin_rising.spice", slow_r2t="2.62", vdd="2.5")
+    assert figures["slow_attempts"] == 3 and log.count("slow attempt") == 3
+    assert figures["dead"] == 1
+    assert figures["attempts"] == 1 and figures["settle_us"] < LENGTH
+
+
+def test_net_just_inside_the_rails_is_judged(bench):
+    figures, _ = bench(DECK, "standin_rising.spice", fast_r2t="-0.09", slow_r2t="2.59", vdd="2.5")
+    assert figures["attempts"] == 1 and figures["slow_attempts"] == 1 and figures["dead"] == 0
+
+
+def test_missing_inner_net_is_an_error(bench):
+    figures, log = bench(DECK, "standin_bare.spice")
+    assert "error" in log.lower() or "no such vector" in log.lower()
+    assert figures.get("dead") != 0

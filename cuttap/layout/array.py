@@ -450,6 +450,11 @@ def stack(plan, units, kind):
                 x = lanes[(channel, net)]
                 paint.append(("metal1", Rect(min(x, stripe.x1), y - STUB_WIDTH // 2, max(x, stripe.x2), y + STUB_WIDTH // 2)))
                 _via1(paint, x, y, "x")
+
+            # a dummy's inner stripes join its end stripes on the ring net
+            if label == arrays.DUMMY and len(unit.stripes) > 2:
+                paint.append(("metal1", Rect(min(source.x1, drain.x1), y - STUB_WIDTH // 2,
+                                             max(source.x2, drain.x2), y + STUB_WIDTH // 2)))
             gates = [_shift(gate, centres[column], base) for gate in unit.gates]
             x = lanes[(right, gate_net)]
             bar = Rect(min(x - PAD_LONG // 2, *(gate.x1 for gate in gates)), min(gate.y1 for gate in gates),

@@ -6,9 +6,10 @@
 * while a power-up from 0 V leaves it near 0 V for far longer than a run.
 * While mem is below 0.5 V, every tap falls to 0.3 of its value within
 * 200 us of the time tfalse. Within 200 us of the time tbad it falls in
-* either state.
+* either state. Within 200 us of the time tout the inner net r2t lies at
+* rail_dip (-0.5 V), else at 0.6 V.
 
-.param gain=0 tfalse=-1 tbad=-1
+.param gain=0 tfalse=-1 tbad=-1 tout=-1 rail_dip=-0.5
 .subckt ref3tap vdd vss vref_0p2 vref_1p0 vref_2p0
 Vone   one      vss 1
 Rmem   one      mem 1G
@@ -29,6 +30,7 @@ Rng    ng       vss 1Meg
 Rpc    pc       vss 1Meg
 Rn6    n6       vss 1Meg
 Rr1t   r1t      vss 1Meg
+Br2t   r2t      vss v = abs(time - tout) < 200u ? rail_dip : 0.6
 Rr2t   r2t      vss 1Meg
 Rpbc   pbc      vss 1Meg
 Rpcc   pcc      vss 1Meg

@@ -320,7 +320,7 @@ D   D   D
 
 Each array sits inside one closed tap ring tied to its ring net: P+ for NMOS, and N+ inside one nwell for PMOS. The kit allows no diffusion further than 15 µm from a tap, so a tap rung crosses the ring between rows or strips wherever a diffusion would otherwise lie more than 14 µm from the last tap. A rung may also stand between a row and the tracks below it, under the first row too, because a W 10 µm unit with many tracks below it is taller than that distance. The units are drawn by the kit's generator without rings of their own. Inside the ring only metal 1 and metal 2 are used. In a grid, stripes drop and gates rise in metal 1 to metal 2 tracks in the channels between the rows, and the tracks end on metal 1 verticals right of the ring. In a stack, each strip leaves at its source end, its drain end and its gate bar in metal 1, onto metal 2 verticals left and right of the ring. The capacitors ride on the stacks: each, largest first, is placed along the top of the stack with the most room left, its metal 3 plate just inside the ring, so C1 and C2 lie over the two stacks.
 
-Dummies are real devices with every terminal on the ring net. The netlister writes them after the devices, under a comment `* dummies of ARRAY`, as `Xdummy_ARRAY_K`: one finger of the array's unit for a grid, and a whole column `Xdummy_ARRAY_K_s1` to `_sN` for a stack, whose inner nodes `dummy_ARRAY_K_sJ` float as they do in the layout. LVS therefore matches them device for device. Each series column has inner nodes of its own (`m9_2_s1` is the first inner node of the second column of M9). Resistor strings keep one dummy unit at each end with both heads on vss.
+Dummies are real devices with every terminal on the ring net. The netlister writes them after the devices, under a comment `* dummies of ARRAY`, as `Xdummy_ARRAY_K`: one finger of the array's unit for a grid, and a whole column `Xdummy_ARRAY_K_s1` to `_sN` for a stack, whose inner nodes are on the ring net too, as the layout joins the inner stripes of a stack dummy to its end stripes; a floating inner node is held only by the leakage of off devices. LVS drops such shorted dummies on both sides. Each series column has inner nodes of its own (`m9_2_s1` is the first inner node of the second column of M9). Resistor strings keep one dummy unit at each end with both heads on vss.
 
 ### 7.2 Placement and routing
 
@@ -338,25 +338,25 @@ tapmux3 is drawn by the same compiler from sizing/tapmux3.toml, with the nine pi
 
 The benches are plain ngspice decks in benches/. `signoff` runs them on the extracted netlist at the corners of the specification and holds each figure against its row. The dcop bench prints idd_ua, v0p2, v1p0, v2p0 and tap_error_pct, the worst of the three taps against its target. The kit's resistor body lets Newton settle on false solutions, so the bench starts from nodesets at the three tap targets and at the usual bias of the inner nets (pb, pbc, pc, pcc, ng, ngc, r1t, r2t, n6, x3, x4, z, x8 and y4), and where Newton fails it takes three spice3 gmin steps. The dynamic gmin stepping of ngspice, and noopiter, which starts every solve with it, can overflow a power in the kit's resistor body, and sign-off voids a run on that error. It accepts an operating point only when vref_1p0 is at least 0.5 V, the taps are ordered between the rails and keep the ladder's 3 : 15 : 30 within 5 %, the inner nets pb, pbc, pc, pcc, ng, ngc, n6 and z lie within the rails, r1t and r2t lie above vss and the cell draws current from vdd. A state of several times the working current keeps the taps in order and in ratio, with r2t below vss, and one mismatch sample on an extraction drew −23 µA with every tap in place. Where the first operating point fails that check, a second one starts from a transient power-up, and where both fail, every figure prints as failed. Its arithmetic is tested on stand-in cells in tests/cases/.
 
-Five more benches judge the binding rows of ref3tap and the project's rows on the supply, and the table below lists them. Each starts from the nodesets of the dcop bench and solves with KLU, which solves the extracted netlist several times faster than Sparse (the first 30 µs of a ramp to 2.5 V at tt and 125 °C took 16 s against 129 s).
+Six more benches judge the binding rows of ref3tap and the project's rows on the supply, and the table below lists them. They solve with KLU, which solves the extracted netlist several times faster than Sparse (the first 30 µs of a ramp to 2.5 V at tt and 125 °C took 16 s against 129 s). The tempco and psrr benches start from the nodesets of the dcop bench; the line, startup, upset and stability benches power the cell up from 0 V with every net at 0 V, which is exact with the supply at 0 V and needs no operating point.
 
 | Bench | Analysis | Figures |
 |---|---|---|
 | tempco | DC sweep of temperature from −40 °C to 125 °C in 5 °C steps, 34 points | tc_ppm, (Vmax − Vmin) / (Vmean × 165 °C) of vref_1p0, and tc_0p2_ppm and tc_2p0_ppm of the other taps |
 | line | transient: vdd holds 2.5 V for 1 ms, rises to 5.5 V in 30 ms, holds 1 ms, falls to 2.5 V in 30 ms and holds 1 ms; the taps are read at 31 supplies from 2.5 V to 5.5 V on both ramps | reg_pct_per_v, (Vmax − Vmin) / (Vmean × 3.0 V) of vref_1p0 over the means of the two readings, the same for the other taps, and headroom_pct, 100 × \|V(2.5 V) − V(3.3 V)\| / V(3.3 V) of vref_2p0 |
 | psrr | checked operating point, then AC with 1 V on vdd from 10 Hz to 1 MHz | psrr_1k_db, 20 log10(\|v(vref_1p0)\| / \|v(vdd)\|) at 1 kHz, and the same at 100 Hz and 10 kHz and for the other taps at 1 kHz |
-| startup | a 10 µs ramp from 0 V with 1 ms after it, then a 10 ms ramp with 1 ms after it | settle_us, the latest tap to enter its 1 % band and stay, counted from the end of the fast ramp; dead, 1 where a tap ends the slow ramp below half its target |
-| upset | from checked operating points: a drop-out of vdd to 0 V and one to 1.0 V for 10 µs with 1 µs edges, and a 1 µs step from 2.5 V to 5.5 V, each followed by 1 ms | upset_dead, 1 where a tap ends a case more than 1 % from the checked operating point at the case's final supply or more than 10 % from its target; upset_settle_us, the latest time after a disturbance from which every tap stays within 1 % of that point, with the time of each case |
+| startup | a 10 µs ramp from 0 V with 500 µs after it, then a 10 ms ramp with 1 ms after it | settle_us, the latest tap to enter its 1 % band and stay, counted from the end of the fast ramp; dead, 1 where a tap ends the slow ramp below half its target |
+| upset | one power-up to vdd held 300 µs, then a drop-out of vdd to 0 V and one to 1.0 V for 10 µs with 1 µs edges, and a fall to 2.5 V held 300 µs with a 1 µs step back, each followed by 300 µs | upset_dead, 1 where a tap ends a case more than 1 % from its settled value before the cases, or that value lies more than 10 % from its target; upset_settle_us, the latest time after a disturbance from which every tap stays within 1 % of that value, with the time of each case |
 
-The tempco sweep carries each solution on to the next temperature, so it follows the branch on which it started, and every point is checked as the dcop bench checks its one point. A point that fails is solved again from its good neighbour: the 17 stored nets of the neighbour (the taps and the inner nets of the nodesets) hold the operating point of a transient at the failed temperature through .ic, must equal their stored values at its start, and are released for 300 µs, whose end must pass the check with every tap within 10 ppm of its value at 250 µs. A point that is not found prints every figure as failed, and the bench prints points_solved_again. The line bench reads its taps on a slow ramp instead, because a DC sweep of vdd needed gmin stepping at every supply above 3.2 V (about 7 s a point on the extraction) and voided runs with the overflow above. At 0.1 V a millisecond each reading is reached from the one before it, the mean of the rising and falling readings cancels the lag of the slow nets, and the 1 ms holds let every net settle at the ends. Every one of the 61 readings is checked as the dcop bench checks its point; where one fails, the run is taken again from an operating point found by a transient power-up (powered_up = 1), and where one fails again every figure prints as failed. At tt on the extraction the ramp gave 0.0560 %/V against 0.0558 %/V from a DC sweep. The psrr bench checks its operating point the same way, and the AC analysis solves its own from the same start with the same options, so it lands on the point that was checked.
+The tempco sweep carries each solution on to the next temperature, so it follows the branch on which it started, and every point is checked as the dcop bench checks its one point. A point that fails is solved again from its good neighbour: the 17 stored nets of the neighbour (the taps and the inner nets of the nodesets) hold the operating point of a transient at the failed temperature through .ic, must equal their stored values at its start, and are released for 300 µs, whose end must pass the check with every tap within 10 ppm of its value at 250 µs. A point that is not found prints every figure as failed, and the bench prints points_solved_again. The line bench reads its taps on a slow ramp instead, because a DC sweep of vdd needed gmin stepping at every supply above 3.2 V (about 7 s a point on the extraction) and voided runs with the overflow above. At 0.1 V a millisecond each reading is reached from the one before it, the mean of the rising and falling readings cancels the lag of the slow nets, and the 1 ms holds let every net settle at the ends. Every one of the 61 readings is checked as the dcop bench checks its point, and where one fails every figure prints as failed. At tt on the extraction the ramp gave 0.0560 %/V against 0.0558 %/V from a DC sweep. The psrr bench checks its operating point the same way, and the AC analysis solves its own from the same start with the same options, so it lands on the point that was checked.
 
-The start-up figures judge each tap against its target, never against the end of the same run alone, because a dead loop settles too. The band of settle_us lies around the mean of the last 100 µs. A tap whose mean lies more than 10 % from its target, or that leaves its band anywhere in those last 100 µs, gives the run length of 1000 µs, and the crossing of the band is interpolated between samples. Both ramps open with a 50 mV step in 10 ns, far below any threshold, because at 125 °C the kit's models held ngspice to steps of nanoseconds while the supply stayed within a few millivolts of 0 V, and the 10 ms ramp had reached 2.5 µs after five minutes. The slow ramp rises by 0.25 mV/µs, so a start-up that works only on a fast edge ends dead there.
+The start-up figures judge each tap against its target, never against the end of the same run alone, because a dead loop settles too. The band of settle_us lies around the mean of the last 100 µs. A tap whose mean lies more than 10 % from its target, or that leaves its band anywhere in those last 100 µs, gives the run length of 500 µs, and the crossing of the band is interpolated between samples. The fast run goes on 500 µs past its ramp, more than twice the 200 µs of the row. Every power-up opens with a step to 0.3 V in 1 ns, below the threshold of every device, because at 125 °C ngspice needs about 20 Newton iterations a step while the supply lies under about 0.3 V: the first start-up run took 248 s at tt on the extraction with an opening step of 50 mV in 10 ns and 45 s with this one, and settle_us moved by 0.3 µs (runs by hand of the start-up deck of `signoff sim`). Magic's resistance extraction is not repeatable: two extractions of the same layout gave 26 691 and 26 684 resistors, so each sign-off run solves a slightly different network, and a power-up that one extraction survives can land on another in a state of the kit's resistor body outside the rails (r2t at −0.93 V and vref_1p0 at 2.75 V on a 5.5 V supply in one CI run). Every bench puts a large resistance from each net to ground (ngspice's rshunt), which keeps the matrix from going singular where a resistor body's inner nodes float; without one, a Newton step overflowed the body at ss_rhigh. The benches that power the cell up (line, startup, upset, stability, select) take 1 TΩ, because with 10 TΩ or 1 PΩ runs of the upset bench at sf, −40 °C stopped with a time step too small or ran off to hundreds of kilovolts on the resistor bodies, and with 1 TΩ 75 power-up runs on the extraction did neither. Its leakage from the many nodes of the ladder moves the taps by about 0.15 % (3 mV on vref_2p0 at tt) and raises the line figure from 0.056 to 0.130 %/V at tt, a bias against the design. The dcop, tempco and psrr benches take 1 PΩ, which moves the taps by microvolts. So the line, startup, upset and stability benches check that each probed net (the taps, pb, pbc, pc, pcc, ng, ngc, r1t, r2t, n6 and z) lies within 0.1 V of the rails where they judge, and run again with half the largest step where one does not, three runs at most; they print attempts. A state inside the rails is judged as it is, so a dead or stuck loop is never run again. The slow ramp rises by 0.25 mV/µs, so a start-up that works only on a fast edge ends dead there.
 
-The arithmetic of the four benches is tested on stand-in cells in tests/cases/ whose answers are worked out by hand in the tests: taps that rise and fall with temperature and supply, sines whose extremes lie inside the sweep, 150.5 ppm/°C, 0.301 %/V, −39.9 dB and 200.5 µs just past the rows and the same just inside, a point that fails twice at either end and in the middle of a sweep, a latched stand-in whose sweep lands in a false state at every point and whose power-up finds the true one, the latest tap in both orders, a tap that ends at 0.49 and 0.51 of its target, a tap ending 11 % off or ringing, and a missing net or pin, which must fail.
+The arithmetic of the four benches is tested on stand-in cells in tests/cases/ whose answers are worked out by hand in the tests: taps that rise and fall with temperature and supply, sines whose extremes lie inside the sweep, 150.5 ppm/°C, 0.301 %/V, −39.9 dB and 200.5 µs just past the rows and the same just inside, a point that fails twice at either end and in the middle of a sweep, a latched stand-in whose sweep lands in a false state at every point and whose power-up finds the true one, the latest tap in both orders, a tap that ends at 0.49 and 0.51 of its target, a tap ending 11 % off or ringing, an inner net 0.09 V inside and 0.11 V outside the rails, which must be judged once and run three times and fail, and a missing net or pin, which must fail. The upset bench is tested the same way on a stand-in whose taps follow the supply through known lags and latch 1 % off after a drop-out, with the latest tap and the latest case in both orders.
 
 The project adds rows of its own to the specification. tap_accuracy holds tap_error_pct to 2 % at tt. low_supply_headroom holds headroom_pct of the line bench to 0.3 % at every corner at −40 °C, 27 °C and 125 °C, because the line row is judged at 27 °C alone and the tempco row at 3.3 V alone, so neither sees the output stack leave saturation at 2.5 V. upset_recovery holds upset_dead to 0 at every corner at 5.5 V, −40 °C and 125 °C, where a glitch could leave st low with pb far under vdd. ctat_stability holds the peak-to-peak of r2t, printed by the stability bench over the last 50 µs of a 200 µs power-up, to 1 mV at every corner at 5.5 V, where the review of C2 found the least phase margin, and at −40 °C, 27 °C and 125 °C, because the loop through M6 and M8 oscillates without C2. Without C2 the wiring that the arrays put on n6 steadies the loop at 27 °C, but not at −40 °C (Design review of ref3tap, section 8, row 7). Nine planted faults are patches under tests/faults/ that `signoff` applies to a copy: ladder_short joins two taps in the layout and must fail LVS, resistor_spacing draws a resistor body 0.2 µm from an array and must fail DRC, c2_removed takes C2 out of the sizing file and must fail ctat_stability, kt_sign flips the sign of KT in the solver, so the ratio test must fail with the solver's fixed message, and dummy_removed leaves out the left dummy of the bottom row of M3/M4, so the layout check must fail. Four design faults edit the sizing file and rebuild netlist and layout with `make netlist tile`, so LVS still passes and the row makes the catch. m4_one_unit cuts M4 to the 16 units of M3 and must fail tempco_1v0. n1_wide (one N1 of W 10 µm, L 1 µm) stands as two entries, n1_wide_current, which must fail supply_current, and n1_wide_line, which must fail line_regulation. startup_disabled takes P2 out and must fail no_dead_state. z_cut drains M14C into its own source, so the z branch carries no current, M4D and M8D lose their gate once P3 lets go and the loop settles far below its working point; it must fail tap_accuracy.
 
-Three benches judge tapmux3. mux_ron holds a copy of the cell for each selected input, sweeps that input from 0.2 V to 2.0 V in 0.05 V steps with the other inputs at their tap voltages, draws 0.1 µA from out and prints ron_kohm, the worst drop divided by the test current over every input and point, with the worst of each input and the input voltage of the worst. On the first sizes, 1 µA read 1.8 % above a test current of 10 nA at ss, 2.5 V, −40 °C, in a run by hand on the schematic (Design review of ref3tap, section 7, row 1). A drop that is not positive or exceeds 500 kΩ times the test current comes from an open or wrongly decoded gate and prints every figure as failed. mux_leak holds four copies with every gate open, two by en low and two by code 11, each with out held at 2.0 V or 0.2 V and the taps on their own sources, and prints ileak_na, the largest current magnitude through a tap source. Three more copies with one gate on must carry more than 1 µA, so an out that reaches nothing can't pass as a cell without leakage. The select bench joins ref3tap and tapmux3 with 10 pF on out. From the operating point with code 10, the select steps every 250 µs through 01, 00, 10, 00, 01 and 10, and select_recovery_us is the longest time after a change for which any tap is more than 1 % off its value before the first change. It integrates by Gear, because the trapezoidal rule rings from step to step on the stiff nets of the extraction at its 0.5 µs step. The arithmetic of mux_ron and mux_leak is tested on behavioural stand-ins in tests/test_mux_benches.py, with known peaks at the ends and inside the range, 5.01 kΩ and 1.01 nA just past the rows, wrongly decoded gates, an out that reaches nothing and a missing pin. The project row select_recovery holds the select figure to 100 µs at every corner at 3.3 V. It is a stretch row for now, because it is not met at ss_rhigh (section 9). A sixth planted fault, decoder_overlap, decodes code 00 onto in1 as well as in0 in a copy of the tool, and the decoder test of tests/test_mux.py must fail.
+Three benches judge tapmux3. mux_ron holds a copy of the cell for each selected input, sweeps that input from 0.2 V to 2.0 V in 0.05 V steps with the other inputs at their tap voltages, draws 0.1 µA from out and prints ron_kohm, the worst drop divided by the test current over every input and point, with the worst of each input and the input voltage of the worst. On the first sizes, 1 µA read 1.8 % above a test current of 10 nA at ss, 2.5 V, −40 °C, in a run by hand on the schematic (Design review of ref3tap, section 7, row 1). A drop that is not positive or exceeds 500 kΩ times the test current comes from an open or wrongly decoded gate and prints every figure as failed. mux_leak holds four copies with every gate open, two by en low and two by code 11, each with out held at 2.0 V or 0.2 V and the taps on their own sources, and prints ileak_na, the largest current magnitude through a tap source. Three more copies with one gate on must carry more than 1 µA, so an out that reaches nothing can't pass as a cell without leakage. The select bench joins ref3tap and tapmux3 with 10 pF on out. From a power-up from 0 V held for 300 µs with code 10, the select steps every 250 µs through 01, 00, 10, 00, 01 and 10, and select_recovery_us is the longest time after a change for which any tap is more than 1 % off its value before the first change. An operating point from the nodesets of the dcop bench landed at tt on a state with every tap at 0.43 of its target on the extraction, hence the power-up. It integrates by Gear, because the trapezoidal rule rings from step to step on the stiff nets of the extraction, with steps of at most 2 µs, so the recovery, read from the last sample off the band, may read up to one step short. The arithmetic of the select bench is tested in tests/test_select_bench.py on stand-ins whose taps dip after each change and recover with known time constants: the recovery by hand, the latest tap in both orders, 103 µs and 99.5 µs either side of the row, a tap off until the next change, dead or low taps and a missing cell. The arithmetic of mux_ron and mux_leak is tested on behavioural stand-ins in tests/test_mux_benches.py, with known peaks at the ends and inside the range, 5.01 kΩ and 1.01 nA just past the rows, wrongly decoded gates, an out that reaches nothing and a missing pin. The project row select_recovery holds the select figure to 100 µs at every corner at 3.3 V. It is a stretch row for now, because it is not met at ss_rhigh (section 9). A sixth planted fault, decoder_overlap, decodes code 00 onto in1 as well as in0 in a copy of the tool, and the decoder test of tests/test_mux.py must fail.
 
 The tool's own figures, which sign-off does not simulate again, are held against a second source by the tests in tests/test_proof.py and tests/test_mux_proof.py, run by `make test` and in CI. The table below gives each comparison and its limit.
 
@@ -380,27 +380,27 @@ The rows that are not met or not built yet stand in `signoff/pending`, which `.c
 
 ## 9 Status
 
-The figures below come from `signoff run signoff/ref3tap.toml`, run by hand on 8 cores in the working tree of the commit that brought the cascodes, before four late changes to the benches: 1 TΩ from every net to ground in the dcop, line, psrr and tempco benches, longer largest steps in the start-up bench, tap contacts every 5 µm along the array rings, and the upset row made a stretch row. That run ended in SIGNOFF FAIL on two items that the changes address: two tempco runs at ss_rhigh and one more were voided by the overflow of the resistor body that the shunt removes, and the upset bench gave no value at 7 of 10 points. DRC in KLayout and Magic, LVS, extraction and LEF of ref3tap and tapmux3 and the two rebuilt netlists passed, and 10 of the 12 rows of the specification and the project. The closing of the clean-clone CI run of the commit gives its own figures. The rows of ref3tap are listed below.
+The figures below come from `signoff run signoff/ref3tap.toml --only pex,spec`, run by hand on 8 cores in the working tree of the commit that made the power-up benches safe on the extraction (the step to 0.3 V, the check of the rails with up to three runs, the shunts of section 8, the upset bench in one run, the select bench from a power-up and the tied dummies). Extraction and all 12 gating rows passed, in 422 s (3 048 s of processor time); no run needed a second attempt and none stopped. LEF, LVS and DRC of both cells and the two rebuilt netlists passed in a run of `--only drc,lvs,pex,lef,rebuilt` on the same layout. The faults were not run by hand on this tree; the closing of the clean-clone CI run gives them. The rows of ref3tap are listed below; the line and headroom figures carry the bias of the 1 TΩ shunt (section 8), about 0.07 %/V on line at 27 °C.
 
 | Row | Condition | Figure | Limit |
 |---|---|---|---|
 | supply_current | all five corners, 5.5 V, 125 °C | 2.68 to 3.56 µA (ff_rlow) | at most 10 µA |
-| tempco_1v0 | all five corners, 3.3 V, −40 °C to 125 °C | 80.1 to 123.7 ppm/°C (ff_rlow), from `signoff sim signoff/ref3tap.toml tempco` with the shunt; two runs of the sign-off run were voided | at most 150 ppm/°C |
-| line_regulation | all five corners, 27 °C | 0.050 to 0.065 %/V (sf) | at most 0.3 %/V |
+| tempco_1v0 | all five corners, 3.3 V, −40 °C to 125 °C | 79.0 to 123.0 ppm/°C (ff_rlow) | at most 150 ppm/°C |
+| line_regulation | all five corners, 27 °C | 0.122 to 0.142 %/V (sf), with the shunt's bias; 0.056 %/V at tt without it (section 8) | at most 0.3 %/V |
 | psrr_1k | all five corners, 3.3 V | −44.9 to −40.7 dB (fs) | at most −40 dB |
-| settling | all five corners, 2.5 V, −40 °C and 125 °C | 50.8 to 76.4 µs (ss_rhigh, 125 °C) | at most 200 µs |
+| settling | all five corners, 2.5 V, −40 °C and 125 °C | 48.6 to 76.0 µs (ss_rhigh, 125 °C) | at most 200 µs |
 | no_dead_state | all five corners, 2.5 V, −40 °C and 125 °C | 0 at every point | 0 |
 | mismatch_1v0 | tt, 30 samples | σ/mean 0.70 % | at most 1 % |
 | tap_accuracy | tt | 0.24 % | at most 2 % |
-| ctat_stability | all five corners, 5.5 V, −40 °C, 27 °C and 125 °C | 0.0007 to 0.0049 mV | at most 1 mV |
-| low_supply_headroom | all five corners, −40 °C, 27 °C and 125 °C | 0.035 to 0.057 % (ss_rhigh, −40 °C) | at most 0.3 % |
-| line_regulation_extremes (stretch) | all five corners, −40 °C and 125 °C | 0.048 to 0.130 %/V (sf, 125 °C) | at most 0.3 %/V |
-| upset_recovery (stretch) | all five corners, 5.5 V, −40 °C and 125 °C | no value at 7 of 10 points | 0 |
-| tempco_1v0_tt (stretch) | tt | 103.9 ppm/°C (with the shunt) | at most 60 ppm/°C |
+| ctat_stability | all five corners, 5.5 V, −40 °C, 27 °C and 125 °C | 0.0015 to 0.0056 mV | at most 1 mV |
+| low_supply_headroom | all five corners, −40 °C, 27 °C and 125 °C | 0.110 to 0.138 % (ss_rhigh), with the shunt's bias | at most 0.3 % |
+| upset_recovery | all five corners, 5.5 V, −40 °C and 125 °C | 0 at every point | 0 |
+| line_regulation_extremes (stretch) | all five corners, −40 °C and 125 °C | 0.117 to 0.205 %/V (sf, 125 °C), with the shunt's bias | at most 0.3 %/V |
+| tempco_1v0_tt (stretch) | tt | 103.0 ppm/°C | at most 60 ppm/°C |
 | area (stretch) | layout of ref3tap | 65 198 µm² | at most 30 000 µm² |
-| select_recovery (stretch) | all five corners, 3.3 V | 108.3 to 151.1 µs (ss_rhigh), no value at tt and fs | at most 100 µs |
+| select_recovery (stretch) | all five corners, 3.3 V | 109.2 to 148.8 µs (ss_rhigh) | at most 100 µs |
 
-PSRR at 100 Hz was −60.2 (fs) to −63.7 dB, so the path from vdd is capacitive, 20 dB a decade below 1 kHz. The extracted capacitance of the mirror gate nets to vss is pb 41.0, pbc 30.5, pbo 4.0, pc 15.3, pcc 14.5 and pco 5.5 fF, and to vss and the nets that do not follow vdd together pb 78.6, pbc 53.6, pbo 10.6, pc 31.8, pcc 45.0 and pco 11.3 fF (`python3 studies/shield_caps.py` on the extraction of a copy of the working tree). Line regulation at −40 °C was 0.048 to 0.058 %/V and at 125 °C 0.097 to 0.130 %/V. The least saturation margin of the output pair at 2.5 V is given by the tool on the schematic (section 6.1): M10 59.4 mV at sf, −40 °C and M10C 48.5 mV at fs, 125 °C.
+PSRR at 100 Hz was −60.2 (fs) to −63.7 dB in the same run, so the path from vdd is capacitive, 20 dB a decade below 1 kHz. The extracted capacitance of the mirror gate nets to vss is pb 41.0, pbc 30.5, pbo 4.0, pc 15.3, pcc 14.5 and pco 5.5 fF, and to vss and the nets that do not follow vdd together pb 78.6, pbc 53.6, pbo 10.6, pc 31.8, pcc 45.0 and pco 11.3 fF (`python3 studies/shield_caps.py` on the extraction of a copy of the working tree). Line regulation at −40 °C was 0.117 to 0.139 %/V and at 125 °C 0.166 to 0.205 %/V, with the shunt's bias. The upset bench settled within 1 % 8.5 to 44.2 µs after each case, and upset_settle_us lay between 21.6 and 44.2 µs. The least saturation margin of the output pair at 2.5 V is given by the tool on the schematic (section 6.1): M10 59.4 mV at sf, −40 °C and M10C 48.5 mV at fs, 125 °C.
 
 The area of ref3tap is split below by group, from the report of `cuttap tile`. Each group is the sum of the boxes of its parts, and routing and spacing is the rest of the box.
 
@@ -412,6 +412,6 @@ The area of ref3tap is split below by group, from the report of `cuttap tile`. E
 | MIM (C1 and C2 plates, over the stacks) | 0 µm² (2 200 µm² of plate) |
 | routing and spacing | 26 983 µm² |
 
-The faults were caught as before, and n1_wide_line now by line_regulation, with 23.4 to 24.4 %/V at the five corners. z_cut was caught by tap_accuracy, whose dcop run found no working point. m4_one_unit gave 1666 ppm/°C or failed sweeps, startup_disabled dead = 1, and n1_wide_current and c2_removed were caught by their rows.
+The faults were last judged in full by the CI run on record of a27ac96: 9 of 11 were caught, and c2_removed and startup_disabled could not be judged, because their rows had runs without a value even without the fault.
 
-The extraction holds about 27 000 resistors, two thirds of them on vss, against 11 380 before the cascodes, and every transient bench takes several times longer. The start-up runs at 125 °C took up to 9 minutes each with 8 runs at once.
+The extraction holds about 27 000 resistors, two thirds of them on vss, against 11 380 before the cascodes. At 125 °C ngspice needs about 20 Newton iterations a step while the supply lies under 0.3 V, which the opening step of the power-ups now skips: the 125 °C start-up runs took 57 to 66 s each with 8 runs at once in the run above, against up to 9 minutes before.
