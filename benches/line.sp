@@ -4,9 +4,9 @@
 * Supply and cell
 * ------------------------------------------------------------------------------
 * The supply powers up to 2.5 V in 10 us and holds it to 1 ms, rises to
-* 5.5 V in 30 ms, holds 1 ms, falls back to 2.5 V in 30 ms and holds 1 ms:
-* 0.1 V a millisecond, so every point is reached from the one before it on
-* the working branch. The run starts with every net at 0 V (uic), which is
+* 5.5 V in 15 ms, holds 1 ms, falls back to 2.5 V in 15 ms and holds 1 ms:
+* 0.2 V a millisecond, so every point is reached from the one before it on
+* the working branch. At 0.1 V a millisecond the run took twice as long. The run starts with every net at 0 V (uic), which is
 * exact with the supply at 0 V and needs no operating point. The bench sets
 * no nodesets, because ngspice takes them as the start of a uic run. The
 * power-up opens with a step to 0.3 V in 1 ns, below the threshold of every
@@ -19,7 +19,7 @@
 * that voids the run.
 
 .param vdd=3.3
-Vsupply vdd 0 pwl(0 0 1n 0.3 10u 2.5 1m 2.5 31m 5.5 32m 5.5 62m 2.5 63m 2.5)
+Vsupply vdd 0 pwl(0 0 1n 0.3 10u 2.5 1m 2.5 16m 5.5 17m 5.5 32m 2.5 33m 2.5)
 Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 
 * KLU, Gear and three spice3 gmin steps for the first operating point. The
@@ -81,12 +81,12 @@ let shown    = 0
 * Ramps and check
 * ------------------------------------------------------------------------------
 * The run is put on a 100 us grid, so the reading at supply 2.5 + 0.1 k lies
-* at sample 10 + 10 k of the rising ramp and 320 + 10 (30 - k) of the
+* at sample 10 + 5 k of the rising ramp and 170 + 5 (30 - k) of the
 * falling one. Every test is written so that a missing net reads as false,
 * and without a division, which fails on a dead tap.
 
 while attempts < 3 & physical = 0
-  tran 100u 63m 0 $&largest uic
+  tran 100u 33m 0 $&largest uic
   let attempts = attempts + 1
   linearize
   let vlow   = v(vref_0p2)
@@ -111,17 +111,17 @@ while attempts < 3 & physical = 0
   end
 end
 echo "attempts = $&attempts"
-if length(checked) < 631 | physical = 0
+if length(checked) < 331 | physical = 0
   let bad = 1
 end
 while index < points & bad = 0
-  let up   = 10 + 10 * index
-  let down = 320 + 10 * (30 - index)
+  let up   = 10 + 5 * index
+  let down = 170 + 5 * (30 - index)
   if index = 0
-    let down = 630
+    let down = 330
   end
   if index = 30
-    let up = 320
+    let up = 170
   end
   if checked[up] < 1 | checked[down] < 1
     let bad = 1

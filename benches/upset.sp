@@ -5,18 +5,19 @@
 * ------------------------------------------------------------------------------
 * One run from 0 V carries every case. The supply powers up to {vdd} in
 * 10 us, opening with a step to 0.3 V in 1 ns as the start-up bench's does,
-* and holds it to 300 us. Three cases follow, each with 1 us edges and each
-* followed by a window of 300 us:
-*   dropout   {vdd} to 0 V for 10 us and back, ending at 312 us
-*   brownout  {vdd} to 1.0 V for 10 us and back, ending at 624 us
-*   step      {vdd} to 2.5 V, held 300 us, then 2.5 V to {vdd} in 1 us,
-*             ending at 1226 us
-* The run ends at 1526 us. No operating point is solved and no net is held:
+* and holds it to 200 us, more than twice the longest settling of the
+* start-up bench. Three cases follow, each with 1 us edges and each followed
+* by a window of 200 us:
+*   dropout   {vdd} to 0 V for 10 us and back, ending at 212 us
+*   brownout  {vdd} to 1.0 V for 10 us and back, ending at 424 us
+*   step      {vdd} to 2.5 V, held 200 us, then 2.5 V to {vdd} in 1 us,
+*             ending at 826 us
+* The run ends at 1026 us. No operating point is solved and no net is held:
 * every case starts from the state that the run itself reached.
 
 .param vdd=3.3
-Vsupply vdd 0 pwl(0 0 1n 0.3 10u {vdd} 300u {vdd} 301u 0 311u 0 312u {vdd}
-+ 612u {vdd} 613u 1.0 623u 1.0 624u {vdd} 924u {vdd} 925u 2.5 1225u 2.5 1226u {vdd})
+Vsupply vdd 0 pwl(0 0 1n 0.3 10u {vdd} 200u {vdd} 201u 0 211u 0 212u {vdd}
++ 412u {vdd} 413u 1.0 423u 1.0 424u {vdd} 624u {vdd} 625u 2.5 825u 2.5 826u {vdd})
 Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 
 * Gear, because the trapezoidal rule rings from step to step on the stiff
@@ -35,7 +36,7 @@ Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-* The reference of each tap is its mean from 250 us to 300 us, after the
+* The reference of each tap is its mean from 150 us to 200 us, after the
 * power-up has settled at {vdd}; every case ends at {vdd} again.
 *
 * upset_dead is 1 where a reference lies more than 10 % from its target
@@ -43,11 +44,11 @@ Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 * more than 1 % from its reference, else 0. upset_settle_us is the latest
 * time, counted from the end of a disturbance, from which every tap stays
 * within 1 % of its reference, interpolated between samples; a tap outside
-* its band at the end of a window gives the window's 300 us.
+* its band at the end of a window gives the window's 200 us.
 * upset_dropout_us, upset_brownout_us and upset_step_us give the same for
 * each case.
 *
-* At 300 us and at the end of each window every probed net must lie within
+* At 200 us and at the end of each window every probed net must lie within
 * 0.1 V of the rails. A run outside them has left the physical solution
 * (the kit's resistor body admits such states) and is run again with half
 * the largest step, three runs at most; attempts prints how many were
@@ -66,16 +67,16 @@ set nets = ( vref_0p2 vref_1p0 vref_2p0 xdut.pb xdut.pbc xdut.pc xdut.pcc xdut.n
 * Made before the first analysis, so that they live in the constant plot and
 * stay in reach of every later one.
 
-let window    = 300u
+let window    = 200u
 let starts    = vector(3)
-let starts[0] = 312u
-let starts[1] = 624u
-let starts[2] = 1226u
+let starts[0] = 212u
+let starts[1] = 424u
+let starts[2] = 826u
 let checks    = vector(4)
-let checks[0] = 300u
-let checks[1] = 612u
-let checks[2] = 924u
-let checks[3] = 1526u
+let checks[0] = 200u
+let checks[1] = 412u
+let checks[2] = 624u
+let checks[3] = 1026u
 let targets    = vector(3)
 let targets[0] = 0.2
 let targets[1] = 1.0
@@ -107,7 +108,7 @@ let cross      = 0
 * ------------------------------------------------------------------------------
 
 while attempts < 3 & physical = 0
-  tran 0.5u 1526u 0 $&largest uic
+  tran 0.5u 1026u 0 $&largest uic
   let attempts = attempts + 1
   let outside  = 0
   let moment   = 0
@@ -123,7 +124,7 @@ while attempts < 3 & physical = 0
     end
     let moment = moment + 1
   end
-  if outside = 0 & time[length(time) - 1] >= 1525u
+  if outside = 0 & time[length(time) - 1] >= 1025u
     let physical = 1
   else
     echo "upset: attempt $&attempts left the rails or stopped early"
@@ -148,7 +149,7 @@ while tap < 3 & physical > 0
   if tap = 2
     let wave = v(vref_2p0)
   end
-  meas tran reference avg wave from=250u to=300u
+  meas tran reference avg wave from=150u to=200u
   let references[tap] = reference
   if abs(reference / targets[tap] - 1) > 0.1
     let dead = 1

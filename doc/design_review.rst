@@ -965,7 +965,7 @@ power-up benches safe (README, section 9), unless a row names another run.
        gave no value, so the glitch case was not judged at all.
      - high
      - One power-up run carries the three cases in turn, each judged
-       against the taps' settled values before them, with 300 µs after
+       against the taps' settled values before them, with 200 µs after
        each; no operating point is solved and no net is held.
      - upset_recovery; tests/test_upset_bench.py
    * - 18

@@ -40,9 +40,9 @@ def by_hand(scale):
     return figures
 
 
-def assert_figures(figures, expected):
+def assert_figures(figures, expected, rel=1e-4):
     for name, value in expected.items():
-        assert figures[name] == pytest.approx(value, rel=1e-4, abs=1e-6), name
+        assert figures[name] == pytest.approx(value, rel=rel, abs=1e-6), name
 
 
 # ------------------------------------------------------------------------------
@@ -70,11 +70,13 @@ def test_just_either_side_of_the_row(bench, gain, passes):
 
 
 # The sine peaks at 3.25 V and 4.75 V, between readings, so the hand value
-# takes its extremes from the readings either side.
+# takes its extremes from the readings either side. Steps of 50 us move the
+# supply by 10 mV, and the grid reads the sine linearly between them, to
+# about 2e-4 of the figure.
 @pytest.mark.parametrize("vwave", [0.002, -0.002])
 def test_extremes_inside_the_range(bench, vwave):
     figures, _ = bench(DECK, "standin_thermal.spice", vwave=vwave)
-    assert_figures(figures, by_hand(wave(vwave)))
+    assert_figures(figures, by_hand(wave(vwave)), rel=5e-4)
 
 
 def test_just_above_half_volt_is_measured(bench):
@@ -115,12 +117,12 @@ def test_flat_top_tap_has_no_headroom_loss(bench):
 
 READINGS = {
     "first-rising":   ("1m",  0),
-    "first-falling":  ("63m", 0),
-    "3v3-rising":     ("9m",  8),
-    "3v3-falling":    ("54m", 8),
-    "middle-rising":  ("16m", 15),
-    "middle-falling": ("47m", 15),
-    "last":           ("32m", 30),
+    "first-falling":  ("33m", 0),
+    "3v3-rising":     ("5m",  8),
+    "3v3-falling":    ("28m", 8),
+    "middle-rising":  ("8.5m", 15),
+    "middle-falling": ("24.5m", 15),
+    "last":           ("17m", 30),
 }
 
 
@@ -139,7 +141,7 @@ def test_false_reading_fails_every_figure(bench, reading, window):
     assert all(figures[name] is None for name in FIGURES)
 
 
-@pytest.mark.parametrize("time", ["5m", "40m"])
+@pytest.mark.parametrize("time", ["5m", "25m"])
 def test_run_outside_the_rails_is_run_three_times_and_fails(bench, time):
     figures, log = bench(DECK, "standin_window.spice", gain=1e-3, tout=time)
     assert figures["attempts"] == 3 and log.count("left the rails") == 3
@@ -147,7 +149,7 @@ def test_run_outside_the_rails_is_run_three_times_and_fails(bench, time):
 
 
 def test_run_just_inside_the_rails_is_judged_once(bench):
-    figures, _ = bench(DECK, "standin_window.spice", gain=1e-3, tout="40m", rail_dip="-0.09")
+    figures, _ = bench(DECK, "standin_window.spice", gain=1e-3, tout="25m", rail_dip="-0.09")
     assert figures["attempts"] == 1
     assert_figures(figures, by_hand(linear(1e-3)))
 
@@ -176,16 +178,16 @@ def test_missing_net_that_is_never_read_is_ignored(bench, tmp_path):
 # ------------------------------------------------------------------------------
 # Lag of slow nets
 # ------------------------------------------------------------------------------
-# On a ramp of 0.1 V/ms a net behind an RC of tau settles delta = 0.1 V/ms x
+# On a ramp of 0.2 V/ms a net behind an RC of tau settles delta = 0.2 V/ms x
 # tau behind the supply, and as far ahead on the way down, so the mean of the
 # two readings is s(V) + s''(V) delta^2 / 2 and the linear part cancels. The
 # sine of amplitude vwave moves each value by at most
-# shift = |vwave| (2 pi / 3 V)^2 delta^2 / 2, 4.4e-7 of the target at 100 us.
+# shift = |vwave| (2 pi / 3 V)^2 delta^2 / 2, 1.8e-6 of the target at 100 us.
 # In percent, the regulation figures then move by at most
 # 200 shift / (3 V x mean) and the headroom by
 # 100 shift (1 / V3.3 + |V2.5 - V3.3| / V3.3^2), against 1e-3 % of headroom
 # from a single ramp at a gain of 1e-3 /V. The lag left at the start of each
-# ramp has decayed by exp(-10) at the next reading, and 2e-6 % covers the
+# ramp has decayed by exp(-5) at the next reading, and 2e-6 % covers the
 # printed digits.
 
 @pytest.mark.parametrize("gain, vwave", [(1e-3, 0), (0, 0.002), (0, -0.002), (-2e-3, 0.002)])
@@ -193,7 +195,7 @@ def test_lag_of_slow_nets_cancels(bench, gain, vwave):
     def scale(supply):
         return linear(gain)(supply) + wave(vwave)(supply) - 1
 
-    delta = 0.1e3 * 100e-6
+    delta = 0.2e3 * 100e-6
     shift = abs(vwave) * (2 * math.pi / 3) ** 2 * delta ** 2 / 2
     mean = sum(scale(supply) for supply in SUPPLIES) / len(SUPPLIES)
     low, middle = scale(SUPPLIES[0]), scale(SUPPLIES[8])

@@ -7,22 +7,22 @@ import math
 import pytest
 
 DECK   = "benches/upset.sp"
-WINDOW = 300.0
+WINDOW = 200.0
 
 # The bench's steps reach 2 us, so a settling time from a lag that turns
 # between them is known to about 0.3 us.
 SETTLE = 5e-3
 
 # End of each disturbance (us), as the bench's supply gives it.
-ENDS = {"upset_dropout_us": 312.0, "upset_brownout_us": 624.0, "upset_step_us": 1226.0}
+ENDS = {"upset_dropout_us": 212.0, "upset_brownout_us": 424.0, "upset_step_us": 826.0}
 CASES = {"upset_dropout_us": 0.0, "upset_brownout_us": 1.0}
 
 
 def wave(supply):
     """Knots (us, V) of the bench's supply."""
-    return [(0, 0.0), (0.001, 0.3), (10, supply), (300, supply), (301, 0.0), (311, 0.0), (312, supply), (612, supply), (613, 1.0),
-            (623, 1.0), (624, supply), (924, supply), (925, 2.5), (1225, 2.5), (1226, supply),
-            (1526, supply)]
+    return [(0, 0.0), (0.001, 0.3), (10, supply), (200, supply), (201, 0.0), (211, 0.0), (212, supply), (412, supply),
+            (413, 1.0), (423, 1.0), (424, supply), (624, supply), (625, 2.5), (825, 2.5), (826, supply),
+            (1026, supply)]
 
 
 def lags(supply, tau, knee, step=0.01):
@@ -47,17 +47,17 @@ def lags(supply, tau, knee, step=0.01):
 
 def settle_us(case, supply=3.3, tau=20.0, off=0.0, knee=2.5):
     """Time after the end of a case from which lag x mark stays within 1 % of
-    the reference, the mean lag from 250 us to 300 us with mark 1. The mark
+    the reference, the mean lag from 150 us to 200 us with mark 1. The mark
     is 1 + off from the drop-out on."""
     times, values = lags(supply, tau, knee)
     start = ENDS[case]
-    held = [value for time, value in zip(times, values) if 250 <= time <= 300]
+    held = [value for time, value in zip(times, values) if 150 <= time <= 200]
     reference = sum(held) / len(held)
     last = None
     for (t0, l0), (t1, l1) in zip(zip(times, values), zip(times[1:], values[1:])):
         if t1 <= start or t0 > start + WINDOW:
             continue
-        mark = 1 + off if t1 > 301 else 1
+        mark = 1 + off if t1 > 201 else 1
         if abs(l1 * mark / reference - 1) > 0.01:
             last = (t0, l0, t1, l1, mark)
     if last is None:
