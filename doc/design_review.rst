@@ -781,7 +781,7 @@ and 8), and those found while the circuit was built. The start-up study of
 the plan left one case open, the state in which P2 held the loop below its
 working point; it is row 5. The figures of rows 1 to 14 come from the
 sign-off run by hand of the commit that brought the cascodes, and those of
-rows 15 to 20 and of the table below from runs of the commit that made the
+rows 15 to 22 and of the table below from runs of the commit that made the
 power-up benches safe (README, section 9), unless a row names another run.
 
 .. list-table::
@@ -999,6 +999,23 @@ power-up benches safe (README, section 9), unless a row names another run.
      - The inner stripes of a stack dummy are joined to its end stripes on
        the ring net, in the layout and in the netlist.
      - LVS; tests/test_netlist.py
+   * - 21
+     - A fresh review of the cascoded build measured M10C with 30 mV of
+       saturation margin at fs, 125 °C, 2.5 V, where the tool's margin
+       table gives 48.5 mV: the margin rule judges the lower devices and
+       not the cascodes M9C and M10C, and ngspice ignores the temperature
+       coefficient of the resistor body that sets pbo and pco.
+     - medium
+     - None yet; low_supply_headroom holds the output at 2.5 V at every
+       corner on the extraction (0.110 to 0.138 % with the shunt's bias).
+     - low_supply_headroom; cuttap:miss:cascode_margin
+   * - 22
+     - The line bench takes the mean of the rising and the falling reading
+       at each supply and never bounds their difference, so a reading that
+       differs between the ramps by hysteresis, not lag, is averaged away.
+     - low
+     - None yet.
+     - cuttap:miss:line_hysteresis
 
 The figures of the benches at the five corners on the extraction are given
 below, from the run of ``signoff run signoff/ref3tap.toml --only pex,spec``
