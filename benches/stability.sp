@@ -1,4 +1,4 @@
-* stability.sp          ripple of the CTAT loop of ref3tap after power-up
+* stability.sp          ripple and ringing of the CTAT loop of ref3tap
 
 * ------------------------------------------------------------------------------
 * Supply and cell
@@ -8,8 +8,9 @@
 * The ramp opens with a step to 0.3 V in 1 ns, below the threshold of every
 * device, because at 125 C ngspice crawls while the supply is under 0.3 V:
 * the first 10 us of the start-up bench took 248 s with a 50 mV opening step
-* and 45 s with this one on the extraction at tt.
-Vsupply vdd 0 pwl(0 0 1n 0.3 10u {vdd})
+* and 45 s with this one on the extraction at tt. At 200 us the supply
+* steps down by 0.1 V in 0.1 us, and the run goes on to 300 us.
+Vsupply vdd 0 pwl(0 0 1n 0.3 10u {vdd} 200u {vdd} 200.1u {vdd - 0.1})
 Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 
 * KLU solves the large extracted netlist several times faster than Sparse.
@@ -31,8 +32,15 @@ Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 * solved, whose Newton steps overflowed the resistor body at sf and -40 C.
 *
 * r2t carries VGS6 and swings by hundreds of millivolts where the loop through
-* M6 and M8 oscillates. Taps out of order at the end print every figure as
-* failed, as in the dcop bench.
+* M6 and M8 oscillates; r2t_pp_mv is its peak-to-peak from 150 us to 200 us.
+* A loop that does not oscillate may still ring: without C2 the extraction
+* at tt, -40 C, 5.5 V answered the 0.1 V step with 12.3 mV on r2t that
+* crossed its final value 20 times, and with C2 with 3.3 mV and no crossing.
+* r2t_ring counts the crossings after the step, from one excursion to the
+* next, of excursions larger than 5 % of the largest; the final value is the
+* mean from 280 us to 300 us. A second-order loop with 45 degrees of phase
+* margin gives two. r2t_step_mv is the largest excursion. Taps out of order
+* at the end print every figure as failed, as in the dcop bench.
 *
 * A run that ends with any probed net more than 0.1 V outside the rails has
 * left the physical solution: the kit's resistor body admits such states
@@ -52,8 +60,12 @@ let outside  = 0
 let probe    = 0
 let last     = 0
 let vsup     = 0
+let ring     = 0
+let side     = 0
+let sample   = 0
+let peak     = 0
 while attempts < 3 & physical = 0
-  tran 0.5u 200u 0 $&largest uic
+  tran 0.5u 300u 0 $&largest uic
   let attempts = attempts + 1
   let last     = length(time) - 1
   let vsup     = v(vdd)[last]
@@ -97,14 +109,42 @@ end
 if vtop > vsup
   let alive = 0
 end
+
+* ringing after the step
+meas tran r2t_final avg v(xdut.r2t) from=280u to=300u
+let excursion = (v(xdut.r2t) - r2t_final) * (time gt 200.1u)
+let peak      = vecmax(abs(excursion))
+let sample    = 0
+while sample < length(time)
+  if abs(excursion[sample]) > 0.05 * peak
+    if excursion[sample] > 0
+      if side < 0
+        let ring = ring + 1
+      end
+      let side = 1
+    else
+      if side > 0
+        let ring = ring + 1
+      end
+      let side = -1
+    end
+  end
+  let sample = sample + 1
+end
+
 if alive > 0
-  let r2t_pp_mv = (r2t_high - r2t_low) * 1000
-  let v1p0_pp_mv = (mid_high - mid_low) * 1000
+  let r2t_pp_mv   = (r2t_high - r2t_low) * 1000
+  let v1p0_pp_mv  = (mid_high - mid_low) * 1000
+  let r2t_step_mv = peak * 1000
   echo "r2t_pp_mv = $&r2t_pp_mv"
   echo "v1p0_pp_mv = $&v1p0_pp_mv"
+  echo "r2t_ring = $&ring"
+  echo "r2t_step_mv = $&r2t_step_mv"
 else
   echo "r2t_pp_mv = failed"
   echo "v1p0_pp_mv = failed"
+  echo "r2t_ring = failed"
+  echo "r2t_step_mv = failed"
 end
 .endc
 

@@ -781,7 +781,7 @@ and 8), and those found while the circuit was built. The start-up study of
 the plan left one case open, the state in which P2 held the loop below its
 working point; it is row 5. The figures of rows 1 to 14 come from the
 sign-off run by hand of the commit that brought the cascodes, and those of
-rows 15 to 22 and of the table below from runs of the commit that made the
+rows 15 to 23 and of the table below from runs of the commit that made the
 power-up benches safe (README, section 9), unless a row names another run.
 
 .. list-table::
@@ -1016,6 +1016,19 @@ power-up benches safe (README, section 9), unless a row names another run.
      - low
      - None yet.
      - cuttap:miss:line_hysteresis
+   * - 23
+     - The fault c2_removed was no longer caught: without C2 the cascoded
+       loop did not oscillate at any of the 15 points of ctat_stability on
+       the extraction, and PSRR at 1 kHz was even 0.4 dB better at tt. The
+       loop rings instead: after a 0.1 V step of the supply at tt, −40 °C,
+       5.5 V, r2t crossed its final value 20 times (12.3 mV peak) without
+       C2 and never (3.3 mV) with it.
+     - high
+     - The stability bench steps the supply down by 0.1 V at 200 µs and
+       counts the crossings; the project row ctat_ringing holds them to 2,
+       what a second-order loop with 45° of phase margin gives, and
+       c2_removed must fail it.
+     - ctat_ringing; fault c2_removed; tests/test_stability_bench.py
 
 The figures of the benches at the five corners on the extraction are given
 below, from the run of ``signoff run signoff/ref3tap.toml --only pex,spec``

@@ -42,6 +42,22 @@ def test_net_just_inside_the_rails_passes(bench):
     assert figures["attempts"] == 1 and figures["r2t_pp_mv"] == pytest.approx(0.0, abs=1e-4)
 
 
+# A ring of period 5 us decays by exp(-2.5 us / tau) from one excursion to
+# the next. With tau = 2 us the excursions after the first fall to 0.29,
+# 0.08 and 0.02 of it, so two lie above 5 % and two crossings count; with
+# tau = 3 us they fall to 0.43, 0.19, 0.08 and 0.04, and three count.
+@pytest.mark.parametrize("tau, crossings", [("2u", 2), ("3u", 3)])
+def test_ring_crossings_counted_by_hand(bench, tau, crossings):
+    figures, _ = bench(DECK, "standin_ripple.spice", amp="0", ring_amp="10m", ring_tau=tau)
+    assert figures["r2t_ring"] == crossings
+    assert figures["r2t_step_mv"] == pytest.approx(10.0, rel=0.02)
+
+
+def test_no_ring_counts_nothing(bench):
+    figures, _ = bench(DECK, "standin_ripple.spice", amp="0")
+    assert figures["r2t_ring"] == 0
+
+
 def test_missing_inner_node_is_an_error(bench):
     figures, log = bench(DECK, "standin_bare.spice")
     assert "error" in log.lower() or "no such vector" in log.lower()
