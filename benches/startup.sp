@@ -13,11 +13,14 @@
 * every net at 0 V (uic), which is exact with the supply at 0 V: an
 * operating point there landed on a false solution of the kit's resistor
 * body at ss_rhigh and 125 C on the cascoded schematic.
-* Steps of at most 2 us and 40 us, because the cascoded extraction made
+* Steps of at most 2 us and 20 us, because the cascoded extraction made
 * every step several times dearer; the crossing of the band is interpolated.
 * Steps of 100 us in the slow run ended outside the rails at four of seven
-* points on the extraction; steps of 40 us at none of ten in one run and at
-* two of ten in another, both found inside the rails with 20 us.
+* points on the extraction, and steps of 40 us at up to two of ten. With
+* P2 taken out (the fault startup_disabled), the slow run at tt, 125 C
+* stopped with a time step too small at 4.95 ms with steps of 40 us, an
+* error that voids the run, and ended dead and inside the rails with 20 us
+* and with 10 us.
 *
 * A run that ends with any probed net more than 0.1 V outside the rails has
 * left the physical solution (the kit's resistor body admits such states),
@@ -160,7 +163,7 @@ echo "final_1p0 = $&final_1p0"
 
 alter @Vsupply[pwl] = [ 0 0 1n 0.3 10m $&supply ]
 let physical = 0
-let largest  = 40u
+let largest  = 20u
 while slow_attempts < 3 & physical = 0
   tran 10u 11m 0 $&largest uic
   let slow_attempts = slow_attempts + 1

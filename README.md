@@ -412,6 +412,6 @@ The area of ref3tap is split below by group, from the report of `cuttap tile`. E
 | MIM (C1 and C2 plates, over the stacks) | 0 µm² (2 200 µm² of plate) |
 | routing and spacing | 26 983 µm² |
 
-The clean-clone CI run of f838861 (`.ci/run` with an empty HOME on 2 cores) took 2497 s. Every check passed but the faults, where 10 of 11 items passed. c2_removed was caught by ctat_ringing (4 to 26 crossings at all 15 points), m4_one_unit by tap_accuracy (41.5 %), n1_wide_current by supply_current (148 to 182 µA), n1_wide_line by line_regulation (23.4 to 24.4 %/V), z_cut by tap_accuracy (no working point), and ladder_short, resistor_spacing, kt_sign, decoder_overlap and dummy_removed by their checks. startup_disabled was not judged: its slow ramp at tt, 125 °C stopped with a time step too small at 4.95 ms, an ngspice error that voids the run, while five of its ten points gave dead = 1. It stands in the pending list, and CI stays red until it is mended.
+The clean-clone CI run of f838861 (`.ci/run` with an empty HOME on 2 cores) took 2497 s. Every check passed but the faults, where 10 of 11 items passed. c2_removed was caught by ctat_ringing (4 to 26 crossings at all 15 points), m4_one_unit by tap_accuracy (41.5 %), n1_wide_current by supply_current (148 to 182 µA), n1_wide_line by line_regulation (23.4 to 24.4 %/V), z_cut by tap_accuracy (no working point), and ladder_short, resistor_spacing, kt_sign, decoder_overlap and dummy_removed by their checks. startup_disabled was not judged: its slow ramp at tt, 125 °C stopped with a time step too small at 4.95 ms, an ngspice error that voids the run, while five of its ten points gave dead = 1. It stands in the pending list. The slow ramp now takes steps of at most 20 µs instead of 40 µs, with which the deck of that run ended dead and without the error in a run by hand; CI has not been run on that change.
 
 The extraction holds about 27 000 resistors, two thirds of them on vss, against 11 380 before the cascodes. At 125 °C ngspice needs about 20 Newton iterations a step while the supply lies under 0.3 V, which the opening step of the power-ups now skips: the 125 °C start-up runs took 57 to 66 s each with 8 runs at once in the run above, against up to 9 minutes before.
