@@ -781,7 +781,7 @@ and 8), and those found while the circuit was built. The start-up study of
 the plan left one case open, the state in which P2 held the loop below its
 working point; it is row 5. The figures of rows 1 to 14 come from the
 sign-off run by hand of the commit that brought the cascodes, and those of
-rows 15 to 23 and of the table below from runs of the commit that made the
+rows 15 to 24 and of the table below from runs of the commit that made the
 power-up benches safe (README, section 9), unless a row names another run.
 
 .. list-table::
@@ -1029,6 +1029,16 @@ power-up benches safe (README, section 9), unless a row names another run.
        what a second-order loop with 45° of phase margin gives, and
        c2_removed must fail it.
      - ctat_ringing; fault c2_removed; tests/test_stability_bench.py
+   * - 24
+     - In the clean-clone CI run of f838861 the fault startup_disabled was
+       not judged: with P2 out, the slow ramp at tt, 125 °C stopped with a
+       time step too small at 4.95 ms, an ngspice error that voids the run,
+       which the check of the rails can't run again.
+     - high
+     - The slow ramp takes steps of at most 20 µs instead of 40 µs; the
+       same deck then ended dead without the error, in a run by hand. CI
+       has not been run on the change.
+     - fault startup_disabled; cuttap:miss:fault_timestep
 
 The figures of the benches at the five corners on the extraction are given
 below, from the run of ``signoff run signoff/ref3tap.toml --only pex,spec``
