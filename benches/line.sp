@@ -46,11 +46,15 @@ Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 * Every reading on both ramps is checked as the dcop bench checks its one
 * point, and a reading that fails prints every figure as failed.
 *
-* A run with any probed net more than 0.1 V outside the rails at any sample
-* has left the physical solution (the kit's resistor body admits such
-* states), and is run again with half the largest step, three runs at most;
-* attempts prints how many were needed. A run inside the rails is judged,
-* never run again.
+* A run with any probed net or tap more than 0.1 V outside the rails at any
+* sample from the first hold on has left the physical solution (the kit's
+* resistor body admits such states: r1t ran to 4.3 kV at sf, -40 C, 5.5 V
+* in a run of the upset bench, with the taps still ordered), and is run
+* again, four runs at most.
+* Each run after the first halves the largest step, the second also cuts
+* trtol from 7 to 1 and the third reltol from 1e-3 to 1e-4, so that each
+* new run takes another path and a more accurate one. attempts prints how
+* many were needed. A run inside the rails is judged, never run again.
 
 .control
 
@@ -85,7 +89,7 @@ let shown    = 0
 * falling one. Every test is written so that a missing net reads as false,
 * and without a division, which fails on a dead tap.
 
-while attempts < 3 & physical = 0
+while attempts < 4 & physical = 0
   tran 100u 33m 0 $&largest uic
   let attempts = attempts + 1
   linearize
@@ -101,13 +105,21 @@ while attempts < 3 & physical = 0
   let rails  = rails and (v(xdut.pc) ge -0.1) and (v(xdut.pc) le inside) and (v(xdut.n6) ge -0.1) and (v(xdut.n6) le inside)
   let rails  = rails and (v(xdut.pbc) ge -0.1) and (v(xdut.pbc) le inside) and (v(xdut.pcc) ge -0.1) and (v(xdut.pcc) le inside)
   let rails  = rails and (v(xdut.ngc) ge -0.1) and (v(xdut.ngc) le inside) and (v(xdut.z) ge -0.1) and (v(xdut.z) le inside)
-  let rails  = rails and (v(xdut.r1t) ge -0.1) and (v(xdut.r2t) ge -0.1)
+  let rails  = rails and (v(xdut.r1t) ge -0.1) and (v(xdut.r1t) le inside) and (v(xdut.r2t) ge -0.1) and (v(xdut.r2t) le inside)
+  let rails  = rails and (vlow ge -0.1) and (vlow le inside) and (vmid ge -0.1) and (vmid le inside) and (vtop ge -0.1) and (vtop le inside)
+  let rails  = rails or (time lt 1m)
   let checked = order and ratio and rails
   if vecmin(rails) > 0
     let physical = 1
   else
     echo "line: attempt $&attempts left the rails"
     let largest = largest / 2
+    if attempts = 1
+      option trtol=1
+    end
+    if attempts = 2
+      option reltol=1e-4
+    end
   end
 end
 echo "attempts = $&attempts"

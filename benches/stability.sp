@@ -45,8 +45,11 @@ Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 * A run that ends with any probed net more than 0.1 V outside the rails has
 * left the physical solution: the kit's resistor body admits such states
 * (r2t at -0.93 V, vref_1p0 at 2.75 V on a 5.5 V supply), and no net of this
-* circuit can lie there. The power-up is then run again with half the largest
-* step, three runs at most; attempts prints how many were needed.
+* circuit can lie there. The power-up is then run again, four runs at most:
+* each run after the first halves the largest step, the second also cuts
+* trtol from 7 to 1 and the third reltol from 1e-3 to 1e-4, so that each
+* new run takes another, more accurate path; attempts prints how many were
+* needed.
 
 .control
 
@@ -64,7 +67,7 @@ let ring     = 0
 let side     = 0
 let sample   = 0
 let peak     = 0
-while attempts < 3 & physical = 0
+while attempts < 4 & physical = 0
   tran 0.5u 300u 0 $&largest uic
   let attempts = attempts + 1
   let last     = length(time) - 1
@@ -82,6 +85,12 @@ while attempts < 3 & physical = 0
   else
     echo "stability: attempt $&attempts ended outside the rails on $&outside nets"
     let largest = largest / 2
+    if attempts = 1
+      option trtol=1
+    end
+    if attempts = 2
+      option reltol=1e-4
+    end
   end
 end
 echo "attempts = $&attempts"

@@ -24,8 +24,11 @@
 *
 * A run that ends with any probed net more than 0.1 V outside the rails has
 * left the physical solution (the kit's resistor body admits such states),
-* and is run again with half the largest step, three runs at most. A dead
-* loop lies inside the rails, so it is judged, never run again.
+* and is run again, four runs at most: each run after the first halves the
+* largest step, the second also cuts trtol from 7 to 1 and the third reltol
+* from 1e-3 to 1e-4, so that each new run takes another, more accurate
+* path. The slow ramp starts again from the defaults. A dead loop lies
+* inside the rails, so it is judged, never run again.
 
 .param vdd=3.3
 Vsupply vdd 0 pwl(0 0 1n 0.3 10u {vdd})
@@ -78,7 +81,7 @@ let supply        = 0
 * Fast ramp
 * ------------------------------------------------------------------------------
 
-while attempts < 3 & physical = 0
+while attempts < 4 & physical = 0
   tran 0.5u 510u 0 $&largest uic
   let attempts    = attempts + 1
   let final_index = length(time) - 1
@@ -96,6 +99,12 @@ while attempts < 3 & physical = 0
   else
     echo "startup: fast attempt $&attempts ended outside the rails on $&outside nets"
     let largest = largest / 2
+    if attempts = 1
+      option trtol=1
+    end
+    if attempts = 2
+      option reltol=1e-4
+    end
   end
 end
 echo "attempts = $&attempts"
@@ -158,13 +167,14 @@ echo "final_1p0 = $&final_1p0"
 * ------------------------------------------------------------------------------
 * Slow ramp
 * ------------------------------------------------------------------------------
-* A missing tap leaves dead at 1, and so does a run outside the rails three
+* A missing tap leaves dead at 1, and so does a run outside the rails four
 * times.
 
 alter @Vsupply[pwl] = [ 0 0 1n 0.3 10m $&supply ]
 let physical = 0
 let largest  = 20u
-while slow_attempts < 3 & physical = 0
+option trtol=7 reltol=1e-3
+while slow_attempts < 4 & physical = 0
   tran 10u 11m 0 $&largest uic
   let slow_attempts = slow_attempts + 1
   let final_index   = length(time) - 1
@@ -181,6 +191,12 @@ while slow_attempts < 3 & physical = 0
   else
     echo "startup: slow attempt $&slow_attempts ended outside the rails on $&outside nets"
     let largest = largest / 2
+    if slow_attempts = 1
+      option trtol=1
+    end
+    if slow_attempts = 2
+      option reltol=1e-4
+    end
   end
 end
 echo "slow_attempts = $&slow_attempts"

@@ -50,10 +50,13 @@ Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 *
 * At 200 us and at the end of each window every probed net must lie within
 * 0.1 V of the rails. A run outside them has left the physical solution
-* (the kit's resistor body admits such states) and is run again with half
-* the largest step, three runs at most; attempts prints how many were
-* needed. Steps are at most 2 us. Between those instants a net may lie
-* outside the rails, as when a tap holds its charge while the supply falls.
+* (the kit's resistor body admits such states) and is run again, four runs
+* at most: each run after the first halves the largest step, the second
+* also cuts trtol from 7 to 1 and the third reltol from 1e-3 to 1e-4, so
+* that each new run takes another, more accurate path. attempts prints how
+* many were needed. Steps are at most 2 us. Between those instants a net
+* may lie outside the rails, as when a tap holds its charge while the
+* supply falls.
 
 .control
 
@@ -107,7 +110,7 @@ let cross      = 0
 * Run and rails
 * ------------------------------------------------------------------------------
 
-while attempts < 3 & physical = 0
+while attempts < 4 & physical = 0
   tran 0.5u 1026u 0 $&largest uic
   let attempts = attempts + 1
   let outside  = 0
@@ -129,6 +132,12 @@ while attempts < 3 & physical = 0
   else
     echo "upset: attempt $&attempts left the rails or stopped early"
     let largest = largest / 2
+    if attempts = 1
+      option trtol=1
+    end
+    if attempts = 2
+      option reltol=1e-4
+    end
   end
 end
 echo "attempts = $&attempts"

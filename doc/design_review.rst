@@ -942,9 +942,9 @@ power-up benches safe (README, section 9), unless a row names another run.
      - high
      - Every power-up bench (stability, startup, line, upset) checks that
        each probed net lies within 0.1 V of the rails where it judges, and
-       runs again with half the largest step where one does not, three
-       runs at most, printing attempts. A state inside the rails is judged
-       as it is, so a dead or stuck loop is never run again.
+       runs again where one does not, printing attempts; row 25 gives the
+       schedule of the runs. A state inside the rails is judged as it is,
+       so a dead or stuck loop is never run again.
      - tests/test_stability_bench.py, tests/test_startup_bench.py,
        tests/test_line_bench.py, tests/test_upset_bench.py (nets just
        inside and just outside the rails)
@@ -1039,6 +1039,39 @@ power-up benches safe (README, section 9), unless a row names another run.
        same deck then ended dead without the error, in a run by hand. CI
        has not been run on the change.
      - fault startup_disabled; cuttap:miss:fault_timestep
+   * - 25
+     - The CI run of d03b006 printed no figure for the line bench at
+       ss_rhigh, −40 °C and for the upset bench at sf, −40 °C, 5.5 V, so
+       low_supply_headroom and upset_recovery failed. On another
+       extraction the upset run at that point, with steps of at most
+       2 µs, sent r1t from 0.24 V to 79 V in one step of 11 ns when the
+       start-up device kicked ng at 14 µs, and on to 4.3 kV, with the taps
+       still ordered. Runs with 1.5 µs, 1 µs, 0.5 µs, trtol = 1,
+       reltol = 1e-4, chgtol = 1e-16 or the trapezoidal rule stayed on the
+       working branch, and runs with itl4 = 30 or Gear of order 2 did not.
+       The line bench checked r1t, r2t and the taps only against vss, so
+       such a state was judged there and failed.
+     - high
+     - The power-up benches run up to four times: each run after the
+       first halves the largest step, the second also cuts trtol from 7
+       to 1 and the third reltol from 1e-3 to 1e-4. The line bench holds
+       r1t, r2t and the taps against both rails from the first hold on.
+       The logs of the CI runs are not kept, so which of the two caused
+       the misses in CI is not known.
+     - low_supply_headroom, upset_recovery at every corner;
+       tests/test_line_bench.py (r1t and vref_2p0 above the supply, a dip
+       on either side of the first hold)
+   * - 26
+     - The fault z_cut passed tap_accuracy in the CI run of d03b006. With
+       the z branch dead the start-up device P3 feeds z: on a patched copy
+       the first mismatch sample at tt drew 17.7 to 19.2 µA with the taps
+       1.8 % high, within the row's 2 %, while the CI run of f838861 found
+       no working point. At tt, 5.5 V, 125 °C no operating point of the
+       patched copy passed the check of the dcop bench.
+     - medium
+     - z_cut must fail supply_current, judged at 5.5 V and 125 °C, where
+       the normal cell draws 2.68 to 3.56 µA.
+     - fault z_cut
 
 The figures of the benches at the five corners on the extraction are given
 below, from the run of ``signoff run signoff/ref3tap.toml --only pex,spec``

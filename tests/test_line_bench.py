@@ -142,14 +142,35 @@ def test_false_reading_fails_every_figure(bench, reading, window):
 
 
 @pytest.mark.parametrize("time", ["5m", "25m"])
-def test_run_outside_the_rails_is_run_three_times_and_fails(bench, time):
+def test_run_outside_the_rails_is_run_four_times_and_fails(bench, time):
     figures, log = bench(DECK, "standin_window.spice", gain=1e-3, tout=time)
-    assert figures["attempts"] == 3 and log.count("left the rails") == 3
+    assert figures["attempts"] == 4 and log.count("left the rails") == 4
     assert all(figures[name] is None for name in FIGURES)
 
 
 def test_run_just_inside_the_rails_is_judged_once(bench):
     figures, _ = bench(DECK, "standin_window.spice", gain=1e-3, tout="25m", rail_dip="-0.09")
+    assert figures["attempts"] == 1
+    assert_figures(figures, by_hand(linear(1e-3)))
+
+
+@pytest.mark.parametrize("window", ["thigh", "ttop"])
+def test_net_above_the_supply_is_run_four_times_and_fails(bench, window):
+    figures, log = bench(DECK, "standin_window.spice", gain=1e-3, **{window: "5m"}, rail_rise="0.11")
+    assert figures["attempts"] == 4 and log.count("left the rails") == 4
+    assert all(figures[name] is None for name in FIGURES)
+
+
+# The rails hold from the first hold on, at 1 ms: a dip ending at 0.95 ms is
+# left out, one starting at 1.05 ms is not.
+@pytest.mark.parametrize("time, attempts", [("0.75m", 1), ("1.25m", 4)])
+def test_rails_hold_from_the_first_hold_on(bench, time, attempts):
+    figures, _ = bench(DECK, "standin_window.spice", gain=1e-3, tout=time)
+    assert figures["attempts"] == attempts
+
+
+def test_net_just_below_the_supply_edge_is_judged_once(bench):
+    figures, _ = bench(DECK, "standin_window.spice", gain=1e-3, thigh="25m", rail_rise="0.09")
     assert figures["attempts"] == 1
     assert_figures(figures, by_hand(linear(1e-3)))
 

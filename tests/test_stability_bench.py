@@ -30,10 +30,10 @@ def test_one_attempt_where_every_net_lies_inside_the_rails(bench):
 
 
 @pytest.mark.parametrize("level", ["-0.93", "-0.11"])
-def test_net_outside_the_rails_is_run_three_times_and_fails(bench, level):
+def test_net_outside_the_rails_is_run_four_times_and_fails(bench, level):
     figures, log = bench(DECK, "standin_ripple.spice", r2t_dc=level)
-    assert figures["attempts"] == 3
-    assert log.count("ended outside the rails on 1 nets") == 3
+    assert figures["attempts"] == 4
+    assert log.count("ended outside the rails on 1 nets") == 4
     assert figures["r2t_pp_mv"] is None and figures["v1p0_pp_mv"] is None
 
 

@@ -83,17 +83,17 @@ def test_one_attempt_each_where_every_net_lies_inside_the_rails(bench):
 
 
 @pytest.mark.parametrize("level", ["-0.93", "-0.11"])
-def test_fast_run_outside_the_rails_runs_three_times_and_fails(bench, level):
+def test_fast_run_outside_the_rails_runs_four_times_and_fails(bench, level):
     figures, log = bench(DECK, "standin_rising.spice", fast_r2t=level)
-    assert figures["attempts"] == 3
-    assert log.count("fast attempt") == 3
+    assert figures["attempts"] == 4
+    assert log.count("fast attempt") == 4
     assert figures["settle_us"] == LENGTH
     assert figures["slow_attempts"] == 1 and figures["dead"] == 0
 
 
-def test_slow_run_outside_the_rails_runs_three_times_and_is_dead(bench):
+def test_slow_run_outside_the_rails_runs_four_times_and_is_dead(bench):
     figures, log = bench(DECK, "standin_rising.spice", slow_r2t="2.62", vdd="2.5")
-    assert figures["slow_attempts"] == 3 and log.count("slow attempt") == 3
+    assert figures["slow_attempts"] == 4 and log.count("slow attempt") == 4
     assert figures["dead"] == 1
     assert figures["attempts"] == 1 and figures["settle_us"] < LENGTH
 

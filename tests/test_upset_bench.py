@@ -127,9 +127,9 @@ def test_reference_far_from_target_is_dead(bench, scale, dead):
 
 
 @pytest.mark.parametrize("level", ["-0.93", "-0.11"])
-def test_run_outside_the_rails_is_run_three_times_and_fails(bench, level):
+def test_run_outside_the_rails_is_run_four_times_and_fails(bench, level):
     figures, log = bench(DECK, "standin_upset.spice", r2t_dc=level)
-    assert figures["attempts"] == 3 and log.count("left the rails") == 3
+    assert figures["attempts"] == 4 and log.count("left the rails") == 4
     assert figures["upset_dead"] is None and figures["upset_settle_us"] is None
 
 
