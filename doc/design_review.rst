@@ -1036,9 +1036,10 @@ power-up benches safe (README, section 9), unless a row names another run.
        which the check of the rails can't run again.
      - high
      - The slow ramp takes steps of at most 20 µs instead of 40 µs; the
-       same deck then ended dead without the error, in a run by hand. CI
-       has not been run on the change.
-     - fault startup_disabled; cuttap:miss:fault_timestep
+       same deck then ended dead without the error, in a run by hand, and
+       the clean-clone CI run of fd2d8bf judged the fault and caught it
+       (dead at five of ten points).
+     - fault startup_disabled
    * - 25
      - The CI run of d03b006 printed no figure for the line bench at
        ss_rhigh, −40 °C and for the upset bench at sf, −40 °C, 5.5 V, so
@@ -1066,11 +1067,13 @@ power-up benches safe (README, section 9), unless a row names another run.
        the z branch dead the start-up device P3 feeds z: on a patched copy
        the first mismatch sample at tt drew 17.7 to 19.2 µA with the taps
        1.8 % high, within the row's 2 %, while the CI run of f838861 found
-       no working point. At tt, 5.5 V, 125 °C no operating point of the
-       patched copy passed the check of the dcop bench.
+       no working point.
      - medium
      - z_cut must fail supply_current, judged at 5.5 V and 125 °C, where
-       the normal cell draws 2.68 to 3.56 µA.
+       the normal cell draws 2.68 to 3.56 µA. On the patched copy no
+       operating point passed the check of the dcop bench there at tt,
+       ss_rhigh and ff_rlow, and the cell drew 20.9 µA at fs and 20.5 µA
+       at sf (``signoff sim`` of the dcop bench at 5.5 V and 125 °C).
      - fault z_cut
 
 The figures of the benches at the five corners on the extraction are given

@@ -354,7 +354,7 @@ The start-up figures judge each tap against its target, never against the end of
 
 The arithmetic of the four benches is tested on stand-in cells in tests/cases/ whose answers are worked out by hand in the tests: taps that rise and fall with temperature and supply, sines whose extremes lie inside the sweep, 150.5 ppm/°C, 0.301 %/V, −39.9 dB and 200.5 µs just past the rows and the same just inside, a point that fails twice at either end and in the middle of a sweep, a latched stand-in whose sweep lands in a false state at every point and whose power-up finds the true one, the latest tap in both orders, a tap that ends at 0.49 and 0.51 of its target, a tap ending 11 % off or ringing, an inner net 0.09 V inside and 0.11 V outside the rails, which must be judged once and run four times and fail, r1t and vref_2p0 0.11 V above the supply and r1t 0.09 V above it on the line bench, and a dip just before and just after the first hold of the line ramp, and a missing net or pin, which must fail. The upset bench is tested the same way on a stand-in whose taps follow the supply through known lags and latch 1 % off after a drop-out, with the latest tap and the latest case in both orders.
 
-The project adds rows of its own to the specification. tap_accuracy holds tap_error_pct to 2 % at tt. low_supply_headroom holds headroom_pct of the line bench to 0.3 % at every corner at −40 °C, 27 °C and 125 °C, because the line row is judged at 27 °C alone and the tempco row at 3.3 V alone, so neither sees the output stack leave saturation at 2.5 V. upset_recovery holds upset_dead to 0 at every corner at 5.5 V, −40 °C and 125 °C, where a glitch could leave st low with pb far under vdd. ctat_stability holds the peak-to-peak of r2t, printed by the stability bench over the last 50 µs of a 200 µs power-up, to 1 mV at every corner at 5.5 V, where the review of C2 found the least phase margin, and at −40 °C, 27 °C and 125 °C, because the loop through M6 and M8 oscillates without C2. Without C2 the wiring that the arrays put on n6 steadies the loop at 27 °C, but not at −40 °C (Design review of ref3tap, section 8, row 7). The cascoded loop no longer oscillates without C2 on the extraction, but it rings: after a step of the supply from 5.5 V to 5.4 V in 0.1 µs at 200 µs, r2t crossed its final value 20 times at tt, −40 °C without C2 and never with it (runs of `signoff sim` on the committed tree and on a copy without C2). So ctat_ringing holds r2t_ring, the count of such crossings between excursions above 5 % of the largest, to 2 at every corner at 5.5 V, −40 °C, 27 °C and 125 °C; a second-order loop with 45° of phase margin gives two. Nine planted faults are patches under tests/faults/ that `signoff` applies to a copy: ladder_short joins two taps in the layout and must fail LVS, resistor_spacing draws a resistor body 0.2 µm from an array and must fail DRC, c2_removed takes C2 out of the sizing file and must fail ctat_ringing, kt_sign flips the sign of KT in the solver, so the ratio test must fail with the solver's fixed message, and dummy_removed leaves out the left dummy of the bottom row of M3/M4, so the layout check must fail. Four design faults edit the sizing file and rebuild netlist and layout with `make netlist tile`, so LVS still passes and the row makes the catch. m4_one_unit cuts M4 to the 16 units of M3 and must fail tap_accuracy: the taps settle at 0.58 of their targets at tt (`signoff sim` of the dcop bench on a patched copy), and one dcop run takes the place of five tempco sweeps. n1_wide (one N1 of W 10 µm, L 1 µm) stands as two entries, n1_wide_current, which must fail supply_current, and n1_wide_line, which must fail line_regulation. startup_disabled takes P2 out and must fail no_dead_state. z_cut drains M14C into its own source, so the z branch carries no current and the loop runs on the start-up device P3 or not at all; it must fail supply_current. It was first pointed at tap_accuracy, which caught it in the CI run of f838861 but not in the one of d03b006: on a patched copy the first mismatch sample at tt drew 17.7 to 19.2 µA with the taps 1.8 % high, within the 2 % of tap_accuracy, and at tt, 5.5 V and 125 °C no operating point passed the check of the dcop bench (`signoff sim` of the dcop bench on three extractions).
+The project adds rows of its own to the specification. tap_accuracy holds tap_error_pct to 2 % at tt. low_supply_headroom holds headroom_pct of the line bench to 0.3 % at every corner at −40 °C, 27 °C and 125 °C, because the line row is judged at 27 °C alone and the tempco row at 3.3 V alone, so neither sees the output stack leave saturation at 2.5 V. upset_recovery holds upset_dead to 0 at every corner at 5.5 V, −40 °C and 125 °C, where a glitch could leave st low with pb far under vdd. ctat_stability holds the peak-to-peak of r2t, printed by the stability bench over the last 50 µs of a 200 µs power-up, to 1 mV at every corner at 5.5 V, where the review of C2 found the least phase margin, and at −40 °C, 27 °C and 125 °C, because the loop through M6 and M8 oscillates without C2. Without C2 the wiring that the arrays put on n6 steadies the loop at 27 °C, but not at −40 °C (Design review of ref3tap, section 8, row 7). The cascoded loop no longer oscillates without C2 on the extraction, but it rings: after a step of the supply from 5.5 V to 5.4 V in 0.1 µs at 200 µs, r2t crossed its final value 20 times at tt, −40 °C without C2 and never with it (runs of `signoff sim` on the committed tree and on a copy without C2). So ctat_ringing holds r2t_ring, the count of such crossings between excursions above 5 % of the largest, to 2 at every corner at 5.5 V, −40 °C, 27 °C and 125 °C; a second-order loop with 45° of phase margin gives two. Nine planted faults are patches under tests/faults/ that `signoff` applies to a copy: ladder_short joins two taps in the layout and must fail LVS, resistor_spacing draws a resistor body 0.2 µm from an array and must fail DRC, c2_removed takes C2 out of the sizing file and must fail ctat_ringing, kt_sign flips the sign of KT in the solver, so the ratio test must fail with the solver's fixed message, and dummy_removed leaves out the left dummy of the bottom row of M3/M4, so the layout check must fail. Four design faults edit the sizing file and rebuild netlist and layout with `make netlist tile`, so LVS still passes and the row makes the catch. m4_one_unit cuts M4 to the 16 units of M3 and must fail tap_accuracy: the taps settle at 0.58 of their targets at tt (`signoff sim` of the dcop bench on a patched copy), and one dcop run takes the place of five tempco sweeps. n1_wide (one N1 of W 10 µm, L 1 µm) stands as two entries, n1_wide_current, which must fail supply_current, and n1_wide_line, which must fail line_regulation. startup_disabled takes P2 out and must fail no_dead_state. z_cut drains M14C into its own source, so the z branch carries no current and the loop runs on the start-up device P3 or not at all; it must fail supply_current. It was first pointed at tap_accuracy, which caught it in the CI run of f838861 but not in the one of d03b006: on a patched copy the first mismatch sample at tt drew 17.7 to 19.2 µA with the taps 1.8 % high, within the 2 % of tap_accuracy, and at tt, 5.5 V and 125 °C no operating point passed the check of the dcop bench (`signoff sim` of the dcop bench on three extractions). At 5.5 V and 125 °C, where supply_current is judged, no operating point passed that check at tt, ss_rhigh and ff_rlow either, and the cell drew 20.9 µA at fs and 20.5 µA at sf, against 2.68 to 3.56 µA for the normal cell.
 
 Three benches judge tapmux3. mux_ron holds a copy of the cell for each selected input, sweeps that input from 0.2 V to 2.0 V in 0.05 V steps with the other inputs at their tap voltages, draws 0.1 µA from out and prints ron_kohm, the worst drop divided by the test current over every input and point, with the worst of each input and the input voltage of the worst. On the first sizes, 1 µA read 1.8 % above a test current of 10 nA at ss, 2.5 V, −40 °C, in a run by hand on the schematic (Design review of ref3tap, section 7, row 1). A drop that is not positive or exceeds 500 kΩ times the test current comes from an open or wrongly decoded gate and prints every figure as failed. mux_leak holds four copies with every gate open, two by en low and two by code 11, each with out held at 2.0 V or 0.2 V and the taps on their own sources, and prints ileak_na, the largest current magnitude through a tap source. Three more copies with one gate on must carry more than 1 µA, so an out that reaches nothing can't pass as a cell without leakage. The select bench joins ref3tap and tapmux3 with 10 pF on out. From a power-up from 0 V held for 300 µs with code 10, the select steps every 250 µs through 01, 00, 10, 00, 01 and 10, and select_recovery_us is the longest time after a change for which any tap is more than 1 % off its value before the first change. An operating point from the nodesets of the dcop bench landed at tt on a state with every tap at 0.43 of its target on the extraction, hence the power-up. It integrates by Gear, because the trapezoidal rule rings from step to step on the stiff nets of the extraction, with steps of at most 2 µs, so the recovery, read from the last sample off the band, may read up to one step short. The arithmetic of the select bench is tested in tests/test_select_bench.py on stand-ins whose taps dip after each change and recover with known time constants: the recovery by hand, the latest tap in both orders, 103 µs and 99.5 µs either side of the row, a tap off until the next change, dead or low taps and a missing cell. The arithmetic of mux_ron and mux_leak is tested on behavioural stand-ins in tests/test_mux_benches.py, with known peaks at the ends and inside the range, 5.01 kΩ and 1.01 nA just past the rows, wrongly decoded gates, an out that reaches nothing and a missing pin. The project row select_recovery holds the select figure to 100 µs at every corner at 3.3 V. It is a stretch row for now, because it is not met at ss_rhigh (section 9). A sixth planted fault, decoder_overlap, decodes code 00 onto in1 as well as in0 in a copy of the tool, and the decoder test of tests/test_mux.py must fail.
 
@@ -380,7 +380,7 @@ The rows that are not met or not built yet stand in `signoff/pending`, which `.c
 
 ## 9 Status
 
-The figures below come from `signoff run signoff/ref3tap.toml --only pex,spec`, run by hand on 8 cores in the working tree of the commit that made the power-up benches safe on the extraction (the step to 0.3 V, the check of the rails with up to three runs, the shunts of section 8, the upset bench in one run, the select bench from a power-up and the tied dummies). Extraction and all 12 gating rows passed, in 422 s (3 048 s of processor time); no run needed a second attempt and none stopped. LEF, LVS and DRC of both cells and the two rebuilt netlists passed in a run of `--only drc,lvs,pex,lef,rebuilt` on the same layout. The faults were not run by hand on this tree; the closing of the clean-clone CI run gives them. After that run the line ramps were made twice as fast (0.2 V a millisecond), the upset windows 200 µs long and m4_one_unit was pointed at tap_accuracy, to bring CI within its hour; the line deck at tt then gave 0.1302 %/V with the 1 TΩ shunt, as before, in a run by hand. The rows of ref3tap are listed below; the line and headroom figures carry the bias of the 1 TΩ shunt (section 8), about 0.07 %/V on line at 27 °C.
+The figures below come from the clean-clone CI run of fd2d8bf (`.ci/run` with an empty HOME, pinned to 2 cores), which ended in SIGNOFF PASS in 2356 s: lock, rebuilt, LEF, LVS, DRC and extraction passed, all 13 gating rows passed in 1402 s, the 11 planted faults were caught in 931 s, and 705 tests passed beside sign-off. One run needed a second attempt (upset at sf, −40 °C, 5.5 V) and none stopped. The line and headroom figures carry the bias of the 1 TΩ shunt (section 8), about 0.07 %/V on line at 27 °C.
 
 | Row | Condition | Figure | Limit |
 |---|---|---|---|
@@ -388,19 +388,20 @@ The figures below come from `signoff run signoff/ref3tap.toml --only pex,spec`, 
 | tempco_1v0 | all five corners, 3.3 V, −40 °C to 125 °C | 79.0 to 123.0 ppm/°C (ff_rlow) | at most 150 ppm/°C |
 | line_regulation | all five corners, 27 °C | 0.122 to 0.142 %/V (sf), with the shunt's bias; 0.056 %/V at tt without it (section 8) | at most 0.3 %/V |
 | psrr_1k | all five corners, 3.3 V | −44.9 to −40.7 dB (fs) | at most −40 dB |
-| settling | all five corners, 2.5 V, −40 °C and 125 °C | 48.6 to 76.0 µs (ss_rhigh, 125 °C) | at most 200 µs |
+| settling | all five corners, 2.5 V, −40 °C and 125 °C | 48.8 to 76.1 µs (ss_rhigh, 125 °C) | at most 200 µs |
 | no_dead_state | all five corners, 2.5 V, −40 °C and 125 °C | 0 at every point | 0 |
 | mismatch_1v0 | tt, 30 samples | σ/mean 0.70 % | at most 1 % |
 | tap_accuracy | tt | 0.24 % | at most 2 % |
-| ctat_stability | all five corners, 5.5 V, −40 °C, 27 °C and 125 °C | 0.0015 to 0.0056 mV | at most 1 mV |
-| low_supply_headroom | all five corners, −40 °C, 27 °C and 125 °C | 0.110 to 0.138 % (ss_rhigh), with the shunt's bias | at most 0.3 % |
+| ctat_stability | all five corners, 5.5 V, −40 °C, 27 °C and 125 °C | 0.0013 to 0.0054 mV | at most 1 mV |
+| ctat_ringing | all five corners, 5.5 V, −40 °C, 27 °C and 125 °C | 0 at every point | at most 2 |
+| low_supply_headroom | all five corners, −40 °C, 27 °C and 125 °C | 0.085 to 0.138 % (ss_rhigh, −40 °C), with the shunt's bias | at most 0.3 % |
 | upset_recovery | all five corners, 5.5 V, −40 °C and 125 °C | 0 at every point | 0 |
 | line_regulation_extremes (stretch) | all five corners, −40 °C and 125 °C | 0.117 to 0.205 %/V (sf, 125 °C), with the shunt's bias | at most 0.3 %/V |
 | tempco_1v0_tt (stretch) | tt | 103.0 ppm/°C | at most 60 ppm/°C |
 | area (stretch) | layout of ref3tap | 65 198 µm² | at most 30 000 µm² |
 | select_recovery (stretch) | all five corners, 3.3 V | 109.2 to 148.8 µs (ss_rhigh) | at most 100 µs |
 
-PSRR at 100 Hz was −60.2 (fs) to −63.7 dB in the same run, so the path from vdd is capacitive, 20 dB a decade below 1 kHz. The extracted capacitance of the mirror gate nets to vss is pb 41.0, pbc 30.5, pbo 4.0, pc 15.3, pcc 14.5 and pco 5.5 fF, and to vss and the nets that do not follow vdd together pb 78.6, pbc 53.6, pbo 10.6, pc 31.8, pcc 45.0 and pco 11.3 fF (`python3 studies/shield_caps.py` on the extraction of a copy of the working tree). Line regulation at −40 °C was 0.117 to 0.139 %/V and at 125 °C 0.166 to 0.205 %/V, with the shunt's bias. The upset bench settled within 1 % 8.5 to 44.2 µs after each case, and upset_settle_us lay between 21.6 and 44.2 µs. The least saturation margin of the output pair at 2.5 V is given by the tool on the schematic (section 6.1): M10 59.4 mV at sf, −40 °C and M10C 48.5 mV at fs, 125 °C.
+PSRR at 100 Hz was −60.2 (fs) to −63.7 dB in the same run, so the path from vdd is capacitive, 20 dB a decade below 1 kHz. The extracted capacitance of the mirror gate nets to vss is pb 41.0, pbc 30.5, pbo 4.0, pc 15.3, pcc 14.5 and pco 5.5 fF, and to vss and the nets that do not follow vdd together pb 78.6, pbc 53.6, pbo 10.6, pc 31.8, pcc 45.0 and pco 11.3 fF (`python3 studies/shield_caps.py` on the extraction of a copy of the working tree). Line regulation at −40 °C was 0.117 to 0.139 %/V and at 125 °C 0.166 to 0.205 %/V, with the shunt's bias. In the same CI run the upset bench settled within 1 % 8.6 to 44.1 µs after each case, and upset_settle_us lay between 21.5 and 44.1 µs. The least saturation margin of the output pair at 2.5 V is given by the tool on the schematic (section 6.1): M10 59.4 mV at sf, −40 °C and M10C 48.5 mV at fs, 125 °C.
 
 The area of ref3tap is split below by group, from the report of `cuttap tile`. Each group is the sum of the boxes of its parts, and routing and spacing is the rest of the box.
 
@@ -412,6 +413,6 @@ The area of ref3tap is split below by group, from the report of `cuttap tile`. E
 | MIM (C1 and C2 plates, over the stacks) | 0 µm² (2 200 µm² of plate) |
 | routing and spacing | 26 983 µm² |
 
-The clean-clone CI run of f838861 (`.ci/run` with an empty HOME on 2 cores) took 2497 s. Every check passed but the faults, where 10 of 11 items passed. c2_removed was caught by ctat_ringing (4 to 26 crossings at all 15 points), m4_one_unit by tap_accuracy (41.5 %), n1_wide_current by supply_current (148 to 182 µA), n1_wide_line by line_regulation (23.4 to 24.4 %/V), z_cut by tap_accuracy (no working point), and ladder_short, resistor_spacing, kt_sign, decoder_overlap and dummy_removed by their checks. startup_disabled was not judged: its slow ramp at tt, 125 °C stopped with a time step too small at 4.95 ms, an ngspice error that voids the run, while five of its ten points gave dead = 1. It stands in the pending list. The slow ramp now takes steps of at most 20 µs instead of 40 µs, with which the deck of that run ended dead and without the error in a run by hand; CI has not been run on that change.
+In the same CI run c2_removed was caught by ctat_ringing (4 to 26 crossings at all 15 points), m4_one_unit by tap_accuracy (41.5 %), n1_wide_current by supply_current (148 to 182 µA), n1_wide_line by line_regulation (23.4 to 24.4 %/V), z_cut by supply_current (no working point at two of five corners), startup_disabled by no_dead_state (dead at five of ten points), and ladder_short, resistor_spacing, kt_sign, decoder_overlap and dummy_removed by their checks. The CI run of f838861 before it had left startup_disabled unjudged (a time step too small on its slow ramp, since mended), and the one of d03b006 printed no figure at two points and passed z_cut (Design review of ref3tap, section 10, rows 24 to 26).
 
 The extraction holds about 27 000 resistors, two thirds of them on vss, against 11 380 before the cascodes. At 125 °C ngspice needs about 20 Newton iterations a step while the supply lies under 0.3 V, which the opening step of the power-ups now skips: the 125 °C start-up runs took 57 to 66 s each with 8 runs at once in the run above, against up to 9 minutes before.
