@@ -48,10 +48,17 @@ def least_units(targets, tolerance=1e-6):
 
 
 def parse_resistance(text):
-    """A resistance such as 655k, 1.2meg or 4700."""
-    scales = {"meg": 1e6, "k": 1e3, "m": 1e-3, "": 1.0}
+    """A resistance such as 655k, 1.2meg or 4700. SPICE reads m and M as
+    milli, and a resistance of milliohms is never meant here, so either is
+    refused with a message that names meg."""
+    scales = {"meg": 1e6, "k": 1e3, "": 1.0}
     value = text.strip().lower().removesuffix("ohm")
-    for suffix in ("meg", "k", "m", ""):
+
+    # Milli
+    if value.endswith("m") and not value.endswith("meg"):
+        raise CuttapError(f"ladder: resistance {text!r} ends in m or M, which SPICE reads as milli; write meg for megaohms, such as 1meg")
+
+    for suffix in ("meg", "k", ""):
         if value.endswith(suffix) and value[:len(value) - len(suffix)]:
             try:
                 number = float(value[:len(value) - len(suffix)])

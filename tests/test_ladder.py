@@ -58,6 +58,24 @@ def test_resistance_with_suffix(text, value):
     assert ladder.parse_resistance(text) == pytest.approx(value)
 
 
+# SPICE reads m and M as milli: 1M would give a ladder of milliohms.
+@pytest.mark.parametrize("text", ["1M", "1m", "655m", "1Mohm", "0.001M"])
+def test_milli_suffix_is_refused_naming_meg(text):
+    with pytest.raises(CuttapError, match="meg"):
+        ladder.parse_resistance(text)
+
+
+@pytest.mark.parametrize("text, value", [("1meg", 1e6), ("1MEG", 1e6), ("1e6", 1e6), ("1000k", 1e6)])
+def test_megaohm_written_as_meg(text, value):
+    assert ladder.parse_resistance(text) == pytest.approx(value)
+
+
+def test_command_refuses_1M():
+    done = run("size", "--ladder", "0.2,1.0,2.0", "--rtotal", "1M")
+    assert done.returncode == 2
+    assert "meg" in done.stderr and "0.0 kOhm" not in done.stdout
+
+
 @pytest.mark.parametrize("text", ["", "k", "abc", "-5k", "0", "nan", "1..2k"])
 def test_garbled_resistance_fails(text):
     with pytest.raises(CuttapError):

@@ -57,7 +57,7 @@ The commands below are built. `python3 -m cuttap` runs them from the project's r
 
 `cuttap check` without options runs `signoff run signoff/ref3tap.toml` and exits with its status. Given a grid, it first refuses with exit status 2 any corner that the limits file does not name, a temperature that is not a number, an empty list and a sample count that is not a whole number or is 1, which `signoff sim` refuses. The short names ss and ff stand for the corners ss_rhigh and ff_rlow. It then runs the ref3tap benches of the configuration over the corners and temperatures with `signoff sim`, and the mismatch samples at tt where --mc is above 0. It prints one table of the main figures by corner, temperature and supply and the mean and sigma of dcop.v1p0 over the samples, and writes the same table to build/check/grid.md. The figures are shown and not judged. Last it runs `signoff run` and passes on its exit status, except that a pass becomes status 1 when a `signoff sim` run failed or printed a figure line that could not be read. A `signoff sim` run also exits with status 1 where a row misses at a corner of the grid, and that alone is left for `signoff run` to judge.
 
-The ladder command splits a total resistance at the tap voltages, from the bottom of the ladder up. On the paper's targets it prints 65.5, 262.0 and 327.5 kΩ, against the published 65, 255 and 335 kΩ.
+The ladder command splits a total resistance at the tap voltages, from the bottom of the ladder up. On the paper's targets it prints 65.5, 262.0 and 327.5 kΩ, against the published 65, 255 and 335 kΩ. A resistance takes the suffix k or meg; a suffix m or M is refused with a message that names meg (exit status 2), because SPICE reads both as milli and `--rtotal 1M` printed three ladders of 0.0 kΩ. The same holds for `--ron` of `cuttap mux`.
 
 ## 4 Specification file
 
