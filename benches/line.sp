@@ -31,7 +31,14 @@ Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 * Its leakage from the nodes of the ladder moves the taps by about 0.15 %
 * (3 mV on vref_2p0 at tt) and raises the line figure from 0.056 to
 * 0.130 %/V at tt, a bias against the design.
-.option klu method=gear gminsteps=3 rshunt=1e12
+* trtol = 1 (ngspice's default is 7) holds the truncation error of each step
+* tighter. With the default, one extraction stopped at tt, -40 C with a time
+* step too small 49 us into the line run, an ngspice error that voids the
+* run whatever the retries give, and another sent r1t to kilovolts in the
+* upset run at sf, -40 C, 5.5 V; with trtol = 1 both decks ran clean, in
+* about a quarter and a half more time (runs by hand of their decks). The
+* stability and select benches keep the default, to hold CI within its hour.
+.option klu method=gear gminsteps=3 rshunt=1e12 trtol=1
 
 * ------------------------------------------------------------------------------
 * Figures
@@ -51,9 +58,9 @@ Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 * resistor body admits such states: r1t ran to 4.3 kV at sf, -40 C, 5.5 V
 * in a run of the upset bench, with the taps still ordered), and is run
 * again, four runs at most.
-* Each run after the first halves the largest step, the second also cuts
-* trtol from 7 to 1 and the third reltol from 1e-3 to 1e-4, so that each
-* new run takes another path and a more accurate one. attempts prints how
+* Each run after the first halves the largest step, and the second also
+* cuts reltol from 1e-3 to 1e-4, so that each new run takes another path
+* and a more accurate one. attempts prints how
 * many were needed. A run inside the rails is judged, never run again.
 
 .control
@@ -115,9 +122,6 @@ while attempts < 4 & physical = 0
     echo "line: attempt $&attempts left the rails"
     let largest = largest / 2
     if attempts = 1
-      option trtol=1
-    end
-    if attempts = 2
       option reltol=1e-4
     end
   end

@@ -46,9 +46,9 @@ Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 * left the physical solution: the kit's resistor body admits such states
 * (r2t at -0.93 V, vref_1p0 at 2.75 V on a 5.5 V supply), and no net of this
 * circuit can lie there. The power-up is then run again, four runs at most:
-* each run after the first halves the largest step, the second also cuts
-* trtol from 7 to 1 and the third reltol from 1e-3 to 1e-4, so that each
-* new run takes another, more accurate path; attempts prints how many were
+* each run after the first halves the largest step, and the second also
+* cuts reltol from 1e-3 to 1e-4, so that each new run takes another, more
+* accurate path; attempts prints how many were
 * needed.
 
 .control
@@ -86,9 +86,6 @@ while attempts < 4 & physical = 0
     echo "stability: attempt $&attempts ended outside the rails on $&outside nets"
     let largest = largest / 2
     if attempts = 1
-      option trtol=1
-    end
-    if attempts = 2
       option reltol=1e-4
     end
   end

@@ -25,9 +25,9 @@
 * A run that ends with any probed net more than 0.1 V outside the rails has
 * left the physical solution (the kit's resistor body admits such states),
 * and is run again, four runs at most: each run after the first halves the
-* largest step, the second also cuts trtol from 7 to 1 and the third reltol
-* from 1e-3 to 1e-4, so that each new run takes another, more accurate
-* path. The slow ramp starts again from the defaults. A dead loop lies
+* largest step, and the second also cuts reltol from 1e-3 to 1e-4, so that
+* each new run takes another, more accurate path. The slow ramp starts
+* again from reltol 1e-3. A dead loop lies
 * inside the rails, so it is judged, never run again.
 
 .param vdd=3.3
@@ -46,7 +46,14 @@ Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 * Its leakage from the nodes of the ladder moves the taps by about 0.15 %
 * (3 mV on vref_2p0 at tt) and raises the line figure from 0.056 to
 * 0.130 %/V at tt, a bias against the design.
-.option method=gear klu gminsteps=3 rshunt=1e12
+* trtol = 1 (ngspice's default is 7) holds the truncation error of each step
+* tighter. With the default, one extraction stopped at tt, -40 C with a time
+* step too small 49 us into the line run, an ngspice error that voids the
+* run whatever the retries give, and another sent r1t to kilovolts in the
+* upset run at sf, -40 C, 5.5 V; with trtol = 1 both decks ran clean, in
+* about a quarter and a half more time (runs by hand of their decks). The
+* stability and select benches keep the default, to hold CI within its hour.
+.option method=gear klu gminsteps=3 rshunt=1e12 trtol=1
 
 * ------------------------------------------------------------------------------
 * Figures
@@ -100,9 +107,6 @@ while attempts < 4 & physical = 0
     echo "startup: fast attempt $&attempts ended outside the rails on $&outside nets"
     let largest = largest / 2
     if attempts = 1
-      option trtol=1
-    end
-    if attempts = 2
       option reltol=1e-4
     end
   end
@@ -173,7 +177,7 @@ echo "final_1p0 = $&final_1p0"
 alter @Vsupply[pwl] = [ 0 0 1n 0.3 10m $&supply ]
 let physical = 0
 let largest  = 20u
-option trtol=7 reltol=1e-3
+option reltol=1e-3
 while slow_attempts < 4 & physical = 0
   tran 10u 11m 0 $&largest uic
   let slow_attempts = slow_attempts + 1
@@ -192,9 +196,6 @@ while slow_attempts < 4 & physical = 0
     echo "startup: slow attempt $&slow_attempts ended outside the rails on $&outside nets"
     let largest = largest / 2
     if slow_attempts = 1
-      option trtol=1
-    end
-    if slow_attempts = 2
       option reltol=1e-4
     end
   end

@@ -31,7 +31,14 @@ Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 * Its leakage from the nodes of the ladder moves the taps by about 0.15 %
 * (3 mV on vref_2p0 at tt) and raises the line figure from 0.056 to
 * 0.130 %/V at tt, a bias against the design.
-.option klu method=gear gminsteps=3 rshunt=1e12
+* trtol = 1 (ngspice's default is 7) holds the truncation error of each step
+* tighter. With the default, one extraction stopped at tt, -40 C with a time
+* step too small 49 us into the line run, an ngspice error that voids the
+* run whatever the retries give, and another sent r1t to kilovolts in the
+* upset run at sf, -40 C, 5.5 V; with trtol = 1 both decks ran clean, in
+* about a quarter and a half more time (runs by hand of their decks). The
+* stability and select benches keep the default, to hold CI within its hour.
+.option klu method=gear gminsteps=3 rshunt=1e12 trtol=1
 
 * ------------------------------------------------------------------------------
 * Figures
@@ -51,9 +58,9 @@ Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 * At 200 us and at the end of each window every probed net must lie within
 * 0.1 V of the rails. A run outside them has left the physical solution
 * (the kit's resistor body admits such states) and is run again, four runs
-* at most: each run after the first halves the largest step, the second
-* also cuts trtol from 7 to 1 and the third reltol from 1e-3 to 1e-4, so
-* that each new run takes another, more accurate path. attempts prints how
+* at most: each run after the first halves the largest step, and the
+* second also cuts reltol from 1e-3 to 1e-4, so that each new run takes
+* another, more accurate path. attempts prints how
 * many were needed. Steps are at most 2 us. Between those instants a net
 * may lie outside the rails, as when a tap holds its charge while the
 * supply falls.
@@ -133,9 +140,6 @@ while attempts < 4 & physical = 0
     echo "upset: attempt $&attempts left the rails or stopped early"
     let largest = largest / 2
     if attempts = 1
-      option trtol=1
-    end
-    if attempts = 2
       option reltol=1e-4
     end
   end

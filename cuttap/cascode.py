@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from cuttap import kit, netlist, ngspice, reference, sizing
+from cuttap import expand, kit, netlist, ngspice, reference, sizing
 from cuttap.errors import CuttapError
 
 # Devices below a cascode, by the resistor count that sets their drain: the
@@ -60,9 +60,7 @@ class Choice:
 def drain_instance(device):
     """Instance path, below the bench's Xdut, of the piece at the drain of
     the first column or unit of a device."""
-    suffix = f"_{1}" if device.parallel > 1 else ""
-    if device.series > 1:
-        suffix += f"_s{device.series}"
+    suffix = expand.instance_suffix(device, 1, device.series)
     return f"xdut.x{device.name.lower()}{suffix}.m{kit.full_name(device.model)}"
 
 

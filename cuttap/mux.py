@@ -8,7 +8,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from cuttap import kit, netlist, ngspice
+from cuttap import expand, kit, netlist, ngspice
 from cuttap.errors import CuttapError
 from cuttap.reference import section, toml_table, toml_value
 
@@ -23,7 +23,7 @@ INPUT_PINS = ["in0", "in1", "in2", "sel0", "sel1", "en"]
 # Gate fingers: width in um, lengths tried in um, count of fingers
 FINGER_W   = 5.0
 LENGTHS    = (0.5, 0.6, 0.8, 1.0)
-FINGERS    = range(1, netlist.MAX_FINGERS + 1)
+FINGERS    = range(1, expand.MAX_FINGERS + 1)
 
 # Decoder devices, W and L in um
 LOGIC_N    = (1.0, 0.5)
@@ -119,7 +119,7 @@ def check(inputs, vin, vdd, tmin, tmax, ron_max, leak_max):
 # ------------------------------------------------------------------------------
 
 def _finger(name, drain, gate, source, body, model, length):
-    geometry = netlist.junctions(FINGER_W, 3, 2)
+    geometry = expand.junctions(FINGER_W, 3, 2)
     sizes = " ".join(f"{key}={ngspice.number(value)}" for key, value in geometry.items())
     return (f"X{name} {drain} {gate} {source} {body} {kit.full_name(model)} "
             f"w={ngspice.number(FINGER_W)} l={ngspice.number(length)} {sizes}")

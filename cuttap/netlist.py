@@ -5,6 +5,7 @@
 from pathlib import Path
 
 from cuttap import arrays, kit
+from cuttap.expand import finger_places, instance_suffix, junctions, series_junctions, stage_nets, stage_places, string_nodes, unit_suffix
 
 
 def _number(value):
@@ -14,66 +15,8 @@ def _number(value):
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
-
-# Width of a source or drain stripe that the kit's generator draws, in um
-STRIPE = 0.29
-
-# Fingers in one drawn device at most, and stages of a series column drawn
-# as one device outside an array
-MAX_FINGERS = 16
-MAX_STAGES  = 4
-
-
-def chunks(count, most=MAX_FINGERS):
-    """Finger counts of the drawn devices that share one array."""
-    pieces = -(-count // most)
-    base, extra = divmod(count, pieces)
-    return [base + (1 if index < extra else 0) for index in range(pieces)]
-
-
-def junctions(w, fingers, finger):
-    """Drain and source area and perimeter of one finger of a drawn device.
-    Stripes alternate source and drain from the left end, and an inner stripe
-    is shared by the two fingers beside it."""
-    def share(stripe):
-        if stripe in (0, fingers):
-            return STRIPE * w, 2 * (w + STRIPE)
-        return STRIPE * w / 2, w + STRIPE
-
-    left, right = finger - 1, finger
-    source, drain = (left, right) if left % 2 == 0 else (right, left)
-    (drain_area, drain_perimeter), (source_area, source_perimeter) = share(drain), share(source)
-    return {"ad": drain_area, "as": source_area, "pd": drain_perimeter, "ps": source_perimeter}
-
-
-def stage_places(series, whole=False):
-    """(stages of its drawn device, stage number in it) of each stage of a
-    column. A column outside an array is cut into devices of MAX_STAGES."""
-    places = []
-    for stages in ([series] if whole else chunks(series, MAX_STAGES)):
-        places += [(stages, stage) for stage in range(1, stages + 1)]
-    return places
-
-
-def series_junctions(w, fingers, finger):
-    """Junctions of one stage of a series column drawn as one device, whose
-    stripes run from the source at the left end to the drain at the right."""
-    def share(stripe):
-        if stripe in (0, fingers):
-            return STRIPE * w, 2 * (w + STRIPE)
-        return STRIPE * w / 2, w + STRIPE
-
-    (source_area, source_perimeter), (drain_area, drain_perimeter) = share(finger - 1), share(finger)
-    return {"ad": drain_area, "as": source_area, "pd": drain_perimeter, "ps": source_perimeter}
-
-
-def finger_places(count):
-    """(fingers of its drawn device, finger number) of each column."""
-    places = []
-    for fingers in chunks(count):
-        places += [(fingers, finger) for finger in range(1, fingers + 1)]
-    return places
-
+# Instance names, inner nodes and junctions come from cuttap/expand.py, which
+# the tile compiler reads too.
 
 def _size(w, l, geometry):
     return f"w={_number(w)} l={_number(l)} " + " ".join(
@@ -93,25 +36,16 @@ def mosfet_lines(device, plan=None):
         places = [(fingers, index % fingers + 1) for index in range(device.parallel)]
     else:
         places = finger_places(device.parallel)
-    stem = device.name.lower()
     stages = stage_places(device.series, whole=plan is not None)
     for column in range(1, device.parallel + 1):
         for stage in range(1, device.series + 1):
             if device.series > 1:
                 geometry = series_junctions(device.w, *stages[stage - 1])
-                inner = f"{stem}_{column}" if device.parallel > 1 else stem
             else:
                 geometry = junctions(device.w, *places[column - 1])
-                inner = stem
-            source = nets["s"] if stage == 1 else f"{inner}_s{stage - 1}"
-            drain = nets["d"] if stage == device.series else f"{inner}_s{stage}"
-            suffix = ""
-            if device.parallel > 1:
-                suffix += f"_{column}"
-            if device.series > 1:
-                suffix += f"_s{stage}"
-            lines.append(f"X{device.name}{suffix} {drain} {nets['g']} {source} {nets['b']} {model} "
-                         + _size(device.w, device.l, geometry))
+            source, drain = stage_nets(device, column, stage)
+            lines.append(f"X{device.name}{instance_suffix(device, column, stage)} {drain} {nets['g']} {source} "
+                         f"{nets['b']} {model} " + _size(device.w, device.l, geometry))
     return lines
 
 
@@ -134,23 +68,14 @@ def dummy_lines(plan):
     return lines
 
 
-def resistor_nodes(device):
-    """Node names of one string, from the bottom end (height 0) to the top."""
-    names = {0: device.nets["bottom"], device.series: device.nets["top"]}
-    names |= {height: net for net, height in device.taps.items()}
-    return [names.get(height, f"{device.name.lower()}_{height}") for height in range(device.series + 1)]
-
-
 def resistor_lines(device, substrate):
     lines, model = [], kit.full_name(device.model)
     size = f"l={_number(device.l)}"
     for string in range(1, device.parallel + 1):
-        nodes = resistor_nodes(device)
-        if device.parallel > 1:
-            nodes = [node if index in (0, device.series) else f"{node}_{string}" for index, node in enumerate(nodes)]
+        nodes = string_nodes(device, string)
         for height in range(device.series, 0, -1):
-            suffix = f"_{string}_{height}" if device.parallel > 1 else f"_{height}"
-            lines.append(f"X{device.name}{suffix} {nodes[height]} {nodes[height - 1]} {substrate} {model} {size}")
+            lines.append(f"X{device.name}{unit_suffix(device, string, height)} {nodes[height]} {nodes[height - 1]} "
+                         f"{substrate} {model} {size}")
     for dummy in range(1, 2 * device.dummies + 1):
         lines.append(f"X{device.name}_dummy{dummy} {substrate} {substrate} {substrate} {model} {size}")
     return lines

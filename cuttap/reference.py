@@ -43,12 +43,15 @@ def cascode_units(columns):
     return -(-columns // 2)
 
 
-def devices(spec, counts, heights, bias):
+def devices(spec, counts, heights, bias, widths=None):
     """Every device of the cascoded circuit, grouped as the sizing file lists
     them: (section, [(fields, comment)]). bias holds the units of RB2, RB3
     and RB7 and the taps of the output cascode gates, pbo and pco units below
-    pb and pc."""
+    pb and pc. widths holds the widening k of R1, R2 and R3: k times their
+    strings, each of k times their units, so that each keeps its value and
+    its taps their ratio."""
     fixed = spec.fixed
+    widths = {"R1": 1, "R2": 1, "R3": 1, **(widths or {})}
     nmos, pmos, resistor = {"unit": "nmos"}, {"unit": "pmos"}, {"unit": "resistor"}
     nfet, pfet = {"model": spec.units["nmos"]["model"]}, {"model": spec.units["pmos"]["model"]}
     cap = {"model": "cap_mim_m3_1"}
@@ -79,7 +82,21 @@ def devices(spec, counts, heights, bias):
             fields["taps"] = {tap[0]: units - tap[1]}
         return fields
 
-    taps = {name: height for name, height in sorted(heights.items(), key=lambda item: -item[1]) if name != top}
+    taps = {name: height * widths["R3"] for name, height in sorted(heights.items(), key=lambda item: -item[1])
+            if name != top}
+
+    def widened(name, fields, strings=1):
+        """A resistor k times as wide: k times the strings, k times the units."""
+        k = widths[name]
+        units = fields.pop("units") * k
+        taps = fields.pop("taps", None)
+        if strings * k > 1:
+            fields["strings"] = strings * k
+        fields["units"] = units
+        if taps is not None:
+            fields["taps"] = taps
+        return fields
+
     loop_comment = ["The loop through M6 and M8 oscillates without a dominant pole on n6, so C2",
                     "holds about five times the capacitance that stops it at tt."]
     z_comment = ["M4D and M8D take the supply's swing above the lowest supply, so that the",
@@ -104,8 +121,8 @@ def devices(spec, counts, heights, bias):
             (_mos("M3C", nfet, ("ng", "ngc", "x3", "vss"), pair_cascode(fixed["m3c_units"])), None),
             (_mos("M3", nmos, ("x3", "ng", "vss", "vss"), {"units": fixed["m3_units"]}), None),
             (_mos("M4", nmos, ("x4", "ng", "r1t", "vss"), {"units": fixed["m4_units"]}), None),
-            ({"name": "R1", **resistor, "ends": ["r1t", "vss"], "strings": fixed["r1_strings"],
-              "units": counts["r1_units"]}, None),
+            (widened("R1", {"name": "R1", **resistor, "ends": ["r1t", "vss"], "units": counts["r1_units"]},
+                     fixed["r1_strings"]), None),
         ]),
         ("CTAT generator", [
             (_mos("M5", pmos, ("x5", "pb", "vdd", "vdd"), {"columns": fixed["m5_columns"]}), None),
@@ -117,7 +134,7 @@ def devices(spec, counts, heights, bias):
             (_mos("M8D", nmos, ("pcc", "z", "x8", "vss"), {"units": fixed["m8d_units"]}), None),
             (_mos("M8", nmos, ("x8", "n6", "r2t", "vss"), {"units": fixed["m8_units"]}), None),
             (plates("c2", "n6"), loop_comment),
-            ({"name": "R2", **resistor, "ends": ["r2t", "vss"], "units": counts["r2_units"]}, None),
+            (widened("R2", {"name": "R2", **resistor, "ends": ["r2t", "vss"], "units": counts["r2_units"]}), None),
         ]),
         ("Upper cascode bias", [
             (_mos("M14", pmos, ("x14", "pb", "vdd", "vdd"), {"columns": fixed["m14_columns"]}), None),
@@ -131,7 +148,8 @@ def devices(spec, counts, heights, bias):
             (_mos("M9C", pfet, (top, "pco", "x9", "vdd"), cascode(counts["m9_columns"])), None),
             (_mos("M10", pmos, ("x10", "pb", "vdd", "vdd"), {"columns": counts["m10_columns"]}), None),
             (_mos("M10C", pfet, (top, "pbo", "x10", "vdd"), cascode(counts["m10_columns"])), None),
-            ({"name": "R3", **resistor, "ends": [top, "vss"], "units": counts["r3_units"], "taps": taps}, None),
+            (widened("R3", {"name": "R3", **resistor, "ends": [top, "vss"], "units": counts["r3_units"], "taps": taps}),
+             None),
             (plates("c1", "vref_1p0"), None),
         ]),
     ]
@@ -153,7 +171,7 @@ def arrays():
     ]
 
 
-def sizing_text(spec, counts, heights, bias, notes, source):
+def sizing_text(spec, counts, heights, bias, notes, source, widths=None):
     units = spec.units
     lines = [
         "# " + "=" * 78,
@@ -172,7 +190,7 @@ def sizing_text(spec, counts, heights, bias, notes, source):
     lines += toml_table("[unit.pmos]", {"model": units["pmos"]["model"], "w": units["pmos"]["w"], "l": units["pmos"]["l"],
                                     "series": units["pmos"]["series"]})
     lines += toml_table("[unit.resistor]", {"model": units["resistor"]["model"], "l": units["resistor"]["l"]})
-    for title, entries in devices(spec, counts, heights, bias):
+    for title, entries in devices(spec, counts, heights, bias, widths):
         lines += section(title)
         for fields, comment in entries:
             lines += toml_table("[[device]]", fields, comment)

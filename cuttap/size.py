@@ -23,6 +23,7 @@ class Result:
     loop:     object
     design:   object
     mismatch: dict
+    widening: object
     bias:     object
     sizing:   Path
     netlist:  Path
@@ -47,14 +48,17 @@ def run(spec_path, sizing_path=None, netlist_path=None, build="build", workers=N
     else:
         raise CuttapError(f"size: the bias resistors still moved after {PASSES} passes; start nearer in bias.start")
     mismatch = solve.pelgrom(spec, tables, loop, design, _middle_tap(spec))
+    widening = solve.widen(spec, mismatch, design.counts)
 
     sizing_path = Path(sizing_path or f"sizing/{spec.cell}.toml")
     netlist_path = Path(netlist_path or f"netlist/{spec.cell}.spice")
     sizing_path.parent.mkdir(parents=True, exist_ok=True)
-    text = reference.sizing_text(spec, design.counts, design.heights, bias, notes(design, choice, spec), spec_path)
+    text = reference.sizing_text(spec, design.counts, design.heights, bias,
+                                 notes(design, choice, spec, mismatch, widening), spec_path, widening.widths)
     sizing_path.write_text(text)
     netlister.write(sizing.read(sizing_path), netlist_path, str(sizing_path))
-    return Result(spec, tables, loop, design, mismatch, choice, sizing_path, netlist_path, time.monotonic() - start)
+    return Result(spec, tables, loop, design, mismatch, widening, choice, sizing_path, netlist_path,
+                  time.monotonic() - start)
 
 
 def _middle_tap(spec):
@@ -62,7 +66,35 @@ def _middle_tap(spec):
     return names[len(names) // 2]
 
 
-def notes(design, choice, spec):
+def estimate_rows(spec, terms, widening):
+    """Each term of the estimate before and after widening, largest first,
+    then the totals."""
+    after = solve.widened(terms, widening.widths)
+    rows = [(name, f"{terms[name] * 100:.3f} % -> {after[name] * 100:.3f} %")
+            for name in sorted(terms, key=lambda name: -after[name])]
+    rows.append(("total", f"{solve.total_sigma(terms) * 100:.3f} % -> {widening.total * 100:.3f} %"))
+    return rows
+
+
+def widening_rows(spec, widening):
+    """The widening chosen, each step, and what the target would still need."""
+    target = spec.mismatch["target"]
+    rows = [(name, f"k = {k}, {widening.units[name] * k * k} units") for name, k in widening.widths.items()]
+    rows += [(f"step {index}", f"{name} to k = {k}, total {total * 100:.3f} %, body area {area:.0f} um2 more")
+             for index, (name, k, total, area) in enumerate(widening.steps, 1)]
+    if target is None:
+        rows.append(("target", "none given, nothing widened"))
+    elif widening.total <= target:
+        rows.append(("target", f"{target * 100:.2f} % met"))
+    else:
+        rows.append(("target", f"{target * 100:.2f} % missed"))
+        rows += [(f"beyond {index}", f"{name} to k = {k}, total {total * 100:.3f} %, body area {area:.0f} um2 more")
+                 for index, (name, k, total, area) in enumerate(widening.needed, 1)]
+        rows.append(("floor", f"{widening.floor * 100:.3f} % with every widened term at zero"))
+    return rows
+
+
+def notes(design, choice, spec, terms=None, widening=None):
     ratio = design.ratio
     lines = [
         "",
@@ -75,6 +107,14 @@ def notes(design, choice, spec):
                   ("M3C", "M4C", "M7C", "M9C")):
         lines.append("  " + ", ".join(f"{name} {choice.least(name)[0] * 1e3:.0f} ({choice.least(name)[1]} "
                                        f"{choice.least(name)[2]:g})" for name in group))
+    if terms is not None:
+        lines += ["", f"Pelgrom estimate of sigma/mean on {_middle_tap(spec)} at tt, before and after widening:"]
+        lines += [f"  {name}: {value}" for name, value in estimate_rows(spec, terms, widening)]
+        lines += ["Widening of the resistors (k strings of k times the units):"]
+        lines += [f"  {name}: {value}" for name, value in widening_rows(spec, widening)]
+        lines += ["The cascodes, M8 and the start-up devices are left out: an offset of",
+                  "theirs moves a drain voltage, which reaches a current only through a",
+                  "drain conductance."]
     return lines
 
 
@@ -120,10 +160,9 @@ def report(result):
         *[(name, f"{value:.4f} V") for name, value in design.taps.items()],
         (f"{top} box TC over the grid", f"{design.tc_ppm:.1f} ppm/C"),
     ])
-    lines += _rows(f"Pelgrom estimate of sigma/mean on {middle}", [
-        *[(name, f"{value * 100:.3f} %") for name, value in sorted(result.mismatch.items(), key=lambda item: -item[1])],
-        ("total", f"{solve.total_sigma(result.mismatch) * 100:.3f} %"),
-    ])
+    lines += _rows(f"Pelgrom estimate of sigma/mean on {middle}, before and after widening",
+                   estimate_rows(spec, result.mismatch, result.widening))
+    lines += _rows("Widening of R1, R2 and R3 for mismatch", widening_rows(spec, result.widening))
     choice = result.bias
     lines += _rows(f"Cascode bias at {spec.vdd[0]:g} V, least margin over {len(choice.points)} operating points", [
         ("RB2", f"{choice.bias['rb2']} units, M10C gate {choice.bias['pbo']} units below pb"),

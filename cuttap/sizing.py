@@ -157,8 +157,6 @@ def _resistor(entry, model, unit, path, where):
     taps = entry.get("taps", {})
     if not isinstance(taps, dict):
         raise input_error(path, f"{where}.taps", "must be a table of net = units above the bottom end")
-    if taps and device.parallel > 1:
-        raise input_error(path, f"{where}.taps", "a tapped resistor must be a single string")
     for net, count in taps.items():
         _net({net: net}, net, path, where + ".taps")
         if isinstance(count, bool) or not isinstance(count, int) or not 0 < count < device.series:

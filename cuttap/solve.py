@@ -314,6 +314,79 @@ def pelgrom(spec, tables, loop, design, tap):
     }
 
 
+# ------------------------------------------------------------------------------
+# Widening for mismatch
+# ------------------------------------------------------------------------------
+# A resistor drawn k times as wide, as k times its strings of k times its
+# units, keeps its value and takes k squared times the body area, and its
+# term of the estimate falls by k. Each step raises one k by 1, the one
+# that takes the most off the squared total per square micrometre added,
+# until the total meets the target or every k is at the top of its range.
+
+WIDENED_TERMS = {"R1": "R1", "R2": "R2", "R3": "R3 below tap"}
+
+# Steps beyond the ranges, to report what the target would need
+BEYOND_STEPS = 3
+
+
+@dataclass
+class Widening:
+    widths: dict
+    steps:  list
+    total:  float
+    needed: list
+    units:  dict
+    floor:  float
+
+
+def resistor_units(spec, counts):
+    """Units of R1, R2 and R3 in the solved design, before any widening."""
+    return {"R1": counts["r1_units"] * spec.fixed["r1_strings"], "R2": counts["r2_units"], "R3": counts["r3_units"]}
+
+
+def widened(terms, widths):
+    """The terms with each widened resistor's share divided by its k."""
+    named = {WIDENED_TERMS[name]: k for name, k in widths.items()}
+    return {name: value / named.get(name, 1) for name, value in terms.items()}
+
+
+def widen(spec, terms, counts):
+    """Choose the widening k of R1, R2 and R3 against the mismatch target.
+    Returns a Widening: the chosen k, each step as (name, k, total after,
+    body area added in um2), the total, and the steps beyond the ranges
+    that the target would still need."""
+    unit_area = spec.units["resistor"]["l"] * kit.RESISTOR_WIDTH[spec.units["resistor"]["model"]]
+    units = resistor_units(spec, counts)
+    ranges = spec.mismatch["widen"]
+    target = spec.mismatch["target"]
+    widths = {name: ranges[name][0] if name in ranges else 1 for name in units}
+
+    def total(chosen):
+        return total_sigma(widened(terms, chosen))
+
+    def climb(chosen, tops, steps, limit):
+        while target is not None and total(chosen) > target and len(steps) < limit:
+            best = None
+            for name in units:
+                k = chosen[name]
+                if k + 1 > tops[name]:
+                    continue
+                gain = terms[WIDENED_TERMS[name]] ** 2 * (1 / k ** 2 - 1 / (k + 1) ** 2)
+                area = unit_area * units[name] * ((k + 1) ** 2 - k ** 2)
+                if best is None or gain / area > best[0]:
+                    best = (gain / area, name, area)
+            if best is None:
+                break
+            chosen[best[1]] += 1
+            steps.append((best[1], chosen[best[1]], total(chosen), best[2]))
+        return steps
+
+    steps = climb(widths, {name: ranges[name][1] if name in ranges else 1 for name in units}, [], math.inf)
+    beyond = climb(dict(widths), {name: math.inf for name in units}, [], BEYOND_STEPS)
+    floor = total_sigma({name: value for name, value in terms.items() if name not in WIDENED_TERMS.values()})
+    return Widening(widths=widths, steps=steps, total=total(widths), needed=beyond, units=units, floor=floor)
+
+
 def _pmos_gm_over_i(tables, temp, per_column):
     step = 1.1
     rise = tables.column(temp, per_column * step, "vsg") - tables.column(temp, per_column / step, "vsg")

@@ -9,7 +9,7 @@ from cuttap import kit
 from cuttap.errors import input_error
 from cuttap.sizing import no_extra, read_toml
 
-TOP_KEYS          = {"cell", "kit", "target", "unit", "fixed", "search", "characterise", "bias"}
+TOP_KEYS          = {"cell", "kit", "target", "unit", "fixed", "search", "characterise", "bias", "mismatch"}
 TARGET_KEYS       = {"taps", "vdd", "vdd_nominal", "temp", "temp_nominal", "tap_tolerance", "ratio_tolerance", "supply_ua"}
 UNIT_NAMES        = {"nmos": "nfet_g5v0d10v5", "pmos": "pfet_g5v0d10v5", "resistor": "res_xhigh_po_0p69"}
 UNIT_KEYS         = {"model", "w", "l", "series"}
@@ -24,6 +24,8 @@ CHARACTERISE_KEYS = {"temps", "currents", "current_range", "column_range", "drai
 BIAS_KEYS         = {"margin", "corners", "temps", "rounds", "start"}
 BIAS_START        = ("rb2", "rb3", "rb7", "pbo", "pco")
 CORNERS           = ("tt", "ss_rhigh", "ff_rlow", "sf", "fs")
+MISMATCH_KEYS     = {"target", "widen"}
+WIDENED           = ("R1", "R2", "R3")
 
 
 @dataclass
@@ -44,6 +46,7 @@ class Spec:
     search:          dict
     characterise:    dict
     bias:            dict
+    mismatch:        dict
 
     @property
     def top_tap(self):
@@ -225,6 +228,23 @@ def _bias(data, path):
     return values
 
 
+def _mismatch(data, path):
+    """The Pelgrom target on the middle tap and, for each resistor named,
+    the range of its widening k: k times its strings, each of k times its
+    units. Without the section nothing is widened."""
+    if "mismatch" not in data:
+        return {"target": None, "widen": {}}
+    table = _table(data, "mismatch", path, "")
+    no_extra(table, MISMATCH_KEYS, path, "mismatch")
+    target = _number(table, "target", path, "mismatch")
+    if target >= 1:
+        raise input_error(path, "mismatch.target", f"must be a fraction below 1, such as 0.006, not {target!r}")
+    widen = _table(table, "widen", path, "mismatch.")
+    no_extra(widen, set(WIDENED), path, "mismatch.widen")
+    return {"target": target, "widen": {name: _pair(widen, name, path, "mismatch.widen", int) for name in WIDENED
+                                        if name in widen}}
+
+
 # ------------------------------------------------------------------------------
 # File
 # ------------------------------------------------------------------------------
@@ -242,4 +262,5 @@ def read(path):
 
     target = _target(data, path)
     return Spec(path=path, cell=cell, kit=kit_name, units=_units(data, path), fixed=_fixed(data, path),
-                search=_search(data, path), characterise=_characterise(data, path), bias=_bias(data, path), **target)
+                search=_search(data, path), characterise=_characterise(data, path), bias=_bias(data, path),
+                mismatch=_mismatch(data, path), **target)

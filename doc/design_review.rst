@@ -82,7 +82,7 @@ cover marked "not built yet" stands in the pending list until it exists.
      - M3/M4 is 16 and 64 units and R1 is two parallel strings of 6 units.
        The mirrors keep L 80 µm.
      - row mismatch_1v0 over 30 samples, met at 0.44 % in the sign-off
-       run of the README, section 9; Pelgrom estimate of 0.587 % against
+       run of 161ca29 on 8 cores; Pelgrom estimate of 0.587 % against
        0.648 % over 30 mismatch samples of the schematic in
        tests/test_proof.py (section 6)
    * - 7
@@ -112,7 +112,7 @@ cover marked "not built yet" stands in the pending list until it exists.
      - The budget uses the kit's factors and a target of 7 µA at the worst
        corner on silicon.
      - row supply_current, met at 4.12 µA (ff_rlow) in the sign-off run of
-       the README, section 9; resistor temperature study not built yet
+       040fd10 on 8 cores; resistor temperature study not built yet
    * - 10
      - Cascodes and the mismatch fixes bring the area near 38 000 µm²
        against the stretch row's 30 000 µm².
@@ -425,7 +425,7 @@ were built. None changes the architecture. The figures of rows 1 to 5 come
 from ngspice and ``signoff sim`` runs made by hand in the working tree before
 commit 93c7d03, on the sizes that it committed (9 NMOS and 16 PMOS fingers of
 5 µm at L 0.5 µm) unless a row says otherwise, and they gate nothing. The
-figures of row 6 come from the sign-off run of the README, section 9.
+figures of row 6 come from the clean-clone CI run of e580bb8.
 
 .. list-table::
    :header-rows: 1
@@ -715,7 +715,7 @@ ngspice runs of the benches on the extraction of the layout of commit
      - settling row; fault c2_removed
 
 The figures of the four benches at the five corners are given below. They
-come from the sign-off run of the README, section 9. tempco is taken at
+come from the clean-clone CI run of 2e70c04. tempco is taken at
 3.3 V, line at 27 °C, psrr at 3.3 V and settling at 2.5 V.
 
 .. list-table::
@@ -782,7 +782,7 @@ the plan left one case open, the state in which P2 held the loop below its
 working point; it is row 5. The figures of rows 1 to 14 come from the
 sign-off run by hand of the commit that brought the cascodes, and those of
 rows 15 to 24 and of the table below from runs of the commit that made the
-power-up benches safe (README, section 9), unless a row names another run.
+power-up benches safe, 9f027c4, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -1054,8 +1054,10 @@ power-up benches safe (README, section 9), unless a row names another run.
        such a state was judged there and failed.
      - high
      - The power-up benches run up to four times: each run after the
-       first halves the largest step, the second also cuts trtol from 7
-       to 1 and the third reltol from 1e-3 to 1e-4. The line bench holds
+       first halves the largest step, and the second also cuts reltol
+       from 1e-3 to 1e-4; since row 27 the line, startup and upset benches
+       take trtol = 1 from their first run. The line
+       bench holds
        r1t, r2t and the taps against both rails from the first hold on.
        The logs of the CI runs are not kept, so which of the two caused
        the misses in CI is not known.
@@ -1075,10 +1077,25 @@ power-up benches safe (README, section 9), unless a row names another run.
        ss_rhigh and ff_rlow, and the cell drew 20.9 µA at fs and 20.5 µA
        at sf (``signoff sim`` of the dcop bench at 5.5 V and 125 °C).
      - fault z_cut
+   * - 27
+     - On the extraction of the widened resistors (section 11) the line run
+       at tt, −40 °C stopped with a time step too small at 49 µs, at the
+       node of an M7 source piece. Its second run, with half the step,
+       gave every figure, but sign-off voids a run on any ngspice error,
+       so retries can't mend such a stop. On that deck runs with trtol = 1,
+       reltol = 1e-4, vntol = 10 µV or the trapezoidal rule ran clean in
+       40 to 56 s, and runs with itl4 = 40 stopped as the default did.
+     - high
+     - The line, startup and upset benches take trtol = 1 from their
+       first run, at a quarter to a half more run time; stability and
+       select keep the default, to hold CI within its hour. A stop of this
+       kind in a first run still voids the run.
+     - low_supply_headroom, line_regulation and every power-up row at
+       every corner
 
 The figures of the benches at the five corners on the extraction are given
-below, from the run of ``signoff run signoff/ref3tap.toml --only pex,spec``
-of the README, section 9. tempco is taken at 3.3 V, line at 27 °C, −40 °C
+below, from the run by hand of ``signoff run signoff/ref3tap.toml --only
+pex,spec`` on 8 cores in the working tree of 9f027c4. tempco is taken at 3.3 V, line at 27 °C, −40 °C
 and 125 °C, psrr at 3.3 V, headroom at 2.5 V against 3.3 V at −40 °C, 27 °C
 and 125 °C, and settling at 2.5 V. The line and headroom figures carry the
 bias of the 1 TΩ shunt of row 18.
@@ -1132,3 +1149,68 @@ bias of the 1 TΩ shunt of row 18.
 
 The dead state and upset_dead were 0 at every corner and both temperatures,
 and σ/mean of vref_1p0 over the 30 samples at tt was 0.70 %.
+
+11 Mismatch
+-----------
+
+The cascodes put the PMOS mirrors in moderate inversion, and σ/mean of
+vref_1p0 rose to 0.70 % over the 30 samples of sign-off, against the row's
+1 % and the plan's target of 0.6 %. The tool now prints each term of its
+Pelgrom estimate and spends area on the resistors where it buys the most
+(README, section 6.1). The figures below come from ``cuttap size`` and from
+``signoff sim`` and ``signoff run`` runs made by hand on the working tree
+that widened the resistors, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The estimate of 0.699 % had no term the area could buy back cheaply
+       in the transistors: M3/M4 gave 0.362 %, the mirrors M1/M2, M10/M2
+       and M9/M7 0.317, 0.255 and 0.246 %, and the resistors R3 below the
+       1.0 V tap, R1 and R2 0.279, 0.194 and 0.120 %.
+     - medium
+     - R1 and R3 are drawn twice as wide (k = 2: twice the strings of
+       twice the units), in the order that takes the most off the squared
+       total per square micrometre: R1, then R3. The estimate falls to
+       0.633 %, for 2 153 µm² more resistor body. R2 stays one string:
+       twice as wide it took 0.008 % off for 84 more units, and the
+       widened R2 slowed the benches (row 4).
+     - tests/test_solve.py (the steps by hand, both orders, the target
+       just either side); tests/test_proof.py (the R3 term by hand, the
+       estimate against 30 samples of the schematic)
+   * - 2
+     - Resistors alone can't reach 0.6 %: with every resistor term at zero
+       the estimate keeps 0.598 %, and the next three steps beyond the
+       ranges (R2 to k = 2, R1 to k = 3, R3 to k = 3) would give 0.612 %
+       for 4 747 µm² more body.
+     - low
+     - None: the target is a design target, not a row. Reaching it needs
+       M3/M4 or the mirrors; twice the units of M3/M4 would take its term
+       to 0.256 % and the estimate to about 0.579 %, with its
+       capacitance on ng and the saturation margins at 2.5 V to check.
+     - the printout of ``cuttap size`` and the header of the sizing file
+   * - 3
+     - A tapped resistor had to be one string, so R3 could not be widened.
+     - low
+     - The ends and the taps of a resistor are shared by every string,
+       and its other inner nodes belong to each string, in the netlist and
+       in the layout alike (cuttap/expand.py).
+     - tests/test_netlist.py (both strings of R3 reach its taps); LVS of
+       ref3tap
+   * - 4
+     - With R1, R2 and R3 all widened the extraction held 709 subcircuit
+       instances against 469, most of them units of the kit's resistor
+       body, and 4 487 capacitors against 2 896. Each power-up bench took
+       1.5 to 1.9 times as long a run as in the clean-clone CI run of
+       fd2d8bf, which put CI on 2 cores over its hour.
+     - high
+     - R2 is not widened (row 1), and only the line, startup and upset
+       benches take trtol = 1 (section 10, row 27).
+     - CI time

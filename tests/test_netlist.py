@@ -10,7 +10,7 @@ import pytest
 
 import conftest
 from conftest import CASES, ROOT
-from cuttap import arrays, netlist, sizing
+from cuttap import arrays, expand, netlist, sizing
 from cuttap.errors import CuttapError
 
 SMALL = CASES / "sizing_small.toml"
@@ -59,6 +59,19 @@ def test_parallel_strings_keep_their_own_nodes():
     text = netlist.cell_text(sizing.read(SMALL))
     assert "XRB_1_2 bias rb_1_1 vss sky130_fd_pr__res_xhigh_po_0p69 l=20" in text
     assert "XRB_2_2 bias rb_1_2 vss sky130_fd_pr__res_xhigh_po_0p69 l=20" in text
+
+
+def test_tapped_strings_share_ends_and_taps():
+    """R3 drawn as two strings: each string reaches the taps and the ends,
+    and keeps its other inner nodes to itself."""
+    text = netlist.cell_text(sizing.read(ROOT / "sizing" / "ref3tap.toml"))
+    model = "sky130_fd_pr__res_xhigh_po_0p69 l=20"
+    for string in (1, 2):
+        assert f"XR3_{string}_41 r3_41_{string} vref_1p0 vss {model}" in text
+        assert f"XR3_{string}_40 vref_1p0 r3_39_{string} vss {model}" in text
+        assert f"XR3_{string}_9 r3_9_{string} vref_0p2 vss {model}" in text
+        assert f"XR3_{string}_80 vref_2p0 r3_79_{string} vss {model}" in text
+        assert f"XR3_{string}_1 r3_1_{string} vss vss {model}" in text
 
 
 def test_no_multiplier_anywhere():
@@ -163,18 +176,18 @@ def test_command_stops_with_file_and_key(tmp_path):
     (3, 3, {"ad": 1.16, "as": 0.58, "pd": 8.58, "ps": 4.29}),
 ])
 def test_finger_junctions(fingers, finger, expected):
-    geometry = netlist.junctions(4.0, fingers, finger)
+    geometry = expand.junctions(4.0, fingers, finger)
     assert geometry == pytest.approx(expected)
 
 
 @pytest.mark.parametrize("count, pieces", [(1, [1]), (16, [16]), (17, [9, 8]), (64, [16, 16, 16, 16]), (33, [11, 11, 11])])
 def test_fingers_split_into_drawn_devices(count, pieces):
-    assert netlist.chunks(count) == pieces
+    assert expand.chunks(count) == pieces
 
 
 def test_drain_area_of_a_device_adds_up():
-    places = netlist.finger_places(6)
-    total = sum(netlist.junctions(5.0, *place)["ad"] for place in places)
+    places = expand.finger_places(6)
+    total = sum(expand.junctions(5.0, *place)["ad"] for place in places)
     assert total == pytest.approx(3 * 0.29 * 5.0)
 
 

@@ -45,6 +45,13 @@ end
 """
 
 
+# echo gives six digits, so two samples 1 uV apart print alike; the offset
+# from 1 V in uV keeps a hundredth of a microvolt.
+OFFSET = """let offset_uv = (v(vref_1p0) - 1) * 1e6
+echo "offset_uv = $&offset_uv"
+"""
+
+
 @pytest.fixture(scope="session")
 def sized(tmp_path_factory):
     folder = tmp_path_factory.mktemp("size")
@@ -120,19 +127,32 @@ def test_eq21_ratio_near_swept_search(sized):
 # Mismatch
 # ------------------------------------------------------------------------------
 
+def test_r3_term_by_hand(sized):
+    """R3 below the 1.0 V tap: 20 units of 20 um by 0.69 um, drawn as two
+    strings of twice the units, so 80 units in all. The kit gives the body
+    a sigma of its coefficient over the root of its area in um2."""
+    coefficient = kit.pelgrom("sky130")["res_xhigh_po_0p69"]
+    assert coefficient == pytest.approx(0.0464)
+    unit = coefficient / math.sqrt(20.0 * 0.69)
+    assert unit / math.sqrt(20) == pytest.approx(0.00279, rel=0.01)
+    assert sized.design.heights["vref_1p0"] == 20 and sized.widening.widths["R3"] == 2
+    assert sized.mismatch["R3 below tap"] == pytest.approx(unit / math.sqrt(20), rel=1e-9)
+    assert solve.widened(sized.mismatch, sized.widening.widths)["R3 below tap"] == pytest.approx(unit / math.sqrt(80), rel=1e-9)
+
+
 def test_pelgrom_estimate_against_mismatch_run(sized, tmp_path):
     lines = ["* mismatch samples of the written netlist", ngspice.model_line("sky130", "tt_mm"),
              f".include {sized.netlist}", START, ".control"]
     for seed in range(1, SAMPLES + 1):
-        lines += [f"setseed {seed}", "mc_source", "op", RETRY, ALIVE, 'echo "v1p0 = $&v(vref_1p0)"']
+        lines += [f"setseed {seed}", "mc_source", "op", RETRY, ALIVE, OFFSET]
     lines += [".endc", ".end"]
     values = ngspice.run("\n".join(lines) + "\n", tmp_path)
     assert values["alive"] == [1.0] * SAMPLES
-    samples = values["v1p0"]
+    samples = [1 + offset * 1e-6 for offset in values["offset_uv"]]
     assert len(samples) == SAMPLES and len(set(samples)) == SAMPLES
 
     measured = statistics.stdev(samples) / statistics.mean(samples)
-    estimate = solve.total_sigma(sized.mismatch)
+    estimate = sized.widening.total
     assert math.isfinite(estimate)
     ok, _, error = compare.agree({"sigma": (estimate, measured)}, LIMITS["pelgrom"])
     assert ok, f"Pelgrom gives {estimate * 100:.3f} %, {error * 100:+.0f} % from {measured * 100:.3f} % over {SAMPLES} samples"

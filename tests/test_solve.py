@@ -2,6 +2,7 @@
 # test_solve.py          Eq. 21 solver on hand-made device tables
 # ==============================================================================
 
+import dataclasses
 import math
 
 import pytest
@@ -184,3 +185,67 @@ def test_supply_budget_just_either_side(reference, scale, kept):
     supply = solve.branch_currents(reference, tables, loop, counts, T0)["vdd"]
     reference.supply_ua = supply * 1e6 * scale
     assert (solve.cost(reference, tables, loop, ratio, counts) is not None) == kept
+
+
+# ------------------------------------------------------------------------------
+# Widening for mismatch
+# ------------------------------------------------------------------------------
+# A resistor unit has a body of 20 um by 0.69 um, 13.8 um2. R1 is 2 strings of
+# 6 units, so 12 units, and R2 12 units here too, so that the larger term
+# alone decides the first step.
+
+UNIT_AREA = 20.0 * 0.69
+COUNTS    = {"r1_units": 6, "r2_units": 12, "r3_units": 40}
+
+
+def terms_of(r1=0.0, r2=0.0, r3=0.0, rest=0.0):
+    return {"R1": r1, "R2": r2, "R3 below tap": r3, "M3/M4 threshold": rest}
+
+
+def widening_spec(reference, target, ranges):
+    return dataclasses.replace(reference, mismatch={"target": target, "widen": ranges})
+
+
+def test_larger_term_widens_first_in_both_orders(reference):
+    ranges = {"R1": (1, 2), "R2": (1, 2)}
+    first = solve.widen(widening_spec(reference, 1e-4, ranges), terms_of(r1=0.003, r2=0.002), COUNTS)
+    second = solve.widen(widening_spec(reference, 1e-4, ranges), terms_of(r1=0.002, r2=0.003), COUNTS)
+    assert [step[0] for step in first.steps] == ["R1", "R2"]
+    assert [step[0] for step in second.steps] == ["R2", "R1"]
+
+
+def test_step_by_hand(reference):
+    # R1 from k = 1 to 2: 12 units become 48, 36 units of 13.8 um2 more, and
+    # its 0.4 % falls to 0.2 % beside the 0.3 % of M3/M4.
+    chosen = solve.widen(widening_spec(reference, 0.0045, {"R1": (1, 3)}), terms_of(r1=0.004, rest=0.003), COUNTS)
+    assert chosen.widths == {"R1": 2, "R2": 1, "R3": 1}
+    name, k, total, area = chosen.steps[0]
+    assert (name, k) == ("R1", 2)
+    assert area == pytest.approx(36 * UNIT_AREA)
+    assert total == pytest.approx(math.hypot(0.002, 0.003)) and chosen.total == total
+    assert chosen.needed == []
+
+
+@pytest.mark.parametrize("target, steps", [(0.0050001, 0), (0.0049999, 1)])
+def test_target_just_either_side(reference, target, steps):
+    chosen = solve.widen(widening_spec(reference, target, {"R1": (1, 3)}), terms_of(r1=0.004, rest=0.003), COUNTS)
+    assert len(chosen.steps) == steps
+
+
+def test_ranges_hold_and_the_rest_is_reported(reference):
+    ranges = {"R1": (1, 2), "R2": (1, 1), "R3": (2, 2)}
+    chosen = solve.widen(widening_spec(reference, 0.001, ranges), terms_of(0.003, 0.003, 0.003, 0.002), COUNTS)
+    assert chosen.widths == {"R1": 2, "R2": 1, "R3": 2}
+    assert chosen.total > 0.001
+    assert len(chosen.needed) == solve.BEYOND_STEPS
+    assert chosen.floor == pytest.approx(0.002)
+
+
+def test_no_target_widens_nothing(reference):
+    chosen = solve.widen(widening_spec(reference, None, {}), terms_of(0.003, 0.003, 0.003), COUNTS)
+    assert chosen.widths == {"R1": 1, "R2": 1, "R3": 1} and chosen.steps == [] and chosen.needed == []
+
+
+def test_widened_terms_fall_by_k():
+    after = solve.widened(terms_of(0.004, 0.003, 0.002, 0.001), {"R1": 2, "R2": 1, "R3": 4})
+    assert after == pytest.approx(terms_of(0.002, 0.003, 0.0005, 0.001))

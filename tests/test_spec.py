@@ -112,6 +112,42 @@ def test_bad_bias_names_its_key(tmp_path, old, new, key):
     assert key in read_error(write_case(tmp_path, old, new))
 
 
+# ------------------------------------------------------------------------------
+# Mismatch
+# ------------------------------------------------------------------------------
+
+WIDEN = "widen  = { R1 = [1, 2], R2 = [1, 1], R3 = [1, 2] }"
+
+
+def test_mismatch_section_as_written():
+    mismatch = spec.read(DEFAULT).mismatch
+    assert mismatch == {"target": 0.006, "widen": {"R1": (1, 2), "R2": (1, 1), "R3": (1, 2)}}
+
+
+def test_without_mismatch_section_nothing_is_widened(tmp_path):
+    text = DEFAULT.read_text()
+    start = text.index("[mismatch]")
+    path = tmp_path / "case.toml"
+    path.write_text(text[:start] + text[text.index("\n\n", start):])
+    assert spec.read(path).mismatch == {"target": None, "widen": {}}
+
+
+@pytest.mark.parametrize("old, new, key", [
+    ("target = 0.006", "target = 1.0", "mismatch.target"),
+    ("target = 0.006", "target = 0", "mismatch.target"),
+    ("target = 0.006", 'target = "0.6 %"', "mismatch.target"),
+    ("target = 0.006\n", "", "mismatch.target"),
+    ("R2 = [1, 1]", "R4 = [1, 1]", "mismatch.widen.R4"),
+    ("R2 = [1, 1]", "R2 = [2, 1]", "mismatch.widen.R2"),
+    ("R2 = [1, 1]", "R2 = [0, 2]", "mismatch.widen.R2"),
+    ("R2 = [1, 1]", "R2 = [1.5, 2]", "mismatch.widen.R2"),
+    (WIDEN, "", "mismatch.widen"),
+    (WIDEN, WIDEN + "\nfloor = 0.005", "mismatch.floor"),
+])
+def test_bad_mismatch_names_its_key(tmp_path, old, new, key):
+    assert key in read_error(write_case(tmp_path, old, new))
+
+
 def test_unknown_corner_is_named(tmp_path):
     message = read_error(write_case(tmp_path, '"sf", "fs"]', '"sf", "nocorner"]'))
     assert "nocorner" in message and "ss_rhigh" in message

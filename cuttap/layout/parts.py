@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from cuttap import kit
 from cuttap.errors import CuttapError
 from cuttap.layout.magfile import Rect, bounds
-from cuttap.netlist import MAX_STAGES, chunks, resistor_nodes
+from cuttap.expand import MAX_STAGES, chunks, stage_nets, string_nodes
 
 # Pads in Magic units of 5 nm
 VIA1      = 52
@@ -59,14 +59,13 @@ def series_parts(device):
     most MAX_STAGES to a device."""
     parts = []
     for column in range(1, device.parallel + 1):
-        stem = device.name.lower() + (f"_{column}" if device.parallel > 1 else "")
         first = 1
         for index, stages in enumerate(chunks(device.series, MAX_STAGES), 1):
             last = first + stages - 1
             name = device.name + (f"_{column}" if device.parallel > 1 else "") + f"_{index}"
             nets = dict(device.nets)
-            nets["s"] = device.nets["s"] if first == 1 else f"{stem}_s{first - 1}"
-            nets["d"] = device.nets["d"] if last == device.series else f"{stem}_s{last}"
+            nets["s"] = stage_nets(device, column, first)[0]
+            nets["d"] = stage_nets(device, column, last)[1]
             params = {"w": device.w, "l": device.l, "nf": stages, "topc": 1, "botc": 0,
                       "viasrc": 100, "viadrn": 100, "viagate": 100, "viagl": 100}
             parts.append(Part(name, "mosfet", kit.full_name(device.model), params, nets, {"series": True}))
@@ -101,9 +100,7 @@ def resistor_plan(device, substrate):
     for _ in range(device.dummies):
         columns.append({"bottom": substrate, "top": substrate, "dummy": True})
     for string in range(1, device.parallel + 1):
-        nodes = resistor_nodes(device)
-        if device.parallel > 1:
-            nodes = [node if index in (0, device.series) else f"{node}_{string}" for index, node in enumerate(nodes)]
+        nodes = string_nodes(device, string)
         first = len(columns)
         for unit in range(1, device.series + 1):
             low, high = nodes[unit - 1], nodes[unit]

@@ -93,6 +93,10 @@ m9_columns  = [4, 16]
 m10_columns = [6, 28]
 r3_units    = [20, 40]
 
+[mismatch]
+target = 0.006
+widen  = { R1 = [1, 2], R2 = [1, 2], R3 = [1, 2] }
+
 [characterise]
 temps         = 12
 currents      = 13
@@ -128,6 +132,8 @@ The keys are listed below. Voltages are in V, currents in A except supply_ua, si
 | fixed.cascode, pair_cascode | w and l of the PMOS cascodes and of M3C and M4C |
 | fixed.c1, c2 | w, l and units of the MIM capacitors |
 | search.r1_units, r2_units, m9_columns, m10_columns, r3_units | lowest and highest count searched; R3 takes only multiples of the least ladder that puts every tap on a unit boundary |
+| mismatch.target | design target of the Pelgrom estimate of σ/mean on the middle tap at tt, a fraction (0.006 is 0.6 %); without the section nothing is widened |
+| mismatch.widen | for R1, R2 and R3, the range of k: the resistor is drawn as k times its strings, each of k times its units, so its value and its taps stay and its body area grows by k² |
 | characterise.temps | temperatures of the sweeps, evenly spaced over target.temp; T0 is added |
 | characterise.currents, current_range, column_range | points and span of the M4 current and of the current of one PMOS column |
 | characterise.drain_m6, drain_m1, drain_z, drain_y4 | drain voltages of M6, M1C, M14C and M4C at the nominal supply, as the circuit sets them |
@@ -190,8 +196,8 @@ The keys are listed below. Sizes are in µm. A list `inputs` at the top names th
 | series | MOS | devices in series in one column, with a common gate |
 | ends | resistor | top and bottom nets of each string |
 | units | resistor | resistor units in series in one string |
-| strings | resistor | strings in parallel |
-| taps | resistor | tap net and its height in units above the bottom end |
+| strings | resistor | strings in parallel; the ends and the taps are shared by every string |
+| taps | resistor | tap net and its height in units above the bottom end, in each string |
 | dummies | resistor | dummy units at each end of the array, tied to vss (default 1) |
 | top, bottom, units | MIM | plate nets and the number of units in parallel |
 
@@ -210,7 +216,7 @@ ring    = "vss"
 | pattern | centroid (the layout check holds their centroids together) or interdigitated |
 | ring | net of the guard ring, which must be the body of every device of the array |
 
-The netlister writes each unit as an instance of its own and never uses m=. Each column of a series stack has inner nodes of its own, because the layout draws each column as one device whose fingers are its stages (section 7). Each MOS finger carries the drain and source area and perimeter that the generator draws for it: stripes of 0.29 µm, with an inner stripe shared by the two fingers beside it, so the schematic leaks at 125 °C as the layout does.
+The netlister writes each unit as an instance of its own and never uses m=. Each column of a series stack has inner nodes of its own, because the layout draws each column as one device whose fingers are its stages (section 7). Each MOS finger carries the drain and source area and perimeter that the generator draws for it: stripes of 0.29 µm, with an inner stripe shared by the two fingers beside it, so the schematic leaks at 125 °C as the layout does. One module, cuttap/expand.py, expands a sized device into its drawn pieces: the instance name of each stage of each column and of each unit of each string, the inner nodes between them, and the junctions of each finger. The netlister and the tile compiler both take them from it, so the two views name every piece alike; moving them there left the committed netlists and the drawn shapes unchanged (the netlists byte for byte, the GDS by an XOR in KLayout).
 
 ## 6 Sizing method
 
@@ -232,9 +238,11 @@ The numerator is T0 times the slope of ΔVGS34 along the loop's own current. Eq.
 
 Every count in the search ranges is tried. The counted ratio takes each mirror at the ratio of its predicted currents, so output conductance is counted. A choice is kept when its supply current at typical lies within the budget, and its cost is the larger of the top tap's error and the ratio's error, each divided by its tolerance. Among the choices whose cost is at most 1 the least drawn area wins, and where none reaches 1 the least cost wins. R3 is then split at the taps. The command prints the extracted quantities, the ratio, the sizes, the predicted branch currents and taps at typical, and a Pelgrom estimate of σ/mean on vref_1p0 from the kit's own mismatch coefficients (8.2 mV·µm, 12 mV·µm and 4.64 %·µm for nfet_g5v0d10v5, pfet_g5v0d10v5 and res_xhigh_po).
 
+Each term of the estimate is the share of one device or pair in σ/mean of vref_1p0: the threshold mismatch of M3/M4 over ΔVGS34, each PMOS mirror pair through its gm/I from the sweeps, M6 and M5/M2 in the CTAT current, and R1, R2 and R3 below the 1.0 V tap through the body coefficient of the unit over the root of its area and the count of units. The cascodes, M8 and the start-up devices are left out, because an offset of theirs moves a drain voltage, which reaches a current only through a drain conductance. Area is then spent on the resistors where it buys the most: a resistor drawn k times as wide, as k times its strings of k times its units, keeps its value and its taps, takes k² times the body area and divides its term by k. Each step raises the k of R1, R2 or R3 by one, the one that takes the most off the squared total per square micrometre of body area added, until the total meets mismatch.target or every k is at the top of its range. The command prints each term before and after, the steps, and where the target is missed the next three steps beyond the ranges and the floor that the total keeps with every resistor term at zero; the header of the sizing file carries the same. The PMOS mirrors and M3/M4 are not widened by the tool: more area there moves the saturation margins at 2.5 V and the loop's dynamics, so they stay fixed choices of the specification.
+
 The bias resistors follow from operating points of the written circuit. RB2, RB3 and RB7 take the fewest units that keep every device below a cascode (M1, M2, M5 and M10 under the PTAT cascodes, M3 and M4 under M3C and M4C, M7 and M9 under the CTAT cascodes) at least bias.margin (50 mV) inside saturation, as |VDS| less the model's VDsat, at the lowest supply (2.5 V) at every corner and temperature of the bias section. pbo and pco, the units between pb or pc and the gates of M10C and M9C, follow the same rule for M10 and M9 alone, so the output pair takes as little of the 0.5 V above the top tap as the rule allows. M14, M14C, M4D and M8D are left out, because at 2.5 V the three diodes of the z branch ask for more than the supply and the upper cascodes run as switches by design. Each round writes the netlist, solves a checked operating point at each of the 15 conditions (a second try from a transient power-up where the taps lie more than 10 % from their targets) and reads every margin and the drop of one unit of each bias resistor. Each count then moves by the units that bring its worst device to the margin, rounded up, and a count once found short is never tried again, so the search can't swing between two counts. It ends when no count moves, within bias.rounds. Because the bias resistors enter the pmos and pair sweeps, the sweeps and Eq. 21 are taken again with the chosen counts until they no longer move (at most three passes). The command prints the least margin of every lower device and cascode, with its corner and temperature, and writes them to the header of the sizing file.
 
-The figures below come from `cuttap size specs/ref3tap.toml` in the working tree of this issue's commit, which made 12 ngspice sweep runs and 15 operating points in 13.2 s on 8 cores, in one pass and one round.
+The figures below come from `cuttap size specs/ref3tap.toml` in the working tree that widened the resistors, which made 12 ngspice sweep runs and 15 operating points in 20.4 s on 6 cores, in one pass and one round; the sizes and figures other than the widening and the estimate after it are those of the commit that brought the cascodes.
 
 | Quantity at 27 °C, tt | Value |
 |---|---|
@@ -250,9 +258,24 @@ The figures below come from `cuttap size specs/ref3tap.toml` in the working tree
 | ratio of the chosen counts | 0.0877 |
 | predicted vref_2p0 | 2.0034 V |
 | predicted supply current | 2.471 µA |
-| Pelgrom estimate of σ/mean on vref_1p0 | 0.699 % |
+| Pelgrom estimate of σ/mean on vref_1p0, before and after widening | 0.699 % and 0.633 % |
 
-The solver chose R1 of two strings of 6 units, R2 of 28 units, R3 of 40 units (taps at 4 and 20), M9 of 9 columns and M10 of 11 columns, and the margin rule RB2 of 8 units with pbo at 7, RB3 of 11 units and RB7 of 8 units with pco at 7. The least margins at 2.5 V are given below.
+The solver chose R1 of two strings of 6 units, R2 of 28 units, R3 of 40 units (taps at 4 and 20), M9 of 9 columns and M10 of 11 columns. Widened for mismatch with k = 2, R1 is drawn as four strings of 12 units and R3 as two strings of 80 units with taps at 8 and 40; R2 stays one string, because twice as wide it took only 0.008 % off the estimate for 84 more units of the kit's resistor body, each of which slows every bench on the extraction. The terms of the estimate before and after widening are listed below, largest first after widening.
+
+| Term | Before | After |
+|---|---|---|
+| M3/M4 threshold | 0.362 % | 0.362 % |
+| M1/M2 mirror | 0.317 % | 0.317 % |
+| M10/M2 mirror | 0.255 % | 0.255 % |
+| M9/M7 mirror | 0.246 % | 0.246 % |
+| R3 below the 1.0 V tap | 0.279 % | 0.140 % |
+| R1 | 0.194 % | 0.097 % |
+| R2 | 0.120 % | 0.120 % |
+| M6 threshold | 0.026 % | 0.026 % |
+| M5/M2 mirror | 0.024 % | 0.024 % |
+| total | 0.699 % | 0.633 % |
+
+The steps were R1 (0.678 %, 497 µm² of body more) and R3 (0.633 %, 1 656 µm²). The target of 0.6 % is missed: the next steps would be R2, R1 again and R3 again (0.625, 0.621 and 0.612 %, 4 747 µm² of body more), and with every resistor term at zero the estimate keeps 0.598 %, so the rest lies in M3/M4 and the mirrors. The bias resistors follow from the margin rule: RB2 of 8 units with pbo at 7, RB3 of 11 units and RB7 of 8 units with pco at 7. The least margins at 2.5 V are given below.
 
 | Device | Least margin | Where |
 |---|---|---|
@@ -350,7 +373,7 @@ Six more benches judge the binding rows of ref3tap and the project's rows on the
 
 The tempco sweep carries each solution on to the next temperature, so it follows the branch on which it started, and every point is checked as the dcop bench checks its one point. A point that fails is solved again from its good neighbour: the 17 stored nets of the neighbour (the taps and the inner nets of the nodesets) hold the operating point of a transient at the failed temperature through .ic, must equal their stored values at its start, and are released for 300 µs, whose end must pass the check with every tap within 10 ppm of its value at 250 µs. A point that is not found prints every figure as failed, and the bench prints points_solved_again. The line bench reads its taps on a slow ramp instead, because a DC sweep of vdd needed gmin stepping at every supply above 3.2 V (about 7 s a point on the extraction) and voided runs with the overflow above. At 0.2 V a millisecond each reading is reached from the one before it, the mean of the rising and falling readings cancels the lag of the slow nets, and the 1 ms holds let every net settle at the ends. Every one of the 61 readings is checked as the dcop bench checks its point, and where one fails every figure prints as failed. At tt on the extraction the ramp gave 0.0560 %/V at both 0.1 and 0.2 V a millisecond with a 1 PΩ shunt (runs by hand of the line deck), against 0.0558 %/V from a DC sweep; 0.2 V a millisecond halves the run. The psrr bench checks its operating point the same way, and the AC analysis solves its own from the same start with the same options, so it lands on the point that was checked.
 
-The start-up figures judge each tap against its target, never against the end of the same run alone, because a dead loop settles too. The band of settle_us lies around the mean of the last 100 µs. A tap whose mean lies more than 10 % from its target, or that leaves its band anywhere in those last 100 µs, gives the run length of 500 µs, and the crossing of the band is interpolated between samples. The fast run goes on 500 µs past its ramp, more than twice the 200 µs of the row. Every power-up opens with a step to 0.3 V in 1 ns, below the threshold of every device, because at 125 °C ngspice needs about 20 Newton iterations a step while the supply lies under about 0.3 V: the first start-up run took 248 s at tt on the extraction with an opening step of 50 mV in 10 ns and 45 s with this one, and settle_us moved by 0.3 µs (runs by hand of the start-up deck of `signoff sim`). Magic's resistance extraction is not repeatable: two extractions of the same layout gave 26 691 and 26 684 resistors, so each sign-off run solves a slightly different network, and a power-up that one extraction survives can land on another in a state of the kit's resistor body outside the rails (r2t at −0.93 V and vref_1p0 at 2.75 V on a 5.5 V supply in one CI run). Every bench puts a large resistance from each net to ground (ngspice's rshunt), which keeps the matrix from going singular where a resistor body's inner nodes float; without one, a Newton step overflowed the body at ss_rhigh. The benches that power the cell up (line, startup, upset, stability, select) take 1 TΩ, because with 10 TΩ or 1 PΩ runs of the upset bench at sf, −40 °C stopped with a time step too small or ran off to hundreds of kilovolts on the resistor bodies, and with 1 TΩ 75 power-up runs on the extraction did neither. Its leakage from the many nodes of the ladder moves the taps by about 0.15 % (3 mV on vref_2p0 at tt) and raises the line figure from 0.056 to 0.130 %/V at tt, a bias against the design. The dcop, tempco and psrr benches take 1 PΩ, which moves the taps by microvolts. So the line, startup, upset and stability benches check that each probed net (the taps, pb, pbc, pc, pcc, ng, ngc, r1t, r2t, n6 and z) lies within 0.1 V of the rails where they judge, and run again where one does not, four runs at most; they print attempts. Each run after the first halves the largest step, the second also cuts trtol from 7 to 1 and the third reltol from 1e-3 to 1e-4, so that each new run takes another and more accurate path: on one extraction at sf, −40 °C, 5.5 V the upset run with steps of at most 2 µs sent r1t to 4.3 kV when the start-up device kicked ng at 14 µs, while runs with 1.5 µs, 1 µs, trtol = 1, reltol = 1e-4 or the trapezoidal rule stayed on the working branch (runs by hand of the deck of a `signoff sim` of d03b006). The line bench checked r1t, r2t and the taps only against vss until then, so such a state was judged and failed instead of being run again; it now holds them against both rails from the first hold on. A state inside the rails is judged as it is, so a dead or stuck loop is never run again. The slow ramp rises by 0.25 mV/µs, so a start-up that works only on a fast edge ends dead there.
+The start-up figures judge each tap against its target, never against the end of the same run alone, because a dead loop settles too. The band of settle_us lies around the mean of the last 100 µs. A tap whose mean lies more than 10 % from its target, or that leaves its band anywhere in those last 100 µs, gives the run length of 500 µs, and the crossing of the band is interpolated between samples. The fast run goes on 500 µs past its ramp, more than twice the 200 µs of the row. Every power-up opens with a step to 0.3 V in 1 ns, below the threshold of every device, because at 125 °C ngspice needs about 20 Newton iterations a step while the supply lies under about 0.3 V: the first start-up run took 248 s at tt on the extraction with an opening step of 50 mV in 10 ns and 45 s with this one, and settle_us moved by 0.3 µs (runs by hand of the start-up deck of `signoff sim`). Magic's resistance extraction is not repeatable: two extractions of the same layout gave 26 691 and 26 684 resistors, so each sign-off run solves a slightly different network, and a power-up that one extraction survives can land on another in a state of the kit's resistor body outside the rails (r2t at −0.93 V and vref_1p0 at 2.75 V on a 5.5 V supply in one CI run). Every bench puts a large resistance from each net to ground (ngspice's rshunt), which keeps the matrix from going singular where a resistor body's inner nodes float; without one, a Newton step overflowed the body at ss_rhigh. The benches that power the cell up (line, startup, upset, stability, select) take 1 TΩ, because with 10 TΩ or 1 PΩ runs of the upset bench at sf, −40 °C stopped with a time step too small or ran off to hundreds of kilovolts on the resistor bodies, and with 1 TΩ 75 power-up runs on the extraction did neither. Its leakage from the many nodes of the ladder moves the taps by about 0.15 % (3 mV on vref_2p0 at tt) and raises the line figure from 0.056 to 0.130 %/V at tt, a bias against the design. The dcop, tempco and psrr benches take 1 PΩ, which moves the taps by microvolts. So the line, startup, upset and stability benches check that each probed net (the taps, pb, pbc, pc, pcc, ng, ngc, r1t, r2t, n6 and z) lies within 0.1 V of the rails where they judge, and run again where one does not, four runs at most; they print attempts. Every run of the line, startup and upset benches takes trtol = 1 instead of ngspice's 7, which took a quarter to a half more time on the decks below; the stability and select benches keep 7, to hold CI within its hour. Each run after the first halves the largest step, and the second also cuts reltol from 1e-3 to 1e-4, so that each new run takes another and more accurate path. On one extraction at sf, −40 °C, 5.5 V the upset run with the default trtol and steps of at most 2 µs sent r1t to 4.3 kV when the start-up device kicked ng at 14 µs, while runs with 1.5 µs, 1 µs, trtol = 1, reltol = 1e-4 or the trapezoidal rule stayed on the working branch (runs by hand of the deck of a `signoff sim` of d03b006). On the extraction of the widened resistors the line run at tt, −40 °C with the default trtol stopped with a time step too small at 49 µs, an ngspice error that voids the run whatever its retries give, and ran clean with trtol = 1, reltol = 1e-4 or vntol = 10 µV in about the same time (runs by hand of the deck of a sign-off run by hand of the working tree that widened the resistors). The line bench checked r1t, r2t and the taps only against vss until then, so such a state was judged and failed instead of being run again; it now holds them against both rails from the first hold on. A state inside the rails is judged as it is, so a dead or stuck loop is never run again. The slow ramp rises by 0.25 mV/µs, so a start-up that works only on a fast edge ends dead there.
 
 The arithmetic of the four benches is tested on stand-in cells in tests/cases/ whose answers are worked out by hand in the tests: taps that rise and fall with temperature and supply, sines whose extremes lie inside the sweep, 150.5 ppm/°C, 0.301 %/V, −39.9 dB and 200.5 µs just past the rows and the same just inside, a point that fails twice at either end and in the middle of a sweep, a latched stand-in whose sweep lands in a false state at every point and whose power-up finds the true one, the latest tap in both orders, a tap that ends at 0.49 and 0.51 of its target, a tap ending 11 % off or ringing, an inner net 0.09 V inside and 0.11 V outside the rails, which must be judged once and run four times and fail, r1t and vref_2p0 0.11 V above the supply and r1t 0.09 V above it on the line bench, and a dip just before and just after the first hold of the line ramp, and a missing net or pin, which must fail. The upset bench is tested the same way on a stand-in whose taps follow the supply through known lags and latch 1 % off after a drop-out, with the latest tap and the latest case in both orders.
 
