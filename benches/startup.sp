@@ -46,14 +46,7 @@ Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 * Its leakage from the nodes of the ladder moves the taps by about 0.15 %
 * (3 mV on vref_2p0 at tt) and raises the line figure from 0.056 to
 * 0.130 %/V at tt, a bias against the design.
-* trtol = 1 (ngspice's default is 7) holds the truncation error of each step
-* tighter. With the default, one extraction stopped at tt, -40 C with a time
-* step too small 49 us into the line run, an ngspice error that voids the
-* run whatever the retries give, and another sent r1t to kilovolts in the
-* upset run at sf, -40 C, 5.5 V; with trtol = 1 both decks ran clean, in
-* about a quarter and a half more time (runs by hand of their decks). The
-* stability and select benches keep the default, to hold CI within its hour.
-.option method=gear klu gminsteps=3 rshunt=1e12 trtol=1
+.option method=gear klu gminsteps=3 rshunt=1e12
 
 * ------------------------------------------------------------------------------
 * Figures

@@ -1055,8 +1055,8 @@ power-up benches safe, 9f027c4, unless a row names another run.
      - high
      - The power-up benches run up to four times: each run after the
        first halves the largest step, and the second also cuts reltol
-       from 1e-3 to 1e-4; since row 27 the line, startup and upset benches
-       take trtol = 1 from their first run. The line
+       from 1e-3 to 1e-4; since row 27 the line bench takes trtol = 1
+       from its first run. The line
        bench holds
        r1t, r2t and the taps against both rails from the first hold on.
        The logs of the CI runs are not kept, so which of the two caused
@@ -1086,10 +1086,11 @@ power-up benches safe, 9f027c4, unless a row names another run.
        reltol = 1e-4, vntol = 10 µV or the trapezoidal rule ran clean in
        40 to 56 s, and runs with itl4 = 40 stopped as the default did.
      - high
-     - The line, startup and upset benches take trtol = 1 from their
-       first run, at a quarter to a half more run time; stability and
-       select keep the default, to hold CI within its hour. A stop of this
-       kind in a first run still voids the run.
+     - The line bench takes trtol = 1 from its first run, at about a
+       quarter more run time. The other power-up benches keep the default,
+       to hold CI within its hour: with trtol = 1 the start-up runs took
+       about 1.7 times as long. A stop of this kind in a first run still
+       voids the run.
      - low_supply_headroom, line_regulation and every power-up row at
        every corner
 
@@ -1209,8 +1210,10 @@ that widened the resistors, unless a row names another run.
        instances against 469, most of them units of the kit's resistor
        body, and 4 487 capacitors against 2 896. Each power-up bench took
        1.5 to 1.9 times as long a run as in the clean-clone CI run of
-       fd2d8bf, which put CI on 2 cores over its hour.
+       fd2d8bf (sums of the run times of a sign-off run by hand with
+       trtol = 1 in every power-up bench), which puts CI on 2 cores over
+       its hour.
      - high
-     - R2 is not widened (row 1), and only the line, startup and upset
-       benches take trtol = 1 (section 10, row 27).
+     - R2 is not widened (row 1), and only the line bench takes
+       trtol = 1 (section 10, row 27).
      - CI time
