@@ -1177,24 +1177,25 @@ that widened the resistors, unless a row names another run.
        and M9/M7 0.317, 0.255 and 0.246 %, and the resistors R3 below the
        1.0 V tap, R1 and R2 0.279, 0.194 and 0.120 %.
      - medium
-     - R1 and R3 are drawn twice as wide (k = 2: twice the strings of
-       twice the units), in the order that takes the most off the squared
-       total per square micrometre: R1, then R3. The estimate falls to
-       0.633 %, for 2 153 µm² more resistor body. R2 stays one string:
-       twice as wide it took 0.008 % off for 84 more units, and the
-       widened R2 slowed the benches (row 4).
+     - The tool widens R1, R2 and R3 (k times the strings of k times the
+       units) in the order that takes the most off the squared total per
+       square micrometre: R1, R3, R2. R1 is drawn twice as wide, and the
+       estimate falls to 0.633 % with R3 too and to 0.678 % with R1 alone.
+       R3 and R2 stay one string, because their units slowed every bench
+       past CI's hour (row 4). With R1 alone the cell grew from 65 198 to
+       70 921 µm², for 497 µm² more resistor body.
      - tests/test_solve.py (the steps by hand, both orders, the target
        just either side); tests/test_proof.py (the R3 term by hand, the
        estimate against 30 samples of the schematic)
    * - 2
      - Resistors alone can't reach 0.6 %: with every resistor term at zero
        the estimate keeps 0.598 %, and the next three steps beyond the
-       ranges (R2 to k = 2, R1 to k = 3, R3 to k = 3) would give 0.612 %
-       for 4 747 µm² more body.
+       ranges (R3 to k = 2, R2 to k = 2, R1 to k = 3) would give 0.621 %
+       for 3 643 µm² more body.
      - low
      - None: the target is a design target, not a row. Reaching it needs
        M3/M4 or the mirrors; twice the units of M3/M4 would take its term
-       to 0.256 % and the estimate to about 0.579 %, with its
+       to 0.256 % and the estimate to about 0.628 %, with its
        capacitance on ng and the saturation margins at 2.5 V to check.
      - the printout of ``cuttap size`` and the header of the sizing file
    * - 3
@@ -1211,9 +1212,24 @@ that widened the resistors, unless a row names another run.
        body, and 4 487 capacitors against 2 896. Each power-up bench took
        1.5 to 1.9 times as long a run as in the clean-clone CI run of
        fd2d8bf (sums of the run times of a sign-off run by hand with
-       trtol = 1 in every power-up bench), which puts CI on 2 cores over
-       its hour.
+       trtol = 1 in every power-up bench). With R1 and R3 widened and
+       trtol = 1 in the line bench alone, the clean-clone CI run of
+       d13cd97 passed but took 3611 s on 2 cores (spec 2121 s, faults
+       1463 s), past its hour.
      - high
-     - R2 is not widened (row 1), and only the line bench takes
-       trtol = 1 (section 10, row 27).
+     - Only R1 is widened (row 1), and only the line bench takes
+       trtol = 1 (section 10, row 27). Drawing R3 of longer units would
+       keep its count of instances and is not built.
      - CI time
+   * - 5
+     - The estimate had been checked against 30 samples of the schematic
+       only.
+     - low
+     - 300 samples of the extraction at tt (``signoff sim
+       signoff/ref3tap.toml dcop --samples 300``): σ/mean 0.673 % before
+       any widening against the estimate of 0.699 %, and 0.643 % with R1
+       and R3 widened against 0.633 %, each within 4 % of the estimate,
+       against the spread of about 8 % that 300 samples leave at 95 %. The
+       first 30 of them gave 0.701 % and 0.525 %. The measured gain, 0.030
+       points, is half the estimated 0.066.
+     - row mismatch_1v0 over 30 samples; tests/test_proof.py

@@ -37,6 +37,7 @@ def test_small_ladder_by_hand():
 
 @pytest.mark.parametrize("units, taps, strings", [
     (1, {}, 1), (2, {}, 2), (6, {}, 2), (19, {}, 1), (30, {"vref_1p0": 15, "vref_0p2": 3}, 1), (7, {"a": 1, "b": 6}, 1),
+    (80, {"vref_1p0": 40, "vref_0p2": 8}, 2), (7, {"a": 1, "b": 6}, 3),
 ])
 def test_every_join_and_pin_lands_on_its_own_net(units, taps, strings):
     plan = ladder(units, taps, strings)
@@ -58,6 +59,16 @@ def test_no_column_carries_pins_of_two_nets(units, taps):
         nets.setdefault(index, set()).add(net)
     assert all(len(found) == 1 for found in nets.values())
     assert {net for found in nets.values() for net in found} >= {"top", "vss", *taps}
+
+
+def test_every_string_reaches_each_tap():
+    plan = ladder(10, {"mid": 4}, strings=2)
+    columns = [(column["bottom"], column["top"]) for column in plan["columns"]]
+    assert columns[1:11] == [("vss", "rx_1_1"), ("rx_2_1", "rx_1_1"), ("rx_2_1", "rx_3_1"), ("mid", "rx_3_1"),
+                             ("mid", "rx_5_1"), ("rx_6_1", "rx_5_1"), ("rx_6_1", "rx_7_1"), ("rx_8_1", "rx_7_1"),
+                             ("rx_8_1", "rx_9_1"), ("top", "rx_9_1")]
+    assert columns[14] == ("mid", "rx_3_2")
+    assert [index for index, _, net in plan["pins"] if net == "mid"] == [4, 14]
 
 
 def test_a_tap_one_unit_up_takes_the_next_column():

@@ -62,16 +62,17 @@ def test_parallel_strings_keep_their_own_nodes():
 
 
 def test_tapped_strings_share_ends_and_taps():
-    """R3 drawn as two strings: each string reaches the taps and the ends,
-    and keeps its other inner nodes to itself."""
-    text = netlist.cell_text(sizing.read(ROOT / "sizing" / "ref3tap.toml"))
+    """A ladder of 10 units drawn as two strings: each string reaches the
+    tap and the ends, and keeps its other inner nodes to itself."""
+    device = sizing.Device("RX", "resistor", "res_xhigh_po_0p69", w=0.69, l=20.0, parallel=2, series=10,
+                           dummies=1, nets={"top": "top", "bottom": "vss"}, taps={"mid": 4})
+    text = "\n".join(netlist.resistor_lines(device, "vss"))
     model = "sky130_fd_pr__res_xhigh_po_0p69 l=20"
     for string in (1, 2):
-        assert f"XR3_{string}_41 r3_41_{string} vref_1p0 vss {model}" in text
-        assert f"XR3_{string}_40 vref_1p0 r3_39_{string} vss {model}" in text
-        assert f"XR3_{string}_9 r3_9_{string} vref_0p2 vss {model}" in text
-        assert f"XR3_{string}_80 vref_2p0 r3_79_{string} vss {model}" in text
-        assert f"XR3_{string}_1 r3_1_{string} vss vss {model}" in text
+        assert f"XRX_{string}_5 rx_5_{string} mid vss {model}" in text
+        assert f"XRX_{string}_4 mid rx_3_{string} vss {model}" in text
+        assert f"XRX_{string}_10 top rx_9_{string} vss {model}" in text
+        assert f"XRX_{string}_1 rx_1_{string} vss vss {model}" in text
 
 
 def test_no_multiplier_anywhere():

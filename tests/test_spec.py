@@ -116,12 +116,12 @@ def test_bad_bias_names_its_key(tmp_path, old, new, key):
 # Mismatch
 # ------------------------------------------------------------------------------
 
-WIDEN = "widen  = { R1 = [1, 2], R2 = [1, 1], R3 = [1, 2] }"
+WIDEN = "widen  = { R1 = [1, 2], R2 = [1, 1], R3 = [1, 1] }"
 
 
 def test_mismatch_section_as_written():
     mismatch = spec.read(DEFAULT).mismatch
-    assert mismatch == {"target": 0.006, "widen": {"R1": (1, 2), "R2": (1, 1), "R3": (1, 2)}}
+    assert mismatch == {"target": 0.006, "widen": {"R1": (1, 2), "R2": (1, 1), "R3": (1, 1)}}
 
 
 def test_without_mismatch_section_nothing_is_widened(tmp_path):

@@ -258,24 +258,24 @@ The figures below come from `cuttap size specs/ref3tap.toml` in the working tree
 | ratio of the chosen counts | 0.0877 |
 | predicted vref_2p0 | 2.0034 V |
 | predicted supply current | 2.471 µA |
-| Pelgrom estimate of σ/mean on vref_1p0, before and after widening | 0.699 % and 0.633 % |
+| Pelgrom estimate of σ/mean on vref_1p0, before and after widening | 0.699 % and 0.678 % |
 
-The solver chose R1 of two strings of 6 units, R2 of 28 units, R3 of 40 units (taps at 4 and 20), M9 of 9 columns and M10 of 11 columns. Widened for mismatch with k = 2, R1 is drawn as four strings of 12 units and R3 as two strings of 80 units with taps at 8 and 40; R2 stays one string, because twice as wide it took only 0.008 % off the estimate for 84 more units of the kit's resistor body, each of which slows every bench on the extraction. The terms of the estimate before and after widening are listed below, largest first after widening.
+The solver chose R1 of two strings of 6 units, R2 of 28 units, R3 of 40 units (taps at 4 and 20), M9 of 9 columns and M10 of 11 columns. Widened for mismatch with k = 2, R1 is drawn as four strings of 12 units. R3 and R2 stay one string, because each unit of the kit's resistor body slows every bench on the extraction: with R3 also drawn as two strings of 80 units with taps at 8 and 40 (estimate 0.633 %), the clean-clone CI run of d13cd97 passed but took 3611 s on 2 cores, past its hour, and R2 twice as wide took only 0.008 % more off the estimate for 84 more units. The terms of the estimate before and after widening are listed below, largest first after widening.
 
 | Term | Before | After |
 |---|---|---|
 | M3/M4 threshold | 0.362 % | 0.362 % |
 | M1/M2 mirror | 0.317 % | 0.317 % |
+| R3 below the 1.0 V tap | 0.279 % | 0.279 % |
 | M10/M2 mirror | 0.255 % | 0.255 % |
 | M9/M7 mirror | 0.246 % | 0.246 % |
-| R3 below the 1.0 V tap | 0.279 % | 0.140 % |
-| R1 | 0.194 % | 0.097 % |
 | R2 | 0.120 % | 0.120 % |
+| R1 | 0.194 % | 0.097 % |
 | M6 threshold | 0.026 % | 0.026 % |
 | M5/M2 mirror | 0.024 % | 0.024 % |
-| total | 0.699 % | 0.633 % |
+| total | 0.699 % | 0.678 % |
 
-The steps were R1 (0.678 %, 497 µm² of body more) and R3 (0.633 %, 1 656 µm²). The target of 0.6 % is missed: the next steps would be R2, R1 again and R3 again (0.625, 0.621 and 0.612 %, 4 747 µm² of body more), and with every resistor term at zero the estimate keeps 0.598 %, so the rest lies in M3/M4 and the mirrors. The bias resistors follow from the margin rule: RB2 of 8 units with pbo at 7, RB3 of 11 units and RB7 of 8 units with pco at 7. The least margins at 2.5 V are given below.
+The one step was R1 (0.678 %, 497 µm² of body more). The target of 0.6 % is missed: the next steps would be R3, R2 and R1 again (0.633, 0.625 and 0.621 %, 3 643 µm² of body more), and with every resistor term at zero the estimate keeps 0.598 %, so the rest lies in M3/M4 and the mirrors. The bias resistors follow from the margin rule: RB2 of 8 units with pbo at 7, RB3 of 11 units and RB7 of 8 units with pco at 7. The least margins at 2.5 V are given below.
 
 | Device | Least margin | Where |
 |---|---|---|
@@ -403,7 +403,7 @@ The rows that are not met or not built yet stand in `signoff/pending`, which `.c
 
 ## 9 Status
 
-The figures below come from the clean-clone CI run of fd2d8bf (`.ci/run` with an empty HOME, pinned to 2 cores), which ended in SIGNOFF PASS in 2356 s: lock, rebuilt, LEF, LVS, DRC and extraction passed, all 13 gating rows passed in 1402 s, the 11 planted faults were caught in 931 s, and 705 tests passed beside sign-off. One run needed a second attempt (upset at sf, −40 °C, 5.5 V) and none stopped. The line and headroom figures carry the bias of the 1 TΩ shunt (section 8), about 0.07 %/V on line at 27 °C.
+The figures below come from the clean-clone CI run of fd2d8bf (`.ci/run` with an empty HOME, pinned to 2 cores), on the sizes before R1 was widened for mismatch (section 6.1), which ended in SIGNOFF PASS in 2356 s: lock, rebuilt, LEF, LVS, DRC and extraction passed, all 13 gating rows passed in 1402 s, the 11 planted faults were caught in 931 s, and 705 tests passed beside sign-off. One run needed a second attempt (upset at sf, −40 °C, 5.5 V) and none stopped. The line and headroom figures carry the bias of the 1 TΩ shunt (section 8), about 0.07 %/V on line at 27 °C.
 
 | Row | Condition | Figure | Limit |
 |---|---|---|---|
@@ -426,15 +426,15 @@ The figures below come from the clean-clone CI run of fd2d8bf (`.ci/run` with an
 
 PSRR at 100 Hz was −60.2 (fs) to −63.7 dB in the same run, so the path from vdd is capacitive, 20 dB a decade below 1 kHz. The extracted capacitance of the mirror gate nets to vss is pb 41.0, pbc 30.5, pbo 4.0, pc 15.3, pcc 14.5 and pco 5.5 fF, and to vss and the nets that do not follow vdd together pb 78.6, pbc 53.6, pbo 10.6, pc 31.8, pcc 45.0 and pco 11.3 fF (`python3 studies/shield_caps.py` on the extraction of a copy of the working tree). Line regulation at −40 °C was 0.117 to 0.139 %/V and at 125 °C 0.166 to 0.205 %/V, with the shunt's bias. In the same CI run the upset bench settled within 1 % 8.6 to 44.1 µs after each case, and upset_settle_us lay between 21.5 and 44.1 µs. The least saturation margin of the output pair at 2.5 V is given by the tool on the schematic (section 6.1): M10 59.4 mV at sf, −40 °C and M10C 48.5 mV at fs, 125 °C.
 
-The area of ref3tap is split below by group, from the report of `cuttap tile`. Each group is the sum of the boxes of its parts, and routing and spacing is the rest of the box.
+The area of ref3tap is split below by group, from the report of `cuttap tile` on the sizes with R1 widened for mismatch (204.4 × 346.5 µm). Each group is the sum of the boxes of its parts, and routing and spacing is the rest of the box. Before the widening the resistors took 3 778 µm² and routing and spacing 26 983 µm², in a box of 204.4 × 317.7 µm.
 
 | Group | Area |
 |---|---|
 | PMOS: stacks and grids of the mirrors and cascodes, P1, P2, P3 | 21 622 µm² |
 | NMOS: grids of M3/M4, M3C/M4C, M6/M8, the upper cascodes and z diodes, N1 | 12 541 µm² |
-| resistors R1, R2, R3, RB2, RB3 and RB7 | 3 778 µm² |
+| resistors R1, R2, R3, RB2, RB3 and RB7 | 4 865 µm² |
 | MIM (C1 and C2 plates, over the stacks) | 0 µm² (2 200 µm² of plate) |
-| routing and spacing | 26 983 µm² |
+| routing and spacing | 31 798 µm² |
 
 In the same CI run c2_removed was caught by ctat_ringing (4 to 26 crossings at all 15 points), m4_one_unit by tap_accuracy (41.5 %), n1_wide_current by supply_current (148 to 182 µA), n1_wide_line by line_regulation (23.4 to 24.4 %/V), z_cut by supply_current (no working point at two of five corners), startup_disabled by no_dead_state (dead at five of ten points), and ladder_short, resistor_spacing, kt_sign, decoder_overlap and dummy_removed by their checks. The CI run of f838861 before it had left startup_disabled unjudged (a time step too small on its slow ramp, since mended), and the one of d03b006 printed no figure at two points and passed z_cut (Design review of ref3tap, section 10, rows 24 to 26).
 
