@@ -1226,10 +1226,12 @@ that widened the resistors, unless a row names another run.
        only.
      - low
      - 300 samples of the extraction at tt (``signoff sim
-       signoff/ref3tap.toml dcop --samples 300``): σ/mean 0.673 % before
-       any widening against the estimate of 0.699 %, and 0.643 % with R1
-       and R3 widened against 0.633 %, each within 4 % of the estimate,
-       against the spread of about 8 % that 300 samples leave at 95 %. The
-       first 30 of them gave 0.701 % and 0.525 %. The measured gain, 0.030
-       points, is half the estimated 0.066.
+       signoff/ref3tap.toml dcop --samples 300``) on three layouts:
+       σ/mean 0.673 % before any widening against the estimate of
+       0.699 %, 0.643 % with R1 and R3 widened against 0.633 %, and
+       0.610 % with R1 alone, as built, against 0.678 %. The estimate lies
+       4 % above, 2 % below and 11 % above, where 300 samples leave a
+       spread of about 8 % at 95 %. The first 30 samples of each gave
+       0.701, 0.525 and 0.587 %. The samples of two layouts are not
+       paired, so the gains between them lie within that spread.
      - row mismatch_1v0 over 30 samples; tests/test_proof.py

@@ -275,7 +275,7 @@ The solver chose R1 of two strings of 6 units, R2 of 28 units, R3 of 40 units (t
 | M5/M2 mirror | 0.024 % | 0.024 % |
 | total | 0.699 % | 0.678 % |
 
-The one step was R1 (0.678 %, 497 µm² of body more). The target of 0.6 % is missed: the next steps would be R3, R2 and R1 again (0.633, 0.625 and 0.621 %, 3 643 µm² of body more), and with every resistor term at zero the estimate keeps 0.598 %, so the rest lies in M3/M4 and the mirrors. The bias resistors follow from the margin rule: RB2 of 8 units with pbo at 7, RB3 of 11 units and RB7 of 8 units with pco at 7. The least margins at 2.5 V are given below.
+300 mismatch samples of the extraction at tt (`signoff sim signoff/ref3tap.toml dcop --samples 300`) gave σ/mean 0.673 % before the widening, against the estimate of 0.699 %, and 0.610 % with R1 widened, against 0.678 %; 300 samples leave a spread of about 8 % at 95 %, so the estimate holds within about 10 % (Design review of ref3tap, section 11, row 5). The one step was R1 (0.678 %, 497 µm² of body more). The target of 0.6 % is missed: the next steps would be R3, R2 and R1 again (0.633, 0.625 and 0.621 %, 3 643 µm² of body more), and with every resistor term at zero the estimate keeps 0.598 %, so the rest lies in M3/M4 and the mirrors. The bias resistors follow from the margin rule: RB2 of 8 units with pbo at 7, RB3 of 11 units and RB7 of 8 units with pco at 7. The least margins at 2.5 V are given below.
 
 | Device | Least margin | Where |
 |---|---|---|
@@ -403,28 +403,28 @@ The rows that are not met or not built yet stand in `signoff/pending`, which `.c
 
 ## 9 Status
 
-The figures below come from the clean-clone CI run of fd2d8bf (`.ci/run` with an empty HOME, pinned to 2 cores), on the sizes before R1 was widened for mismatch (section 6.1), which ended in SIGNOFF PASS in 2356 s: lock, rebuilt, LEF, LVS, DRC and extraction passed, all 13 gating rows passed in 1402 s, the 11 planted faults were caught in 931 s, and 705 tests passed beside sign-off. One run needed a second attempt (upset at sf, −40 °C, 5.5 V) and none stopped. The line and headroom figures carry the bias of the 1 TΩ shunt (section 8), about 0.07 %/V on line at 27 °C.
+The figures below come from the clean-clone CI run of 6a54c69 (`.ci/run` with an empty HOME, pinned to 2 cores, the other cores idle), on the sizes with R1 widened for mismatch (section 6.1), which ended in SIGNOFF PASS in 2511 s: lock, rebuilt, LEF, LVS, DRC and extraction passed, all 13 gating rows passed in 1550 s, the 11 planted faults were caught in 940 s, and 739 tests passed beside sign-off. One run needed a second attempt (stability at ss_rhigh, 125 °C, 5.5 V) and none stopped. The line and headroom figures carry the bias of the 1 TΩ shunt (section 8), about 0.07 %/V on line at 27 °C.
 
 | Row | Condition | Figure | Limit |
 |---|---|---|---|
 | supply_current | all five corners, 5.5 V, 125 °C | 2.68 to 3.56 µA (ff_rlow) | at most 10 µA |
-| tempco_1v0 | all five corners, 3.3 V, −40 °C to 125 °C | 79.0 to 123.0 ppm/°C (ff_rlow) | at most 150 ppm/°C |
-| line_regulation | all five corners, 27 °C | 0.122 to 0.142 %/V (sf), with the shunt's bias; 0.056 %/V at tt without it (section 8) | at most 0.3 %/V |
-| psrr_1k | all five corners, 3.3 V | −44.9 to −40.7 dB (fs) | at most −40 dB |
-| settling | all five corners, 2.5 V, −40 °C and 125 °C | 48.8 to 76.1 µs (ss_rhigh, 125 °C) | at most 200 µs |
+| tempco_1v0 | all five corners, 3.3 V, −40 °C to 125 °C | 79.2 to 123.0 ppm/°C (ff_rlow) | at most 150 ppm/°C |
+| line_regulation | all five corners, 27 °C | 0.123 to 0.144 %/V (sf), with the shunt's bias; 0.056 %/V at tt without it (section 8) | at most 0.3 %/V |
+| psrr_1k | all five corners, 3.3 V | −44.9 to −40.8 dB (fs) | at most −40 dB |
+| settling | all five corners, 2.5 V, −40 °C and 125 °C | 48.5 to 75.3 µs (ss_rhigh, 125 °C) | at most 200 µs |
 | no_dead_state | all five corners, 2.5 V, −40 °C and 125 °C | 0 at every point | 0 |
-| mismatch_1v0 | tt, 30 samples | σ/mean 0.70 % | at most 1 % |
+| mismatch_1v0 | tt, 30 samples | σ/mean 0.59 % | at most 1 % |
 | tap_accuracy | tt | 0.24 % | at most 2 % |
-| ctat_stability | all five corners, 5.5 V, −40 °C, 27 °C and 125 °C | 0.0013 to 0.0054 mV | at most 1 mV |
+| ctat_stability | all five corners, 5.5 V, −40 °C, 27 °C and 125 °C | 0.0000 to 0.0032 mV | at most 1 mV |
 | ctat_ringing | all five corners, 5.5 V, −40 °C, 27 °C and 125 °C | 0 at every point | at most 2 |
-| low_supply_headroom | all five corners, −40 °C, 27 °C and 125 °C | 0.085 to 0.138 % (ss_rhigh, −40 °C), with the shunt's bias | at most 0.3 % |
+| low_supply_headroom | all five corners, −40 °C, 27 °C and 125 °C | 0.085 to 0.139 % (ss_rhigh, −40 °C), with the shunt's bias | at most 0.3 % |
 | upset_recovery | all five corners, 5.5 V, −40 °C and 125 °C | 0 at every point | 0 |
-| line_regulation_extremes (stretch) | all five corners, −40 °C and 125 °C | 0.117 to 0.205 %/V (sf, 125 °C), with the shunt's bias | at most 0.3 %/V |
-| tempco_1v0_tt (stretch) | tt | 103.0 ppm/°C | at most 60 ppm/°C |
-| area (stretch) | layout of ref3tap | 65 198 µm² | at most 30 000 µm² |
-| select_recovery (stretch) | all five corners, 3.3 V | 109.2 to 148.8 µs (ss_rhigh) | at most 100 µs |
+| line_regulation_extremes (stretch) | all five corners, −40 °C and 125 °C | 0.119 to 0.206 %/V (sf, 125 °C), with the shunt's bias | at most 0.3 %/V |
+| tempco_1v0_tt (stretch) | tt | 103.2 ppm/°C | at most 60 ppm/°C |
+| area (stretch) | layout of ref3tap | 70 921 µm² | at most 30 000 µm² |
+| select_recovery (stretch) | all five corners, 3.3 V | 109.1 to 148.2 µs (ss_rhigh) | at most 100 µs |
 
-PSRR at 100 Hz was −60.2 (fs) to −63.7 dB in the same run, so the path from vdd is capacitive, 20 dB a decade below 1 kHz. The extracted capacitance of the mirror gate nets to vss is pb 41.0, pbc 30.5, pbo 4.0, pc 15.3, pcc 14.5 and pco 5.5 fF, and to vss and the nets that do not follow vdd together pb 78.6, pbc 53.6, pbo 10.6, pc 31.8, pcc 45.0 and pco 11.3 fF (`python3 studies/shield_caps.py` on the extraction of a copy of the working tree). Line regulation at −40 °C was 0.117 to 0.139 %/V and at 125 °C 0.166 to 0.205 %/V, with the shunt's bias. In the same CI run the upset bench settled within 1 % 8.6 to 44.1 µs after each case, and upset_settle_us lay between 21.5 and 44.1 µs. The least saturation margin of the output pair at 2.5 V is given by the tool on the schematic (section 6.1): M10 59.4 mV at sf, −40 °C and M10C 48.5 mV at fs, 125 °C.
+PSRR at 100 Hz was −60.2 (fs) to −63.7 dB in the CI run of fd2d8bf, so the path from vdd is capacitive, 20 dB a decade below 1 kHz. The extracted capacitance of the mirror gate nets to vss is pb 41.0, pbc 30.5, pbo 4.0, pc 15.3, pcc 14.5 and pco 5.5 fF, and to vss and the nets that do not follow vdd together pb 78.6, pbc 53.6, pbo 10.6, pc 31.8, pcc 45.0 and pco 11.3 fF (`python3 studies/shield_caps.py` on the extraction of a copy of the working tree). In the CI run of 6a54c69 line regulation at −40 °C was 0.119 to 0.141 %/V and at 125 °C 0.167 to 0.206 %/V, with the shunt's bias. In the CI run of fd2d8bf the upset bench settled within 1 % 8.6 to 44.1 µs after each case, and upset_settle_us lay between 21.5 and 44.1 µs. The least saturation margin of the output pair at 2.5 V is given by the tool on the schematic (section 6.1): M10 59.4 mV at sf, −40 °C and M10C 48.5 mV at fs, 125 °C.
 
 The area of ref3tap is split below by group, from the report of `cuttap tile` on the sizes with R1 widened for mismatch (204.4 × 346.5 µm). Each group is the sum of the boxes of its parts, and routing and spacing is the rest of the box. Before the widening the resistors took 3 778 µm² and routing and spacing 26 983 µm², in a box of 204.4 × 317.7 µm.
 
@@ -436,6 +436,6 @@ The area of ref3tap is split below by group, from the report of `cuttap tile` on
 | MIM (C1 and C2 plates, over the stacks) | 0 µm² (2 200 µm² of plate) |
 | routing and spacing | 31 798 µm² |
 
-In the same CI run c2_removed was caught by ctat_ringing (4 to 26 crossings at all 15 points), m4_one_unit by tap_accuracy (41.5 %), n1_wide_current by supply_current (148 to 182 µA), n1_wide_line by line_regulation (23.4 to 24.4 %/V), z_cut by supply_current (no working point at two of five corners), startup_disabled by no_dead_state (dead at five of ten points), and ladder_short, resistor_spacing, kt_sign, decoder_overlap and dummy_removed by their checks. The CI run of f838861 before it had left startup_disabled unjudged (a time step too small on its slow ramp, since mended), and the one of d03b006 printed no figure at two points and passed z_cut (Design review of ref3tap, section 10, rows 24 to 26).
+In the CI run of 6a54c69 c2_removed was caught by ctat_ringing (4 to 28 crossings at all 15 points), m4_one_unit by tap_accuracy (41.5 %), n1_wide_current by supply_current (148 to 183 µA), n1_wide_line by line_regulation (23.5 to 24.4 %/V), z_cut by supply_current (no working point at two of five corners), startup_disabled by no_dead_state (dead at five of ten points), and ladder_short, resistor_spacing, kt_sign, decoder_overlap and dummy_removed by their checks. The CI run of f838861 had left startup_disabled unjudged (a time step too small on its slow ramp, since mended), the one of d03b006 printed no figure at two points and passed z_cut (Design review of ref3tap, section 10, rows 24 to 26), and the one of d13cd97, with R3 widened too, passed in 3611 s, past the hour (section 11, row 4).
 
 The extraction holds about 27 000 resistors, two thirds of them on vss, against 11 380 before the cascodes. At 125 °C ngspice needs about 20 Newton iterations a step while the supply lies under 0.3 V, which the opening step of the power-ups now skips: the 125 °C start-up runs took 57 to 66 s each with 8 runs at once in the run above, against up to 9 minutes before.
