@@ -1235,3 +1235,23 @@ that widened the resistors, unless a row names another run.
        0.701, 0.525 and 0.587 %. The samples of two layouts are not
        paired, so the gains between them lie within that spread.
      - row mismatch_1v0 over 30 samples; tests/test_proof.py
+   * - 6
+     - The clean-clone CI run of b1c023a, which differs from 6a54c69 only
+       in its documents, passed the spec stage in 1661 s but was stopped
+       at about 58 minutes, with the last run of the fault
+       startup_disabled (fs, 125 °C) at 13 minutes of processor time
+       against 1 to 2 for such runs. Without P2 the loop starts through
+       leakage at 125 °C (section 9, row 5), slowly, on the slow ramp.
+       Sixteen extractions of that point gave 81 to 128 s each with one
+       attempt of each ramp (``signoff sim`` of the startup bench on a
+       patched copy of b1c023a), so the slow case was not
+       repeated.
+     - medium
+     - The project row no_dead_state_cold judges startup.dead at −40 °C
+       alone, where all five corners stay dead without P2, and the fault
+       fails it instead of no_dead_state. Its five runs are five of the
+       ten of no_dead_state, so the spec stage runs nothing more, and the
+       fault runs no hot start. In a run by hand of ``signoff run
+       signoff/ref3tap.toml --only faults`` on a copy of the tree, the
+       fault gave dead = 1 at all five points of the row.
+     - fault startup_disabled; CI time

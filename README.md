@@ -377,7 +377,7 @@ The start-up figures judge each tap against its target, never against the end of
 
 The arithmetic of the four benches is tested on stand-in cells in tests/cases/ whose answers are worked out by hand in the tests: taps that rise and fall with temperature and supply, sines whose extremes lie inside the sweep, 150.5 ppm/°C, 0.301 %/V, −39.9 dB and 200.5 µs just past the rows and the same just inside, a point that fails twice at either end and in the middle of a sweep, a latched stand-in whose sweep lands in a false state at every point and whose power-up finds the true one, the latest tap in both orders, a tap that ends at 0.49 and 0.51 of its target, a tap ending 11 % off or ringing, an inner net 0.09 V inside and 0.11 V outside the rails, which must be judged once and run four times and fail, r1t and vref_2p0 0.11 V above the supply and r1t 0.09 V above it on the line bench, and a dip just before and just after the first hold of the line ramp, and a missing net or pin, which must fail. The upset bench is tested the same way on a stand-in whose taps follow the supply through known lags and latch 1 % off after a drop-out, with the latest tap and the latest case in both orders.
 
-The project adds rows of its own to the specification. tap_accuracy holds tap_error_pct to 2 % at tt. low_supply_headroom holds headroom_pct of the line bench to 0.3 % at every corner at −40 °C, 27 °C and 125 °C, because the line row is judged at 27 °C alone and the tempco row at 3.3 V alone, so neither sees the output stack leave saturation at 2.5 V. upset_recovery holds upset_dead to 0 at every corner at 5.5 V, −40 °C and 125 °C, where a glitch could leave st low with pb far under vdd. ctat_stability holds the peak-to-peak of r2t, printed by the stability bench over the last 50 µs of a 200 µs power-up, to 1 mV at every corner at 5.5 V, where the review of C2 found the least phase margin, and at −40 °C, 27 °C and 125 °C, because the loop through M6 and M8 oscillates without C2. Without C2 the wiring that the arrays put on n6 steadies the loop at 27 °C, but not at −40 °C (Design review of ref3tap, section 8, row 7). The cascoded loop no longer oscillates without C2 on the extraction, but it rings: after a step of the supply from 5.5 V to 5.4 V in 0.1 µs at 200 µs, r2t crossed its final value 20 times at tt, −40 °C without C2 and never with it (runs of `signoff sim` on the committed tree and on a copy without C2). So ctat_ringing holds r2t_ring, the count of such crossings between excursions above 5 % of the largest, to 2 at every corner at 5.5 V, −40 °C, 27 °C and 125 °C; a second-order loop with 45° of phase margin gives two. Nine planted faults are patches under tests/faults/ that `signoff` applies to a copy: ladder_short joins two taps in the layout and must fail LVS, resistor_spacing draws a resistor body 0.2 µm from an array and must fail DRC, c2_removed takes C2 out of the sizing file and must fail ctat_ringing, kt_sign flips the sign of KT in the solver, so the ratio test must fail with the solver's fixed message, and dummy_removed leaves out the left dummy of the bottom row of M3/M4, so the layout check must fail. Four design faults edit the sizing file and rebuild netlist and layout with `make netlist tile`, so LVS still passes and the row makes the catch. m4_one_unit cuts M4 to the 16 units of M3 and must fail tap_accuracy: the taps settle at 0.58 of their targets at tt (`signoff sim` of the dcop bench on a patched copy), and one dcop run takes the place of five tempco sweeps. n1_wide (one N1 of W 10 µm, L 1 µm) stands as two entries, n1_wide_current, which must fail supply_current, and n1_wide_line, which must fail line_regulation. startup_disabled takes P2 out and must fail no_dead_state. z_cut drains M14C into its own source, so the z branch carries no current and the loop runs on the start-up device P3 or not at all; it must fail supply_current. It was first pointed at tap_accuracy, which caught it in the CI run of f838861 but not in the one of d03b006: on a patched copy the first mismatch sample at tt drew 17.7 to 19.2 µA with the taps 1.8 % high, within the 2 % of tap_accuracy, and at tt, 5.5 V and 125 °C no operating point passed the check of the dcop bench (`signoff sim` of the dcop bench on three extractions). At 5.5 V and 125 °C, where supply_current is judged, no operating point passed that check at tt, ss_rhigh and ff_rlow either, and the cell drew 20.9 µA at fs and 20.5 µA at sf, against 2.68 to 3.56 µA for the normal cell.
+The project adds rows of its own to the specification. tap_accuracy holds tap_error_pct to 2 % at tt. low_supply_headroom holds headroom_pct of the line bench to 0.3 % at every corner at −40 °C, 27 °C and 125 °C, because the line row is judged at 27 °C alone and the tempco row at 3.3 V alone, so neither sees the output stack leave saturation at 2.5 V. upset_recovery holds upset_dead to 0 at every corner at 5.5 V, −40 °C and 125 °C, where a glitch could leave st low with pb far under vdd. ctat_stability holds the peak-to-peak of r2t, printed by the stability bench over the last 50 µs of a 200 µs power-up, to 1 mV at every corner at 5.5 V, where the review of C2 found the least phase margin, and at −40 °C, 27 °C and 125 °C, because the loop through M6 and M8 oscillates without C2. Without C2 the wiring that the arrays put on n6 steadies the loop at 27 °C, but not at −40 °C (Design review of ref3tap, section 8, row 7). The cascoded loop no longer oscillates without C2 on the extraction, but it rings: after a step of the supply from 5.5 V to 5.4 V in 0.1 µs at 200 µs, r2t crossed its final value 20 times at tt, −40 °C without C2 and never with it (runs of `signoff sim` on the committed tree and on a copy without C2). So ctat_ringing holds r2t_ring, the count of such crossings between excursions above 5 % of the largest, to 2 at every corner at 5.5 V, −40 °C, 27 °C and 125 °C; a second-order loop with 45° of phase margin gives two. Nine planted faults are patches under tests/faults/ that `signoff` applies to a copy: ladder_short joins two taps in the layout and must fail LVS, resistor_spacing draws a resistor body 0.2 µm from an array and must fail DRC, c2_removed takes C2 out of the sizing file and must fail ctat_ringing, kt_sign flips the sign of KT in the solver, so the ratio test must fail with the solver's fixed message, and dummy_removed leaves out the left dummy of the bottom row of M3/M4, so the layout check must fail. Four design faults edit the sizing file and rebuild netlist and layout with `make netlist tile`, so LVS still passes and the row makes the catch. m4_one_unit cuts M4 to the 16 units of M3 and must fail tap_accuracy: the taps settle at 0.58 of their targets at tt (`signoff sim` of the dcop bench on a patched copy), and one dcop run takes the place of five tempco sweeps. n1_wide (one N1 of W 10 µm, L 1 µm) stands as two entries, n1_wide_current, which must fail supply_current, and n1_wide_line, which must fail line_regulation. startup_disabled takes P2 out and must fail no_dead_state_cold, the project's row that judges startup.dead at −40 °C alone: without P2 the loop stayed dead at −40 °C at all five corners and started through leakage at 125 °C at all five (Design review of ref3tap, section 9, row 5), and one of those slow hot starts took 13 minutes of processor time in the clean-clone CI run of b1c023a, against 1 to 2 for the others, which put that run past its hour. The five runs of the row are five of the ten that no_dead_state makes in the spec stage. z_cut drains M14C into its own source, so the z branch carries no current and the loop runs on the start-up device P3 or not at all; it must fail supply_current. It was first pointed at tap_accuracy, which caught it in the CI run of f838861 but not in the one of d03b006: on a patched copy the first mismatch sample at tt drew 17.7 to 19.2 µA with the taps 1.8 % high, within the 2 % of tap_accuracy, and at tt, 5.5 V and 125 °C no operating point passed the check of the dcop bench (`signoff sim` of the dcop bench on three extractions). At 5.5 V and 125 °C, where supply_current is judged, no operating point passed that check at tt, ss_rhigh and ff_rlow either, and the cell drew 20.9 µA at fs and 20.5 µA at sf, against 2.68 to 3.56 µA for the normal cell.
 
 Three benches judge tapmux3. mux_ron holds a copy of the cell for each selected input, sweeps that input from 0.2 V to 2.0 V in 0.05 V steps with the other inputs at their tap voltages, draws 0.1 µA from out and prints ron_kohm, the worst drop divided by the test current over every input and point, with the worst of each input and the input voltage of the worst. On the first sizes, 1 µA read 1.8 % above a test current of 10 nA at ss, 2.5 V, −40 °C, in a run by hand on the schematic (Design review of ref3tap, section 7, row 1). A drop that is not positive or exceeds 500 kΩ times the test current comes from an open or wrongly decoded gate and prints every figure as failed. mux_leak holds four copies with every gate open, two by en low and two by code 11, each with out held at 2.0 V or 0.2 V and the taps on their own sources, and prints ileak_na, the largest current magnitude through a tap source. Three more copies with one gate on must carry more than 1 µA, so an out that reaches nothing can't pass as a cell without leakage. The select bench joins ref3tap and tapmux3 with 10 pF on out. From a power-up from 0 V held for 300 µs with code 10, the select steps every 250 µs through 01, 00, 10, 00, 01 and 10, and select_recovery_us is the longest time after a change for which any tap is more than 1 % off its value before the first change. An operating point from the nodesets of the dcop bench landed at tt on a state with every tap at 0.43 of its target on the extraction, hence the power-up. It integrates by Gear, because the trapezoidal rule rings from step to step on the stiff nets of the extraction, with steps of at most 2 µs, so the recovery, read from the last sample off the band, may read up to one step short. The arithmetic of the select bench is tested in tests/test_select_bench.py on stand-ins whose taps dip after each change and recover with known time constants: the recovery by hand, the latest tap in both orders, 103 µs and 99.5 µs either side of the row, a tap off until the next change, dead or low taps and a missing cell. The arithmetic of mux_ron and mux_leak is tested on behavioural stand-ins in tests/test_mux_benches.py, with known peaks at the ends and inside the range, 5.01 kΩ and 1.01 nA just past the rows, wrongly decoded gates, an out that reaches nothing and a missing pin. The project row select_recovery holds the select figure to 100 µs at every corner at 3.3 V. It is a stretch row for now, because it is not met at ss_rhigh (section 9). A sixth planted fault, decoder_overlap, decodes code 00 onto in1 as well as in0 in a copy of the tool, and the decoder test of tests/test_mux.py must fail.
 
