@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CUTTAP := $(PYTHON) -m cuttap
 
-.PHONY: all size mux netlist tile layout-check test signoff update clean
+.PHONY: all size mux netlist tile layout-check test signoff update crossings resistor-tc clean
 
 all: netlist tile
 
@@ -55,6 +55,21 @@ signoff:
 	$(MAKE) mux
 	$(MAKE) all
 	signoff run signoff/ref3tap.toml
+
+# ------------------------------------------------------------------------------
+# Studies outside CI
+# ------------------------------------------------------------------------------
+# Both read the extracted netlists that sign-off leaves behind; a run of
+# signoff sim on dcop and mux_ron leaves both cells' in its own folder.
+
+NETLISTS ?= build/signoff/ref3tap/netlists
+JOBS     ?= 4
+
+crossings:
+	$(PYTHON) studies/crossings.py --netlists $(NETLISTS) -j $(JOBS)
+
+resistor-tc:
+	$(PYTHON) studies/resistor_tc.py --netlists $(NETLISTS) -j $(JOBS)
 
 clean:
 	rm -rf build

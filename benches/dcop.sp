@@ -48,38 +48,85 @@ set num_threads=1
 * gave -23 uA of supply current with every tap in place.
 * Every test is written so that a missing net reads as false.
 * Where the first operating point fails the check, a transient power-up of
-* 200 us is taken as the start of a second one.
+* 200 us is taken as the start of a second one. Where that fails too, the
+* end of a power-up from 0 V counts instead, if it passes the same check
+* and no tap moved by more than 10 ppm over its last 100 us: at ss_rhigh,
+* -40 C and 3.3 V both operating points of the extraction held every tap
+* in place with 13.9 uA flowing back into vdd, and a power-up of 400 us
+* reached the working point that the tempco sweep finds there.
 
+set rails = ( xdut.pb xdut.ng xdut.pc xdut.n6 xdut.pbc xdut.pcc xdut.ngc xdut.z )
+set above = ( xdut.r1t xdut.r2t )
 let attempt = 0
-let alive = 0
-while attempt < 2
-  if attempt = 1
-    optran 0 0 0 1u 200u 20u
-  end
-  op
-  let vlow  = v(vref_0p2)
-  let vmid  = v(vref_1p0)
-  let vtop  = v(vref_2p0)
-  let vsup  = v(vdd)
-  let inside = vsup + 0.1
-  let alive  = 0
-  if vmid >= 0.5 & vlow >= 0 & vlow <= vmid & vmid <= vtop & vtop <= vsup
-    if abs(vmid / (0.5 * vtop) - 1) <= 0.05 & abs(vlow / (0.1 * vtop) - 1) <= 0.05
-      if v(xdut.pb) >= -0.1 & v(xdut.pb) <= inside & v(xdut.ng) >= -0.1 & v(xdut.ng) <= inside
-        if v(xdut.pc) >= -0.1 & v(xdut.pc) <= inside & v(xdut.n6) >= -0.1 & v(xdut.n6) <= inside
-          if v(xdut.pbc) >= -0.1 & v(xdut.pbc) <= inside & v(xdut.pcc) >= -0.1 & v(xdut.pcc) <= inside
-            if v(xdut.ngc) >= -0.1 & v(xdut.ngc) <= inside & v(xdut.z) >= -0.1 & v(xdut.z) <= inside
-              if v(xdut.r1t) >= -0.1 & v(xdut.r2t) >= -0.1 & -i(Vsupply) > 0
-                let alive = 1
-              end
-            end
-          end
-        end
-      end
+let alive   = 0
+let last    = 0
+let late    = 0
+let settled = 1
+let supply  = 0
+let outside = 0
+let probe   = 0
+while attempt < 3 & alive = 0
+  if attempt < 2
+    if attempt = 1
+      optran 0 0 0 1u 200u 20u
+    end
+    op
+    let vlow   = v(vref_0p2)
+    let vmid   = v(vref_1p0)
+    let vtop   = v(vref_2p0)
+    let vsup   = v(vdd)
+    let supply = -i(Vsupply)
+    let settled = 1
+  else
+    option method=gear
+    tran 1u 400u 0 2u uic
+    let last    = length(time) - 1
+    let marks   = vector(length(time))
+    let late    = vecmin(marks + 1e9 * (time lt 300u))
+    let vlow    = v(vref_0p2)[last]
+    let vmid    = v(vref_1p0)[last]
+    let vtop    = v(vref_2p0)[last]
+    let vsup    = v(vdd)[last]
+    let supply  = -i(Vsupply)[last]
+    let settled = 1
+    if abs(v(vref_0p2)[late] - vlow) > 1e-5 * abs(vlow) | abs(v(vref_1p0)[late] - vmid) > 1e-5 * abs(vmid)
+      let settled = 0
+    end
+    if abs(v(vref_2p0)[late] - vtop) > 1e-5 * abs(vtop)
+      let settled = 0
     end
   end
-  if alive > 0
-    break
+  let inside  = vsup + 0.1
+  let outside = 0
+  foreach net $rails
+    let probe = 1e9
+    if attempt < 2
+      let probe = v($net)
+    else
+      let probe = v($net)[last]
+    end
+    if probe < -0.1 | probe > inside
+      let outside = outside + 1
+    end
+  end
+  foreach net $above
+    let probe = -1e9
+    if attempt < 2
+      let probe = v($net)
+    else
+      let probe = v($net)[last]
+    end
+    if probe < -0.1
+      let outside = outside + 1
+    end
+  end
+  let alive = 0
+  if vmid >= 0.5 & vlow >= 0 & vlow <= vmid & vmid <= vtop & vtop <= vsup
+    if abs(vmid / (0.5 * vtop) - 1) <= 0.05 & abs(vlow / (0.1 * vtop) - 1) <= 0.05
+      if outside = 0 & supply > 0 & settled > 0
+        let alive = 1
+      end
+    end
   end
   let attempt = attempt + 1
 end
@@ -89,7 +136,7 @@ end
 * ------------------------------------------------------------------------------
 
 if alive > 0
-  let idd_ua = -i(Vsupply) * 1e6
+  let idd_ua = supply * 1e6
   echo "idd_ua = $&idd_ua"
   echo "v0p2 = $&vlow"
   echo "v1p0 = $&vmid"

@@ -112,7 +112,8 @@ let rails  = rails and (v(xdut.pc) ge -0.1) and (v(xdut.pc) le inside) and (v(xd
 let rails  = rails and (v(xdut.pbc) ge -0.1) and (v(xdut.pbc) le inside) and (v(xdut.pcc) ge -0.1) and (v(xdut.pcc) le inside)
 let rails  = rails and (v(xdut.ngc) ge -0.1) and (v(xdut.ngc) le inside) and (v(xdut.z) ge -0.1) and (v(xdut.z) le inside)
 let rails  = rails and (v(xdut.r1t) ge -0.1) and (v(xdut.r2t) ge -0.1)
-let checked = order and ratio and rails
+let feeds   = -i(Vsupply) gt 0
+let checked = order and ratio and rails and feeds
 if length(checked) = points
   let lows  = vlow
   let mids  = vmid
@@ -160,7 +161,7 @@ if alive > 0
           if v(xdut.pc) >= -0.1 & v(xdut.pc) <= pin & v(xdut.n6) >= -0.1 & v(xdut.n6) <= pin
             if v(xdut.pbc) >= -0.1 & v(xdut.pbc) <= pin & v(xdut.pcc) >= -0.1 & v(xdut.pcc) <= pin
               if v(xdut.ngc) >= -0.1 & v(xdut.ngc) <= pin & v(xdut.z) >= -0.1 & v(xdut.z) <= pin
-                if v(xdut.r1t) >= -0.1 & v(xdut.r2t) >= -0.1
+                if v(xdut.r1t) >= -0.1 & v(xdut.r2t) >= -0.1 & -i(Vsupply) > 0
                   let lows[0] = plow
                   let mids[0] = pmid
                   let tops[0] = ptop
@@ -257,7 +258,7 @@ while alive > 0 & direction ne 0
               if v(xdut.pc)[last] >= -0.1 & v(xdut.pc)[last] <= pin & v(xdut.n6)[last] >= -0.1 & v(xdut.n6)[last] <= pin
                 if v(xdut.pbc)[last] >= -0.1 & v(xdut.pbc)[last] <= pin & v(xdut.pcc)[last] >= -0.1 & v(xdut.pcc)[last] <= pin
                   if v(xdut.ngc)[last] >= -0.1 & v(xdut.ngc)[last] <= pin & v(xdut.z)[last] >= -0.1 & v(xdut.z)[last] <= pin
-                    if v(xdut.r1t)[last] >= -0.1 & v(xdut.r2t)[last] >= -0.1
+                    if v(xdut.r1t)[last] >= -0.1 & v(xdut.r2t)[last] >= -0.1 & -i(Vsupply)[last] > 0
                       let pgood = 1
                     end
                   end

@@ -117,13 +117,28 @@ CORNERS = {
 }
 
 
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES  = ("nom", "high", "low")
+
+
 def corner_lines(kit_name, corner):
-    """Model lines of one corner: the kit's library section, with its
-    resistor and capacitor files swapped for the passive corner."""
+    """Model lines of one sign-off corner."""
     if corner not in CORNERS:
         raise CuttapError(f"corner: unknown corner '{corner}' (known: {', '.join(CORNERS)})")
-    library = model_library(kit_name)
     section, passives = CORNERS[corner]
+    return process_lines(kit_name, section, passives or "nom")
+
+
+def process_lines(kit_name, section, passives="nom"):
+    """Model lines of a transistor corner of the kit's library, with its
+    resistor and capacitor files swapped for the passive corner, which may
+    cross it (ss transistors with low passives)."""
+    if section not in PROCESSES:
+        raise CuttapError(f"corner: unknown process '{section}' (known: {', '.join(PROCESSES)})")
+    if passives not in PASSIVES:
+        raise CuttapError(f"corner: unknown passive corner '{passives}' (known: {', '.join(PASSIVES)})")
+    library = model_library(kit_name)
+    passives = None if passives == "nom" else passives
     found = re.search(rf"^\.lib {section}\s*$(.*?)^\.endl", library.read_text(), re.MULTILINE | re.DOTALL)
     if not found:
         raise CuttapError(f"PDK_ROOT: {library}: no section {section}")

@@ -106,6 +106,24 @@ def test_cell_that_feeds_vdd_fails(bench, back, alive):
         assert all(figures[name] is None for name in FIGURES)
 
 
+def test_operating_points_that_fail_give_way_to_a_power_up(bench):
+    figures, log = bench(DECK, "standin_late.spice")
+    assert "Transient op finished successfully" in log
+    assert figures["v1p0"] == pytest.approx(1.0, rel=1e-4)
+    assert figures["idd_ua"] == pytest.approx(3.3, rel=1e-3)
+
+
+# The taps move by creep of their value over the last 100 us of the
+# power-up, against the bound of 1e-5.
+@pytest.mark.parametrize("creep, settled", [(1.1e-5, False), (0.9e-5, True)])
+def test_power_up_still_moving_at_its_end_fails(bench, creep, settled):
+    figures, _ = bench(DECK, "standin_late.spice", creep=creep)
+    if settled:
+        assert figures["v1p0"] == pytest.approx(1.0, rel=1e-4)
+    else:
+        assert all(figures[name] is None for name in FIGURES)
+
+
 def test_missing_pin_is_an_error(bench):
     figures, log = bench(DECK, "standin_short_pins.spice")
     assert "error" in log.lower()

@@ -69,3 +69,13 @@ def test_sweep_with_no_good_point_starts_from_power_up(bench):
     assert figures["tc_ppm"] == pytest.approx(box_ppm(linear(1e-4)), rel=1e-4)
     assert figures["points_solved_again"] == 34
 
+
+
+# The stand-in draws 2 uA at 3.3 V less the current it pushes back into vdd.
+@pytest.mark.parametrize("back, alive", [("2.01u", False), ("1.99u", True)])
+def test_cell_that_feeds_vdd_fails(bench, back, alive):
+    figures, _ = bench(DECK, "standin_backfed.spice", back=back)
+    if alive:
+        assert figures["tc_ppm"] == pytest.approx(0.0, abs=1e-3)
+    else:
+        assert figures["tc_ppm"] is None

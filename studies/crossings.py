@@ -1,0 +1,203 @@
+# ==============================================================================
+# crossings.py          ref3tap and tapmux3 outside the five corners
+# ==============================================================================
+
+import argparse
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import benchruns
+from benchruns import ROOT, InputError
+from cuttap.errors import CuttapError
+
+CASES    = ROOT / "studies" / "crossings.toml"
+BUILD    = ROOT / "build" / "studies" / "crossings"
+DOCUMENT = ROOT / "doc" / "crossings.md"
+
+TARGETS  = {"v0p2": 0.2, "v1p0": 1.0, "v2p0": 2.0}
+NOMINAL  = 3.3
+LOWEST   = 2.5
+TAP_PCT  = 2.0
+
+DCOP     = ("idd_ua", "v0p2", "v1p0", "v2p0")
+MUX_RON  = ("ron_kohm",)
+MUX_LEAK = ("ileak_na",)
+
+ROWS = {
+    "supply_current":      "idd_ua",
+    "low_supply_headroom": "headroom_pct",
+    "mux_on_resistance":   "ron_kohm",
+    "mux_off_leakage":     "ileak_na",
+}
+
+
+@dataclass
+class Result:
+    case:     benchruns.Case
+    figures:  dict = field(default_factory=dict)
+    problems: list = field(default_factory=list)
+    missed:   list = field(default_factory=list)
+
+
+def read_limits(paths=benchruns.LIMITS):
+    return benchruns.read_limits(list(ROWS), paths)
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def jobs_of(cases, netlists, build):
+    """Runs of each case: dcop at its supply, and at 3.3 V too where the
+    case lies at the lowest supply; mux_ron and mux_leak."""
+    reference = benchruns.netlist_path(netlists, "ref3tap")
+    mux = benchruns.netlist_path(netlists, "tapmux3")
+    jobs, keys = [], []
+    for case in cases:
+        folder = Path(build) / case.name
+        jobs.append((benchruns.bench_deck("dcop", case, reference), folder / "dcop", DCOP))
+        keys.append((case.name, "dcop"))
+        if case.vdd == LOWEST:
+            jobs.append((benchruns.bench_deck("dcop", case, reference, NOMINAL), folder / "dcop_3v3", DCOP))
+            keys.append((case.name, "dcop_3v3"))
+        jobs.append((benchruns.bench_deck("mux_ron", case, mux), folder / "mux_ron", MUX_RON))
+        keys.append((case.name, "mux_ron"))
+        jobs.append((benchruns.bench_deck("mux_leak", case, mux), folder / "mux_leak", MUX_LEAK))
+        keys.append((case.name, "mux_leak"))
+    return jobs, keys
+
+
+# ------------------------------------------------------------------------------
+# Judgement
+# ------------------------------------------------------------------------------
+
+def tap_error_pct(figures):
+    """Worst tap against its target, in per cent."""
+    return max(abs(figures[name] / target - 1) for name, target in TARGETS.items()) * 100
+
+
+def headroom_pct(low, nominal):
+    """vref_2p0 at the lowest supply against its value at 3.3 V."""
+    return abs(low - nominal) / nominal * 100
+
+
+def judge(case, outcomes, limits):
+    """Figures of one case from its runs {bench: (figures, reason)}, with
+    every run that found no checked point and every row it misses."""
+    result = Result(case)
+    for bench in ("dcop", "dcop_3v3", "mux_ron", "mux_leak"):
+        if bench not in outcomes:
+            continue
+        found, reason = outcomes[bench]
+        if found is None:
+            result.problems.append(f"{bench}: {reason}")
+            continue
+        failed = [name for name, value in found.items() if value is None]
+        if failed:
+            result.problems.append(f"{bench}: no checked point ({failed[0]} failed)")
+            continue
+        if bench == "dcop":
+            result.figures.update({name: found[name] for name in DCOP})
+            result.figures["tap_error_pct"] = tap_error_pct(found)
+        elif bench == "dcop_3v3":
+            result.figures["v2p0_3v3"] = found["v2p0"]
+        else:
+            result.figures.update({name: found[name] for name in (MUX_RON + MUX_LEAK) if name in found})
+
+    if "v2p0" in result.figures and "v2p0_3v3" in result.figures:
+        result.figures["headroom_pct"] = headroom_pct(result.figures["v2p0"], result.figures["v2p0_3v3"])
+    if result.figures.get("tap_error_pct", 0.0) > TAP_PCT:
+        result.problems.append(f"a tap {result.figures['tap_error_pct']:.2f} % off its target")
+    for row, figure in ROWS.items():
+        bound, stretch = limits[row]
+        if figure in result.figures and result.figures[figure] > bound:
+            result.missed.append(row + (" (stretch)" if stretch else ""))
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Document
+# ------------------------------------------------------------------------------
+
+def cell(figures, name, digits):
+    return f"{figures[name]:.{digits}f}" if name in figures else "–"
+
+
+def document(results, commit, command, netlists):
+    lines = [
+        "# Crossings of ref3tap and tapmux3",
+        "",
+        "Generated by studies/crossings.py; do not edit by hand.",
+        "",
+        "## 1 Cases",
+        "",
+        "Sign-off judges ref3tap and tapmux3 at five corners, with ss paired with high passives and ff "
+        "with low ones. The cases below take the supply and temperature ends that its rows leave out "
+        "and cross the passives against the transistors, with the kit's own parameter and corner files. "
+        "Each case runs the dcop bench of ref3tap at its supply (and at 3.3 V where the supply is 2.5 V), "
+        "and the mux_ron and mux_leak benches of tapmux3, on the extracted netlists of "
+        f"{netlists}. Every point is checked as the bench checks it. A run that found no checked point, "
+        "a tap more than 2 % off its target and a row that a figure misses are listed. The cases at "
+        "3.3 V and 27 °C are the sign-off corners, for comparison.",
+        "",
+        f"The figures come from commit {commit}, by `{command}`.",
+        "",
+        "## 2 Results",
+        "",
+        "The table gives the supply current, the three taps, the worst tap against its target, vref_2p0 at "
+        "2.5 V against 3.3 V, the worst on-resistance and the largest leakage of the mux, and every row "
+        "or check that the case misses.",
+        "",
+        "| Case | Process | Passives | Temp (°C) | vdd (V) | Idd (µA) | vref_0p2 (V) | vref_1p0 (V) | "
+        "vref_2p0 (V) | Tap error (%) | Headroom (%) | Ron (kΩ) | Leakage (nA) | Missed |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for result in results:
+        case, figures = result.case, result.figures
+        missed = "; ".join(result.missed + result.problems) or "none"
+        lines.append(f"| {case.name} | {case.process} | {case.passives} | {case.temp:g} | {case.vdd:g} | "
+                     f"{cell(figures, 'idd_ua', 3)} | {cell(figures, 'v0p2', 4)} | {cell(figures, 'v1p0', 4)} | "
+                     f"{cell(figures, 'v2p0', 4)} | {cell(figures, 'tap_error_pct', 2)} | "
+                     f"{cell(figures, 'headroom_pct', 3)} | {cell(figures, 'ron_kohm', 3)} | "
+                     f"{cell(figures, 'ileak_na', 3)} | {missed} |")
+    bad = [result.case.name for result in results if result.missed or result.problems]
+    lines += ["", f"{len(results) - len(bad)} of {len(results)} cases miss nothing."]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="ref3tap and tapmux3 outside the five sign-off corners")
+    parser.add_argument("--cases", default=str(CASES))
+    parser.add_argument("--netlists", default=str(benchruns.NETLISTS))
+    parser.add_argument("--build", default=str(BUILD))
+    parser.add_argument("--document", default=str(DOCUMENT))
+    parser.add_argument("-j", "--jobs", type=int, default=4)
+    args = parser.parse_args(argv)
+    try:
+        limits = read_limits()
+        cases = benchruns.read_cases(args.cases)
+        jobs, keys = jobs_of(cases, args.netlists, args.build)
+        commit = benchruns.commit()
+    except (InputError, CuttapError) as error:
+        return benchruns.fail("crossings", error)
+
+    outcomes = {}
+    for (name, bench), outcome in zip(keys, benchruns.run_all(jobs, args.jobs)):
+        outcomes.setdefault(name, {})[bench] = outcome
+    results = [judge(case, outcomes[case.name], limits) for case in cases]
+
+    command = "python3 studies/crossings.py " + " ".join(argv if argv is not None else sys.argv[1:])
+    Path(args.document).write_text(document(results, commit, command.strip(), args.netlists))
+    for result in results:
+        print(f"{result.case.name:18s} " + ("; ".join(result.missed + result.problems) or "met"))
+    print(f"crossings: wrote {args.document}")
+    return 1 if any(result.problems or result.missed for result in results) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

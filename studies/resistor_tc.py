@@ -1,0 +1,406 @@
+# ==============================================================================
+# resistor_tc.py          ref3tap with the resistor body's temperature coefficient
+# ==============================================================================
+
+import argparse
+import ast
+import operator
+import re
+import sys
+from pathlib import Path
+
+import benchruns
+from benchruns import ROOT, Case, InputError
+from cuttap import kit
+from cuttap.errors import CuttapError
+
+BUILD    = ROOT / "build" / "studies" / "resistor_tc"
+DOCUMENT = ROOT / "doc" / "resistor_tc.md"
+
+CORNERS      = {"tt": ("tt", "nom"), "ss_rhigh": ("ss", "high"), "ff_rlow": ("ff", "low"),
+                "sf": ("sf", "nom"), "fs": ("fs", "nom")}
+TEMPERATURES = [-40 + 15 * step for step in range(12)]
+NOMINAL      = 3.3
+LOWEST       = 2.5
+HIGHEST      = 5.5
+HOT          = 125
+COLD         = -40
+SPAN         = 165
+TAPS         = ("v0p2", "v1p0", "v2p0")
+DCOP         = ("idd_ua", "v0p2", "v1p0", "v2p0")
+STARTUP      = ("settle_us", "dead")
+CHECK_TEMP   = 125
+CHECK_LIMIT  = 0.005
+
+UNIT   = "sky130_fd_pr__res_xhigh_po"
+SHEET  = "sw_sky130_fd_pr__res_xhigh_po_rs"
+LENGTH = re.compile(r"(?<=\s)l\s*=\s*([0-9.eE+-]+)(?=\s|$)")
+
+ROWS = {
+    "supply_current":      ("idd_hot_ua",),
+    "tempco_1v0":          ("tc_v1p0",),
+    "settling":            (f"settle_{COLD:g}", f"settle_{HOT:g}"),
+    "no_dead_state":       (f"dead_{COLD:g}", f"dead_{HOT:g}"),
+    "low_supply_headroom": ("headroom_pct",),
+}
+
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
+
+
+# ------------------------------------------------------------------------------
+# Kit coefficients
+# ------------------------------------------------------------------------------
+
+def evaluate(text, names):
+    """Value of a kit expression of numbers, names and + - * /."""
+    def walk(node):
+        if isinstance(node, ast.Expression):
+            return walk(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id not in names:
+                raise InputError(f"unknown name {node.id} in '{text}'")
+            return names[node.id]
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
+            return -walk(node.operand)
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
+        raise InputError(f"can't evaluate '{text}'")
+    try:
+        tree = ast.parse(text.strip().strip("{}"), mode="eval")
+    except SyntaxError:
+        raise InputError(f"can't evaluate '{text}'")
+    return walk(tree)
+
+
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise InputError(f"{path}: can't be read ({error.strerror})")
+
+
+def sheet_resistance(parameters_path):
+    """Sheet resistance of the body at one passive corner, in ohm."""
+    match = re.search(rf"^\.param\s+{SHEET}\s*=\s*(\{{[^}}]*\}})", read_text(parameters_path), re.MULTILINE)
+    if not match:
+        raise InputError(f"{parameters_path}: no {SHEET}")
+    return evaluate(match[1], {"corner_factor": 1.0})
+
+
+def body_coefficients(models_path, sheet):
+    """tc1, tc2, tnom and the length taken off l for the body of the unit."""
+    text = read_text(models_path)
+    found = re.search(rf"^\.subckt\s+{UNIT}\s(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
+    if not found:
+        raise InputError(f"{models_path}: no subcircuit {UNIT}")
+    body = found[1]
+    model = re.search(r"^\.model\s+resbody\s+r\s+tc1\s*=\s*(\{[^}]*\}|\S+)\s+tc2\s*=\s*(\S+)\s+tnom\s*=\s*(\S+)",
+                      body, re.MULTILINE)
+    offset = re.search(r"leff\s*=\s*\{\s*l\s*-\s*([0-9.]+)\s*\}", body)
+    if not model or not offset:
+        raise InputError(f"{models_path}: {UNIT} has no resbody model or no leff")
+    names = {SHEET: sheet}
+    return {"tc1": evaluate(model[1], names), "tc2": evaluate(model[2], names),
+            "tnom": evaluate(model[3], names), "offset": float(offset[1])}
+
+
+def coefficients(passives):
+    continuous = kit.kit_folder(benchruns.KIT) / "libs.tech" / "combined" / "continuous"
+    sheet = sheet_resistance(continuous / f"parameters_res_{passives}.spice")
+    found = body_coefficients(continuous / "models_resistors.spice", sheet)
+    found["sheet"] = sheet
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Scaling
+# ------------------------------------------------------------------------------
+
+def factor(coefficient, temp):
+    """Body resistance at temp against tnom."""
+    delta = temp - coefficient["tnom"]
+    return 1 + coefficient["tc1"] * delta + coefficient["tc2"] * delta ** 2
+
+
+def scaled_length(length, coefficient, temp):
+    """Drawn length whose body, l less the offset, is scaled by the factor."""
+    offset = coefficient["offset"]
+    return offset + (length - offset) * factor(coefficient, temp)
+
+
+def scale_netlist(text, coefficient, temp):
+    """The netlist with every res_xhigh_po unit's length scaled; any other
+    resistor of the kit, or a unit without its length, is an error."""
+    lines, count = [], 0
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        models = [word for word in words if word.lower().startswith("sky130_fd_pr__res")]
+        if models:
+            if not models[0].lower().startswith(UNIT):
+                raise InputError(f"line {number}: resistor {models[0]} is not a {UNIT} unit")
+            match = LENGTH.search(line)
+            if not match:
+                raise InputError(f"line {number}: {models[0]} without l=")
+            length = scaled_length(float(match[1]), coefficient, temp)
+            line = line[:match.start()] + f"l={length:.6f}" + line[match.end():]
+            count += 1
+        lines.append(line)
+    if count == 0:
+        raise InputError(f"no {UNIT} unit in the netlist")
+    return "\n".join(lines) + "\n", count
+
+
+# ------------------------------------------------------------------------------
+# Check of one unit
+# ------------------------------------------------------------------------------
+
+def unit_deck(case, lengths):
+    """One unit of each length with 0.1 V across it, so that the voltage
+    coefficient of the body stays out."""
+    header = kit.process_lines(benchruns.KIT, case.process, case.passives)
+    lines = [f"* one resistor unit at {case.label()}", *header, f".temp {case.temp:g}"]
+    for index, length in enumerate(lengths):
+        lines += [f"V{index} a{index} 0 0.1", f"X{index} a{index} 0 0 {UNIT}_0p69 l={length:.6f}"]
+    lines += [".control", "op"]
+    lines += [f"let r{index} = -0.1 / i(V{index})\necho \"r{index} = $&r{index}\"" for index in range(len(lengths))]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def expected_unit(short, long, lengths, offset, scale):
+    """Resistance of the longer unit with its body scaled, from two flat
+    units: heads plus a body proportional to l less the offset."""
+    per_micron = (long - short) / (lengths[1] - lengths[0])
+    heads = short - per_micron * (lengths[0] - offset)
+    return heads + per_micron * (lengths[1] - offset) * scale
+
+
+def check_unit(build, workers=1):
+    """The scaled unit at 125 C and tt from ngspice against the formula."""
+    case = Case("unit", "tt", "nom", CHECK_TEMP, NOMINAL)
+    coefficient = coefficients("nom")
+    lengths = [10.0, 20.0]
+    scaled = scaled_length(20.0, coefficient, CHECK_TEMP)
+    found, reason = benchruns.run_one((unit_deck(case, [*lengths, scaled]), Path(build) / "unit", ("r0", "r1", "r2")))
+    if found is None:
+        raise InputError(f"unit check: {reason}")
+    expected = expected_unit(found["r0"], found["r1"], lengths, coefficient["offset"],
+                             factor(coefficient, CHECK_TEMP))
+    return {"flat_ohm": found["r1"], "scaled_ohm": found["r2"], "expected_ohm": expected,
+            "error": found["r2"] / expected - 1, "factor": factor(coefficient, CHECK_TEMP), "length": scaled}
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def netlist_for(source, build, passives, temp, scaled, cache):
+    """Path of the ref3tap netlist at one passive corner and temperature."""
+    if not scaled:
+        return source
+    key = (passives, temp)
+    if key not in cache:
+        text, _ = scale_netlist(read_text(source), coefficients(passives), temp)
+        path = Path(build) / "netlists" / f"ref3tap_{passives}_{temp:g}.spice".replace("-", "m")
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        cache[key] = path
+    return cache[key]
+
+
+def plan(source, build):
+    """(key, deck, folder, wanted) of every run, flat and scaled."""
+    cache, runs = {}, []
+    for corner, (process, passives) in CORNERS.items():
+        for scaled in (False, True):
+            kind = "scaled" if scaled else "flat"
+            points = [("tempco", temp, NOMINAL, "dcop") for temp in TEMPERATURES]
+            points += [("supply", HOT, HIGHEST, "dcop")]
+            points += [("startup", temp, LOWEST, "startup") for temp in (COLD, HOT)]
+            if corner == "fs":
+                points += [("headroom", HOT, LOWEST, "dcop")]
+            for purpose, temp, vdd, bench in points:
+                case = Case(f"{corner}_{kind}", process, passives, temp, vdd)
+                cells = netlist_for(source, build, passives, temp, scaled, cache)
+                folder = Path(build) / corner / kind / f"{purpose}_{temp:g}_{vdd:g}".replace("-", "m")
+                wanted = DCOP if bench == "dcop" else STARTUP
+                runs.append(((corner, kind, purpose, temp), benchruns.bench_deck(bench, case, cells, vdd),
+                             folder, wanted))
+    return runs
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def box_ppm(values, span=SPAN):
+    """Box temperature coefficient of a tap over the sweep, in ppm/C."""
+    return (max(values) - min(values)) / (sum(values) / len(values) * span) * 1e6
+
+
+def summarise(results):
+    """Figures of each corner and kind from {key: (figures, reason)}."""
+    table = {}
+    for (corner, kind, purpose, temp), (found, reason) in results.items():
+        entry = table.setdefault((corner, kind), {"tempco": {}, "problems": []})
+        usable = found is not None and all(value is not None for value in found.values())
+        if purpose == "startup":
+            if found is None:
+                entry["problems"].append(f"startup at {temp:g} C: {reason}")
+                continue
+            entry[f"settle_{temp:g}"] = found["settle_us"]
+            entry[f"dead_{temp:g}"] = found["dead"]
+            continue
+        if not usable:
+            why = reason or "no checked point"
+            entry["problems"].append(f"{purpose} dcop at {temp:g} C: {why}")
+            continue
+        if purpose == "tempco":
+            entry["tempco"][temp] = found
+        elif purpose == "supply":
+            entry["idd_hot_ua"] = found["idd_ua"]
+        elif purpose == "headroom":
+            entry["v2p0_low"] = found["v2p0"]
+
+    for (corner, kind), entry in table.items():
+        points = entry["tempco"]
+        if len(points) == len(TEMPERATURES):
+            for tap in TAPS:
+                entry[f"tc_{tap}"] = box_ppm([points[temp][tap] for temp in TEMPERATURES])
+        else:
+            missing = [f"{temp:g}" for temp in TEMPERATURES if temp not in points]
+            entry["problems"].append(f"tempco not judged: no checked point at {', '.join(missing)} C")
+        if "v2p0_low" in entry and HOT in points:
+            nominal = points[HOT]["v2p0"]
+            entry["v2p0_nominal"] = nominal
+            entry["headroom_pct"] = abs(entry["v2p0_low"] - nominal) / nominal * 100
+    return table
+
+
+def missed(entry, limits):
+    """Rows whose figure lies above its bound in one corner's entry."""
+    found = []
+    for row, names in ROWS.items():
+        bound, _ = limits[row]
+        if any(entry.get(name) is not None and entry[name] > bound for name in names):
+            found.append(row)
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Document
+# ------------------------------------------------------------------------------
+
+def value(entry, name, digits):
+    return f"{entry[name]:.{digits}f}" if entry.get(name) is not None else "–"
+
+
+def document(table, limits, check, coefficient_rows, commit, command, netlist):
+    lines = [
+        "# Resistor temperature coefficient in ref3tap",
+        "",
+        "Generated by studies/resistor_tc.py; do not edit by hand.",
+        "",
+        "## 1 Method",
+        "",
+        "ngspice ignores the temperature coefficient of the res_xhigh_po body, whose resistance the kit "
+        "gives as an expression of its own voltage, so every sign-off row on temperature is simulated with "
+        "flat resistors. This study scales the drawn length of every res_xhigh_po unit of the extracted "
+        "ref3tap, less the length the kit takes off for the heads, by 1 + tc1 (T − tnom) + tc2 (T − tnom)² "
+        "at each bench temperature, and runs the dcop and startup benches on the scaled netlist beside the "
+        f"flat one ({netlist}). The temperature coefficient of each tap is the box method over dcop runs at "
+        f"{len(TEMPERATURES)} temperatures from −40 °C to 125 °C in 15 °C steps at 3.3 V, each point checked "
+        "as the dcop bench checks it, so it differs a little from the 34-point tempco bench of sign-off.",
+        "",
+        "The coefficients below are read from the kit's models_resistors.spice (the resbody model of "
+        "sky130_fd_pr__res_xhigh_po) with the sheet resistance of parameters_res_nom, _high and _low.spice.",
+        "",
+        "| Passives | Sheet (Ω/sq) | tc1 (1/°C) | tc2 (1/°C²) | tnom (°C) | Length off l (µm) | Factor at −40 °C | Factor at 125 °C |",
+        "|---|---|---|---|---|---|---|---|",
+        *coefficient_rows,
+        "",
+        f"One unit of l = 20 µm at tt and {CHECK_TEMP} °C, drawn {check['length']:.4f} µm long, reads "
+        f"{check['scaled_ohm'] / 1e3:.3f} kΩ in ngspice against {check['expected_ohm'] / 1e3:.3f} kΩ from the "
+        f"formula (heads and body per micrometre from units of 10 and 20 µm, the body times "
+        f"{check['factor']:.4f}), an error of {check['error'] * 100:+.3f} % (limit ±0.5 %); flat, it reads "
+        f"{check['flat_ohm'] / 1e3:.3f} kΩ.",
+        "",
+        f"The figures come from commit {commit}, by `{command}`.",
+        "",
+        "## 2 Results",
+        "",
+        "The table gives, for flat and scaled resistors, the supply current at 5.5 V and 125 °C, the box "
+        "coefficient of each tap, the settling time and dead state of the startup bench at 2.5 V, the "
+        "rows that a figure misses and the runs that gave no checked point.",
+        "",
+        "| Corner | Resistors | Idd 5.5 V, 125 °C (µA) | tc vref_0p2 (ppm/°C) | tc vref_1p0 (ppm/°C) | "
+        "tc vref_2p0 (ppm/°C) | Settling −40 °C (µs) | Settling 125 °C (µs) | Dead −40 / 125 °C | Missed | Problems |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for corner in CORNERS:
+        for kind in ("flat", "scaled"):
+            entry = table.get((corner, kind), {"problems": ["no runs"]})
+            dead = f"{value(entry, f'dead_{COLD:g}', 0)} / {value(entry, f'dead_{HOT:g}', 0)}"
+            lines.append(f"| {corner} | {kind} | {value(entry, 'idd_hot_ua', 3)} | {value(entry, 'tc_v0p2', 1)} | "
+                         f"{value(entry, 'tc_v1p0', 1)} | {value(entry, 'tc_v2p0', 1)} | "
+                         f"{value(entry, f'settle_{COLD:g}', 1)} | {value(entry, f'settle_{HOT:g}', 1)} | {dead} | "
+                         f"{', '.join(missed(entry, limits)) or 'none'} | {'; '.join(entry['problems']) or 'none'} |")
+    lines += ["", "At fs and 125 °C, where vref_2p0 is highest, vref_2p0 at 2.5 V is set against its value at 3.3 V "
+              "below.", "",
+              "| Resistors | vref_2p0 at 3.3 V (V) | vref_2p0 at 2.5 V (V) | Headroom (%) |", "|---|---|---|---|"]
+    for kind in ("flat", "scaled"):
+        entry = table.get(("fs", kind), {})
+        lines.append(f"| {kind} | {value(entry, 'v2p0_nominal', 4)} | {value(entry, 'v2p0_low', 4)} | "
+                     f"{value(entry, 'headroom_pct', 3)} |")
+    return "\n".join(lines) + "\n"
+
+
+def coefficient_table():
+    rows = []
+    for passives in ("nom", "high", "low"):
+        found = coefficients(passives)
+        rows.append(f"| {passives} | {found['sheet']:.0f} | {found['tc1']:.4e} | {found['tc2']:.2e} | "
+                    f"{found['tnom']:g} | {found['offset']:g} | {factor(found, COLD):.4f} | "
+                    f"{factor(found, HOT):.4f} |")
+    return rows
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="ref3tap with the temperature coefficient of its resistors")
+    parser.add_argument("--netlists", default=str(benchruns.NETLISTS))
+    parser.add_argument("--build", default=str(BUILD))
+    parser.add_argument("--document", default=str(DOCUMENT))
+    parser.add_argument("-j", "--jobs", type=int, default=4)
+    args = parser.parse_args(argv)
+    try:
+        limits = benchruns.read_limits(list(ROWS))
+        source = benchruns.netlist_path(args.netlists, "ref3tap")
+        rows = coefficient_table()
+        check = check_unit(args.build)
+        runs = plan(source, args.build)
+        commit = benchruns.commit()
+    except (InputError, CuttapError) as error:
+        return benchruns.fail("resistor_tc", error)
+    if abs(check["error"]) > CHECK_LIMIT:
+        return benchruns.fail("resistor_tc", f"the scaled unit lies {check['error'] * 100:+.3f} % off the formula")
+
+    outcomes = benchruns.run_all([(deck, folder, wanted) for _, deck, folder, wanted in runs], args.jobs)
+    table = summarise({key: outcome for (key, *_), outcome in zip(runs, outcomes)})
+
+    command = "python3 studies/resistor_tc.py " + " ".join(argv if argv is not None else sys.argv[1:])
+    Path(args.document).write_text(document(table, limits, check, rows, commit, command.strip(), args.netlists))
+    for (corner, kind), entry in sorted(table.items()):
+        print(f"{corner:9s} {kind:7s} idd {value(entry, 'idd_hot_ua', 3)} uA  tc {value(entry, 'tc_v1p0', 1)} ppm/C  "
+              f"{'; '.join(missed(entry, limits) + entry['problems']) or 'met'}")
+    print(f"resistor_tc: wrote {args.document}")
+    return 1 if any(entry["problems"] or missed(entry, limits) for entry in table.values()) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
