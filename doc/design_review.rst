@@ -1255,3 +1255,96 @@ that widened the resistors, unless a row names another run.
        signoff/ref3tap.toml --only faults`` on a copy of the tree, the
        fault gave dead = 1 at all five points of the row.
      - fault startup_disabled; CI time
+
+12 Crossings and the resistor temperature coefficient
+-----------------------------------------------------
+
+The crossing study runs the dcop bench of ref3tap and the mux_ron and
+mux_leak benches of tapmux3 at 14 cases outside the five sign-off corners,
+and the resistor study runs the dcop and startup benches of ref3tap with
+every res_xhigh_po unit scaled by the kit's temperature coefficient
+(README, section 8). The figures below come from ``make crossings`` and
+``make resistor-tc`` on the extraction of a ``signoff sim`` run of the
+committed layout, and the two documents give their commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ss_rhigh, −40 °C and 3.3 V both operating points of the dcop
+       bench on the extraction held every tap in place (vref_2p0 at
+       2.012 V) with 13.9 µA flowing back into vdd, a false solution of
+       the kit's resistor body, so the bench found no checked point.
+       The same point drew 2.11 µA in the re-solve of the tempco sweep.
+     - medium
+     - Where both operating points fail the check, the dcop bench takes
+       the end of a 400 µs power-up from 0 V, if it passes the same check
+       and no tap moved by more than 10 ppm over its last 100 µs. It
+       found vref_2p0 at 2.012 V with 2.12 µA there.
+     - tests/test_dcop_bench.py (a stand-in that comes up only after
+       250 µs, and taps that still move 1.1e-5 and 0.9e-5 of their value
+       at the end); the crossing case ss_rhigh_m40_2v5
+   * - 2
+     - The tempco bench checked each point as the dcop bench does, except
+       for the sign of the supply current, so a state like that of row 1
+       could have been judged. At ss_rhigh its four re-solved points drew
+       2.11 to 2.13 µA, so the sign-off figure was on the working branch.
+     - medium
+     - The sweep, the first good point and the re-solve each require
+       current drawn from vdd.
+     - tests/test_tempco_bench.py (a stand-in that feeds 2.01 µA and
+       1.99 µA back into vdd against its draw of 2 µA)
+   * - 3
+     - A tap lies 2.06 to 4.72 % off its target at nine of the fourteen
+       cases (fs, 125 °C, 2.5 V the farthest). The sign-off corners alone
+       move the taps that far: 3.77 % at sf and 4.18 % at fs at 3.3 V and
+       27 °C, and up to 4.78 % at fs, 125 °C and 3.3 V.
+     - low
+     - None in the design: the taps follow VGS6, which moves with the
+       process corner, and the statement of work binds no accuracy at the
+       corners. The trim ladder of the next release is the fix. Listed as
+       cuttap:miss:tap_spread.
+     - the crossing study
+   * - 4
+     - With the kit's coefficient applied (tc1 = −2.47e-3 /°C at nominal
+       sheet resistance, 0.78 of the resistance at 125 °C and 1.17 at
+       −40 °C), the box coefficient of vref_1p0 over −40 °C to 125 °C at
+       3.3 V reads 205 to 238 ppm/°C at the five corners, against 59 to
+       123 ppm/°C flat, past row 2's 150 ppm/°C. The taps' ratios to the
+       resistors cancel the coefficient to first order, but VGS6 follows
+       the log of its current, which rises as R2 falls hot, and the
+       Eq. 21 ratio was solved on a bias law with flat resistors.
+     - high
+     - None yet: sign-off simulates flat resistors, where row 2 holds, so
+       a ratio tuned to the coefficient must keep both within 150 ppm/°C.
+       The solver's bias law must take the kit's coefficient, and the
+       ratio be budgeted between the flat and the scaled figure. Listed as
+       cuttap:miss:tempco_resistor_tc.
+     - the resistor study
+   * - 5
+     - With the coefficient, vref_2p0 at fs and 125 °C is 2.125 V at 3.3 V
+       against 2.094 V flat, as the review of the cascodes predicted, and
+       2.124 V at 2.5 V: the output stack keeps its headroom (0.066 %
+       against 0.3 %). Supply current at 5.5 V and 125 °C rises from 2.68
+       to 3.56 µA flat to 3.34 to 4.29 µA, settling stays within 48 to
+       83 µs and no corner ends dead.
+     - low
+     - None needed; rows 1 and 6, settling and the dead state hold with
+       scaled resistors.
+     - the resistor study
+   * - 6
+     - The headroom of vref_2p0 at ss_rhigh, −40 °C read 0.222 % from two
+       operating points, against 0.139 % from the ramp of the line bench
+       in the clean-clone CI run of 6a54c69. The line bench takes the
+       mean of a rising and a falling reading of a ramp, with a 1 TΩ
+       shunt, and the two methods were not run side by side.
+     - low
+     - None: both lie within the row's 0.3 %, and low_supply_headroom
+       stays judged by the line bench in sign-off.
+     - the crossing case ss_rhigh_m40_2v5

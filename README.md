@@ -359,7 +359,7 @@ tapmux3 is drawn by the same compiler from sizing/tapmux3.toml, with the nine pi
 
 ## 8 Verification
 
-The benches are plain ngspice decks in benches/. `signoff` runs them on the extracted netlist at the corners of the specification and holds each figure against its row. The dcop bench prints idd_ua, v0p2, v1p0, v2p0 and tap_error_pct, the worst of the three taps against its target. The kit's resistor body lets Newton settle on false solutions, so the bench starts from nodesets at the three tap targets and at the usual bias of the inner nets (pb, pbc, pc, pcc, ng, ngc, r1t, r2t, n6, x3, x4, z, x8 and y4), and where Newton fails it takes three spice3 gmin steps. The dynamic gmin stepping of ngspice, and noopiter, which starts every solve with it, can overflow a power in the kit's resistor body, and sign-off voids a run on that error. It accepts an operating point only when vref_1p0 is at least 0.5 V, the taps are ordered between the rails and keep the ladder's 3 : 15 : 30 within 5 %, the inner nets pb, pbc, pc, pcc, ng, ngc, n6 and z lie within the rails, r1t and r2t lie above vss and the cell draws current from vdd. A state of several times the working current keeps the taps in order and in ratio, with r2t below vss, and one mismatch sample on an extraction drew −23 µA with every tap in place. Where the first operating point fails that check, a second one starts from a transient power-up, and where both fail, every figure prints as failed. Its arithmetic is tested on stand-in cells in tests/cases/.
+The benches are plain ngspice decks in benches/. `signoff` runs them on the extracted netlist at the corners of the specification and holds each figure against its row. The dcop bench prints idd_ua, v0p2, v1p0, v2p0 and tap_error_pct, the worst of the three taps against its target. The kit's resistor body lets Newton settle on false solutions, so the bench starts from nodesets at the three tap targets and at the usual bias of the inner nets (pb, pbc, pc, pcc, ng, ngc, r1t, r2t, n6, x3, x4, z, x8 and y4), and where Newton fails it takes three spice3 gmin steps. The dynamic gmin stepping of ngspice, and noopiter, which starts every solve with it, can overflow a power in the kit's resistor body, and sign-off voids a run on that error. It accepts an operating point only when vref_1p0 is at least 0.5 V, the taps are ordered between the rails and keep the ladder's 3 : 15 : 30 within 5 %, the inner nets pb, pbc, pc, pcc, ng, ngc, n6 and z lie within the rails, r1t and r2t lie above vss and the cell draws current from vdd. A state of several times the working current keeps the taps in order and in ratio, with r2t below vss, and one mismatch sample on an extraction drew −23 µA with every tap in place. Where the first operating point fails that check, a second one starts from a transient power-up. Where both fail, the end of a 400 µs power-up from 0 V counts, if it passes the same check and no tap moved by more than 10 ppm over its last 100 µs, and otherwise every figure prints as failed. At ss_rhigh, −40 °C and 3.3 V both operating points of the extraction held every tap in place with 13.9 µA flowing back into vdd, and the power-up found the working point, which draws 2.1 µA (Design review of ref3tap, section 12, row 1). The tempco bench holds every point of its sweep to the same check, the sign of the supply current included. Their arithmetic is tested on stand-in cells in tests/cases/.
 
 Six more benches judge the binding rows of ref3tap and the project's rows on the supply, and the table below lists them. They solve with KLU, which solves the extracted netlist several times faster than Sparse (the first 30 µs of a ramp to 2.5 V at tt and 125 °C took 16 s against 129 s). The tempco and psrr benches start from the nodesets of the dcop bench; the line, startup, upset and stability benches power the cell up from 0 V with every net at 0 V, which is exact with the supply at 0 V and needs no operating point.
 
@@ -397,7 +397,7 @@ The tool's own figures, which sign-off does not simulate again, are held against
 
 The Pelgrom limit allows for the spread of a σ from 30 samples (about 13 %) and still rejects an estimate that is half or twice the measured one. The comparisons themselves are tested just inside and just past each limit, and with garbled figures. The arithmetic of the swept search (box temperature coefficient, slope, the least and zero-slope ratios in both orders of the steps, and its check of each solution) is tested on hand-made curves in tests/test_ratio_sweep.py. The solver is tested on hand-made device tables whose PTAT current, Eq. 21 ratio and branch currents are worked out by hand in the test, and a threshold that rises with temperature must stop it with its fixed message.
 
-Five studies in studies/ are run by hand and gate nothing. stuck_state.sp sets a stuck start-up state with .ic (st low, pb a given drop under vdd, the taps near 0 V and the CTAT loop off) on the committed netlist and prints whether the loop leaves it (released, release_us, the current of P2 at the start and the end), with outside_rails_v to flag a run that landed on the negative branch of the kit's resistor body. shield_caps.py is described in section 7.2. ratio_sweep.py scales the unit length of R2 over 25 steps, sweeps the schematic netlist from −40 °C to 125 °C at tt and 3.3 V at each step, and writes the ratio of least box temperature coefficient and the ratio of zero slope at 27 °C to doc/ratio_sweep.toml and doc/ratio_sweep.md. ctat_loop.sp is a power-up transient that shows the swing of the CTAT loop at one corner. select_change.sp moves a 10 pF pin load from vref_2p0 to vref_1p0 through two ideal switches that stand in for the mux, and prints the peak of each tap and the time until all three are back within 1 %. The three decks must run under the same HSPICE compatibility as sign-off, as their headers say.
+Seven studies in studies/ are run by hand and gate nothing. crossings.py (`make crossings`) runs the dcop bench of ref3tap, at the case's supply and at 3.3 V where that is 2.5 V, and the mux_ron and mux_leak benches of tapmux3 at the cases of studies/crossings.toml: ss with high passives and −40 °C at 2.5 V and 5.5 V, ff with low passives at 125 °C and 2.5 V, fs at −40 °C and 125 °C and sf at 125 °C at 2.5 V, ss with low and ff with high passives at −40 °C and 125 °C and at 2.5 V and 5.5 V, and the five sign-off corners at 3.3 V and 27 °C for comparison. resistor_tc.py (`make resistor-tc`) scales the drawn length of every res_xhigh_po unit of the extracted ref3tap, less the 0.0592 µm that the kit takes off for the heads, by 1 + tc1 (T − 25) + tc2 (T − 25)², with tc1 and tc2 of the kit's resbody model read from models_resistors.spice at the sheet resistance of the corner, and runs the dcop bench at 12 temperatures from −40 °C to 125 °C and at 5.5 V and 125 °C, and the startup bench at 2.5 V, −40 °C and 125 °C, at the five corners with flat and with scaled units. Before the runs it checks one unit at tt and 125 °C in ngspice against heads plus a scaled body worked out from units of 10 and 20 µm, within 0.5 %. Both read the extracted netlists that sign-off leaves in build/signoff/ref3tap/netlists (NETLISTS= names another folder, such as that of a `signoff sim` run of the dcop and mux_ron benches), compose each deck as sign-off does, with the kit's own parameter and corner files, run one ngspice thread in a folder of its own under build/studies/, and write doc/crossings.md and doc/resistor_tc.md, which name their commit and command. A run that ends in an ngspice error or prints no figure, and a figure that the bench prints as failed, are listed, never read as a pass, and each study exits with status 1 where a case misses, 2 where an input can't be read. Their arithmetic is tested in tests/test_studies.py.  stuck_state.sp sets a stuck start-up state with .ic (st low, pb a given drop under vdd, the taps near 0 V and the CTAT loop off) on the committed netlist and prints whether the loop leaves it (released, release_us, the current of P2 at the start and the end), with outside_rails_v to flag a run that landed on the negative branch of the kit's resistor body. shield_caps.py is described in section 7.2. ratio_sweep.py scales the unit length of R2 over 25 steps, sweeps the schematic netlist from −40 °C to 125 °C at tt and 3.3 V at each step, and writes the ratio of least box temperature coefficient and the ratio of zero slope at 27 °C to doc/ratio_sweep.toml and doc/ratio_sweep.md. ctat_loop.sp is a power-up transient that shows the swing of the CTAT loop at one corner. select_change.sp moves a 10 pF pin load from vref_2p0 to vref_1p0 through two ideal switches that stand in for the mux, and prints the peak of each tap and the time until all three are back within 1 %. The three decks must run under the same HSPICE compatibility as sign-off, as their headers say.
 
 The rows that are not met or not built yet stand in `signoff/pending`, which `.ci/run` prints. The Design review of ref3tap (doc/design_review.rst) holds the review findings and what covers each.
 
@@ -439,3 +439,5 @@ The area of ref3tap is split below by group, from the report of `cuttap tile` on
 In the CI run of 6a54c69 c2_removed was caught by ctat_ringing (4 to 28 crossings at all 15 points), m4_one_unit by tap_accuracy (41.5 %), n1_wide_current by supply_current (148 to 183 µA), n1_wide_line by line_regulation (23.5 to 24.4 %/V), z_cut by supply_current (no working point at two of five corners), startup_disabled by no_dead_state (dead at five of ten points), and ladder_short, resistor_spacing, kt_sign, decoder_overlap and dummy_removed by their checks. The CI run of f838861 had left startup_disabled unjudged (a time step too small on its slow ramp, since mended), the one of d03b006 printed no figure at two points and passed z_cut (Design review of ref3tap, section 10, rows 24 to 26), and the one of d13cd97, with R3 widened too, passed in 3611 s, past the hour (section 11, row 4).
 
 The extraction holds about 27 000 resistors, two thirds of them on vss, against 11 380 before the cascodes. At 125 °C ngspice needs about 20 Newton iterations a step while the supply lies under 0.3 V, which the opening step of the power-ups now skips: the 125 °C start-up runs took 57 to 66 s each with 8 runs at once in the run above, against up to 9 minutes before.
+
+Outside CI, the crossing study and the resistor study of section 8 ran on the extraction of a `signoff sim` run of the layout of 5caee90 (Crossings of ref3tap and tapmux3, and Resistor temperature coefficient in ref3tap). At the 14 crossing cases every run found a checked point, supply current stayed within 1.87 to 3.63 µA, vref_2p0 at 2.5 V lay within 0.222 % of its value at 3.3 V, and the mux kept within 4.489 kΩ and 0.661 nA. A tap lay 2.06 to 4.72 % off its target at nine cases, as far as the sign-off corners sf and fs move it at 3.3 V (cuttap:miss:tap_spread). With the kit's temperature coefficient applied to every resistor unit, supply current at 5.5 V and 125 °C rose to 3.34 to 4.29 µA, settling stayed within 48 to 83 µs, no corner ended dead and vref_2p0 at fs, 125 °C kept its headroom, but the box coefficient of vref_1p0 rose from 59 to 123 ppm/°C flat to 205 to 238 ppm/°C, past row 2 (cuttap:miss:tempco_resistor_tc; Design review of ref3tap, section 12).
