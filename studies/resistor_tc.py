@@ -18,7 +18,8 @@ BUILD    = ROOT / "build" / "studies" / "resistor_tc"
 DOCUMENT = ROOT / "doc" / "resistor_tc.md"
 
 CORNERS      = {"tt": ("tt", "nom"), "ss_rhigh": ("ss", "high"), "ff_rlow": ("ff", "low"),
-                "sf": ("sf", "nom"), "fs": ("fs", "nom")}
+                "sf": ("sf", "nom"), "fs": ("fs", "nom"), "ss_rlow": ("ss", "low"),
+                "ff_rhigh": ("ff", "high"), "fs_rlow": ("fs", "low"), "fs_rhigh": ("fs", "high")}
 TEMPERATURES = [-40 + 15 * step for step in range(12)]
 NOMINAL      = 3.3
 LOWEST       = 2.5
@@ -29,6 +30,9 @@ SPAN         = 165
 TAPS         = ("v0p2", "v1p0", "v2p0")
 DCOP         = ("idd_ua", "v0p2", "v1p0", "v2p0")
 STARTUP      = ("settle_us", "dead")
+PSRR         = ("psrr_1k_db",)
+STABILITY    = ("r2t_pp_mv", "r2t_ring")
+WANTED       = {"dcop": DCOP, "startup": STARTUP, "psrr": PSRR, "stability": STABILITY}
 CHECK_TEMP   = 125
 CHECK_LIMIT  = 0.005
 
@@ -36,12 +40,20 @@ UNIT   = "sky130_fd_pr__res_xhigh_po"
 SHEET  = "sw_sky130_fd_pr__res_xhigh_po_rs"
 LENGTH = re.compile(r"(?<=\s)l\s*=\s*([0-9.eE+-]+)(?=\s|$)")
 
+# Each row holds the figures named, at every corner or at those given. The
+# study holds psrr_1k, ctat_stability, ctat_ringing, settling and the dead
+# state at points of its own too (-40 C, and 5.5 V for the start-up), where
+# the resistors move most.
 ROWS = {
-    "supply_current":      ("idd_hot_ua",),
-    "tempco_1v0":          ("tc_v1p0",),
-    "settling":            (f"settle_{COLD:g}", f"settle_{HOT:g}"),
-    "no_dead_state":       (f"dead_{COLD:g}", f"dead_{HOT:g}"),
-    "low_supply_headroom": ("headroom_pct",),
+    "supply_current":      (("idd_hot_ua",), None),
+    "tempco_1v0":          (("tc_v1p0",), None),
+    "tempco_1v0_tt":       (("tc_v1p0",), ("tt",)),
+    "settling":            (("settle_m40", "settle_125", "settle_m40_5v5"), None),
+    "no_dead_state":       (("dead_m40", "dead_125", "dead_m40_5v5"), None),
+    "low_supply_headroom": (("headroom_m40", "headroom_125"), None),
+    "psrr_1k":             (("psrr_m40",), None),
+    "ctat_stability":      (("ripple_m40",), None),
+    "ctat_ringing":        (("ring_m40",), None),
 }
 
 OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
@@ -218,16 +230,16 @@ def plan(source, build):
             kind = "scaled" if scaled else "flat"
             points = [("tempco", temp, NOMINAL, "dcop") for temp in TEMPERATURES]
             points += [("supply", HOT, HIGHEST, "dcop")]
+            points += [("headroom", temp, LOWEST, "dcop") for temp in (COLD, HOT)]
             points += [("startup", temp, LOWEST, "startup") for temp in (COLD, HOT)]
-            if corner == "fs":
-                points += [("headroom", HOT, LOWEST, "dcop")]
+            points += [("startup_high", COLD, HIGHEST, "startup")]
+            points += [("psrr", COLD, NOMINAL, "psrr"), ("stability", COLD, HIGHEST, "stability")]
             for purpose, temp, vdd, bench in points:
                 case = Case(f"{corner}_{kind}", process, passives, temp, vdd)
                 cells = netlist_for(source, build, passives, temp, scaled, cache)
                 folder = Path(build) / corner / kind / f"{purpose}_{temp:g}_{vdd:g}".replace("-", "m")
-                wanted = DCOP if bench == "dcop" else STARTUP
                 runs.append(((corner, kind, purpose, temp), benchruns.bench_deck(bench, case, cells, vdd),
-                             folder, wanted))
+                             folder, WANTED[bench]))
     return runs
 
 
@@ -240,29 +252,39 @@ def box_ppm(values, span=SPAN):
     return (max(values) - min(values)) / (sum(values) / len(values) * span) * 1e6
 
 
+def tag(temp):
+    return f"{temp:g}".replace("-", "m")
+
+
 def summarise(results):
     """Figures of each corner and kind from {key: (figures, reason)}."""
     table = {}
     for (corner, kind, purpose, temp), (found, reason) in results.items():
-        entry = table.setdefault((corner, kind), {"tempco": {}, "problems": []})
-        usable = found is not None and all(value is not None for value in found.values())
+        entry = table.setdefault((corner, kind), {"tempco": {}, "headroom": {}, "problems": []})
+        where = f"{purpose} at {temp:g} C"
+        if found is None:
+            entry["problems"].append(f"{where}: {reason}")
+            continue
+        failed = [name for name, value in found.items() if value is None]
         if purpose == "startup":
-            if found is None:
-                entry["problems"].append(f"startup at {temp:g} C: {reason}")
-                continue
-            entry[f"settle_{temp:g}"] = found["settle_us"]
-            entry[f"dead_{temp:g}"] = found["dead"]
-            continue
-        if not usable:
-            why = reason or "no checked point"
-            entry["problems"].append(f"{purpose} dcop at {temp:g} C: {why}")
-            continue
-        if purpose == "tempco":
+            entry[f"settle_{tag(temp)}"] = found["settle_us"]
+            entry[f"dead_{tag(temp)}"] = found["dead"]
+        elif purpose == "startup_high":
+            entry[f"settle_{tag(temp)}_5v5"] = found["settle_us"]
+            entry[f"dead_{tag(temp)}_5v5"] = found["dead"]
+        elif failed:
+            entry["problems"].append(f"{where}: no checked point")
+        elif purpose == "tempco":
             entry["tempco"][temp] = found
         elif purpose == "supply":
             entry["idd_hot_ua"] = found["idd_ua"]
         elif purpose == "headroom":
-            entry["v2p0_low"] = found["v2p0"]
+            entry["headroom"][temp] = found["v2p0"]
+        elif purpose == "psrr":
+            entry[f"psrr_{tag(temp)}"] = found["psrr_1k_db"]
+        elif purpose == "stability":
+            entry[f"ripple_{tag(temp)}"] = found["r2t_pp_mv"]
+            entry[f"ring_{tag(temp)}"] = found["r2t_ring"]
 
     for (corner, kind), entry in table.items():
         points = entry["tempco"]
@@ -272,20 +294,24 @@ def summarise(results):
         else:
             missing = [f"{temp:g}" for temp in TEMPERATURES if temp not in points]
             entry["problems"].append(f"tempco not judged: no checked point at {', '.join(missing)} C")
-        if "v2p0_low" in entry and HOT in points:
-            nominal = points[HOT]["v2p0"]
-            entry["v2p0_nominal"] = nominal
-            entry["headroom_pct"] = abs(entry["v2p0_low"] - nominal) / nominal * 100
+        for temp, low in entry["headroom"].items():
+            if temp in points:
+                nominal = points[temp]["v2p0"]
+                entry[f"v2p0_nominal_{tag(temp)}"] = nominal
+                entry[f"v2p0_low_{tag(temp)}"] = low
+                entry[f"headroom_{tag(temp)}"] = abs(low - nominal) / nominal * 100
     return table
 
 
-def missed(entry, limits):
+def missed(entry, limits, corner=None):
     """Rows whose figure lies above its bound in one corner's entry."""
     found = []
-    for row, names in ROWS.items():
-        bound, _ = limits[row]
+    for row, (names, corners) in ROWS.items():
+        if corners is not None and corner not in corners:
+            continue
+        bound, stretch = limits[row]
         if any(entry.get(name) is not None and entry[name] > bound for name in names):
-            found.append(row)
+            found.append(row + (" (stretch)" if stretch else ""))
     return found
 
 
@@ -309,10 +335,17 @@ def document(table, limits, check, coefficient_rows, commit, command, netlist):
         "gives as an expression of its own voltage, so every sign-off row on temperature is simulated with "
         "flat resistors. This study scales the drawn length of every res_xhigh_po unit of the extracted "
         "ref3tap, less the length the kit takes off for the heads, by 1 + tc1 (T − tnom) + tc2 (T − tnom)² "
-        "at each bench temperature, and runs the dcop and startup benches on the scaled netlist beside the "
-        f"flat one ({netlist}). The temperature coefficient of each tap is the box method over dcop runs at "
-        f"{len(TEMPERATURES)} temperatures from −40 °C to 125 °C in 15 °C steps at 3.3 V, each point checked "
-        "as the dcop bench checks it, so it differs a little from the 34-point tempco bench of sign-off.",
+        "at each bench temperature, and runs the dcop, startup, psrr and stability benches on the scaled "
+        f"netlist beside the flat one ({netlist}). The temperature coefficient of each tap is the box method "
+        f"over dcop runs at {len(TEMPERATURES)} temperatures from −40 °C to 125 °C in 15 °C steps at 3.3 V, "
+        "each point checked as the dcop bench checks it, so it differs a little from the 34-point tempco bench "
+        "of sign-off: the 15 °C steps can only read a smaller box. The study holds psrr_1k, ctat_stability, "
+        "ctat_ringing, settling and the dead state at points of its own too, −40 °C and, for the start-up, "
+        "5.5 V, where the resistors move most.",
+        "",
+        "Shortening a unit raises the field term of the body's voltage coefficient, "
+        "sqrt(1 + (1.304 |V| Efac)²) with Efac near 1/leff. With 0.1 V across a unit the term moves the body "
+        "by less than 0.001 % at 15.6 µm as at 20 µm, and a unit of R3 carries about 0.05 V.",
         "",
         "The coefficients below are read from the kit's models_resistors.spice (the resbody model of "
         "sky130_fd_pr__res_xhigh_po) with the sheet resistance of parameters_res_nom, _high and _low.spice.",
@@ -331,29 +364,43 @@ def document(table, limits, check, coefficient_rows, commit, command, netlist):
         "",
         "## 2 Results",
         "",
-        "The table gives, for flat and scaled resistors, the supply current at 5.5 V and 125 °C, the box "
-        "coefficient of each tap, the settling time and dead state of the startup bench at 2.5 V, the "
-        "rows that a figure misses and the runs that gave no checked point.",
+        "The sign-off corners come first, then ss with low passives, ff with high ones and fs with either. "
+        "The first table gives, for flat and scaled resistors, the supply current at 5.5 V and 125 °C, the "
+        "box coefficient of each tap, and the settling time and dead state of the startup bench at 2.5 V "
+        "and at 5.5 V and −40 °C.",
         "",
         "| Corner | Resistors | Idd 5.5 V, 125 °C (µA) | tc vref_0p2 (ppm/°C) | tc vref_1p0 (ppm/°C) | "
-        "tc vref_2p0 (ppm/°C) | Settling −40 °C (µs) | Settling 125 °C (µs) | Dead −40 / 125 °C | Missed | Problems |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "tc vref_2p0 (ppm/°C) | Settling 2.5 V, −40 / 125 °C (µs) | Settling 5.5 V, −40 °C (µs) | "
+        "Dead 2.5 V −40 / 125 °C, 5.5 V −40 °C |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for corner in CORNERS:
         for kind in ("flat", "scaled"):
             entry = table.get((corner, kind), {"problems": ["no runs"]})
-            dead = f"{value(entry, f'dead_{COLD:g}', 0)} / {value(entry, f'dead_{HOT:g}', 0)}"
+            dead = " / ".join(value(entry, name, 0) for name in ("dead_m40", "dead_125", "dead_m40_5v5"))
             lines.append(f"| {corner} | {kind} | {value(entry, 'idd_hot_ua', 3)} | {value(entry, 'tc_v0p2', 1)} | "
                          f"{value(entry, 'tc_v1p0', 1)} | {value(entry, 'tc_v2p0', 1)} | "
-                         f"{value(entry, f'settle_{COLD:g}', 1)} | {value(entry, f'settle_{HOT:g}', 1)} | {dead} | "
-                         f"{', '.join(missed(entry, limits)) or 'none'} | {'; '.join(entry['problems']) or 'none'} |")
-    lines += ["", "At fs and 125 °C, where vref_2p0 is highest, vref_2p0 at 2.5 V is set against its value at 3.3 V "
-              "below.", "",
-              "| Resistors | vref_2p0 at 3.3 V (V) | vref_2p0 at 2.5 V (V) | Headroom (%) |", "|---|---|---|---|"]
-    for kind in ("flat", "scaled"):
-        entry = table.get(("fs", kind), {})
-        lines.append(f"| {kind} | {value(entry, 'v2p0_nominal', 4)} | {value(entry, 'v2p0_low', 4)} | "
-                     f"{value(entry, 'headroom_pct', 3)} |")
+                         f"{value(entry, 'settle_m40', 1)} / {value(entry, 'settle_125', 1)} | "
+                         f"{value(entry, 'settle_m40_5v5', 1)} | {dead} |")
+    lines += [
+        "",
+        "The second table gives vref_2p0 at 2.5 V against its value at 3.3 V at −40 °C and 125 °C, PSRR of "
+        "vref_1p0 at 1 kHz, 3.3 V and −40 °C, the peak-to-peak of r2t and its crossings after a supply step "
+        "from the stability bench at 5.5 V and −40 °C, the rows that a figure misses and the runs that gave "
+        "no checked point or no figure.",
+        "",
+        "| Corner | Resistors | Headroom −40 °C (%) | Headroom 125 °C (%) | vref_2p0 3.3 V, 125 °C (V) | "
+        "PSRR −40 °C (dB) | r2t p-p (mV) | r2t crossings | Missed | Problems |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for corner in CORNERS:
+        for kind in ("flat", "scaled"):
+            entry = table.get((corner, kind), {"problems": ["no runs"]})
+            lines.append(f"| {corner} | {kind} | {value(entry, 'headroom_m40', 3)} | {value(entry, 'headroom_125', 3)} | "
+                         f"{value(entry, 'v2p0_nominal_125', 4)} | {value(entry, 'psrr_m40', 1)} | "
+                         f"{value(entry, 'ripple_m40', 4)} | {value(entry, 'ring_m40', 0)} | "
+                         f"{', '.join(missed(entry, limits, corner)) or 'none'} | "
+                         f"{'; '.join(entry['problems']) or 'none'} |")
     return "\n".join(lines) + "\n"
 
 
@@ -397,9 +444,9 @@ def main(argv=None):
     Path(args.document).write_text(document(table, limits, check, rows, commit, command.strip(), args.netlists))
     for (corner, kind), entry in sorted(table.items()):
         print(f"{corner:9s} {kind:7s} idd {value(entry, 'idd_hot_ua', 3)} uA  tc {value(entry, 'tc_v1p0', 1)} ppm/C  "
-              f"{'; '.join(missed(entry, limits) + entry['problems']) or 'met'}")
+              f"{'; '.join(missed(entry, limits, corner) + entry['problems']) or 'met'}")
     print(f"resistor_tc: wrote {args.document}")
-    return 1 if any(entry["problems"] or missed(entry, limits) for entry in table.values()) else 0
+    return 1 if any(entry["problems"] or missed(entry, limits, corner) for (corner, _), entry in table.items()) else 0
 
 
 if __name__ == "__main__":

@@ -40,7 +40,7 @@ def test_bad_case_file_fails(name, says):
 
 
 def test_study_case_files_of_the_project_read():
-    assert len(benchruns.read_cases(crossings.CASES)) == 19
+    assert len(benchruns.read_cases(crossings.CASES)) == 23
 
 
 # ------------------------------------------------------------------------------
@@ -238,8 +238,19 @@ def test_missing_tempco_point_is_a_problem():
     results[("tt", "scaled", "tempco", -40)] = ({**point, "v1p0": None}, "")
     table = resistor_tc.summarise(results)
     assert "tc_v1p0" not in table[("tt", "scaled")]
-    assert table[("tt", "scaled")]["problems"][0].startswith("tempco dcop at -40 C")
+    assert table[("tt", "scaled")]["problems"][0] == "tempco at -40 C: no checked point"
     assert table[("tt", "scaled")]["problems"][-1] == "tempco not judged: no checked point at -40 C"
+
+
+def test_headroom_against_the_point_at_three_volts_three():
+    point = {"idd_ua": 2.5, "v0p2": 0.2, "v1p0": 1.0, "v2p0": 2.0}
+    results = {("fs", "flat", "tempco", temp): (point, "") for temp in resistor_tc.TEMPERATURES}
+    results[("fs", "flat", "headroom", 125)] = ({**point, "v2p0": 1.99}, "")
+    results[("fs", "flat", "startup", -40)] = (None, "no figure settle_us")
+    entry = resistor_tc.summarise(results)[("fs", "flat")]
+    assert entry["headroom_125"] == pytest.approx(0.5)
+    assert "headroom_m40" not in entry
+    assert entry["problems"] == ["startup at -40 C: no figure settle_us"]
 
 
 def test_scaled_unit_in_ngspice_against_the_formula(tmp_path):
@@ -251,17 +262,31 @@ def test_scaled_unit_in_ngspice_against_the_formula(tmp_path):
 @pytest.mark.parametrize("name, figure, bound", [
     ("tempco_1v0", "tc_v1p0", 150.0),
     ("supply_current", "idd_hot_ua", 10.0),
-    ("settling", "settle_125", 200.0),
-    ("low_supply_headroom", "headroom_pct", 0.3),
+    ("settling", "settle_m40_5v5", 200.0),
+    ("low_supply_headroom", "headroom_m40", 0.3),
+    ("ctat_stability", "ripple_m40", 1.0),
+    ("ctat_ringing", "ring_m40", 2.0),
 ])
 def test_rows_either_side_of_their_bound(name, figure, bound):
     limits = benchruns.read_limits(list(resistor_tc.ROWS))
     assert limits[name][0] == bound
-    assert resistor_tc.missed({figure: bound * 1.01}, limits) == [name]
-    assert resistor_tc.missed({figure: bound * 0.99}, limits) == []
+    assert resistor_tc.missed({figure: bound * 1.01}, limits, "fs") == [name]
+    assert resistor_tc.missed({figure: bound * 0.99}, limits, "fs") == []
+
+
+def test_psrr_either_side_of_its_bound():
+    limits = benchruns.read_limits(list(resistor_tc.ROWS))
+    assert resistor_tc.missed({"psrr_m40": -39.9}, limits, "tt") == ["psrr_1k"]
+    assert resistor_tc.missed({"psrr_m40": -40.1}, limits, "tt") == []
+
+
+def test_stretch_row_of_typical_only_at_typical():
+    limits = benchruns.read_limits(list(resistor_tc.ROWS))
+    assert resistor_tc.missed({"tc_v1p0": 61.0}, limits, "tt") == ["tempco_1v0_tt (stretch)"]
+    assert resistor_tc.missed({"tc_v1p0": 61.0}, limits, "fs") == []
 
 
 def test_dead_state_is_a_miss():
     limits = benchruns.read_limits(list(resistor_tc.ROWS))
-    assert resistor_tc.missed({"dead_-40": 1.0, "dead_125": 0.0}, limits) == ["no_dead_state"]
-    assert resistor_tc.missed({"dead_-40": 0.0, "dead_125": 1.0}, limits) == ["no_dead_state"]
+    assert resistor_tc.missed({"dead_m40": 1.0, "dead_125": 0.0}, limits, "tt") == ["no_dead_state"]
+    assert resistor_tc.missed({"dead_m40": 0.0, "dead_m40_5v5": 1.0}, limits, "tt") == ["no_dead_state"]
