@@ -53,7 +53,10 @@ set num_threads=1
 * and no tap moved by more than 10 ppm over its last 100 us: at ss_rhigh,
 * -40 C and 3.3 V both operating points of the extraction held every tap
 * in place with 13.9 uA flowing back into vdd, and a power-up of 400 us
-* reached the working point that the tempco sweep finds there.
+* reached the working point that the tempco sweep finds there. The circuit
+* is reloaded first, because optran leaves its ramp of the sources on, and
+* a power-up under it settled 3.3 mV high on vref_2p0 at that point, in a
+* state that passes every check.
 
 set rails = ( xdut.pb xdut.ng xdut.pc xdut.n6 xdut.pbc xdut.pcc xdut.ngc xdut.z )
 set above = ( xdut.r1t xdut.r2t )
@@ -78,6 +81,7 @@ while attempt < 3 & alive = 0
     let supply = -i(Vsupply)
     let settled = 1
   else
+    reset
     option method=gear
     tran 1u 400u 0 2u uic
     let last    = length(time) - 1
