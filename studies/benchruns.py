@@ -213,11 +213,13 @@ def run_all(jobs, workers):
 
 
 def commit():
-    """Commit of the tree, with + where it differs from it."""
+    """Commit of the tree, with + where it differs from it in more than the
+    documents that the studies write."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                               text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                                ":!doc/crossings.md", ":!doc/resistor_tc.md"], cwd=ROOT,
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         raise InputError("git: the commit of the tree can't be read")
