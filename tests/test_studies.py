@@ -290,3 +290,14 @@ def test_dead_state_is_a_miss():
     limits = benchruns.read_limits(list(resistor_tc.ROWS))
     assert resistor_tc.missed({"dead_m40": 1.0, "dead_125": 0.0}, limits, "tt") == ["no_dead_state"]
     assert resistor_tc.missed({"dead_m40": 0.0, "dead_m40_5v5": 1.0}, limits, "tt") == ["no_dead_state"]
+
+
+def test_r2_units_scaled_and_nothing_else():
+    import r2_ratio
+    text = ("XR2_1 r2t r2_1 vss sky130_fd_pr__res_xhigh_po_0p69 l=20\n"
+            "XR3_1 a b vss sky130_fd_pr__res_xhigh_po_0p69 l=20\n")
+    scaled = r2_ratio.with_r2_scaled(text, 0.9).splitlines()
+    assert scaled[0] == "XR2_1 r2t r2_1 vss sky130_fd_pr__res_xhigh_po_0p69 l=18.000000"
+    assert scaled[1].endswith("l=20")
+    with pytest.raises(benchruns.InputError, match="no unit of R2"):
+        r2_ratio.with_r2_scaled(scaled[1] + "\n", 0.9)
