@@ -58,7 +58,7 @@ while attempt < 2
         if v(xdut.pc) >= -0.1 & v(xdut.pc) <= inside & v(xdut.n6) >= -0.1 & v(xdut.n6) <= inside
           if v(xdut.pbc) >= -0.1 & v(xdut.pbc) <= inside & v(xdut.pcc) >= -0.1 & v(xdut.pcc) <= inside
             if v(xdut.ngc) >= -0.1 & v(xdut.ngc) <= inside & v(xdut.z) >= -0.1 & v(xdut.z) <= inside
-              if v(xdut.r1t) >= -0.1 & v(xdut.r2t) >= -0.1
+              if v(xdut.r1t) >= -0.1 & v(xdut.r2t) >= -0.1 & -i(Vsupply) > 0
                 let alive = 1
               end
             end

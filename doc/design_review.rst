@@ -1260,12 +1260,15 @@ that widened the resistors, unless a row names another run.
 -----------------------------------------------------
 
 The crossing study runs the dcop bench of ref3tap and the mux_ron and
-mux_leak benches of tapmux3 at 14 cases outside the five sign-off corners,
-and the resistor study runs the dcop and startup benches of ref3tap with
-every res_xhigh_po unit scaled by the kit's temperature coefficient
-(README, section 8). The figures below come from ``make crossings`` and
-``make resistor-tc`` on the extraction of a ``signoff sim`` run of the
-committed layout, and the two documents give their commit.
+mux_leak benches of tapmux3 at 18 cases outside the five sign-off corners,
+and the resistor study runs the dcop, startup, psrr and stability benches
+of ref3tap with every res_xhigh_po unit scaled by the kit's temperature
+coefficient at nine corners (README, section 8). The figures below come
+from ``make crossings`` and ``make resistor-tc`` on the extraction of a
+``signoff sim`` run of the committed layout, and the two documents give
+their commit. Rows 7 to 14 are the findings of a fresh reviewer who read
+only the statement of work, the plan and the two documents, with the run
+or case that answers each.
 
 .. list-table::
    :header-rows: 1
@@ -1285,8 +1288,9 @@ committed layout, and the two documents give their commit.
      - medium
      - Where both operating points fail the check, the dcop bench takes
        the end of a 400 µs power-up from 0 V, if it passes the same check
-       and no tap moved by more than 10 ppm over its last 100 µs. It
-       found vref_2p0 at 2.012 V with 2.12 µA there.
+       and no tap moved by more than 10 ppm over its last 100 µs. The
+       circuit is reloaded before it (row 9), and it found vref_2p0 at
+       2.009 V with 2.108 µA there, the point of the tempco sweep.
      - tests/test_dcop_bench.py (a stand-in that comes up only after
        250 µs, and taps that still move 1.1e-5 and 0.9e-5 of their value
        at the end); the crossing case ss_rhigh_m40_2v5
@@ -1301,10 +1305,11 @@ committed layout, and the two documents give their commit.
      - tests/test_tempco_bench.py (a stand-in that feeds 2.01 µA and
        1.99 µA back into vdd against its draw of 2 µA)
    * - 3
-     - A tap lies 2.06 to 4.72 % off its target at nine of the fourteen
-       cases (fs, 125 °C, 2.5 V the farthest). The sign-off corners alone
-       move the taps that far: 3.77 % at sf and 4.18 % at fs at 3.3 V and
-       27 °C, and up to 4.78 % at fs, 125 °C and 3.3 V.
+     - A tap lies 2.06 to 5.75 % off its target at twelve of the eighteen
+       cases (fs with low passives, 125 °C, 2.5 V the farthest). The
+       sign-off corners alone move the taps nearly that far: 3.77 % at sf
+       and 4.18 % at fs at 3.3 V and 27 °C, and 4.77 % at fs, 125 °C and
+       3.3 V; the passive corner adds about 1 %.
      - low
      - None in the design: the taps follow VGS6, which moves with the
        process corner, and the statement of work binds no accuracy at the
@@ -1315,8 +1320,8 @@ committed layout, and the two documents give their commit.
      - With the kit's coefficient applied (tc1 = −2.47e-3 /°C at nominal
        sheet resistance, 0.78 of the resistance at 125 °C and 1.17 at
        −40 °C), the box coefficient of vref_1p0 over −40 °C to 125 °C at
-       3.3 V reads 205 to 238 ppm/°C at the five corners, against 59 to
-       123 ppm/°C flat, past row 2's 150 ppm/°C. The taps' ratios to the
+       3.3 V reads 202 to 238 ppm/°C at the nine corners of the study,
+       against 59 to 125 ppm/°C flat, past row 2's 150 ppm/°C. The taps' ratios to the
        resistors cancel the coefficient to first order, but VGS6 follows
        the log of its current, which rises as R2 falls hot, and the
        Eq. 21 ratio was solved on a bias law with flat resistors.
@@ -1324,27 +1329,131 @@ committed layout, and the two documents give their commit.
      - None yet: sign-off simulates flat resistors, where row 2 holds, so
        a ratio tuned to the coefficient must keep both within 150 ppm/°C.
        The solver's bias law must take the kit's coefficient, and the
-       ratio be budgeted between the flat and the scaled figure. Listed as
-       cuttap:miss:tempco_resistor_tc.
-     - the resistor study
+       ratio be budgeted between the flat and the scaled figure. On the
+       schematic, R2 drawn 0.9 times as long gives 56 to 106 ppm/°C flat
+       and 62 to 93 ppm/°C scaled at the five corners, against 69 to 124
+       and 206 to 240 ppm/°C as drawn (``python3 studies/r2_ratio.py`` at
+       7152891); the taps then rise by about 6 %, so R3 must be split
+       again. Listed as cuttap:miss:tempco_resistor_tc.
+     - the resistor study; studies/r2_ratio.py
    * - 5
      - With the coefficient, vref_2p0 at fs and 125 °C is 2.125 V at 3.3 V
        against 2.094 V flat, as the review of the cascodes predicted, and
-       2.124 V at 2.5 V: the output stack keeps its headroom (0.066 %
-       against 0.3 %). Supply current at 5.5 V and 125 °C rises from 2.68
-       to 3.56 µA flat to 3.34 to 4.29 µA, settling stays within 48 to
-       83 µs and no corner ends dead.
+       the output stack keeps its headroom (0.066 % against 0.3 %).
+       Supply current at 5.5 V and 125 °C rises from 2.68 to 3.56 µA flat
+       to 3.34 to 4.30 µA, settling at 2.5 V stays within 48 to 83 µs and
+       no corner ends dead.
      - low
      - None needed; rows 1 and 6, settling and the dead state hold with
        scaled resistors.
      - the resistor study
    * - 6
-     - The headroom of vref_2p0 at ss_rhigh, −40 °C read 0.222 % from two
-       operating points, against 0.139 % from the ramp of the line bench
-       in the clean-clone CI run of 6a54c69. The line bench takes the
-       mean of a rising and a falling reading of a ramp, with a 1 TΩ
-       shunt, and the two methods were not run side by side.
+     - The headroom of vref_2p0 at ss_rhigh, −40 °C reads 0.058 % from two
+       operating points of the dcop bench, against 0.139 % from the ramp
+       of the line bench in the clean-clone CI run of 6a54c69. The line
+       bench takes the mean of a rising and a falling reading of a ramp,
+       with a 1 TΩ shunt, and the two methods were not run side by side.
      - low
      - None: both lie within the row's 0.3 %, and low_supply_headroom
        stays judged by the line bench in sign-off.
      - the crossing case ss_rhigh_m40_2v5
+   * - 7
+     - The resistor study ran only the sign-off pairings of transistors
+       and passives, so ff with high passives, where the reviewer
+       estimated about 270 ppm/°C with the coefficient, was not run; and
+       the study did not mark the stretch row of 60 ppm/°C at tt, which
+       tt misses flat (93.7 ppm/°C).
+     - medium
+     - The study runs ss with low, ff with high and fs with low and with
+       high passives too, and marks tempco_1v0_tt at tt. ff with high
+       passives reads 64.7 ppm/°C flat and 206 ppm/°C scaled; the worst
+       scaled corner stays ff_rlow at 238 ppm/°C.
+     - the resistor study
+   * - 8
+     - vref_2p0 is highest with fs and low passives at 125 °C, which
+       neither study ran, nor sf and fs with crossed passives at −40 °C.
+     - medium
+     - Four crossing cases (fs with low and sf with high passives, −40 °C
+       and 125 °C, 2.5 V) and the corners fs_rlow and fs_rhigh in the
+       resistor study, with the headroom at −40 °C and 125 °C. The worst
+       is fs_rlow at 125 °C with scaled resistors: vref_2p0 2.142 V at
+       3.3 V and 0.111 % lower at 2.5 V, within the row's 0.3 %. The
+       saturation margins of the plan's 50 mV rule are not reported by
+       either study; they stand in the tool's margin table on the
+       schematic and in cuttap:miss:cascode_margin.
+     - the crossing study; the resistor study
+   * - 9
+     - The headroom of 0.222 % at ss_rhigh, −40 °C, 2.5 V was four to seven
+       times that of any other case, and vref_2p0 read higher at 3.3 V
+       than at 5.5 V. The 3.3 V point came from the new power-up of the
+       dcop bench, which ran after optran with the source ramp that optran
+       leaves on, and settled 3.3 mV high, in a state that passed every
+       check.
+     - high
+     - The dcop bench reloads the circuit before its power-up, which then
+       ends on the point of the tempco sweep (2.009 V, 2.108 µA); the
+       headroom reads 0.058 %.
+     - the crossing case ss_rhigh_m40_2v5
+   * - 10
+     - Start-up was run neither at a crossed corner nor at 5.5 V, where
+       the N1 leg draws most and P2 could inject again.
+     - medium
+     - The resistor study runs the startup bench at 5.5 V and −40 °C at
+       all nine corners, flat and scaled: 15 of 18 runs settled within
+       28 to 55 µs and none ended dead. The other three (tt scaled,
+       ss_rhigh flat and sf flat) stopped with a time step too small, an
+       ngspice error that voids a run, so a cold start at 5.5 V is not
+       judged there. Listed as cuttap:miss:startup_timestep.
+     - the resistor study
+   * - 11
+     - PSRR at 1 kHz was run neither cold nor with the coefficient, and
+       pb's impedance follows R1.
+     - high
+     - The resistor study runs the psrr bench at 3.3 V and −40 °C: −35.2
+       to −40.0 dB flat and −33.6 to −38.7 dB scaled at the nine corners,
+       against −40.8 to −44.9 dB at 27 °C in sign-off, so the row's
+       −40 dB is missed cold at every corner. The statement of work names
+       no temperature for row 4 and sign-off judges it at 27 °C. Listed as
+       cuttap:miss:psrr_cold. The psrr bench also lacked the sign of the
+       supply current in its check, now added, as in the tempco bench
+       (row 2); the figure of ss_rhigh flat, whose operating point the
+       dcop bench found only on a false state there, was taken before.
+     - the resistor study; tests/test_psrr_bench.py
+   * - 12
+     - Line regulation at ff with high passives and 125 °C reads 0.153 %/V
+       from the end points of the crossing cases, the worst of any case.
+     - low
+     - None: it lies within line_regulation_extremes' 0.3 %/V, and the
+       0.15 %/V of the plan is a design target, not a row.
+     - the crossing cases ff_rhigh_125_2v5 and ff_rhigh_125_5v5
+   * - 13
+     - ctat_stability and select_recovery were not run cold with the
+       coefficient, where R2 is 1.18 times as high.
+     - low
+     - The resistor study runs the stability bench at 5.5 V and −40 °C:
+       r2t moves by at most 0.003 mV and never crosses its final value
+       after the supply step, flat or scaled. select_recovery was not run
+       with the coefficient; it is a stretch row already missed
+       (cuttap:miss:select_recovery).
+     - the resistor study
+   * - 14
+     - Method points: the mux leakage sits at 0.035 nA at every −40 °C
+       case and 0.048 nA at 27 °C, a floor whose source was not traced;
+       the check of one unit takes its heads and body from the same
+       ngspice runs, so it checks the scaling, not the coefficient; a
+       shorter unit raises the field term of the body; the 12-point box
+       can only read smaller than the 34-point bench. Also, at fs_rhigh,
+       −40 °C, 3.3 V flat, the dcop check accepted a state drawing
+       17.6 µA, nine times the working current, with every tap 0.2 % high,
+       so the flat headroom (0.216 %) and tempco (59.3 ppm/°C) of that
+       corner rest on it.
+     - medium
+     - The leakage floor lies about 30 times below the row and every 125 °C
+       case reads above it. The coefficient is checked by hand in
+       tests/test_studies.py (0.78 at 125 °C from tc1 and tc2) and read
+       from the kit file, and the field term moves the body by under
+       0.001 % (Resistor temperature coefficient in ref3tap, section 1).
+       A state of many times the working current with the taps in place
+       passes the check of the dcop, tempco and psrr benches; listed as
+       cuttap:miss:high_current_state.
+     - the resistor study; tests/test_studies.py

@@ -50,3 +50,9 @@ def test_missing_inner_net_fails(bench):
     figures, log = bench(DECK, "standin_bare.spice")
     assert "error" in log.lower()
     assert not figures.get("psrr_1k_db")
+
+
+@pytest.mark.parametrize("back, alive", [("2.01u", False), ("1.99u", True)])
+def test_cell_that_feeds_vdd_fails(bench, back, alive):
+    figures, _ = bench(DECK, "standin_coupled.spice", back=back)
+    assert (figures["psrr_1k_db"] is not None) == alive

@@ -397,7 +397,7 @@ The tool's own figures, which sign-off does not simulate again, are held against
 
 The Pelgrom limit allows for the spread of a σ from 30 samples (about 13 %) and still rejects an estimate that is half or twice the measured one. The comparisons themselves are tested just inside and just past each limit, and with garbled figures. The arithmetic of the swept search (box temperature coefficient, slope, the least and zero-slope ratios in both orders of the steps, and its check of each solution) is tested on hand-made curves in tests/test_ratio_sweep.py. The solver is tested on hand-made device tables whose PTAT current, Eq. 21 ratio and branch currents are worked out by hand in the test, and a threshold that rises with temperature must stop it with its fixed message.
 
-Seven studies in studies/ are run by hand and gate nothing. crossings.py (`make crossings`) runs the dcop bench of ref3tap, at the case's supply and at 3.3 V where that is 2.5 V, and the mux_ron and mux_leak benches of tapmux3 at the cases of studies/crossings.toml: ss with high passives and −40 °C at 2.5 V and 5.5 V, ff with low passives at 125 °C and 2.5 V, fs at −40 °C and 125 °C and sf at 125 °C at 2.5 V, ss with low and ff with high passives at −40 °C and 125 °C and at 2.5 V and 5.5 V, and the five sign-off corners at 3.3 V and 27 °C for comparison. resistor_tc.py (`make resistor-tc`) scales the drawn length of every res_xhigh_po unit of the extracted ref3tap, less the 0.0592 µm that the kit takes off for the heads, by 1 + tc1 (T − 25) + tc2 (T − 25)², with tc1 and tc2 of the kit's resbody model read from models_resistors.spice at the sheet resistance of the corner, and runs the dcop bench at 12 temperatures from −40 °C to 125 °C and at 5.5 V and 125 °C, and the startup bench at 2.5 V, −40 °C and 125 °C, at the five corners with flat and with scaled units. Before the runs it checks one unit at tt and 125 °C in ngspice against heads plus a scaled body worked out from units of 10 and 20 µm, within 0.5 %. Both read the extracted netlists that sign-off leaves in build/signoff/ref3tap/netlists (NETLISTS= names another folder, such as that of a `signoff sim` run of the dcop and mux_ron benches), compose each deck as sign-off does, with the kit's own parameter and corner files, run one ngspice thread in a folder of its own under build/studies/, and write doc/crossings.md and doc/resistor_tc.md, which name their commit and command. A run that ends in an ngspice error or prints no figure, and a figure that the bench prints as failed, are listed, never read as a pass, and each study exits with status 1 where a case misses, 2 where an input can't be read. Their arithmetic is tested in tests/test_studies.py.  stuck_state.sp sets a stuck start-up state with .ic (st low, pb a given drop under vdd, the taps near 0 V and the CTAT loop off) on the committed netlist and prints whether the loop leaves it (released, release_us, the current of P2 at the start and the end), with outside_rails_v to flag a run that landed on the negative branch of the kit's resistor body. shield_caps.py is described in section 7.2. ratio_sweep.py scales the unit length of R2 over 25 steps, sweeps the schematic netlist from −40 °C to 125 °C at tt and 3.3 V at each step, and writes the ratio of least box temperature coefficient and the ratio of zero slope at 27 °C to doc/ratio_sweep.toml and doc/ratio_sweep.md. ctat_loop.sp is a power-up transient that shows the swing of the CTAT loop at one corner. select_change.sp moves a 10 pF pin load from vref_2p0 to vref_1p0 through two ideal switches that stand in for the mux, and prints the peak of each tap and the time until all three are back within 1 %. The three decks must run under the same HSPICE compatibility as sign-off, as their headers say.
+Eight studies in studies/ are run by hand and gate nothing. crossings.py (`make crossings`) runs the dcop bench of ref3tap, at the case's supply and at 3.3 V where that is 2.5 V, and the mux_ron and mux_leak benches of tapmux3 at the cases of studies/crossings.toml: ss with high passives and −40 °C at 2.5 V and 5.5 V, ff with low passives at 125 °C and 2.5 V, fs at −40 °C and 125 °C and sf at 125 °C at 2.5 V, ss with low and ff with high passives at −40 °C and 125 °C and at 2.5 V and 5.5 V, fs with low and sf with high passives at −40 °C and 125 °C and 2.5 V, and the five sign-off corners at 3.3 V and 27 °C for comparison. resistor_tc.py (`make resistor-tc`) scales the drawn length of every res_xhigh_po unit of the extracted ref3tap, less the 0.0592 µm that the kit takes off for the heads, by 1 + tc1 (T − 25) + tc2 (T − 25)², with tc1 and tc2 of the kit's resbody model read from models_resistors.spice at the sheet resistance of the corner, and runs, with flat and with scaled units, the dcop bench at 12 temperatures from −40 °C to 125 °C at 3.3 V, at 5.5 V and 125 °C and at 2.5 V, −40 °C and 125 °C, the startup bench at 2.5 V, −40 °C and 125 °C and at 5.5 V, −40 °C, and the psrr and stability benches at −40 °C, at the five sign-off corners and at ss with low, ff with high and fs with low and with high passives. Before the runs it checks one unit at tt and 125 °C in ngspice against heads plus a scaled body worked out from units of 10 and 20 µm, within 0.5 %. Both read the extracted netlists that sign-off leaves in build/signoff/ref3tap/netlists (NETLISTS= names another folder, such as that of a `signoff sim` run of the dcop and mux_ron benches), compose each deck as sign-off does, with the kit's own parameter and corner files, run one ngspice thread in a folder of its own under build/studies/, and write doc/crossings.md and doc/resistor_tc.md, which name their commit and command. A run that ends in an ngspice error or prints no figure, and a figure that the bench prints as failed, are listed, never read as a pass, and each study exits with status 1 where a case misses, 2 where an input can't be read. Their arithmetic is tested in tests/test_studies.py. r2_ratio.py scales the units of R2 of the schematic netlist by 1.0, 0.95, 0.9 and 0.85 and prints the box coefficient of vref_1p0 from the same 12 dcop runs at the five corners, with flat and with scaled units, the first step toward a ratio that holds row 2 both ways.  stuck_state.sp sets a stuck start-up state with .ic (st low, pb a given drop under vdd, the taps near 0 V and the CTAT loop off) on the committed netlist and prints whether the loop leaves it (released, release_us, the current of P2 at the start and the end), with outside_rails_v to flag a run that landed on the negative branch of the kit's resistor body. shield_caps.py is described in section 7.2. ratio_sweep.py scales the unit length of R2 over 25 steps, sweeps the schematic netlist from −40 °C to 125 °C at tt and 3.3 V at each step, and writes the ratio of least box temperature coefficient and the ratio of zero slope at 27 °C to doc/ratio_sweep.toml and doc/ratio_sweep.md. ctat_loop.sp is a power-up transient that shows the swing of the CTAT loop at one corner. select_change.sp moves a 10 pF pin load from vref_2p0 to vref_1p0 through two ideal switches that stand in for the mux, and prints the peak of each tap and the time until all three are back within 1 %. The three decks must run under the same HSPICE compatibility as sign-off, as their headers say.
 
 The rows that are not met or not built yet stand in `signoff/pending`, which `.ci/run` prints. The Design review of ref3tap (doc/design_review.rst) holds the review findings and what covers each.
 
@@ -440,4 +440,4 @@ In the CI run of 6a54c69 c2_removed was caught by ctat_ringing (4 to 28 crossing
 
 The extraction holds about 27 000 resistors, two thirds of them on vss, against 11 380 before the cascodes. At 125 °C ngspice needs about 20 Newton iterations a step while the supply lies under 0.3 V, which the opening step of the power-ups now skips: the 125 °C start-up runs took 57 to 66 s each with 8 runs at once in the run above, against up to 9 minutes before.
 
-Outside CI, the crossing study and the resistor study of section 8 ran on the extraction of a `signoff sim` run of the layout of 5caee90 (Crossings of ref3tap and tapmux3, and Resistor temperature coefficient in ref3tap). At the 14 crossing cases every run found a checked point, supply current stayed within 1.87 to 3.63 µA, vref_2p0 at 2.5 V lay within 0.222 % of its value at 3.3 V, and the mux kept within 4.489 kΩ and 0.661 nA. A tap lay 2.06 to 4.72 % off its target at nine cases, as far as the sign-off corners sf and fs move it at 3.3 V (cuttap:miss:tap_spread). With the kit's temperature coefficient applied to every resistor unit, supply current at 5.5 V and 125 °C rose to 3.34 to 4.29 µA, settling stayed within 48 to 83 µs, no corner ended dead and vref_2p0 at fs, 125 °C kept its headroom, but the box coefficient of vref_1p0 rose from 59 to 123 ppm/°C flat to 205 to 238 ppm/°C, past row 2 (cuttap:miss:tempco_resistor_tc; Design review of ref3tap, section 12).
+Outside CI, the crossing study and the resistor study of section 8 ran on the extraction of a `signoff sim` run of the committed layout, at be0569b and 7152891 (Crossings of ref3tap and tapmux3, and Resistor temperature coefficient in ref3tap). At the 18 crossing cases every run found a checked point, supply current stayed within 1.85 to 3.63 µA, vref_2p0 at 2.5 V lay within 0.058 % of its value at 3.3 V, and the mux kept within 4.489 kΩ and 0.661 nA. A tap lay 2.06 to 5.75 % off its target at twelve cases, about as far as the sign-off corners sf and fs move it at 3.3 V (cuttap:miss:tap_spread). With the kit's temperature coefficient applied to every resistor unit, supply current at 5.5 V and 125 °C rose to 3.34 to 4.30 µA, settling stayed within 48 to 83 µs at 2.5 V, no corner ended dead, vref_2p0 kept its headroom and the CTAT loop stayed quiet at −40 °C, but the box coefficient of vref_1p0 rose from 59 to 125 ppm/°C flat to 202 to 238 ppm/°C at nine corners, past row 2 (cuttap:miss:tempco_resistor_tc). PSRR at 1 kHz and −40 °C reads −33.6 to −40.0 dB, past −40 dB, where sign-off judges it only at 27 °C (cuttap:miss:psrr_cold), and three cold start-ups at 5.5 V stopped with an ngspice error (cuttap:miss:startup_timestep). On the schematic, R2 drawn 0.9 times as long holds row 2 both flat and scaled at the five corners (Design review of ref3tap, section 12, row 4).
