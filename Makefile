@@ -5,9 +5,9 @@
 PYTHON ?= python3
 CUTTAP := $(PYTHON) -m cuttap
 
-.PHONY: all size mux netlist tile layout-check test signoff update crossings resistor-tc clean
+.PHONY: all size mux top netlist tile symbols layout-check test signoff update crossings resistor-tc clean
 
-all: netlist tile
+all: netlist tile symbols
 
 # ------------------------------------------------------------------------------
 # Sizing from the specification
@@ -21,6 +21,9 @@ size:
 mux:
 	$(CUTTAP) mux --inputs 3 --vin 0.2:2.0 --vdd 2.5:5.5 --tmax 125
 
+top:
+	$(CUTTAP) top
+
 # ------------------------------------------------------------------------------
 # Views built from the sizing file
 # ------------------------------------------------------------------------------
@@ -28,16 +31,26 @@ mux:
 netlist:
 	$(CUTTAP) netlist ref3tap --out build/netlist/ref3tap.spice
 	$(CUTTAP) netlist tapmux3 --out build/netlist/tapmux3.spice
+	$(CUTTAP) netlist cuttap_top --out build/netlist/cuttap_top.spice
 
 tile:
 	$(CUTTAP) tile ref3tap
 	$(CUTTAP) tile tapmux3
 
-# The committed netlist is the hand-over copy. Sign-off checks that it equals
-# the one built from the sizing file.
+symbols:
+	$(CUTTAP) symbol ref3tap --out build/views/ref3tap.sym
+	$(CUTTAP) symbol tapmux3 --out build/views/tapmux3.sym
+	$(CUTTAP) symbol cuttap_top --out build/views/cuttap_top.sym
+
+# The committed netlists and symbols are the hand-over copies. Sign-off
+# checks that they equal the ones built from the sizing files.
 update:
 	$(CUTTAP) netlist ref3tap
 	$(CUTTAP) netlist tapmux3
+	$(CUTTAP) netlist cuttap_top
+	$(CUTTAP) symbol ref3tap
+	$(CUTTAP) symbol tapmux3
+	$(CUTTAP) symbol cuttap_top
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -53,6 +66,7 @@ test:
 signoff:
 	$(MAKE) size
 	$(MAKE) mux
+	$(MAKE) top
 	$(MAKE) all
 	signoff run signoff/ref3tap.toml
 

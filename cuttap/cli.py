@@ -16,8 +16,11 @@ def _sizing_path(arguments):
 
 
 def _read(arguments):
+    """A sized cell, or a tile whose sizing file places cells."""
+    from cuttap import top
+
     path = _sizing_path(arguments)
-    cell = sizing.read(path)
+    cell = top.read(path) if top.is_top(path) else sizing.read(path)
     if cell.cell != arguments.cell:
         raise CuttapError(f"{path}: cell: holds {cell.cell}, not {arguments.cell}")
     return cell
@@ -26,7 +29,27 @@ def _read(arguments):
 def command_netlist(arguments):
     cell = _read(arguments)
     out = Path(arguments.out or f"netlist/{cell.cell}.spice")
-    netlist.write(cell, out, str(_sizing_path(arguments)))
+    if hasattr(cell, "instances"):
+        from cuttap import top
+
+        top.write_netlist(cell, out, str(_sizing_path(arguments)))
+    else:
+        netlist.write(cell, out, str(_sizing_path(arguments)))
+    print(f"cuttap: wrote {out}")
+
+
+def command_top(arguments):
+    from cuttap import top
+
+    out = top.write_sizing(arguments.out or f"sizing/{top.CELL}.toml")
+    print(f"cuttap: wrote {out}")
+
+
+def command_symbol(arguments):
+    from cuttap import symbol
+
+    cell = _read(arguments)
+    out = symbol.write(cell, arguments.out or f"views/{cell.cell}.sym", str(_sizing_path(arguments)))
     print(f"cuttap: wrote {out}")
 
 
@@ -142,6 +165,16 @@ def parser():
     mux_command.add_argument("--build", default="build", help="build folder for the sweeps (default build)")
     mux_command.add_argument("--jobs", type=int, help="ngspice runs at once (default one for each core)")
     mux_command.set_defaults(run=command_mux)
+
+    top_command = commands.add_parser("top", help="write the sizing file of the tile that wires ref3tap into tapmux3")
+    top_command.add_argument("--out", help="sizing file to write (default sizing/cuttap_top.toml)")
+    top_command.set_defaults(run=command_top)
+
+    symbol_command = commands.add_parser("symbol", help="write the xschem symbol of a sized cell")
+    symbol_command.add_argument("cell")
+    symbol_command.add_argument("--sizing", help="sizing file (default sizing/CELL.toml)")
+    symbol_command.add_argument("--out", help="symbol to write (default views/CELL.sym)")
+    symbol_command.set_defaults(run=command_symbol)
 
     tile_command = commands.add_parser("tile", help="draw the layout of a sized cell in Magic")
     tile_command.add_argument("cell")

@@ -35,6 +35,7 @@ The machine must provide the tools below. `.ci/run` checks for each and installs
 | Magic | device generators, layout, GDS and LEF |
 | ngspice | benches and the tests of their arithmetic |
 | netgen, KLayout | called by `signoff` |
+| xschem | netlists one instance of each symbol in the tests |
 | PYTHON_EXE | a Python that holds KLayout's `klayout.db`, which runs the layout check |
 | Python 3.11 and pytest | the tool and its tests |
 | PDK_ROOT | the folder that holds sky130A; every command that needs the kit stops with a message that names PDK_ROOT where it is unset or holds no kit, and hands the folder it resolved to Magic and ngspice |
@@ -49,11 +50,13 @@ The commands below are built. `python3 -m cuttap` runs them from the project's r
 | `cuttap size --ladder 0.2,1.0,2.0 --rtotal 655k` | the command line | prints r1, r2 and r3 |
 | `cuttap mux --inputs 3 --vin 0.2:2.0 --vdd 2.5:5.5 --tmax 125 [--tmin -40] [--ron 4.5k] [--leak 0.9] [--jobs N]` | the command line, the kit's models | sizing/tapmux3.toml, netlist/tapmux3.spice, sweeps under build/mux/ |
 | `cuttap netlist CELL [--out FILE]` | sizing/CELL.toml | netlist/CELL.spice |
+| `cuttap top [--out FILE]` | sizing/ref3tap.toml, sizing/tapmux3.toml | sizing/cuttap_top.toml |
+| `cuttap symbol CELL [--sizing FILE] [--out FILE]` | sizing/CELL.toml | views/CELL.sym, an xschem symbol |
 | `cuttap tile CELL [--build DIR]` | sizing/CELL.toml | build/gds/CELL.gds, build/lef/CELL.lef |
 | `cuttap layout-check CELL [--gds FILE]` | sizing/CELL.toml, build/gds/CELL.gds | prints each array and resistor array, and PASS or FAIL |
 | `cuttap check [--corners tt,ss,ff,sf,fs] [--temps -40,27,125] [--mc 30] [--jobs N]` | signoff/ref3tap.toml and its limits | runs in build/check/sim and build/check/mc, build/check/grid.md, and prints the figures and the verdict of `signoff run` |
 
-`make size` runs `cuttap size` on the default specification and `make mux` runs `cuttap mux` with the arguments above, and each rewrites its committed sizing file and netlist. `make all` builds the netlist and the layout under build/. `make update` rewrites the committed netlist, which sign-off compares with the built one. `make layout-check` runs the layout check on the built ref3tap, and exits with status 1 on a finding and 2 when it can't run. A wrong or missing input stops a command with exit status 2 and a message that names the file, the key and the reason. A kit that is not on the machine is refused, and so is an ngspice run that fails. `cuttap mux` names the argument that it can't use (a range such as `--vin 2.0:0.2` or `--vdd 5.5` without its second end, a letter in a number, an input count other than 3) and writes nothing.
+`cuttap top` writes the sizing file of the hand-over tile cuttap_top: ref3tap and tapmux3 as instances, each tap of the reference on the mux input of the same rank (vref_0p2 on in0, vref_1p0 on in1, vref_2p0 on in2), shared vdd and vss, and the pins vdd, vss, sel0, sel1, en, out and the three taps. The taps are brought out for test and are not meant to be loaded: each is the high-impedance node of the ladder, and a load moves it. `cuttap netlist cuttap_top` writes the tile's netlist with the netlists of both cells in it, so that it stands alone. `cuttap symbol CELL` writes an xschem symbol from the pins of the sizing file, in the order of the .subckt line: vdd on top, vss at the bottom, inputs on the left and the rest on the right, every pin end on xschem's grid of 10. Its spice_sym_def includes CELL.spice, so the cell's netlist goes beside the deck that uses it. tests/test_symbol.py places one instance of each committed symbol in a schematic with a label on each pin end, netlists it with xschem in batch mode and holds the instance line to the .subckt line of the cell's netlist; a symbol with two pins in swapped order (tests/cases/symbol_swapped.sym) fails it. The layout of cuttap_top is not drawn yet. `make size` runs `cuttap size` on the default specification and `make mux` runs `cuttap mux` with the arguments above, and each rewrites its committed sizing file and netlist. `make top` runs `cuttap top`. `make all` builds the netlists, the layouts and the symbols under build/. `make update` rewrites the committed netlists and symbols, which sign-off compares with the built ones. `make layout-check` runs the layout check on the built ref3tap, and exits with status 1 on a finding and 2 when it can't run. A wrong or missing input stops a command with exit status 2 and a message that names the file, the key and the reason. A kit that is not on the machine is refused, and so is an ngspice run that fails. `cuttap mux` names the argument that it can't use (a range such as `--vin 2.0:0.2` or `--vdd 5.5` without its second end, a letter in a number, an input count other than 3) and writes nothing.
 
 `cuttap check` without options runs `signoff run signoff/ref3tap.toml` and exits with its status. Given a grid, it first refuses with exit status 2 any corner that the limits file does not name, a temperature that is not a number, an empty list and a sample count that is not a whole number or is 1, which `signoff sim` refuses. The short names ss and ff stand for the corners ss_rhigh and ff_rlow. It then runs the ref3tap benches of the configuration over the corners and temperatures with `signoff sim`, and the mismatch samples at tt where --mc is above 0. It prints one table of the main figures by corner, temperature and supply and the mean and sigma of dcop.v1p0 over the samples, and writes the same table to build/check/grid.md. The figures are shown and not judged. Last it runs `signoff run` and passes on its exit status, except that a pass becomes status 1 when a `signoff sim` run failed or printed a figure line that could not be read. A `signoff sim` run also exits with status 1 where a row misses at a corner of the grid, and that alone is left for `signoff run` to judge.
 
