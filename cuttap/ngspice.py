@@ -26,10 +26,11 @@ RUN_SECONDS = 300
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|simulation interrupted|doanalyses: iteration limit", re.IGNORECASE)
 
-# A power of the kit's resistor body that overflows during dynamic gmin
-# stepping is reported as an error, and ngspice then goes on with true gmin
-# stepping. Such a line counts only where no gmin step follows it.
-OVERFLOW = re.compile(r"^\s*error: \S+, \S+ out of range for \^", re.IGNORECASE)
+# A power or an abs() of the kit's resistor body that overflows during
+# dynamic gmin stepping is reported as an error, and ngspice then goes on
+# with true gmin stepping. Such a line counts only where no gmin step
+# follows it.
+OVERFLOW = re.compile(r"^\s*error: (\S+, \S+ out of range for \^|\S+ out of range for abs)\s*$", re.IGNORECASE)
 CARRIED  = re.compile(r"gmin stepping (failed|completed)", re.IGNORECASE)
 
 

@@ -6,7 +6,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from cuttap import cascode, characterise, ngspice, reference, sizing, solve
+from cuttap import cascode, characterise, ngspice, reference, sizing, solve, tempco
 from cuttap.errors import CuttapError
 
 # Characterisation and solution again with the chosen bias resistors, until
@@ -38,6 +38,8 @@ def run(spec_path, sizing_path=None, netlist_path=None, build="build", workers=N
     for attempt in range(1, PASSES + 1):
         report = ngspice.show_progress(f"device sweeps, pass {attempt}") if progress else None
         tables = characterise.run(spec, bias, folder / f"pass_{attempt}", workers, report)
+        if spec.resistor_tc:
+            solve.with_resistor_tc(tables, tempco.coefficients(spec.kit))
         design, loop = solve.choose(spec, tables)
         report = ngspice.show_progress(f"cascode margins, pass {attempt}") if progress else None
         choice = cascode.choose(spec, design.counts, design.heights, bias, folder / f"pass_{attempt}" / "margins",
@@ -99,6 +101,8 @@ def notes(design, choice, spec, terms=None, widening=None):
     lines = [
         "",
         f"Eq. 21 ratio S9 S2 R1 / (S7 S10 R2) {ratio.ratio:.4f}, met by the counts at {design.sized:.4f}.",
+        *(["The bias law takes the kit's temperature coefficient of the resistor body,",
+           "which ngspice leaves out."] if spec.resistor_tc else []),
         "",
         f"Least saturation margin at {spec.vdd[0]:g} V over the corners {', '.join(spec.bias['corners'])}",
         f"and {', '.join(f'{temp:g}' for temp in spec.bias['temps'])} C, in mV:",

@@ -6,13 +6,28 @@ import itertools
 import math
 from dataclasses import dataclass, field
 
-from cuttap import kit, ladder
+from cuttap import kit, ladder, tempco
 from cuttap.characterise import KELVIN, line_fit, thermal_voltage
 from cuttap.errors import CuttapError
 
 NOT_POSITIVE = "solve: the zero-TC ratio of Eq. 21 is not positive, so no PTAT and CTAT sum is flat in temperature"
 
 BISECTION_STEPS = 60
+
+
+# ------------------------------------------------------------------------------
+# Resistor temperature coefficient
+# ------------------------------------------------------------------------------
+
+def with_resistor_tc(tables, coefficient):
+    """The unit resistance of the tables times the body's own temperature
+    factor, which ngspice leaves out, taken against the nominal temperature
+    so that the taps stay where they are solved there. The heads, a few
+    tenths of a per cent of the unit, are scaled too."""
+    nominal = tempco.factor(coefficient, tables.t0)
+    for temp in list(tables.resistor):
+        tables.resistor[temp] *= tempco.factor(coefficient, temp) / nominal
+    return tables
 
 
 # ------------------------------------------------------------------------------
@@ -226,6 +241,8 @@ def choose(spec, tables):
                 range(search["m9_columns"][0], search["m9_columns"][1] + 1),
                 range(search["m10_columns"][0], search["m10_columns"][1] + 1),
                 range(search["r2_units"][0], search["r2_units"][1] + 1)):
+            if not foldable(m9 + m10):
+                continue
             counts = {"r1_units": r1_units, "r2_units": r2_units, "m9_columns": m9, "m10_columns": m10,
                       "r3_units": r3_units}
             score = cost(spec, tables, loop, ratio, counts)
@@ -235,6 +252,13 @@ def choose(spec, tables):
         raise CuttapError(f"solve: no count in the search ranges keeps the supply current within {spec.supply_ua} uA")
     _, _, counts, loop, ratio = pick(choices)
     return evaluate(spec, tables, loop, ratio, counts, ladder_heights(spec, counts["r3_units"])), loop
+
+
+def foldable(columns):
+    """True where a stack of this many columns folds into two or more strip
+    columns of equal length. A prime count stands in one row of single
+    columns: 9 and 14 columns of M9 and M10 drew a cell 1076 um wide."""
+    return columns < 4 or any(columns % part == 0 for part in range(2, columns))
 
 
 def pick(choices):

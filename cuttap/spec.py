@@ -10,7 +10,8 @@ from cuttap.errors import input_error
 from cuttap.sizing import no_extra, read_toml
 
 TOP_KEYS          = {"cell", "kit", "target", "unit", "fixed", "search", "characterise", "bias", "mismatch"}
-TARGET_KEYS       = {"taps", "vdd", "vdd_nominal", "temp", "temp_nominal", "tap_tolerance", "ratio_tolerance", "supply_ua"}
+TARGET_KEYS       = {"taps", "vdd", "vdd_nominal", "temp", "temp_nominal", "tap_tolerance", "ratio_tolerance", "supply_ua",
+                     "resistor_tc"}
 UNIT_NAMES        = {"nmos": "nfet_g5v0d10v5", "pmos": "pfet_g5v0d10v5", "resistor": "res_xhigh_po_0p69"}
 UNIT_KEYS         = {"model", "w", "l", "series"}
 FIXED_COUNTS      = ("m1_columns", "m2_columns", "m5_columns", "m7_columns", "m14_columns", "m3_units", "m4_units",
@@ -47,6 +48,7 @@ class Spec:
     characterise:    dict
     bias:            dict
     mismatch:        dict
+    resistor_tc:     bool = False
 
     @property
     def top_tap(self):
@@ -130,7 +132,10 @@ def _target(data, path):
         "tap_tolerance": _number(table, "tap_tolerance", path, "target"),
         "ratio_tolerance": _number(table, "ratio_tolerance", path, "target"),
         "supply_ua":     _number(table, "supply_ua", path, "target"),
+        "resistor_tc":   table.get("resistor_tc", False),
     }
+    if not isinstance(values["resistor_tc"], bool):
+        raise input_error(path, "target.resistor_tc", f"must be true or false, not {values['resistor_tc']!r}")
     low, high = values["vdd"]
     if not low <= values["vdd_nominal"] <= high:
         raise input_error(path, "target.vdd_nominal", f"{values['vdd_nominal']} lies outside vdd {low} to {high}")

@@ -3,16 +3,15 @@
 # ==============================================================================
 
 import argparse
-import ast
-import operator
 import re
 import sys
 from pathlib import Path
 
 import benchruns
 from benchruns import ROOT, Case, InputError
-from cuttap import kit
+from cuttap import kit, tempco
 from cuttap.errors import CuttapError
+from cuttap.tempco import body_coefficients, evaluate, factor, read_text, sheet_resistance
 
 BUILD    = ROOT / "build" / "studies" / "resistor_tc"
 DOCUMENT = ROOT / "doc" / "resistor_tc.md"
@@ -36,8 +35,7 @@ WANTED       = {"dcop": DCOP, "startup": STARTUP, "psrr": PSRR, "stability": STA
 CHECK_TEMP   = 125
 CHECK_LIMIT  = 0.005
 
-UNIT   = "sky130_fd_pr__res_xhigh_po"
-SHEET  = "sw_sky130_fd_pr__res_xhigh_po_rs"
+UNIT   = tempco.UNIT
 LENGTH = re.compile(r"(?<=\s)l\s*=\s*([0-9.eE+-]+)(?=\s|$)")
 
 # Each row holds the figures named, at every corner or at those given. The
@@ -56,84 +54,12 @@ ROWS = {
     "ctat_ringing":        (("ring_m40",), None),
 }
 
-OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
-
-
 # ------------------------------------------------------------------------------
 # Kit coefficients
 # ------------------------------------------------------------------------------
 
-def evaluate(text, names):
-    """Value of a kit expression of numbers, names and + - * /."""
-    def walk(node):
-        if isinstance(node, ast.Expression):
-            return walk(node.body)
-        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
-            return float(node.value)
-        if isinstance(node, ast.Name):
-            if node.id not in names:
-                raise InputError(f"unknown name {node.id} in '{text}'")
-            return names[node.id]
-        if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
-            return -walk(node.operand)
-        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
-            return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
-        raise InputError(f"can't evaluate '{text}'")
-    try:
-        tree = ast.parse(text.strip().strip("{}"), mode="eval")
-    except SyntaxError:
-        raise InputError(f"can't evaluate '{text}'")
-    return walk(tree)
-
-
-def read_text(path):
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise InputError(f"{path}: can't be read ({error.strerror})")
-
-
-def sheet_resistance(parameters_path):
-    """Sheet resistance of the body at one passive corner, in ohm."""
-    match = re.search(rf"^\.param\s+{SHEET}\s*=\s*(\{{[^}}]*\}})", read_text(parameters_path), re.MULTILINE)
-    if not match:
-        raise InputError(f"{parameters_path}: no {SHEET}")
-    return evaluate(match[1], {"corner_factor": 1.0})
-
-
-def body_coefficients(models_path, sheet):
-    """tc1, tc2, tnom and the length taken off l for the body of the unit."""
-    text = read_text(models_path)
-    found = re.search(rf"^\.subckt\s+{UNIT}\s(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
-    if not found:
-        raise InputError(f"{models_path}: no subcircuit {UNIT}")
-    body = found[1]
-    model = re.search(r"^\.model\s+resbody\s+r\s+tc1\s*=\s*(\{[^}]*\}|\S+)\s+tc2\s*=\s*(\S+)\s+tnom\s*=\s*(\S+)",
-                      body, re.MULTILINE)
-    offset = re.search(r"leff\s*=\s*\{\s*l\s*-\s*([0-9.]+)\s*\}", body)
-    if not model or not offset:
-        raise InputError(f"{models_path}: {UNIT} has no resbody model or no leff")
-    names = {SHEET: sheet}
-    return {"tc1": evaluate(model[1], names), "tc2": evaluate(model[2], names),
-            "tnom": evaluate(model[3], names), "offset": float(offset[1])}
-
-
 def coefficients(passives):
-    continuous = kit.kit_folder(benchruns.KIT) / "libs.tech" / "combined" / "continuous"
-    sheet = sheet_resistance(continuous / f"parameters_res_{passives}.spice")
-    found = body_coefficients(continuous / "models_resistors.spice", sheet)
-    found["sheet"] = sheet
-    return found
-
-
-# ------------------------------------------------------------------------------
-# Scaling
-# ------------------------------------------------------------------------------
-
-def factor(coefficient, temp):
-    """Body resistance at temp against tnom."""
-    delta = temp - coefficient["tnom"]
-    return 1 + coefficient["tc1"] * delta + coefficient["tc2"] * delta ** 2
+    return tempco.coefficients(benchruns.KIT, passives)
 
 
 def scaled_length(length, coefficient, temp):

@@ -88,5 +88,13 @@ def test_gmin_step_far_below_the_overflow_does_not_carry_it():
     assert len(ngspice.errors(log)) == 1
 
 
+ABS_OVERFLOW = "Error: -inf out of range for abs\n    in line b.xdut.xr3_30.x0.brbody\n\n"
+
+
+def test_overflow_of_abs_before_a_gmin_step_is_carried():
+    assert ngspice.errors(ABS_OVERFLOW + "Note: True gmin stepping completed\n") == []
+    assert ngspice.errors(ABS_OVERFLOW + "x = 1\n") == ["Error: -inf out of range for abs"]
+
+
 def test_other_errors_before_a_gmin_step_still_fail():
     assert ngspice.errors("Error: no such vector v(x)\nNote: Dynamic gmin stepping completed\n") != []

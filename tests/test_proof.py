@@ -128,15 +128,15 @@ def test_eq21_ratio_near_swept_search(sized):
 # ------------------------------------------------------------------------------
 
 def test_r3_term_by_hand(sized):
-    """R3 below the 1.0 V tap: 20 units of 20 um by 0.69 um in one string.
+    """R3 below the 1.0 V tap: 15 units of 20 um by 0.69 um in one string.
     The kit gives the body a sigma of its coefficient over the root of its
     area in um2. R1, widened to k = 2, keeps half its term."""
     coefficient = kit.pelgrom("sky130")["res_xhigh_po_0p69"]
     assert coefficient == pytest.approx(0.0464)
     unit = coefficient / math.sqrt(20.0 * 0.69)
-    assert unit / math.sqrt(20) == pytest.approx(0.00279, rel=0.01)
-    assert sized.design.heights["vref_1p0"] == 20 and sized.widening.widths == {"R1": 2, "R2": 1, "R3": 1}
-    assert sized.mismatch["R3 below tap"] == pytest.approx(unit / math.sqrt(20), rel=1e-9)
+    assert unit / math.sqrt(15) == pytest.approx(0.00323, rel=0.01)
+    assert sized.design.heights["vref_1p0"] == 15 and sized.widening.widths == {"R1": 2, "R2": 1, "R3": 1}
+    assert sized.mismatch["R3 below tap"] == pytest.approx(unit / math.sqrt(15), rel=1e-9)
     after = solve.widened(sized.mismatch, sized.widening.widths)
     assert after["R3 below tap"] == sized.mismatch["R3 below tap"]
     assert after["R1"] == pytest.approx(sized.mismatch["R1"] / 2, rel=1e-9)

@@ -249,3 +249,30 @@ def test_no_target_widens_nothing(reference):
 def test_widened_terms_fall_by_k():
     after = solve.widened(terms_of(0.004, 0.003, 0.002, 0.001), {"R1": 2, "R2": 1, "R3": 4})
     assert after == pytest.approx(terms_of(0.002, 0.003, 0.0005, 0.001))
+
+
+
+# ------------------------------------------------------------------------------
+# Resistor temperature coefficient and folding
+# ------------------------------------------------------------------------------
+
+def test_resistors_take_the_coefficient_against_the_nominal_temperature():
+    tables = hand_tables()
+    coefficient = {"tc1": -2.47e-3, "tc2": 2.7e-6, "tnom": 25.0, "offset": 0.0592}
+    solve.with_resistor_tc(tables, coefficient)
+    # 1 - 0.247 + 0.027 = 0.78 at 125 C, and 1 - 0.00494 + 0.0000108 at 27 C
+    nominal = 1 - 2.47e-3 * 2 + 2.7e-6 * 4
+    assert tables.resistor[T0] == pytest.approx(RESISTOR)
+    assert tables.resistor[max(GRID)] == pytest.approx(
+        RESISTOR * (1 - 2.47e-3 * (max(GRID) - 25) + 2.7e-6 * (max(GRID) - 25) ** 2) / nominal)
+    assert tables.resistor[max(GRID)] < RESISTOR < tables.resistor[min(GRID)]
+
+
+@pytest.mark.parametrize("columns, folds", [(23, False), (24, True), (27, True), (5, False), (4, True), (3, True)])
+def test_prime_stacks_do_not_fold(columns, folds):
+    assert solve.foldable(columns) is folds
+
+
+def test_choice_never_takes_a_prime_output_stack(reference):
+    design, _ = solve.choose(reference, hand_tables())
+    assert solve.foldable(design.counts["m9_columns"] + design.counts["m10_columns"])

@@ -50,6 +50,7 @@ def test_unknown_kit(tmp_path):
     ("vref_1p0 = 1.0", "VREF_1p0 = 1.0", "target.taps.VREF_1p0"),
     ("tap_tolerance   = 0.01", "tap_tolerance   = 0", "target.tap_tolerance"),
     ("supply_ua       = 4.0", "supply_ua       = 4.0\ncurrent = 1", "target.current"),
+    ("resistor_tc     = true", 'resistor_tc     = "yes"', "target.resistor_tc"),
     ('model = "nfet_g5v0d10v5"', 'model = "pfet_g5v0d10v5"', "unit.nmos.model"),
     ("m3_units     = 16\n", "", "fixed.m3_units"),
     ("m4_units     = 64", "m4_units     = 6.4", "fixed.m4_units"),
@@ -173,3 +174,11 @@ def test_size_command_stops_without_the_kit(tmp_path):
     assert done.returncode == 2
     assert "PDK_ROOT" in done.stderr and "Traceback" not in done.stderr
     assert not sizing.exists()
+
+
+def test_resistor_coefficient_is_optional_and_off_by_default(tmp_path):
+    assert spec.read(ROOT / "specs" / "ref3tap.toml").resistor_tc is True
+    text = (ROOT / "specs" / "ref3tap.toml").read_text().replace("resistor_tc     = true\n", "")
+    path = tmp_path / "ref3tap.toml"
+    path.write_text(text)
+    assert spec.read(path).resistor_tc is False

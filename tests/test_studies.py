@@ -7,6 +7,7 @@ import sys
 import pytest
 
 from conftest import CASES, ROOT
+from cuttap.errors import CuttapError
 
 # The studies import each other as scripts run from studies/.
 sys.path.insert(0, str(ROOT / "studies"))
@@ -181,16 +182,16 @@ def test_coefficients_of_the_kit():
 
 
 def test_garbled_models_fail():
-    with pytest.raises(benchruns.InputError, match="no resbody model"):
+    with pytest.raises(CuttapError, match="no resbody model"):
         resistor_tc.body_coefficients(CASES / "study_models_garbled.spice", 2000.0)
-    with pytest.raises(benchruns.InputError, match="can't be read"):
+    with pytest.raises(CuttapError, match="can't be read"):
         resistor_tc.body_coefficients(CASES / "study_models_absent.spice", 2000.0)
 
 
 def test_expressions_take_numbers_and_names_only():
     assert resistor_tc.evaluate("{-1.47e-3-5e-7*rs}", {"rs": 2000.0}) == pytest.approx(-2.47e-3)
     for text in ("{-1.47e-3-5e-7*other}", "__import__('os')", "{2000.0+"):
-        with pytest.raises(benchruns.InputError):
+        with pytest.raises(CuttapError):
             resistor_tc.evaluate(text, {"rs": 2000.0})
 
 
