@@ -1268,7 +1268,10 @@ from ``make crossings`` and ``make resistor-tc`` on the extraction of a
 ``signoff sim`` run of the committed layout, and the two documents give
 their commit. Rows 7 to 14 are the findings of a fresh reviewer who read
 only the statement of work, the plan and the two documents, with the run
-or case that answers each.
+or case that answers each. The figures of this section were taken on the
+sizes before the resistor coefficient entered the solver (the studies at
+be0569b and 7152891); section 13 gives those of the present sizes, and
+the two documents now hold the runs of 86e523d.
 
 .. list-table::
    :header-rows: 1
@@ -1457,3 +1460,74 @@ or case that answers each.
        passes the check of the dcop, tempco and psrr benches; listed as
        cuttap:miss:high_current_state.
      - the resistor study; tests/test_studies.py
+
+13 Resistor coefficient in the solver
+-------------------------------------
+
+Row 4 of section 12 is mended in the design: the solver's bias law takes
+the kit's temperature coefficient of the resistor body (README, section
+6.1). The figures below come from ``make size`` at 86e523d, a sign-off run
+by hand of 86e523d on 6 cores (``signoff run signoff/ref3tap.toml``), and
+the two studies on the extraction of that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the coefficient, vref_1p0 read 202 to 238 ppm/°C at nine
+       corners on the extraction, against row 2's 150 ppm/°C (section 12,
+       row 4).
+     - high
+     - ``resistor_tc = true`` in [target]: the unit resistance of the
+       solver at each temperature takes the body's factor against 27 °C.
+       The Eq. 21 ratio moves from 0.0883 to 0.0966, and the counts from
+       R2 28, R3 40, M9 9 and M10 11 to R2 29, R3 30, M9 13 and M10 14.
+       On the extraction vref_1p0 reads 45.9 to 88.3 ppm/°C flat in
+       sign-off and 77.0 to 111.7 ppm/°C with the coefficient at the nine
+       corners of the study; tempco_1v0_tt falls from 103.2 to
+       66.9 ppm/°C. The swept search on the schematic puts the flat best
+       ratio at 0.0920, and the new Eq. 21 ratio lies 5.1 % above it,
+       within the
+       proof's 15 %. Dropped from the pending list:
+       cuttap:miss:tempco_resistor_tc.
+     - tests/test_solve.py (the factor by hand at the ends of the grid);
+       tests/test_spec.py; the resistor study; tempco_1v0
+   * - 2
+     - The first choice with the coefficient, M9 of 9 and M10 of 14
+       columns, is a stack of 23, a prime count, which folds into no
+       equal strip columns: the tile compiler drew it in one row and the
+       cell 1076 µm wide, 133 000 µm².
+     - medium
+     - The search skips a prime count of M9 and M10 columns; it chose 13
+       and 14 (3 strip columns of 9), and the cell is 331.6 × 216.7 µm,
+       72 255 µm².
+     - tests/test_solve.py (23, 24, 27, 5, 4 and 3 columns)
+   * - 3
+     - The swept search of the ratio stopped at one step of R2 on the new
+       sizes with "-inf out of range for abs" in the resistor body during
+       ngspice's dynamic gmin stepping, which then went on with true gmin
+       stepping and converged.
+     - low
+     - The error check of the tool carries an overflow of abs() before a
+       gmin step as it already carried one of a power. With spice3 gmin
+       steps instead of noopiter the sweep took twice as long and one
+       step ran past the tool's 300 s.
+     - tests/test_ngspice.py
+   * - 4
+     - The new sizes move the other rows: psrr_1k −40.7 dB at fs (−40.8
+       before), σ/mean 0.695 % over 30 samples (0.59 %, estimate 0.673 %
+       against 0.678 %), select_recovery 111.8 µs (148.3), supply current
+       up to 3.84 µA (3.56) and the least cascode margins of the tool's
+       table M10C 71.2 mV and M9C 96.8 mV (48.5 and 84.3). The
+       saturation margin of M9 falls to 53.4 mV at sf, 125 °C.
+     - low
+     - None needed: every gating row passed in the sign-off run by hand,
+       and the faults were caught but kt_sign, whose clean copy held the
+       ratio sweep of the old sizes.
+     - sign-off run by hand of 86e523d

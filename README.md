@@ -245,7 +245,9 @@ Each term of the estimate is the share of one device or pair in σ/mean of vref_
 
 The bias resistors follow from operating points of the written circuit. RB2, RB3 and RB7 take the fewest units that keep every device below a cascode (M1, M2, M5 and M10 under the PTAT cascodes, M3 and M4 under M3C and M4C, M7 and M9 under the CTAT cascodes) at least bias.margin (50 mV) inside saturation, as |VDS| less the model's VDsat, at the lowest supply (2.5 V) at every corner and temperature of the bias section. pbo and pco, the units between pb or pc and the gates of M10C and M9C, follow the same rule for M10 and M9 alone, so the output pair takes as little of the 0.5 V above the top tap as the rule allows. M14, M14C, M4D and M8D are left out, because at 2.5 V the three diodes of the z branch ask for more than the supply and the upper cascodes run as switches by design. Each round writes the netlist, solves a checked operating point at each of the 15 conditions (a second try from a transient power-up where the taps lie more than 10 % from their targets) and reads every margin and the drop of one unit of each bias resistor. Each count then moves by the units that bring its worst device to the margin, rounded up, and a count once found short is never tried again, so the search can't swing between two counts. It ends when no count moves, within bias.rounds. Because the bias resistors enter the pmos and pair sweeps, the sweeps and Eq. 21 are taken again with the chosen counts until they no longer move (at most three passes). The command prints the least margin of every lower device and cascode, with its corner and temperature, and writes them to the header of the sizing file.
 
-The figures below come from `cuttap size specs/ref3tap.toml` in the working tree that widened the resistors, which made 12 ngspice sweep runs and 15 operating points in 20.4 s on 6 cores, in one pass and one round; the sizes and figures other than the widening and the estimate after it are those of the commit that brought the cascodes.
+ngspice leaves out the temperature coefficient of the res_xhigh_po body, whose resistance the kit writes as an expression of its own voltage, so every sweep sees flat resistors. With `resistor_tc = true` in [target], the solver multiplies the unit resistance at each temperature by the body's factor 1 + tc1 (T − 25) + tc2 (T − 25)², with tc1 and tc2 read from the kit's resbody model at nominal sheet resistance (−2.47e-3 /°C and 2.7e-6 /°C²), taken against its value at 27 °C so that the taps stay where they are solved. The resistor ratios of the taps cancel the coefficient, but VGS6 follows the log of its current, which rises as R2 falls hot: on flat resistors the Eq. 21 ratio held vref_1p0 to 69 to 124 ppm/°C at the five corners on the schematic and to 206 to 240 ppm/°C with the coefficient, past row 2 (Design review of ref3tap, section 13). The search also skips a count of M9 and M10 columns that is prime, because such a stack folds into no equal strip columns and stands in one row: 9 and 14 columns drew a cell 1076 µm wide.
+
+The figures below come from `make size` at 86e523d, which made 12 ngspice sweep runs and 15 operating points in 17.9 s on 6 cores.
 
 | Quantity at 27 °C, tt | Value |
 |---|---|
@@ -253,44 +255,44 @@ The figures below come from `cuttap size specs/ref3tap.toml` in the working tree
 | VTH of an nmos unit, 100 nA × W/L | 766.8 mV |
 | KT | −443.7 mV |
 | ΔVGS34 (Eq. 5 gives) | 53.94 mV (78.94 mV) |
-| PTAT voltage, T0 dΔVGS34/dT | 46.69 mV |
+| PTAT voltage, T0 dΔVGS34/dT | 46.99 mV |
 | VGS6 | 633.0 mV |
-| bias-law term | 48.5 mV |
-| denominator of Eq. 21 (T0 dVGS6/dT) | −529.0 mV (−524.4 mV) |
-| Eq. 21 ratio S9 S2 R1 / (S7 S10 R2) | 0.0883 |
-| ratio of the chosen counts | 0.0877 |
-| predicted vref_2p0 | 2.0034 V |
-| predicted supply current | 2.471 µA |
-| Pelgrom estimate of σ/mean on vref_1p0, before and after widening | 0.699 % and 0.678 % |
+| bias-law term | 90.9 mV |
+| denominator of Eq. 21 (T0 dVGS6/dT) | −486.6 mV (−477.9 mV) |
+| Eq. 21 ratio S9 S2 R1 / (S7 S10 R2) | 0.0966 |
+| ratio of the chosen counts | 0.0961 |
+| predicted vref_2p0 | 2.0052 V |
+| predicted supply current | 2.725 µA |
+| Pelgrom estimate of σ/mean on vref_1p0, before and after widening | 0.692 % and 0.673 % |
 
-The solver chose R1 of two strings of 6 units, R2 of 28 units, R3 of 40 units (taps at 4 and 20), M9 of 9 columns and M10 of 11 columns. Widened for mismatch with k = 2, R1 is drawn as four strings of 12 units. R3 and R2 stay one string, because each unit of the kit's resistor body slows every bench on the extraction: with R3 also drawn as two strings of 80 units with taps at 8 and 40 (estimate 0.633 %), the clean-clone CI run of d13cd97 passed but took 3611 s on 2 cores, past its hour, and R2 twice as wide took only 0.008 % more off the estimate for 84 more units. The terms of the estimate before and after widening are listed below, largest first after widening.
+The solver chose R1 of two strings of 6 units, R2 of 29 units, R3 of 30 units (taps at 3 and 15), M9 of 13 columns and M10 of 14 columns; on flat resistors it had chosen R2 of 28 units, R3 of 40 units, M9 of 9 and M10 of 11 columns. Widened for mismatch with k = 2, R1 is drawn as four strings of 12 units. R3 and R2 stay one string, because each unit of the kit's resistor body slows every bench on the extraction: with R3 also drawn as two strings of 80 units with taps at 8 and 40 (estimate 0.633 %), the clean-clone CI run of d13cd97 passed but took 3611 s on 2 cores, past its hour, and R2 twice as wide took only 0.008 % more off the estimate for 84 more units. The terms of the estimate before and after widening are listed below, largest first after widening.
 
 | Term | Before | After |
 |---|---|---|
-| M3/M4 threshold | 0.362 % | 0.362 % |
-| M1/M2 mirror | 0.317 % | 0.317 % |
-| R3 below the 1.0 V tap | 0.279 % | 0.279 % |
-| M10/M2 mirror | 0.255 % | 0.255 % |
-| M9/M7 mirror | 0.246 % | 0.246 % |
-| R2 | 0.120 % | 0.120 % |
-| R1 | 0.194 % | 0.097 % |
-| M6 threshold | 0.026 % | 0.026 % |
-| M5/M2 mirror | 0.024 % | 0.024 % |
-| total | 0.699 % | 0.678 % |
+| M3/M4 threshold | 0.348 % | 0.348 % |
+| R3 below the 1.0 V tap | 0.323 % | 0.323 % |
+| M1/M2 mirror | 0.304 % | 0.304 % |
+| M9/M7 mirror | 0.238 % | 0.238 % |
+| M10/M2 mirror | 0.232 % | 0.232 % |
+| R2 | 0.123 % | 0.123 % |
+| R1 | 0.187 % | 0.093 % |
+| M6 threshold | 0.027 % | 0.027 % |
+| M5/M2 mirror | 0.025 % | 0.025 % |
+| total | 0.692 % | 0.673 % |
 
-300 mismatch samples of the extraction at tt (`signoff sim signoff/ref3tap.toml dcop --samples 300`) gave σ/mean 0.673 % before the widening, against the estimate of 0.699 %, and 0.610 % with R1 widened, against 0.678 %; 300 samples leave a spread of about 8 % at 95 %, so the estimate holds within about 10 % (Design review of ref3tap, section 11, row 5). The one step was R1 (0.678 %, 497 µm² of body more). The target of 0.6 % is missed: the next steps would be R3, R2 and R1 again (0.633, 0.625 and 0.621 %, 3 643 µm² of body more), and with every resistor term at zero the estimate keeps 0.598 %, so the rest lies in M3/M4 and the mirrors. The bias resistors follow from the margin rule: RB2 of 8 units with pbo at 7, RB3 of 11 units and RB7 of 8 units with pco at 7. The least margins at 2.5 V are given below.
+300 mismatch samples of the extraction at tt (`signoff sim signoff/ref3tap.toml dcop --samples 300`) on the sizes before the resistor coefficient gave σ/mean 0.673 % before the widening, against the estimate of 0.699 %, and 0.610 % with R1 widened, against 0.678 %; 300 samples leave a spread of about 8 % at 95 %, so the estimate held within about 10 % (Design review of ref3tap, section 11, row 5). The sizes of now were not run with 300 samples. The one step is R1 (0.673 %, 497 µm² of body more). The target of 0.6 % is missed: the next steps would be R3, R2 and R3 again (0.613, 0.603 and 0.591 %, 4 513 µm² of body more), and with every resistor term at zero the estimate keeps 0.570 %, so the rest lies in M3/M4 and the mirrors. The bias resistors follow from the margin rule: RB2 of 8 units with pbo at 7, RB3 of 11 units and RB7 of 8 units with pco at 7. The least margins at 2.5 V are given below.
 
 | Device | Least margin | Where |
 |---|---|---|
 | M1, M2, M5 | 67.3, 68.7, 67.5 mV | sf, −40 °C |
-| M10 | 59.4 mV | sf, −40 °C |
+| M10 | 56.6 mV | sf, −40 °C |
 | M3, M4 | 55.4, 56.0 mV | fs, −40 °C |
-| M7 | 63.7 mV | sf, 125 °C |
-| M9 | 56.4 mV | sf, 125 °C |
-| M10C | 48.5 mV | fs, 125 °C |
-| M9C | 84.3 mV | fs, 125 °C |
-| M1C, M5C, M3C | 138.2, 251.0, 208.9 mV | fs −40 °C, fs −40 °C, sf 125 °C |
-| M2C, M7C, M4C | 575.3, 591.2, 907.9 mV | fs 125 °C, fs 125 °C, sf 125 °C |
+| M7 | 61.7 mV | sf, 125 °C |
+| M9 | 53.4 mV | sf, 125 °C |
+| M10C | 71.2 mV | fs, 125 °C |
+| M9C | 96.8 mV | fs, 27 °C |
+| M1C, M5C, M3C | 138.2, 252.5, 208.9 mV | fs −40 °C, fs −40 °C, sf 125 °C |
+| M2C, M7C, M4C | 575.3, 593.0, 907.9 mV | fs 125 °C, fs 125 °C, sf 125 °C |
 
 The output stack is the tightest: one unit more of pbo gives M10 14 mV more and takes the same from M10C, whose least margin lies at another corner. The written netlist gives 2.0038 V on vref_2p0 in an ngspice operating point at tt against the predicted 2.0034 V. The swept search of doc/ratio_sweep.md puts the least box temperature coefficient at a ratio of 0.0922 (36.8 ppm/°C on the schematic at tt), where the chosen counts give 0.0877 and 94.5 ppm/°C. The Eq. 21 ratio of 0.0883 lies 4.2 % below the swept best, inside the 15 % of the proof, but the box coefficient is steep there (section 9).
 
@@ -406,41 +408,46 @@ The rows that are not met or not built yet stand in `signoff/pending`, which `.c
 
 ## 9 Status
 
-The figures below come from the clean-clone CI run of 6a54c69 (`.ci/run` with an empty HOME, pinned to 2 cores, the other cores idle), on the sizes with R1 widened for mismatch (section 6.1), which ended in SIGNOFF PASS in 2511 s: lock, rebuilt, LEF, LVS, DRC and extraction passed, all 13 gating rows passed in 1550 s, the 11 planted faults were caught in 940 s, and 739 tests passed beside sign-off. One run needed a second attempt (stability at ss_rhigh, 125 °C, 5.5 V) and none stopped. The line and headroom figures carry the bias of the 1 TΩ shunt (section 8), about 0.07 %/V on line at 27 °C.
+The figures below come from a sign-off run by hand of 86e523d (`signoff run signoff/ref3tap.toml` on 6 cores of a clone), on the sizes with the resistor coefficient in the solver (section 6.1): LVS, DRC, extraction and all 14 gating rows passed, and 10 of the 11 planted faults were caught; kt_sign and the rebuilt check failed there only because the clone held the ratio sweep and the tile's netlist of the sizes before, both written again before the commit. The clean-clone CI run of the head is given in the closing note of the stop. The line and headroom figures carry the bias of the 1 TΩ shunt (section 8), about 0.07 %/V on line at 27 °C.
 
 | Row | Condition | Figure | Limit |
 |---|---|---|---|
-| supply_current | all five corners, 5.5 V, 125 °C | 2.68 to 3.56 µA (ff_rlow) | at most 10 µA |
-| tempco_1v0 | all five corners, 3.3 V, −40 °C to 125 °C | 79.2 to 123.0 ppm/°C (ff_rlow) | at most 150 ppm/°C |
-| line_regulation | all five corners, 27 °C | 0.123 to 0.144 %/V (sf), with the shunt's bias; 0.056 %/V at tt without it (section 8) | at most 0.3 %/V |
-| psrr_1k | all five corners, 3.3 V | −44.9 to −40.8 dB (fs) | at most −40 dB |
-| settling | all five corners, 2.5 V, −40 °C and 125 °C | 48.5 to 75.3 µs (ss_rhigh, 125 °C) | at most 200 µs |
+| supply_current | all five corners, 5.5 V, 125 °C | 2.89 to 3.84 µA (ff_rlow) | at most 10 µA |
+| tempco_1v0 | all five corners, 3.3 V, −40 °C to 125 °C | 45.9 to 88.3 ppm/°C (ss_rhigh) | at most 150 ppm/°C |
+| line_regulation | all five corners, 27 °C | 0.125 to 0.146 %/V (sf), with the shunt's bias | at most 0.3 %/V |
+| psrr_1k | all five corners, 3.3 V | −44.7 to −40.7 dB (fs) | at most −40 dB |
+| settling | all five corners, 2.5 V, −40 °C and 125 °C | 48.7 to 77.4 µs (ss_rhigh, 125 °C) | at most 200 µs |
 | no_dead_state | all five corners, 2.5 V, −40 °C and 125 °C | 0 at every point | 0 |
-| mismatch_1v0 | tt, 30 samples | σ/mean 0.59 % | at most 1 % |
-| tap_accuracy | tt | 0.24 % | at most 2 % |
-| ctat_stability | all five corners, 5.5 V, −40 °C, 27 °C and 125 °C | 0.0000 to 0.0032 mV | at most 1 mV |
+| no_dead_state_cold | all five corners, 2.5 V, −40 °C | 0 at every point | 0 |
+| mismatch_1v0 | tt, 30 samples | σ/mean 0.695 % | at most 1 % |
+| tap_accuracy | tt | 0.29 % | at most 2 % |
+| ctat_stability | all five corners, 5.5 V, −40 °C, 27 °C and 125 °C | 0.0005 to 0.0063 mV | at most 1 mV |
 | ctat_ringing | all five corners, 5.5 V, −40 °C, 27 °C and 125 °C | 0 at every point | at most 2 |
-| low_supply_headroom | all five corners, −40 °C, 27 °C and 125 °C | 0.085 to 0.139 % (ss_rhigh, −40 °C), with the shunt's bias | at most 0.3 % |
+| low_supply_headroom | all five corners, −40 °C, 27 °C and 125 °C | 0.088 to 0.139 % (ss_rhigh, −40 °C), with the shunt's bias | at most 0.3 % |
 | upset_recovery | all five corners, 5.5 V, −40 °C and 125 °C | 0 at every point | 0 |
-| line_regulation_extremes (stretch) | all five corners, −40 °C and 125 °C | 0.119 to 0.206 %/V (sf, 125 °C), with the shunt's bias | at most 0.3 %/V |
-| tempco_1v0_tt (stretch) | tt | 103.2 ppm/°C | at most 60 ppm/°C |
-| area (stretch) | layout of ref3tap | 70 921 µm² | at most 30 000 µm² |
-| select_recovery (stretch) | all five corners, 3.3 V | 109.1 to 148.2 µs (ss_rhigh) | at most 100 µs |
+| line_regulation_extremes (stretch) | all five corners, −40 °C and 125 °C | 0.118 to 0.212 %/V (sf, 125 °C), with the shunt's bias | at most 0.3 %/V |
+| tempco_1v0_tt (stretch) | tt | 66.9 ppm/°C | at most 60 ppm/°C |
+| area (stretch) | layout of ref3tap | 72 255 µm² | at most 30 000 µm² |
+| select_recovery (stretch) | all five corners, 3.3 V | 82.3 to 111.8 µs (ss_rhigh) | at most 100 µs |
+| mux_on_resistance (stretch) | all five corners, 2.5 V and 5.5 V, −40 °C and 125 °C | 0.094 to 4.489 kΩ (ss_rhigh, −40 °C, 2.5 V) | at most 5 kΩ |
+| mux_off_leakage (stretch) | all five corners, 2.5 V and 5.5 V, 125 °C | 0.131 to 0.725 nA (sf, 5.5 V) | at most 1 nA |
 
-PSRR at 100 Hz was −60.2 (fs) to −63.7 dB in the CI run of fd2d8bf, so the path from vdd is capacitive, 20 dB a decade below 1 kHz. The extracted capacitance of the mirror gate nets to vss is pb 41.0, pbc 30.5, pbo 4.0, pc 15.3, pcc 14.5 and pco 5.5 fF, and to vss and the nets that do not follow vdd together pb 78.6, pbc 53.6, pbo 10.6, pc 31.8, pcc 45.0 and pco 11.3 fF (`python3 studies/shield_caps.py` on the extraction of a copy of the working tree). In the CI run of 6a54c69 line regulation at −40 °C was 0.119 to 0.141 %/V and at 125 °C 0.167 to 0.206 %/V, with the shunt's bias. In the CI run of fd2d8bf the upset bench settled within 1 % 8.6 to 44.1 µs after each case, and upset_settle_us lay between 21.5 and 44.1 µs. The least saturation margin of the output pair at 2.5 V is given by the tool on the schematic (section 6.1): M10 59.4 mV at sf, −40 °C and M10C 48.5 mV at fs, 125 °C.
+The clean-clone CI run of 367c998, on the sizes before the resistor coefficient, ended in SIGNOFF PASS in 2688 s on 2 cores, with the other cores busy with the studies: spec 1821 s, faults 842 s, 819 tests. There tempco_1v0 read 79.2 to 123.0 ppm/°C, psrr_1k −40.8 dB at fs, σ/mean 0.59 %, select_recovery 148.3 µs and the area 70 921 µm².
 
-The area of ref3tap is split below by group, from the report of `cuttap tile` on the sizes with R1 widened for mismatch (204.4 × 346.5 µm). Each group is the sum of the boxes of its parts, and routing and spacing is the rest of the box. Before the widening the resistors took 3 778 µm² and routing and spacing 26 983 µm², in a box of 204.4 × 317.7 µm.
+PSRR at 100 Hz was −60.2 (fs) to −63.7 dB in the CI run of fd2d8bf, so the path from vdd is capacitive, 20 dB a decade below 1 kHz. The extracted capacitance of the mirror gate nets to vss is pb 41.0, pbc 30.5, pbo 4.0, pc 15.3, pcc 14.5 and pco 5.5 fF, and to vss and the nets that do not follow vdd together pb 78.6, pbc 53.6, pbo 10.6, pc 31.8, pcc 45.0 and pco 11.3 fF (`python3 studies/shield_caps.py` on the extraction of a copy of the working tree). In the CI run of 6a54c69 line regulation at −40 °C was 0.119 to 0.141 %/V and at 125 °C 0.167 to 0.206 %/V, with the shunt's bias. In the CI run of fd2d8bf the upset bench settled within 1 % 8.6 to 44.1 µs after each case, and upset_settle_us lay between 21.5 and 44.1 µs. The least saturation margin of the output pair at 2.5 V is given by the tool on the schematic (section 6.1): M10 56.6 mV at sf, −40 °C and M10C 71.2 mV at fs, 125 °C.
+
+The area of ref3tap is split below by group, from the report of `cuttap tile` on the sizes of 86e523d (331.6 × 216.7 µm). Each group is the sum of the boxes of its parts, and routing and spacing is the rest of the box. Before the widening the resistors took 3 778 µm² and routing and spacing 26 983 µm², in a box of 204.4 × 317.7 µm.
 
 | Group | Area |
 |---|---|
-| PMOS: stacks and grids of the mirrors and cascodes, P1, P2, P3 | 21 622 µm² |
+| PMOS: stacks and grids of the mirrors and cascodes, P1, P2, P3 | 23 840 µm² |
 | NMOS: grids of M3/M4, M3C/M4C, M6/M8, the upper cascodes and z diodes, N1 | 12 541 µm² |
-| resistors R1, R2, R3, RB2, RB3 and RB7 | 4 865 µm² |
+| resistors R1, R2, R3, RB2, RB3 and RB7 | 4 593 µm² |
 | MIM (C1 and C2 plates, over the stacks) | 0 µm² (2 200 µm² of plate) |
-| routing and spacing | 31 798 µm² |
+| routing and spacing | 30 879 µm² |
 
 In the CI run of 6a54c69 c2_removed was caught by ctat_ringing (4 to 28 crossings at all 15 points), m4_one_unit by tap_accuracy (41.5 %), n1_wide_current by supply_current (148 to 183 µA), n1_wide_line by line_regulation (23.5 to 24.4 %/V), z_cut by supply_current (no working point at two of five corners), startup_disabled by no_dead_state (dead at five of ten points), and ladder_short, resistor_spacing, kt_sign, decoder_overlap and dummy_removed by their checks. The CI run of f838861 had left startup_disabled unjudged (a time step too small on its slow ramp, since mended), the one of d03b006 printed no figure at two points and passed z_cut (Design review of ref3tap, section 10, rows 24 to 26), and the one of d13cd97, with R3 widened too, passed in 3611 s, past the hour (section 11, row 4).
 
 The extraction holds about 27 000 resistors, two thirds of them on vss, against 11 380 before the cascodes. At 125 °C ngspice needs about 20 Newton iterations a step while the supply lies under 0.3 V, which the opening step of the power-ups now skips: the 125 °C start-up runs took 57 to 66 s each with 8 runs at once in the run above, against up to 9 minutes before.
 
-Outside CI, the crossing study and the resistor study of section 8 ran on the extraction of a `signoff sim` run of the committed layout, at be0569b and 7152891 (Crossings of ref3tap and tapmux3, and Resistor temperature coefficient in ref3tap). At the 18 crossing cases every run found a checked point, supply current stayed within 1.85 to 3.63 µA, vref_2p0 at 2.5 V lay within 0.058 % of its value at 3.3 V, and the mux kept within 4.489 kΩ and 0.661 nA. A tap lay 2.06 to 5.75 % off its target at twelve cases, about as far as the sign-off corners sf and fs move it at 3.3 V (cuttap:miss:tap_spread). With the kit's temperature coefficient applied to every resistor unit, supply current at 5.5 V and 125 °C rose to 3.34 to 4.30 µA, settling stayed within 48 to 83 µs at 2.5 V, no corner ended dead, vref_2p0 kept its headroom and the CTAT loop stayed quiet at −40 °C, but the box coefficient of vref_1p0 rose from 59 to 125 ppm/°C flat to 202 to 238 ppm/°C at nine corners, past row 2 (cuttap:miss:tempco_resistor_tc). PSRR at 1 kHz and −40 °C reads −33.6 to −40.0 dB, past −40 dB, where sign-off judges it only at 27 °C (cuttap:miss:psrr_cold), and three cold start-ups at 5.5 V stopped with an ngspice error (cuttap:miss:startup_timestep). On the schematic, R2 drawn 0.9 times as long holds row 2 both flat and scaled at the five corners (Design review of ref3tap, section 12, row 4).
+Outside CI, the crossing study and the resistor study of section 8 ran on the extraction of the sign-off run by hand of 86e523d (Crossings of ref3tap and tapmux3, and Resistor temperature coefficient in ref3tap). At the 18 crossing cases every run found a checked point, supply current stayed within 2.06 to 3.94 µA, vref_2p0 at 2.5 V lay within 0.056 % of its value at 3.3 V, and the mux kept within 4.489 kΩ and 0.661 nA. A tap lay 2.11 to 5.67 % off its target at fifteen cases, about as far as the sign-off corners sf and fs move it at 3.3 V and 27 °C (3.90 and 4.41 %; cuttap:miss:tap_spread). With the kit's temperature coefficient applied to every resistor unit, the box coefficient of vref_1p0 reads 77.0 to 111.7 ppm/°C at nine corners, within row 2, against 202 to 238 ppm/°C on the sizes before the coefficient entered the solver; supply current at 5.5 V and 125 °C stays within 3.62 to 4.69 µA, settling at 2.5 V within 49 to 83 µs, no start-up ends dead and the CTAT loop stays quiet at −40 °C. PSRR at 1 kHz and −40 °C reads −33.6 to −38.8 dB, past −40 dB, where sign-off judges it only at 27 °C (cuttap:miss:psrr_cold), and four cold start-ups at 5.5 V stopped with an ngspice error (cuttap:miss:startup_timestep).
