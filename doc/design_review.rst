@@ -1493,8 +1493,7 @@ the two studies on the extraction of that run.
        corners of the study; tempco_1v0_tt falls from 103.2 to
        66.9 ppm/°C. The swept search on the schematic puts the flat best
        ratio at 0.0920, and the new Eq. 21 ratio lies 5.1 % above it,
-       within the
-       proof's 15 %. Dropped from the pending list:
+       within the proof's 15 %. Dropped from the pending list:
        cuttap:miss:tempco_resistor_tc.
      - tests/test_solve.py (the factor by hand at the ends of the grid);
        tests/test_spec.py; the resistor study; tempco_1v0
