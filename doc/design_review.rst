@@ -1271,7 +1271,8 @@ only the statement of work, the plan and the two documents, with the run
 or case that answers each. The figures of this section were taken on the
 sizes before the resistor coefficient entered the solver (the studies at
 be0569b and 7152891); section 13 gives those of the present sizes, and
-the two documents now hold the runs of 86e523d.
+the two documents now hold the runs on the extraction of the clean-clone
+CI run of 74f9294.
 
 .. list-table::
    :header-rows: 1
@@ -1467,8 +1468,11 @@ the two documents now hold the runs of 86e523d.
 Row 4 of section 12 is mended in the design: the solver's bias law takes
 the kit's temperature coefficient of the resistor body (README, section
 6.1). The figures below come from ``make size`` at 86e523d, a sign-off run
-by hand of 86e523d on 6 cores (``signoff run signoff/ref3tap.toml``), and
-the two studies on the extraction of that run.
+by hand of 86e523d on 6 cores (``signoff run signoff/ref3tap.toml``), the
+clean-clone CI run of 74f9294, which gave the same row figures, and the
+two studies on the extraction of that CI run. The resistor study's
+document names 74f9294+, because README and pending list edits stood in
+the tree while it ran; its code was that of 74f9294.
 
 .. list-table::
    :header-rows: 1
@@ -1530,3 +1534,15 @@ the two studies on the extraction of that run.
        and the faults were caught but kt_sign, whose clean copy held the
        ratio sweep of the old sizes.
      - sign-off run by hand of 86e523d
+   * - 5
+     - On the extraction of 74f9294 the dcop check accepted, at the
+       crossing case fs, −40 °C, 2.5 V, a state drawing 24.8 µA with the
+       taps in place (4.3 % off target, as at the working point), which
+       misses supply_current there. A power-up from 0 V on the same
+       extraction (the dcop bench forced to its third attempt) reaches
+       2.45 µA. The extraction of 86e523d gave the working point there.
+     - medium
+     - None yet: the dcop, tempco and psrr checks have no test that tells
+       such a state from the working point; listed as
+       cuttap:miss:high_current_state with both cases.
+     - the crossing case fs_m40_2v5

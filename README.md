@@ -408,7 +408,7 @@ The rows that are not met or not built yet stand in `signoff/pending`, which `.c
 
 ## 9 Status
 
-The figures below come from a sign-off run by hand of 86e523d (`signoff run signoff/ref3tap.toml` on 6 cores of a clone), on the sizes with the resistor coefficient in the solver (section 6.1): LVS, DRC, extraction and all 14 gating rows passed, and 10 of the 11 planted faults were caught; kt_sign and the rebuilt check failed there only because the clone held the ratio sweep and the tile's netlist of the sizes before, both written again before the commit. The clean-clone CI run of the head is given in the closing note of the stop. The line and headroom figures carry the bias of the 1 TΩ shunt (section 8), about 0.07 %/V on line at 27 °C.
+The figures below come from the clean-clone CI run of 74f9294 (`.ci/run` with an empty HOME, pinned to 2 cores), on the sizes with the resistor coefficient in the solver (section 6.1), which ended in SIGNOFF PASS in 2822 s: lock, rebuilt, LEF, LVS, DRC and extraction passed, all 14 gating rows passed in 1950 s, the 11 planted faults were caught in 841 s, and 830 tests passed beside sign-off. A sign-off run by hand of 86e523d, the same sizes, gave the same figures. The line and headroom figures carry the bias of the 1 TΩ shunt (section 8), about 0.07 %/V on line at 27 °C.
 
 | Row | Condition | Figure | Limit |
 |---|---|---|---|
@@ -416,12 +416,12 @@ The figures below come from a sign-off run by hand of 86e523d (`signoff run sign
 | tempco_1v0 | all five corners, 3.3 V, −40 °C to 125 °C | 45.9 to 88.3 ppm/°C (ss_rhigh) | at most 150 ppm/°C |
 | line_regulation | all five corners, 27 °C | 0.125 to 0.146 %/V (sf), with the shunt's bias | at most 0.3 %/V |
 | psrr_1k | all five corners, 3.3 V | −44.7 to −40.7 dB (fs) | at most −40 dB |
-| settling | all five corners, 2.5 V, −40 °C and 125 °C | 48.7 to 77.4 µs (ss_rhigh, 125 °C) | at most 200 µs |
+| settling | all five corners, 2.5 V, −40 °C and 125 °C | 48.7 to 77.3 µs (ss_rhigh, 125 °C) | at most 200 µs |
 | no_dead_state | all five corners, 2.5 V, −40 °C and 125 °C | 0 at every point | 0 |
 | no_dead_state_cold | all five corners, 2.5 V, −40 °C | 0 at every point | 0 |
 | mismatch_1v0 | tt, 30 samples | σ/mean 0.695 % | at most 1 % |
 | tap_accuracy | tt | 0.29 % | at most 2 % |
-| ctat_stability | all five corners, 5.5 V, −40 °C, 27 °C and 125 °C | 0.0005 to 0.0063 mV | at most 1 mV |
+| ctat_stability | all five corners, 5.5 V, −40 °C, 27 °C and 125 °C | 0.0007 to 0.0063 mV | at most 1 mV |
 | ctat_ringing | all five corners, 5.5 V, −40 °C, 27 °C and 125 °C | 0 at every point | at most 2 |
 | low_supply_headroom | all five corners, −40 °C, 27 °C and 125 °C | 0.088 to 0.139 % (ss_rhigh, −40 °C), with the shunt's bias | at most 0.3 % |
 | upset_recovery | all five corners, 5.5 V, −40 °C and 125 °C | 0 at every point | 0 |
@@ -450,4 +450,4 @@ In the CI run of 6a54c69 c2_removed was caught by ctat_ringing (4 to 28 crossing
 
 The extraction holds about 27 000 resistors, two thirds of them on vss, against 11 380 before the cascodes. At 125 °C ngspice needs about 20 Newton iterations a step while the supply lies under 0.3 V, which the opening step of the power-ups now skips: the 125 °C start-up runs took 57 to 66 s each with 8 runs at once in the run above, against up to 9 minutes before.
 
-Outside CI, the crossing study and the resistor study of section 8 ran on the extraction of the sign-off run by hand of 86e523d (Crossings of ref3tap and tapmux3, and Resistor temperature coefficient in ref3tap). At the 18 crossing cases every run found a checked point, supply current stayed within 2.06 to 3.94 µA, vref_2p0 at 2.5 V lay within 0.056 % of its value at 3.3 V, and the mux kept within 4.489 kΩ and 0.661 nA. A tap lay 2.11 to 5.67 % off its target at fifteen cases, about as far as the sign-off corners sf and fs move it at 3.3 V and 27 °C (3.90 and 4.41 %; cuttap:miss:tap_spread). With the kit's temperature coefficient applied to every resistor unit, the box coefficient of vref_1p0 reads 77.0 to 111.7 ppm/°C at nine corners, within row 2, against 202 to 238 ppm/°C on the sizes before the coefficient entered the solver; supply current at 5.5 V and 125 °C stays within 3.62 to 4.69 µA, settling at 2.5 V within 49 to 83 µs, no start-up ends dead and the CTAT loop stays quiet at −40 °C. PSRR at 1 kHz and −40 °C reads −33.6 to −38.8 dB, past −40 dB, where sign-off judges it only at 27 °C (cuttap:miss:psrr_cold), and four cold start-ups at 5.5 V stopped with an ngspice error (cuttap:miss:startup_timestep).
+Outside CI, the crossing study and the resistor study of section 8 ran on the extraction of the clean-clone CI run of 74f9294 (Crossings of ref3tap and tapmux3, and Resistor temperature coefficient in ref3tap). At the 18 crossing cases every run found a checked point and the mux kept within 4.489 kΩ and 0.661 nA. vref_2p0 at 2.5 V lay within 0.056 % of its value at 3.3 V. Supply current stayed within 2.06 to 3.94 µA, except at fs, −40 °C, 2.5 V, where the dcop check accepted a state drawing 24.8 µA that a power-up from 0 V on the same extraction does not reach (2.45 µA; cuttap:miss:high_current_state). A tap lay 2.11 to 5.67 % off its target at fifteen cases, about as far as the sign-off corners sf and fs move it at 3.3 V and 27 °C (3.90 and 4.41 %; cuttap:miss:tap_spread). With the kit's temperature coefficient applied to every resistor unit, the box coefficient of vref_1p0 reads 77.0 to 111.7 ppm/°C at nine corners, within row 2, against 202 to 238 ppm/°C on the sizes before the coefficient entered the solver; supply current at 5.5 V and 125 °C stays within 3.62 to 4.69 µA, settling within 48 to 83 µs at 2.5 V and 28 to 54 µs at 5.5 V and −40 °C, no start-up ends dead and the CTAT loop stays quiet at −40 °C. PSRR at 1 kHz and −40 °C reads −33.6 to −40.1 dB, past −40 dB at all but one corner, where sign-off judges it only at 27 °C (cuttap:miss:psrr_cold). The study's document names 74f9294+: README and pending list edits stood in the tree while it ran, its code was that of 74f9294.
