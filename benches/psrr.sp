@@ -28,7 +28,8 @@ Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 * Figures
 * ------------------------------------------------------------------------------
 * psrr_1k_db is 20 log10(|v(vref_1p0)| / |v(vdd)|) at 1 kHz with 1 V of AC on
-* the supply. The operating point is checked as in the dcop bench, and where
+* the supply, and psrr_1k_0p2_db and psrr_1k_2p0_db the same for the other
+* taps. The operating point is checked as in the dcop bench, and where
 * it fails a second one starts from a transient power-up. The AC analysis
 * solves its own operating point with the same options from the same start,
 * so it lands on the point that was checked. A point that fails twice prints
@@ -95,6 +96,9 @@ if alive > 0
 else
   echo "psrr_1k_db = failed"
   echo "psrr_100_db = failed"
+  echo "psrr_10k_db = failed"
+  echo "psrr_1k_0p2_db = failed"
+  echo "psrr_1k_2p0_db = failed"
 end
 .endc
 

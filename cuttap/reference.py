@@ -70,8 +70,8 @@ def devices(spec, counts, heights, bias, widths=None):
     def pair_cascode(units):
         return {"w": fixed["pair_cascode"]["w"], "l": fixed["pair_cascode"]["l"], "units": units}
 
-    def plates(key, upper):
-        fields = {"name": key.upper(), **cap, "top": upper, "bottom": "vss", "w": fixed[key]["w"], "l": fixed[key]["l"]}
+    def plates(key, upper, lower="vss"):
+        fields = {"name": key.upper(), **cap, "top": upper, "bottom": lower, "w": fixed[key]["w"], "l": fixed[key]["l"]}
         if fixed[key].get("units", 1) > 1:
             fields["units"] = fixed[key]["units"]
         return fields
@@ -99,6 +99,9 @@ def devices(spec, counts, heights, bias, widths=None):
 
     loop_comment = ["The loop through M6 and M8 oscillates without a dominant pole on n6, so C2",
                     "holds about five times the capacitance that stops it at tt."]
+    feed_comment = ["The supply drives current through the capacitance of pb and its nets to vss,",
+                    "which M2 would carry and M10 multiply into the taps. C3 feeds the same",
+                    "current from the supply into y4, below the diode, so that M2 does not."]
     z_comment = ["M4D and M8D take the supply's swing above the lowest supply, so that the",
                  "substrate current of M4C and M8 stays low."]
     return [
@@ -123,6 +126,7 @@ def devices(spec, counts, heights, bias, widths=None):
             (_mos("M4", nmos, ("x4", "ng", "r1t", "vss"), {"units": fixed["m4_units"]}), None),
             (widened("R1", {"name": "R1", **resistor, "ends": ["r1t", "vss"], "units": counts["r1_units"]},
                      fixed["r1_strings"]), None),
+            (plates("c3", "vdd", "y4"), feed_comment),
         ]),
         ("CTAT generator", [
             (_mos("M5", pmos, ("x5", "pb", "vdd", "vdd"), {"columns": fixed["m5_columns"]}), None),

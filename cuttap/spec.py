@@ -17,7 +17,7 @@ UNIT_KEYS         = {"model", "w", "l", "series"}
 FIXED_COUNTS      = ("m1_columns", "m2_columns", "m5_columns", "m7_columns", "m14_columns", "m3_units", "m4_units",
                      "m6_units", "m8_units", "m3c_units", "m4c_units", "md1_units", "m4d_units", "m8d_units",
                      "r1_strings")
-FIXED_SIZES       = ("p1", "n1", "p2", "p3", "cascode", "pair_cascode", "c1", "c2")
+FIXED_SIZES       = ("p1", "n1", "p2", "p3", "cascode", "pair_cascode", "c1", "c2", "c3")
 SIZE_KEYS         = {"w", "l", "series", "units"}
 SEARCH_KEYS       = ("r1_units", "r2_units", "m9_columns", "m10_columns", "r3_units")
 CHARACTERISE_KEYS = {"temps", "currents", "current_range", "column_range", "drain_m6", "drain_m1", "drain_z",

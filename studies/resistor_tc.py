@@ -29,7 +29,7 @@ SPAN         = 165
 TAPS         = ("v0p2", "v1p0", "v2p0")
 DCOP         = ("idd_ua", "v0p2", "v1p0", "v2p0")
 STARTUP      = ("settle_us", "dead")
-PSRR         = ("psrr_1k_db",)
+PSRR         = ("psrr_1k_db", "psrr_1k_0p2_db", "psrr_1k_2p0_db")
 STABILITY    = ("r2t_pp_mv", "r2t_ring")
 WANTED       = {"dcop": DCOP, "startup": STARTUP, "psrr": PSRR, "stability": STABILITY}
 CHECK_TEMP   = 125
@@ -39,9 +39,9 @@ UNIT   = tempco.UNIT
 LENGTH = re.compile(r"(?<=\s)l\s*=\s*([0-9.eE+-]+)(?=\s|$)")
 
 # Each row holds the figures named, at every corner or at those given. The
-# study holds psrr_1k, ctat_stability, ctat_ringing, settling and the dead
-# state at points of its own too (-40 C, and 5.5 V for the start-up), where
-# the resistors move most.
+# study holds the three PSRR rows, ctat_stability, ctat_ringing, settling and
+# the dead state at points of its own too (-40 C, and 5.5 V for the
+# start-up), where the resistors move most.
 ROWS = {
     "supply_current":      (("idd_hot_ua",), None),
     "tempco_1v0":          (("tc_v1p0",), None),
@@ -50,6 +50,8 @@ ROWS = {
     "no_dead_state":       (("dead_m40", "dead_125", "dead_m40_5v5"), None),
     "low_supply_headroom": (("headroom_m40", "headroom_125"), None),
     "psrr_1k":             (("psrr_m40",), None),
+    "psrr_1k_0p2":         (("psrr_0p2_m40",), None),
+    "psrr_1k_2p0":         (("psrr_2p0_m40",), None),
     "ctat_stability":      (("ripple_m40",), None),
     "ctat_ringing":        (("ring_m40",), None),
 }
@@ -208,6 +210,8 @@ def summarise(results):
             entry["headroom"][temp] = found["v2p0"]
         elif purpose == "psrr":
             entry[f"psrr_{tag(temp)}"] = found["psrr_1k_db"]
+            entry[f"psrr_0p2_{tag(temp)}"] = found["psrr_1k_0p2_db"]
+            entry[f"psrr_2p0_{tag(temp)}"] = found["psrr_1k_2p0_db"]
         elif purpose == "stability":
             entry[f"ripple_{tag(temp)}"] = found["r2t_pp_mv"]
             entry[f"ring_{tag(temp)}"] = found["r2t_ring"]
@@ -311,19 +315,20 @@ def document(table, limits, check, coefficient_rows, commit, command, netlist):
     lines += [
         "",
         "The second table gives vref_2p0 at 2.5 V against its value at 3.3 V at −40 °C and 125 °C, PSRR of "
-        "vref_1p0 at 1 kHz, 3.3 V and −40 °C, the peak-to-peak of r2t and its crossings after a supply step "
+        "vref_1p0 and vref_2p0 at 1 kHz, 3.3 V and −40 °C, the peak-to-peak of r2t and its crossings after a supply step "
         "from the stability bench at 5.5 V and −40 °C, the rows that a figure misses and the runs that gave "
         "no checked point or no figure.",
         "",
         "| Corner | Resistors | Headroom −40 °C (%) | Headroom 125 °C (%) | vref_2p0 3.3 V, 125 °C (V) | "
-        "PSRR −40 °C (dB) | r2t p-p (mV) | r2t crossings | Missed | Problems |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "PSRR vref_1p0 −40 °C (dB) | PSRR vref_2p0 −40 °C (dB) | r2t p-p (mV) | r2t crossings | Missed | Problems |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner in CORNERS:
         for kind in ("flat", "scaled"):
             entry = table.get((corner, kind), {"problems": ["no runs"]})
             lines.append(f"| {corner} | {kind} | {value(entry, 'headroom_m40', 3)} | {value(entry, 'headroom_125', 3)} | "
                          f"{value(entry, 'v2p0_nominal_125', 4)} | {value(entry, 'psrr_m40', 1)} | "
+                         f"{value(entry, 'psrr_2p0_m40', 1)} | "
                          f"{value(entry, 'ripple_m40', 4)} | {value(entry, 'ring_m40', 0)} | "
                          f"{', '.join(missed(entry, limits, corner)) or 'none'} | "
                          f"{'; '.join(entry['problems']) or 'none'} |")

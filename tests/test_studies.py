@@ -275,10 +275,27 @@ def test_rows_either_side_of_their_bound(name, figure, bound):
     assert resistor_tc.missed({figure: bound * 0.99}, limits, "fs") == []
 
 
-def test_psrr_either_side_of_its_bound():
+@pytest.mark.parametrize("name, figure", [("psrr_1k", "psrr_m40"), ("psrr_1k_0p2", "psrr_0p2_m40"),
+                                          ("psrr_1k_2p0", "psrr_2p0_m40")])
+def test_psrr_either_side_of_its_bound(name, figure):
     limits = benchruns.read_limits(list(resistor_tc.ROWS))
-    assert resistor_tc.missed({"psrr_m40": -39.9}, limits, "tt") == ["psrr_1k"]
-    assert resistor_tc.missed({"psrr_m40": -40.1}, limits, "tt") == []
+    assert resistor_tc.missed({figure: -39.9}, limits, "tt") == [name]
+    assert resistor_tc.missed({figure: -40.1}, limits, "tt") == []
+
+
+def test_psrr_of_each_tap_read_from_its_figure():
+    found = {"psrr_1k_db": -45.0, "psrr_1k_0p2_db": -59.0, "psrr_1k_2p0_db": -39.0}
+    entry = resistor_tc.summarise({("fs", "flat", "psrr", -40): (found, "")})[("fs", "flat")]
+    assert (entry["psrr_m40"], entry["psrr_0p2_m40"], entry["psrr_2p0_m40"]) == (-45.0, -59.0, -39.0)
+    limits = benchruns.read_limits(list(resistor_tc.ROWS))
+    assert resistor_tc.missed(entry, limits, "fs") == ["psrr_1k_2p0"]
+
+
+def test_psrr_run_without_a_checked_point_is_a_problem():
+    found = {"psrr_1k_db": None, "psrr_1k_0p2_db": None, "psrr_1k_2p0_db": None}
+    entry = resistor_tc.summarise({("fs", "flat", "psrr", -40): (found, "")})[("fs", "flat")]
+    assert "psrr_2p0_m40" not in entry
+    assert entry["problems"][0] == "psrr at -40 C: no checked point"
 
 
 def test_stretch_row_of_typical_only_at_typical():
