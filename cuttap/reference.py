@@ -101,7 +101,7 @@ def devices(spec, counts, heights, bias, widths=None):
                     "holds about five times the capacitance that stops it at tt."]
     feed_comment = ["The supply drives current through the capacitance of pb and its nets to vss,",
                     "which M2 would carry and M10 multiply into the taps. C3 feeds the same",
-                    "current from the supply into y4, below the diode, so that M2 does not."]
+                    "current from the supply into x4, below the diode, so that M2 does not."]
     z_comment = ["M4D and M8D take the supply's swing above the lowest supply, so that the",
                  "substrate current of M4C and M8 stays low."]
     return [
@@ -126,7 +126,7 @@ def devices(spec, counts, heights, bias, widths=None):
             (_mos("M4", nmos, ("x4", "ng", "r1t", "vss"), {"units": fixed["m4_units"]}), None),
             (widened("R1", {"name": "R1", **resistor, "ends": ["r1t", "vss"], "units": counts["r1_units"]},
                      fixed["r1_strings"]), None),
-            (plates("c3", "vdd", "y4"), feed_comment),
+            (plates("c3", "vdd", "x4"), feed_comment),
         ]),
         ("CTAT generator", [
             (_mos("M5", pmos, ("x5", "pb", "vdd", "vdd"), {"columns": fixed["m5_columns"]}), None),
