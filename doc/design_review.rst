@@ -804,7 +804,7 @@ power-up benches safe, 9f027c4, unless a row names another run.
        to 41.0 fF (pb, 27 fF of which is the gate of its fingers), against
        6.9 to 52.6 fF without the shield. PSRR at 1 kHz is −40.7 dB at fs
        and −40.8 dB at ss_rhigh, inside the row but short of the −45 dB
-       aim, which stands in the pending list.
+       aim, which stood in the pending list until C3 (section 14).
      - psrr_1k on the extraction at every corner; studies/shield_caps.py
        with its test
    * - 2
@@ -1546,3 +1546,98 @@ the tree while it ran; its code was that of 74f9294.
        such a state from the working point; listed as
        cuttap:miss:high_current_state with both cases.
      - the crossing case fs_m40_2v5
+
+14 Supply rejection of every tap
+--------------------------------
+
+The locked limits hold PSRR at 1 kHz and 3.3 V at each of the three taps.
+Row 1 is the mend. C3 changes the circuit, so it was reviewed by a fresh
+reviewer given only the requirements, the plan and the change, with C3 on
+y4 as d1e7e17 drew it; rows 2 to 4 are its findings, from its runs of the
+psrr, startup and transient decks on the extraction of d1e7e17. Row 5 comes
+from the clean-clone CI run of d1e7e17, and row 6 from the resistor study,
+which moved C3 to x4 in 39028ca; the figures of rows 1 and 6 come from the
+clean-clone CI run of 39028ca.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - vref_2p0 read −34.7 to −38.8 dB: M2 carried the current that the
+       supply drives through the capacitance of the pb nets.
+     - high
+     - C3, 373 fF from vdd to x4, feeds it below M2: −51.0 to
+       −65.5 dB.
+     - psrr_1k_2p0; c3_removed
+   * - 2
+     - C3 cancels the ripple only while M14 and M14C, which feed the
+       three z diodes, stay saturated. z rises as the temperature falls
+       and the supply then clamps it, their gate capacitance ties pb and
+       pbc to z, and the cancellation set at 27 °C no longer holds.
+       vref_2p0 reads −41.9, −39.2 and −35.9 dB at fs and 3.3 V at 15,
+       10 and 0 °C, −32.2 dB at ss_rhigh, −20 °C, and −37.8 dB at fs,
+       27 °C, 3.2 V; vref_1p0 reads −36.8 to −39.8 dB at −40 °C (−34.9
+       to −38.2 dB without C3).
+     - medium
+     - None in this change: the level of z trades cold rejection against
+       hot line regulation. With the z diodes four units wide and M14 of
+       one column (z 0.43 V lower at 27 °C), vref_2p0 held −43.0 dB or
+       better at −40, −20, 0 and 27 °C and 3.3 V with C3 at 12.5 µm, but the
+       substrate current of M4D at 5.5 V moved vref_2p0 by 0.66 to
+       0.91 % from 2.5 V to 5.5 V at 125 °C, against 0.29 to 0.40 %
+       now, past line_regulation_extremes (runs by hand of the psrr deck
+       on the extraction of d1e7e17 with the devices of the z branch
+       edited). Listed with the figures as cuttap:miss:psrr_cold.
+     - psrr_1k at 27 °C; the resistor study at −40 °C
+   * - 3
+     - At ss_rhigh, −40 °C, 3.3 V the psrr deck's operating point and
+       source stepping failed, ngspice's transient fallback stopped
+       before the cell settled, and the check accepted a point drawing
+       24.1 µA (22.6 µA without C3); a 2 ms transient settles at
+       2.36 µA. Cold PSRR figures may come from such a point.
+     - low
+     - None yet; added to cuttap:miss:high_current_state.
+     - the resistor study at −40 °C
+   * - 4
+     - Cases worked without a failure: PSRR at 27 °C and 3.3 V on the
+       crossed capacitor and resistor corners (−43.7 dB or better), at
+       85 °C and 125 °C (−45.9 dB or better), with C3 from 296 fF to
+       461 fF (−43.8 dB or better, the kit's MIM corners giving 327 to
+       421 fF); settling after a 10 µs ramp to 2.5 V within 78.9 µs at
+       nine of ten points, C3 moving it by about 1 µs; 1 µs steps from
+       2.5 V to 5.5 V and back, recovered within 29.1 µs; drop-outs to
+       0 V and 1 V, recovered within 44.0 µs; y4 between −0.28 V and
+       4.07 V in every event; no ringing of the PTAT loop. Outside row 4,
+       PSRR reads −34.5 to −36.7 dB at 5.5 V and 125 °C, flat from
+       100 Hz and the same without C3, and −25.8 to −32.1 dB at 2.5 V.
+       Not run: the 10 ms ramps, a line sweep at 125 °C and settling at
+       fs, 125 °C.
+     - none
+     - None needed.
+     - settling, upset_recovery, no_dead_state
+   * - 5
+     - C3 moves ctat_ringing from 0 to 1 crossing at all 15 points: a
+       0.1 V step of the supply now reaches y4 through C3 as well.
+     - low
+     - None needed: the row allows 2, and without C2 the loop still
+       rings 3 to 31 times, so c2_removed is caught.
+     - ctat_ringing; fault c2_removed
+   * - 6
+     - In the resistor study at d1e7e17 the startup bench at fs with high
+       passives, 125 °C, 2.5 V crawled through its slow ramp at about
+       0.2 µs and 39 Newton iterations a step, and was stopped after
+       41 minutes. Near 0.3 V of supply the M4 branch is off, y4 floats
+       between the cascodes, and C3 carried it along with the supply.
+     - medium
+     - C3 on x4, which the 64 units of M4 hold: the same deck, its
+       netlist edited, runs in 157 s, against 141 s without C3. x4
+       carries the branch current of pb, and 1 nA into it moved
+       vref_2p0 by 6.1 mV at fs against 6.2 mV into pb on the
+       extraction of dca47d7.
+     - the resistor study; no_dead_state

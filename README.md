@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-`cuttap` sizes, netlists and lays out ref3tap, a three-tap current-mode CMOS voltage reference on SKY130 after the weak-inversion reference paper (Xia, Xie and Sun, "A CMOS Voltage Reference Based on VGS and ΔVGS in the Weak Inversion Region", section 2). A PTAT current from ΔVGS of M3/M4 across R1 and a CTAT current from VGS of M6 across R2 are mirrored by M10 and M9 into a tapped ladder R3. The taps give 0.2 V, 1.0 V and 2.0 V from a supply of 2.5 V to 5.5 V. Every mirror has a low-voltage self-biased cascode: a bias resistor between the mirror gate and the cascode gate (RB2 between pb and pbc, RB3 between ngc and ng, RB7 between pc and pcc) sets the drain voltage of the device below near I × RB. M4 and M8, whose drains would otherwise follow vdd, have a second NMOS cascode (M4D, M8D) on a gate z held three diodes above vss by its own branch (M14, M14C, MZ1 to MZ3), so the supply's swing and the impact ionisation that comes with it stay out of the loop. The output cascodes M10C and M9C take their gates from taps pbo and pco on RB2 and RB7, so the output pair and its cascodes fit in the 0.5 V that the 2.0 V tap leaves at 2.5 V. The start-up pulls st low through N1, fifteen W 0.42 µm, L 20 µm devices in series with the gate on vdd, so that no NMOS gate loads pb, pbc, pc or pcc; while the loop is off P2 injects into ng and P3 lifts z, and once it runs P1 lifts st to vdd. C1 (3 pF) filters the 1.0 V tap, and C2 (about 1 pF) on the drain of M6 is the dominant pole of the CTAT loop, which oscillates without it. The devices are nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po_0p69 units and cap_mim_m3_1.
+`cuttap` sizes, netlists and lays out ref3tap, a three-tap current-mode CMOS voltage reference on SKY130 after the weak-inversion reference paper (Xia, Xie and Sun, "A CMOS Voltage Reference Based on VGS and ΔVGS in the Weak Inversion Region", section 2). A PTAT current from ΔVGS of M3/M4 across R1 and a CTAT current from VGS of M6 across R2 are mirrored by M10 and M9 into a tapped ladder R3. The taps give 0.2 V, 1.0 V and 2.0 V from a supply of 2.5 V to 5.5 V. Every mirror has a low-voltage self-biased cascode: a bias resistor between the mirror gate and the cascode gate (RB2 between pb and pbc, RB3 between ngc and ng, RB7 between pc and pcc) sets the drain voltage of the device below near I × RB. M4 and M8, whose drains would otherwise follow vdd, have a second NMOS cascode (M4D, M8D) on a gate z held three diodes above vss by its own branch (M14, M14C, MZ1 to MZ3), so the supply's swing and the impact ionisation that comes with it stay out of the loop. The output cascodes M10C and M9C take their gates from taps pbo and pco on RB2 and RB7, so the output pair and its cascodes fit in the 0.5 V that the 2.0 V tap leaves at 2.5 V. The start-up pulls st low through N1, fifteen W 0.42 µm, L 20 µm devices in series with the gate on vdd, so that no NMOS gate loads pb, pbc, pc or pcc; while the loop is off P2 injects into ng and P3 lifts z, and once it runs P1 lifts st to vdd. C1 (3 pF) filters the 1.0 V tap, and C2 (about 1 pF) on the drain of M6 is the dominant pole of the CTAT loop, which oscillates without it. C3 (0.37 pF) from vdd to x4 feeds into the branch of M4 the current that the supply drives through the capacitance of pb and its nets, so that the diode M2 does not carry it and M10 does not copy it into the taps (section 7.2). The devices are nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po_0p69 units and cap_mim_m3_1.
 
 tapmux3 routes one of the three taps to a test or ADC pin. Each of its three gates is an nfet_g5v0d10v5 and a pfet_g5v0d10v5 in parallel, with the NMOS body on vss and the PMOS body on vdd, and a decoder of inverters and three-input NAND gates drawn from the same devices gives each gate a true and a complement drive at vdd levels. The pins are listed below.
 
@@ -133,7 +133,7 @@ The keys are listed below. Voltages are in V, currents in A except supply_ua, si
 | fixed.m3_units ... fixed.m8d_units, fixed.r1_strings | units of M3, M4, M6, M8, M3C, M4C, MD1, M4D and M8D, and the strings of R1 |
 | fixed.p1, n1, p2, p3 | w, l, series and units of the start-up devices |
 | fixed.cascode, pair_cascode | w and l of the PMOS cascodes and of M3C and M4C |
-| fixed.c1, c2 | w, l and units of the MIM capacitors |
+| fixed.c1, c2, c3 | w, l and units of the MIM capacitors |
 | search.r1_units, r2_units, m9_columns, m10_columns, r3_units | lowest and highest count searched; R3 takes only multiples of the least ladder that puts every tap on a unit boundary |
 | mismatch.target | design target of the Pelgrom estimate of σ/mean on the middle tap at tt, a fraction (0.006 is 0.6 %); without the section nothing is widened |
 | mismatch.widen | for R1, R2 and R3, the range of k: the resistor is drawn as k times its strings, each of k times its units, so its value and its taps stay and its body area grows by k² |
@@ -346,7 +346,7 @@ M10 M9  M10
 D   D   D
 ```
 
-Each array sits inside one closed tap ring tied to its ring net: P+ for NMOS, and N+ inside one nwell for PMOS. The kit allows no diffusion further than 15 µm from a tap, so a tap rung crosses the ring between rows or strips wherever a diffusion would otherwise lie more than 14 µm from the last tap. A rung may also stand between a row and the tracks below it, under the first row too, because a W 10 µm unit with many tracks below it is taller than that distance. The units are drawn by the kit's generator without rings of their own. Inside the ring only metal 1 and metal 2 are used. In a grid, stripes drop and gates rise in metal 1 to metal 2 tracks in the channels between the rows, and the tracks end on metal 1 verticals right of the ring. In a stack, each strip leaves at its source end, its drain end and its gate bar in metal 1, onto metal 2 verticals left and right of the ring. The capacitors ride on the stacks: each, largest first, is placed along the top of the stack with the most room left, its metal 3 plate just inside the ring, so C1 and C2 lie over the two stacks.
+Each array sits inside one closed tap ring tied to its ring net: P+ for NMOS, and N+ inside one nwell for PMOS. The kit allows no diffusion further than 15 µm from a tap, so a tap rung crosses the ring between rows or strips wherever a diffusion would otherwise lie more than 14 µm from the last tap. A rung may also stand between a row and the tracks below it, under the first row too, because a W 10 µm unit with many tracks below it is taller than that distance. The units are drawn by the kit's generator without rings of their own. Inside the ring only metal 1 and metal 2 are used. In a grid, stripes drop and gates rise in metal 1 to metal 2 tracks in the channels between the rows, and the tracks end on metal 1 verticals right of the ring. In a stack, each strip leaves at its source end, its drain end and its gate bar in metal 1, onto metal 2 verticals left and right of the ring. The capacitors ride on the stacks: each, largest first, is placed along the top of the stack with the most room left, its metal 3 plate just inside the ring, so C1, C2 and C3 lie over the two stacks.
 
 Dummies are real devices with every terminal on the ring net. The netlister writes them after the devices, under a comment `* dummies of ARRAY`, as `Xdummy_ARRAY_K`: one finger of the array's unit for a grid, and a whole column `Xdummy_ARRAY_K_s1` to `_sN` for a stack, whose inner nodes are on the ring net too, as the layout joins the inner stripes of a stack dummy to its end stripes; a floating inner node is held only by the leakage of off devices. LVS drops such shorted dummies on both sides. Each series column has inner nodes of its own (`m9_2_s1` is the first inner node of the second column of M9). Resistor strings keep one dummy unit at each end with both heads on vss.
 
@@ -354,7 +354,7 @@ Dummies are real devices with every terminal on the ring net. The netlister writ
 
 The other devices are drawn by the generator with a guard ring of their own. A series column outside an array (N1) is drawn as devices of at most four stages. The parts are placed in groups: each array is followed by the cascode arrays whose sources its drains feed, and the resistors, the bias resistors among them, stand together. The groups stand on shelves, by decreasing height, each in the first shelf with room for it, and short parts stack in columns inside a shelf. The row width is the one between 200 µm and 800 µm that gives the least bounding area. Every terminal rises in metal 2 to a metal 3 track of its net in the channel above its row. The top part of a column uses the channel above the shelf, and a part under it a channel of its own, whose tracks reach a metal 4 riser right of the column that climbs to the shelf's channel. A net that reaches more than one shelf, and every pin, gets a metal 4 spine that joins its tracks, and the pins are labelled on their spines. A gate shorter than about 0.9 µm leaves no room for a metal 2 lane between the lanes of its stripes, so a metal 1 bar joins its gate contacts above the stripes and carries one gate lane right of the last stripe. `cuttap tile` prints the area of the cell split by group.
 
-The gates of the PMOS arrays (pb, pbc, pbo, pc, pcc and pco) sit about 200 kΩ above vdd, and their capacitance to vss turns supply ripple at 1 kHz into a mirror error. They are routed with vdd as a shield: in each channel they take the lowest tracks, each between two vdd tracks, under a metal 4 strip of vdd, with vdd guard wires beside their metal 2 stubs, and their risers and spines stand between vdd risers and spines. The nwell of the PMOS arrays reaches under their lanes. Inside the grids the tracks and verticals stand in the order vdd, the gate nets, the PMOS sources (x1, x2, x5, x7, x14) and then the other nets, so a gate net has only vdd, another gate net or a net that follows vdd beside it; in alphabetical order pb ran beside n6 and pcc beside w1, which cost 1 dB of PSRR at 1 kHz. In Magic's extraction only vdd beside a wire and nwell below it take capacitance from vss; the metal 4 above changes nothing. About 27 fF of pb is the gate of its PMOS fingers (0.435 fF for each W 4 µm, L 20 µm finger), which no routing removes. `python3 studies/shield_caps.py` sums the extracted capacitance of each of these nets, all its fragments included, to vss, to the signal nets that do not follow vdd and to vdd, and exits with status 1 where the sum of the first two reaches 50 fF.
+The nets that follow vdd in the mirrors (pb, pbc, pbo, pc, pcc, pco and the PMOS sources) carry capacitance to vss and to nets that sit near vss. At 1 kHz the supply drives current through it, the diodes M2 and M7 carry that current, and the PTAT loop and the output mirrors multiply it into the taps, so vref_2p0 takes twice the ripple of vref_1p0. On the extraction of dca47d7 at fs, before C3, 1 nA at 1 kHz into pb moves vref_2p0 by 6.2 mV, into x4 by 6.1 mV and into pc by 3.1 mV (runs by hand of the psrr deck with the supply quiet and the current fed in). The gate nets are routed with vdd as a shield: in each channel they take the lowest tracks, each between two vdd tracks, under a metal 4 strip of vdd, with vdd guard wires beside their metal 2 stubs, and their risers and spines stand between vdd risers and spines. The nwell of the PMOS arrays reaches under their lanes. Inside the grids the tracks and verticals stand in the order vdd, the gate nets, the PMOS sources (x1, x2, x5, x7, x14) and then the other nets, so a gate net has only vdd, another gate net or a net that follows vdd beside it. In Magic's extraction only vdd beside a wire and nwell below it take capacitance from vss; the metal 4 above changes nothing. About 27 fF of pb is the gate of its PMOS fingers (0.435 fF for each W 4 µm, L 20 µm finger), which no routing removes. `python3 studies/shield_caps.py` sums the extracted capacitance of each of these nets, all its fragments included, to vss, to the signal nets that do not follow vdd and to vdd, and exits with status 1 where the sum of the first two reaches 50 fF. The rest is inherent in the cascodes, whose gates follow vdd while their drains sit near vss (M10C, M9C, M1C, M5C) or whose gate z sits near vss while their drains follow vdd (M4D, M8D), and without C3 vref_2p0 read −34.7 to −38.8 dB. C3 feeds the current that these capacitances draw from the pb nets into x4 from the supply. x4, the drain of M4, carries the branch current of pb, so an injection there has nearly the same effect on the taps as one into pb, and M2 no longer carries it. x4 and not y4 takes it because y4 floats between the cascodes while the supply lies near 0.3 V: C3 on y4 carried it with the slow ramp of the startup bench, which crawled at 0.2 µs a step at fs with high passives and 125 °C, and M4 holds x4. The plate of C3 is the one that leaves the least ripple on vref_2p0 at the worst of the five corners on the extraction, and from 295 to 459 fF the worst corner stays at −44.2 dB or better (runs by hand of the psrr deck of `signoff sim` on the extraction of 39028ca, with C3 scaled in the extracted netlist). The bottom plate, on metal 3 over an array, is x4, and the top plate vdd. At −40 °C and 3.3 V the three diodes of the z branch leave M14 and M14C in triode, so their gate capacitance ties pb and pbc to z, and PSRR there is not held by C3 (section 9).
 
 tapmux3 is drawn by the same compiler from sizing/tapmux3.toml, with the nine pins on metal 4 spines.
 
@@ -382,7 +382,7 @@ The start-up figures judge each tap against its target, never against the end of
 
 The arithmetic of the four benches is tested on stand-in cells in tests/cases/ whose answers are worked out by hand in the tests: taps that rise and fall with temperature and supply, sines whose extremes lie inside the sweep, 150.5 ppm/°C, 0.301 %/V, −39.9 dB and 200.5 µs just past the rows and the same just inside, a point that fails twice at either end and in the middle of a sweep, a latched stand-in whose sweep lands in a false state at every point and whose power-up finds the true one, the latest tap in both orders, a tap that ends at 0.49 and 0.51 of its target, a tap ending 11 % off or ringing, an inner net 0.09 V inside and 0.11 V outside the rails, which must be judged once and run four times and fail, r1t and vref_2p0 0.11 V above the supply and r1t 0.09 V above it on the line bench, and a dip just before and just after the first hold of the line ramp, and a missing net or pin, which must fail. The upset bench is tested the same way on a stand-in whose taps follow the supply through known lags and latch 1 % off after a drop-out, with the latest tap and the latest case in both orders.
 
-The project adds rows of its own to the specification. tap_accuracy holds tap_error_pct to 2 % at tt. low_supply_headroom holds headroom_pct of the line bench to 0.3 % at every corner at −40 °C, 27 °C and 125 °C, because the line row is judged at 27 °C alone and the tempco row at 3.3 V alone, so neither sees the output stack leave saturation at 2.5 V. upset_recovery holds upset_dead to 0 at every corner at 5.5 V, −40 °C and 125 °C, where a glitch could leave st low with pb far under vdd. ctat_stability holds the peak-to-peak of r2t, printed by the stability bench over the last 50 µs of a 200 µs power-up, to 1 mV at every corner at 5.5 V, where the review of C2 found the least phase margin, and at −40 °C, 27 °C and 125 °C, because the loop through M6 and M8 oscillates without C2. Without C2 the wiring that the arrays put on n6 steadies the loop at 27 °C, but not at −40 °C (Design review of ref3tap, section 8, row 7). The cascoded loop no longer oscillates without C2 on the extraction, but it rings: after a step of the supply from 5.5 V to 5.4 V in 0.1 µs at 200 µs, r2t crossed its final value 20 times at tt, −40 °C without C2 and never with it (runs of `signoff sim` on the committed tree and on a copy without C2). So ctat_ringing holds r2t_ring, the count of such crossings between excursions above 5 % of the largest, to 2 at every corner at 5.5 V, −40 °C, 27 °C and 125 °C; a second-order loop with 45° of phase margin gives two. Nine planted faults are patches under tests/faults/ that `signoff` applies to a copy: ladder_short joins two taps in the layout and must fail LVS, resistor_spacing draws a resistor body 0.2 µm from an array and must fail DRC, c2_removed takes C2 out of the sizing file and must fail ctat_ringing, kt_sign flips the sign of KT in the solver, so the ratio test must fail with the solver's fixed message, and dummy_removed leaves out the left dummy of the bottom row of M3/M4, so the layout check must fail. Four design faults edit the sizing file and rebuild netlist and layout with `make netlist tile`, so LVS still passes and the row makes the catch. m4_one_unit cuts M4 to the 16 units of M3 and must fail tap_accuracy: the taps settle at 0.58 of their targets at tt (`signoff sim` of the dcop bench on a patched copy), and one dcop run takes the place of five tempco sweeps. n1_wide (one N1 of W 10 µm, L 1 µm) stands as two entries, n1_wide_current, which must fail supply_current, and n1_wide_line, which must fail line_regulation. startup_disabled takes P2 out and must fail no_dead_state_cold, the project's row that judges startup.dead at −40 °C alone: without P2 the loop stayed dead at −40 °C at all five corners and started through leakage at 125 °C at all five (Design review of ref3tap, section 9, row 5), and one of those slow hot starts took 13 minutes of processor time in the clean-clone CI run of b1c023a, against 1 to 2 for the others, which put that run past its hour. The five runs of the row are five of the ten that no_dead_state makes in the spec stage. z_cut drains M14C into its own source, so the z branch carries no current and the loop runs on the start-up device P3 or not at all; it must fail supply_current. It was first pointed at tap_accuracy, which caught it in the CI run of f838861 but not in the one of d03b006: on a patched copy the first mismatch sample at tt drew 17.7 to 19.2 µA with the taps 1.8 % high, within the 2 % of tap_accuracy, and at tt, 5.5 V and 125 °C no operating point passed the check of the dcop bench (`signoff sim` of the dcop bench on three extractions). At 5.5 V and 125 °C, where supply_current is judged, no operating point passed that check at tt, ss_rhigh and ff_rlow either, and the cell drew 20.9 µA at fs and 20.5 µA at sf, against 2.68 to 3.56 µA for the normal cell.
+The project adds rows of its own to the specification. tap_accuracy holds tap_error_pct to 2 % at tt. low_supply_headroom holds headroom_pct of the line bench to 0.3 % at every corner at −40 °C, 27 °C and 125 °C, because the line row is judged at 27 °C alone and the tempco row at 3.3 V alone, so neither sees the output stack leave saturation at 2.5 V. upset_recovery holds upset_dead to 0 at every corner at 5.5 V, −40 °C and 125 °C, where a glitch could leave st low with pb far under vdd. ctat_stability holds the peak-to-peak of r2t, printed by the stability bench over the last 50 µs of a 200 µs power-up, to 1 mV at every corner at 5.5 V, where the review of C2 found the least phase margin, and at −40 °C, 27 °C and 125 °C, because the loop through M6 and M8 oscillates without C2. Without C2 the wiring that the arrays put on n6 steadies the loop at 27 °C, but not at −40 °C (Design review of ref3tap, section 8, row 7). The cascoded loop no longer oscillates without C2 on the extraction, but it rings: after a step of the supply from 5.5 V to 5.4 V in 0.1 µs at 200 µs, r2t crossed its final value 20 times at tt, −40 °C without C2 and never with it (runs of `signoff sim` on the committed tree and on a copy without C2). So ctat_ringing holds r2t_ring, the count of such crossings between excursions above 5 % of the largest, to 2 at every corner at 5.5 V, −40 °C, 27 °C and 125 °C; a second-order loop with 45° of phase margin gives two. Ten planted faults are patches under tests/faults/ that `signoff` applies to a copy: ladder_short joins two taps in the layout and must fail LVS, resistor_spacing draws a resistor body 0.2 µm from an array and must fail DRC, c2_removed takes C2 out of the sizing file and must fail ctat_ringing, c3_removed takes C3 out of it and must fail psrr_1k_2p0, kt_sign flips the sign of KT in the solver, so the ratio test must fail with the solver's fixed message, and dummy_removed leaves out the left dummy of the bottom row of M3/M4, so the layout check must fail. Four design faults edit the sizing file and rebuild netlist and layout with `make netlist tile`, so LVS still passes and the row makes the catch. m4_one_unit cuts M4 to the 16 units of M3 and must fail tap_accuracy: the taps settle at 0.58 of their targets at tt (`signoff sim` of the dcop bench on a patched copy), and one dcop run takes the place of five tempco sweeps. n1_wide (one N1 of W 10 µm, L 1 µm) stands as two entries, n1_wide_current, which must fail supply_current, and n1_wide_line, which must fail line_regulation. startup_disabled takes P2 out and must fail no_dead_state_cold, the project's row that judges startup.dead at −40 °C alone: without P2 the loop stayed dead at −40 °C at all five corners and started through leakage at 125 °C at all five (Design review of ref3tap, section 9, row 5), and one of those slow hot starts took 13 minutes of processor time in the clean-clone CI run of b1c023a, against 1 to 2 for the others, which put that run past its hour. The five runs of the row are five of the ten that no_dead_state makes in the spec stage. z_cut drains M14C into its own source, so the z branch carries no current and the loop runs on the start-up device P3 or not at all; it must fail supply_current. It was first pointed at tap_accuracy, which caught it in the CI run of f838861 but not in the one of d03b006: on a patched copy the first mismatch sample at tt drew 17.7 to 19.2 µA with the taps 1.8 % high, within the 2 % of tap_accuracy, and at tt, 5.5 V and 125 °C no operating point passed the check of the dcop bench (`signoff sim` of the dcop bench on three extractions). At 5.5 V and 125 °C, where supply_current is judged, no operating point passed that check at tt, ss_rhigh and ff_rlow either, and the cell drew 20.9 µA at fs and 20.5 µA at sf, against 2.68 to 3.56 µA for the normal cell.
 
 Three benches judge tapmux3. mux_ron holds a copy of the cell for each selected input, sweeps that input from 0.2 V to 2.0 V in 0.05 V steps with the other inputs at their tap voltages, draws 0.1 µA from out and prints ron_kohm, the worst drop divided by the test current over every input and point, with the worst of each input and the input voltage of the worst. On the first sizes, 1 µA read 1.8 % above a test current of 10 nA at ss, 2.5 V, −40 °C, in a run by hand on the schematic (Design review of ref3tap, section 7, row 1). A drop that is not positive or exceeds 500 kΩ times the test current comes from an open or wrongly decoded gate and prints every figure as failed. mux_leak holds four copies with every gate open, two by en low and two by code 11, each with out held at 2.0 V or 0.2 V and the taps on their own sources, and prints ileak_na, the largest current magnitude through a tap source. Three more copies with one gate on must carry more than 1 µA, so an out that reaches nothing can't pass as a cell without leakage. The select bench joins ref3tap and tapmux3 with 10 pF on out. From a power-up from 0 V held for 300 µs with code 10, the select steps every 250 µs through 01, 00, 10, 00, 01 and 10, and select_recovery_us is the longest time after a change for which any tap is more than 1 % off its value before the first change. An operating point from the nodesets of the dcop bench landed at tt on a state with every tap at 0.43 of its target on the extraction, hence the power-up. It integrates by Gear, because the trapezoidal rule rings from step to step on the stiff nets of the extraction, with steps of at most 2 µs, so the recovery, read from the last sample off the band, may read up to one step short. The arithmetic of the select bench is tested in tests/test_select_bench.py on stand-ins whose taps dip after each change and recover with known time constants: the recovery by hand, the latest tap in both orders, 103 µs and 99.5 µs either side of the row, a tap off until the next change, dead or low taps and a missing cell. The arithmetic of mux_ron and mux_leak is tested on behavioural stand-ins in tests/test_mux_benches.py, with known peaks at the ends and inside the range, 5.01 kΩ and 1.01 nA just past the rows, wrongly decoded gates, an out that reaches nothing and a missing pin. The project row select_recovery holds the select figure to 100 µs at every corner at 3.3 V. It is a stretch row for now, because it is not met at ss_rhigh (section 9). A sixth planted fault, decoder_overlap, decodes code 00 onto in1 as well as in0 in a copy of the tool, and the decoder test of tests/test_mux.py must fail.
 
@@ -408,21 +408,25 @@ The rows that are not met or not built yet stand in `signoff/pending`, which `.c
 
 ## 9 Status
 
-The figures below come from the clean-clone CI run of 74f9294 (`.ci/run` with an empty HOME, pinned to 2 cores), on the sizes with the resistor coefficient in the solver (section 6.1), which ended in SIGNOFF PASS in 2822 s: lock, rebuilt, LEF, LVS, DRC and extraction passed, all 14 gating rows passed in 1950 s, the 11 planted faults were caught in 841 s, and 830 tests passed beside sign-off. A sign-off run by hand of 86e523d, the same sizes, gave the same figures. The line and headroom figures carry the bias of the 1 TΩ shunt (section 8), about 0.07 %/V on line at 27 °C.
+The figures below come from the clean-clone CI run of 39028ca (`.ci/run` with an empty HOME, pinned to 2 cores while five other cores ran the resistor study), which ended in SIGNOFF PASS in 3295 s: lock, rebuilt, LEF, LVS, DRC and extraction passed, all 18 gating rows passed in 2335 s, the 12 planted faults were caught in 928 s, and 837 tests passed beside sign-off. The study's load slowed every bench by a quarter to two fifths against the clean-clone CI run of d1e7e17 (2584 s), the mux benches, which C3 does not touch, as much as the others. The line and headroom figures carry the bias of the 1 TΩ shunt (section 8), about 0.07 %/V on line at 27 °C.
 
 | Row | Condition | Figure | Limit |
 |---|---|---|---|
 | supply_current | all five corners, 5.5 V, 125 °C | 2.89 to 3.84 µA (ff_rlow) | at most 10 µA |
 | tempco_1v0 | all five corners, 3.3 V, −40 °C to 125 °C | 45.9 to 88.3 ppm/°C (ss_rhigh) | at most 150 ppm/°C |
-| line_regulation | all five corners, 27 °C | 0.125 to 0.146 %/V (sf), with the shunt's bias | at most 0.3 %/V |
-| psrr_1k | all five corners, 3.3 V | −44.7 to −40.7 dB (fs) | at most −40 dB |
-| settling | all five corners, 2.5 V, −40 °C and 125 °C | 48.7 to 77.3 µs (ss_rhigh, 125 °C) | at most 200 µs |
+| line_regulation | all five corners, 27 °C | 0.124 to 0.145 %/V (sf), with the shunt's bias | at most 0.3 %/V |
+| line_regulation_0p2 | all five corners, 27 °C | 0.125 to 0.146 %/V (sf), with the shunt's bias | at most 0.3 %/V |
+| line_regulation_2p0 | all five corners, 27 °C | 0.124 to 0.145 %/V (sf), with the shunt's bias | at most 0.3 %/V |
+| psrr_1k (vref_1p0) | all five corners, 3.3 V | −72.4 to −56.5 dB (fs) | at most −40 dB |
+| psrr_1k_0p2 (vref_0p2) | all five corners, 3.3 V | −86.3 to −70.5 dB (fs) | at most −40 dB |
+| psrr_1k_2p0 (vref_2p0) | all five corners, 3.3 V | −65.5 to −51.0 dB (fs) | at most −40 dB |
+| settling | all five corners, 2.5 V, −40 °C and 125 °C | 49.6 to 76.9 µs (ss_rhigh, 125 °C) | at most 200 µs |
 | no_dead_state | all five corners, 2.5 V, −40 °C and 125 °C | 0 at every point | 0 |
 | no_dead_state_cold | all five corners, 2.5 V, −40 °C | 0 at every point | 0 |
-| mismatch_1v0 | tt, 30 samples | σ/mean 0.695 % | at most 1 % |
+| mismatch_1v0 | tt, 30 samples | σ/mean 0.551 % | at most 1 % |
 | tap_accuracy | tt | 0.29 % | at most 2 % |
-| ctat_stability | all five corners, 5.5 V, −40 °C, 27 °C and 125 °C | 0.0007 to 0.0063 mV | at most 1 mV |
-| ctat_ringing | all five corners, 5.5 V, −40 °C, 27 °C and 125 °C | 0 at every point | at most 2 |
+| ctat_stability | all five corners, 5.5 V, −40 °C, 27 °C and 125 °C | 0 to 0.0062 mV | at most 1 mV |
+| ctat_ringing | all five corners, 5.5 V, −40 °C, 27 °C and 125 °C | 1 at every point | at most 2 |
 | low_supply_headroom | all five corners, −40 °C, 27 °C and 125 °C | 0.088 to 0.139 % (ss_rhigh, −40 °C), with the shunt's bias | at most 0.3 % |
 | upset_recovery | all five corners, 5.5 V, −40 °C and 125 °C | 0 at every point | 0 |
 | line_regulation_extremes (stretch) | all five corners, −40 °C and 125 °C | 0.118 to 0.212 %/V (sf, 125 °C), with the shunt's bias | at most 0.3 %/V |
@@ -434,20 +438,20 @@ The figures below come from the clean-clone CI run of 74f9294 (`.ci/run` with an
 
 The clean-clone CI run of 367c998, on the sizes before the resistor coefficient, ended in SIGNOFF PASS in 2688 s on 2 cores, with the other cores busy with the studies: spec 1821 s, faults 842 s, 819 tests. There tempco_1v0 read 79.2 to 123.0 ppm/°C, psrr_1k −40.8 dB at fs, σ/mean 0.59 %, select_recovery 148.3 µs and the area 70 921 µm².
 
-PSRR at 100 Hz was −60.2 (fs) to −63.7 dB in the CI run of fd2d8bf, so the path from vdd is capacitive, 20 dB a decade below 1 kHz. The extracted capacitance of the mirror gate nets to vss is pb 41.0, pbc 30.5, pbo 4.0, pc 15.3, pcc 14.5 and pco 5.5 fF, and to vss and the nets that do not follow vdd together pb 78.6, pbc 53.6, pbo 10.6, pc 31.8, pcc 45.0 and pco 11.3 fF (`python3 studies/shield_caps.py` on the extraction of a copy of the working tree). In the CI run of 6a54c69 line regulation at −40 °C was 0.119 to 0.141 %/V and at 125 °C 0.167 to 0.206 %/V, with the shunt's bias. In the CI run of fd2d8bf the upset bench settled within 1 % 8.6 to 44.1 µs after each case, and upset_settle_us lay between 21.5 and 44.1 µs. The least saturation margin of the output pair at 2.5 V is given by the tool on the schematic (section 6.1): M10 56.6 mV at sf, −40 °C and M10C 71.2 mV at fs, 125 °C.
+PSRR at 100 Hz was −60.2 (fs) to −63.7 dB in the CI run of fd2d8bf, so the path from vdd is capacitive, 20 dB a decade below 1 kHz. Without C3, as the fault c3_removed draws it in the run above, vref_2p0 reads −38.8 to −34.7 dB (fs) at 1 kHz. The extracted capacitance of the mirror gate nets to vss is pb 41.0, pbc 30.5, pbo 4.0, pc 15.3, pcc 14.5 and pco 5.5 fF, and to vss and the nets that do not follow vdd together pb 78.6, pbc 53.6, pbo 10.6, pc 31.8, pcc 45.0 and pco 11.3 fF (`python3 studies/shield_caps.py` on the extraction of a copy of the working tree). In the CI run of 6a54c69 line regulation at −40 °C was 0.119 to 0.141 %/V and at 125 °C 0.167 to 0.206 %/V, with the shunt's bias. In the CI run of fd2d8bf the upset bench settled within 1 % 8.6 to 44.1 µs after each case, and upset_settle_us lay between 21.5 and 44.1 µs. The least saturation margin of the output pair at 2.5 V is given by the tool on the schematic (section 6.1): M10 56.6 mV at sf, −40 °C and M10C 71.2 mV at fs, 125 °C.
 
-The area of ref3tap is split below by group, from the report of `cuttap tile` on the sizes of 86e523d (331.6 × 216.7 µm). Each group is the sum of the boxes of its parts, and routing and spacing is the rest of the box. Before the widening the resistors took 3 778 µm² and routing and spacing 26 983 µm², in a box of 204.4 × 317.7 µm.
+The area of ref3tap is split below by group, from the report of `cuttap tile` on the sizes of 39028ca (331.6 × 216.7 µm). Each group is the sum of the boxes of its parts, and routing and spacing is the rest of the box. Before the widening the resistors took 3 778 µm² and routing and spacing 26 983 µm², in a box of 204.4 × 317.7 µm.
 
 | Group | Area |
 |---|---|
 | PMOS: stacks and grids of the mirrors and cascodes, P1, P2, P3 | 23 840 µm² |
 | NMOS: grids of M3/M4, M3C/M4C, M6/M8, the upper cascodes and z diodes, N1 | 12 541 µm² |
 | resistors R1, R2, R3, RB2, RB3 and RB7 | 4 593 µm² |
-| MIM (C1 and C2 plates, over the stacks) | 0 µm² (2 200 µm² of plate) |
+| MIM (C1, C2 and C3 plates, over the stacks) | 0 µm² (2 414 µm² of plate) |
 | routing and spacing | 30 879 µm² |
 
-In the CI run of 6a54c69 c2_removed was caught by ctat_ringing (4 to 28 crossings at all 15 points), m4_one_unit by tap_accuracy (41.5 %), n1_wide_current by supply_current (148 to 183 µA), n1_wide_line by line_regulation (23.5 to 24.4 %/V), z_cut by supply_current (no working point at two of five corners), startup_disabled by no_dead_state (dead at five of ten points), and ladder_short, resistor_spacing, kt_sign, decoder_overlap and dummy_removed by their checks. The CI run of f838861 had left startup_disabled unjudged (a time step too small on its slow ramp, since mended), the one of d03b006 printed no figure at two points and passed z_cut (Design review of ref3tap, section 10, rows 24 to 26), and the one of d13cd97, with R3 widened too, passed in 3611 s, past the hour (section 11, row 4).
+In the run above c3_removed was caught by psrr_1k_2p0 at all five corners and c2_removed by ctat_ringing (5 to 35 crossings at all 15 points). In the CI run of 6a54c69 c2_removed was caught by ctat_ringing (4 to 28 crossings at all 15 points), m4_one_unit by tap_accuracy (41.5 %), n1_wide_current by supply_current (148 to 183 µA), n1_wide_line by line_regulation (23.5 to 24.4 %/V), z_cut by supply_current (no working point at two of five corners), startup_disabled by no_dead_state (dead at five of ten points), and ladder_short, resistor_spacing, kt_sign, decoder_overlap and dummy_removed by their checks. The CI run of f838861 had left startup_disabled unjudged (a time step too small on its slow ramp, since mended), the one of d03b006 printed no figure at two points and passed z_cut (Design review of ref3tap, section 10, rows 24 to 26), and the one of d13cd97, with R3 widened too, passed in 3611 s, past the hour (section 11, row 4).
 
 The extraction holds about 27 000 resistors, two thirds of them on vss, against 11 380 before the cascodes. At 125 °C ngspice needs about 20 Newton iterations a step while the supply lies under 0.3 V, which the opening step of the power-ups now skips: the 125 °C start-up runs took 57 to 66 s each with 8 runs at once in the run above, against up to 9 minutes before.
 
-Outside CI, the crossing study and the resistor study of section 8 ran on the extraction of the clean-clone CI run of 74f9294 (Crossings of ref3tap and tapmux3, and Resistor temperature coefficient in ref3tap). At the 18 crossing cases every run found a checked point and the mux kept within 4.489 kΩ and 0.661 nA. vref_2p0 at 2.5 V lay within 0.056 % of its value at 3.3 V. Supply current stayed within 2.06 to 3.94 µA, except at fs, −40 °C, 2.5 V, where the dcop check accepted a state drawing 24.8 µA that a power-up from 0 V on the same extraction does not reach (2.45 µA; cuttap:miss:high_current_state). A tap lay 2.11 to 5.67 % off its target at fifteen cases, about as far as the sign-off corners sf and fs move it at 3.3 V and 27 °C (3.90 and 4.41 %; cuttap:miss:tap_spread). With the kit's temperature coefficient applied to every resistor unit, the box coefficient of vref_1p0 reads 77.0 to 111.7 ppm/°C at nine corners, within row 2, against 202 to 238 ppm/°C on the sizes before the coefficient entered the solver; supply current at 5.5 V and 125 °C stays within 3.62 to 4.69 µA, settling within 48 to 83 µs at 2.5 V and 28 to 54 µs at 5.5 V and −40 °C, no start-up ends dead and the CTAT loop stays quiet at −40 °C. PSRR at 1 kHz and −40 °C reads −33.6 to −40.1 dB, past −40 dB at all but one corner, where sign-off judges it only at 27 °C (cuttap:miss:psrr_cold). The study's document names 74f9294+: README and pending list edits stood in the tree while it ran, its code was that of 74f9294.
+Outside CI, the crossing study of section 8 ran on the extraction of the clean-clone CI run of 74f9294 (Crossings of ref3tap and tapmux3), before C3, which changes no operating point. At the 18 crossing cases every run found a checked point and the mux kept within 4.489 kΩ and 0.661 nA. vref_2p0 at 2.5 V lay within 0.056 % of its value at 3.3 V. Supply current stayed within 2.06 to 3.94 µA, except at fs, −40 °C, 2.5 V, where the dcop check accepted a state drawing 24.8 µA that a power-up from 0 V on the same extraction does not reach (2.45 µA; cuttap:miss:high_current_state). A tap lay 2.11 to 5.67 % off its target at fifteen cases, about as far as the sign-off corners sf and fs move it at 3.3 V and 27 °C (3.90 and 4.41 %; cuttap:miss:tap_spread). The resistor study ran on the extraction of a sign-off run by hand of 39028ca, limited to DRC, LVS and extraction (Resistor temperature coefficient in ref3tap). With the kit's temperature coefficient applied to every resistor unit, the box coefficient of vref_1p0 reads 77.0 to 111.7 ppm/°C at nine corners, within row 2; supply current at 5.5 V and 125 °C stays within 3.62 to 4.69 µA, settling within 50 to 85 µs at 2.5 V and 30 to 57 µs at 5.5 V and −40 °C, no start-up that ran ends dead and the CTAT loop stays quiet at −40 °C. Three of the 18 start-up runs at 5.5 V and −40 °C stopped with a time step too small (cuttap:miss:startup_timestep), and at ss_rhigh, −10 °C the dcop check accepted a state of 26.2 µA, which lifts the flat box coefficient there to 100.3 ppm/°C (cuttap:miss:high_current_state). At 3.3 V and −40 °C, where C3 no longer cancels the ripple (section 7.2), PSRR at 1 kHz reads −40.6 to −49.6 dB on vref_1p0 and −34.7 to −43.8 dB on vref_2p0, past −40 dB at 11 of 18 cases, where sign-off judges row 4 only at 27 °C (cuttap:miss:psrr_cold).

@@ -18,7 +18,7 @@ The coefficients below are read from the kit's models_resistors.spice (the resbo
 
 One unit of l = 20 µm at tt and 125 °C, drawn 15.6130 µm long, reads 49.218 kΩ in ngspice against 49.218 kΩ from the formula (heads and body per micrometre from units of 10 and 20 µm, the body times 0.7800), an error of +0.000 % (limit ±0.5 %); flat, it reads 63.057 kΩ.
 
-The figures come from commit 74f9294+, by `python3 studies/resistor_tc.py --netlists build/signoff/ref3tap/netlists -j 8`.
+The figures come from commit 39028ca, by `python3 studies/resistor_tc.py --netlists build/signoff/ref3tap/netlists -j 5`.
 
 ## 2 Results
 
@@ -26,44 +26,44 @@ The sign-off corners come first, then ss with low passives, ff with high ones an
 
 | Corner | Resistors | Idd 5.5 V, 125 °C (µA) | tc vref_0p2 (ppm/°C) | tc vref_1p0 (ppm/°C) | tc vref_2p0 (ppm/°C) | Settling 2.5 V, −40 / 125 °C (µs) | Settling 5.5 V, −40 °C (µs) | Dead 2.5 V −40 / 125 °C, 5.5 V −40 °C |
 |---|---|---|---|---|---|---|---|---|
-| tt | flat | 3.307 | 67.4 | 67.3 | 67.3 | 59.8 / 67.1 | 36.3 | 0 / 0 / 0 |
-| tt | scaled | 4.071 | 94.2 | 93.5 | 93.5 | 68.0 / 57.6 | 42.5 | 0 / 0 / 0 |
-| ss_rhigh | flat | 2.892 | 89.4 | 89.3 | 89.3 | 72.0 / 77.3 | 45.6 | 0 / 0 / 0 |
-| ss_rhigh | scaled | 3.622 | 80.7 | 80.0 | 80.0 | 82.5 / 64.9 | 53.4 | 0 / 0 / 0 |
-| ff_rlow | flat | 3.842 | 45.6 | 45.6 | 45.6 | 48.7 / 57.6 | 28.8 | 0 / 0 / 0 |
-| ff_rlow | scaled | 4.658 | 111.7 | 110.9 | 110.9 | 54.9 / 50.6 | 33.3 | 0 / 0 / 0 |
-| sf | flat | 3.265 | 73.9 | 73.9 | 73.9 | 62.9 / 67.4 | 38.5 | 0 / 0 / 0 |
-| sf | scaled | 4.010 | 93.8 | 93.1 | 93.1 | 71.6 / 58.4 | 44.8 | 0 / 0 / 0 |
-| fs | flat | 3.350 | 61.7 | 61.7 | 61.7 | 57.3 / 64.9 | 34.9 | 0 / 0 / 0 |
-| fs | scaled | 4.134 | 95.1 | 94.3 | 94.3 | 65.3 / 55.4 | 40.6 | 0 / 0 / 0 |
-| ss_rlow | flat | 3.733 | 41.1 | 41.1 | 41.0 | 53.0 / 62.4 | 30.6 | 0 / 0 / 0 |
-| ss_rlow | scaled | 4.568 | 112.4 | 111.7 | 111.6 | 59.3 / 54.0 | 35.2 | 0 / 0 / 0 |
-| ff_rhigh | flat | 3.020 | 97.7 | 97.7 | 97.7 | 67.3 / 71.1 | 43.2 | 0 / 0 / 0 |
-| ff_rhigh | scaled | 3.733 | 77.6 | 77.0 | 76.9 | 77.0 / 60.0 | 50.5 | 0 / 0 / 0 |
-| fs_rlow | flat | 3.841 | 39.0 | 39.0 | 39.0 | 48.4 / 57.9 | 28.1 | 0 / 0 / 0 |
-| fs_rlow | scaled | 4.688 | 112.0 | 111.2 | 111.2 | 54.4 / 50.7 | 32.4 | 0 / 0 / 0 |
-| fs_rhigh | flat | 2.988 | 85.8 | 85.8 | 85.7 | 66.7 / 71.9 | 42.6 | 0 / 0 / 0 |
-| fs_rhigh | scaled | 3.728 | 80.9 | 80.3 | 80.3 | 76.6 / 60.4 | 50.1 | 0 / 0 / 0 |
+| tt | flat | 3.307 | 67.4 | 67.3 | 67.3 | 61.2 / 66.5 | 38.5 | 0 / 0 / 0 |
+| tt | scaled | 4.071 | 94.2 | 93.5 | 93.5 | 69.6 / 57.0 | 44.9 | 0 / 0 / 0 |
+| ss_rhigh | flat | 2.892 | 100.4 | 100.3 | 100.0 | 73.8 / 76.9 | – | 0 / 0 / – |
+| ss_rhigh | scaled | 3.622 | 80.7 | 80.0 | 80.0 | 84.8 / 64.1 | 56.7 | 0 / 0 / 0 |
+| ff_rlow | flat | 3.842 | 45.6 | 45.6 | 45.6 | 49.6 / 56.9 | 30.1 | 0 / 0 / 0 |
+| ff_rlow | scaled | 4.658 | 111.7 | 110.9 | 110.9 | 56.4 / 49.9 | 34.9 | 0 / 0 / 0 |
+| sf | flat | 3.265 | 73.9 | 73.9 | 73.9 | 64.3 / 66.8 | 40.4 | 0 / 0 / 0 |
+| sf | scaled | 4.010 | 93.8 | 93.1 | 93.1 | 73.3 / 57.6 | – | 0 / 0 / – |
+| fs | flat | 3.350 | 61.7 | 61.7 | 61.7 | 58.9 / 64.3 | 37.0 | 0 / 0 / 0 |
+| fs | scaled | 4.134 | 95.1 | 94.3 | 94.3 | 66.7 / 54.9 | 43.4 | 0 / 0 / 0 |
+| ss_rlow | flat | 3.733 | 41.1 | 41.1 | 41.0 | 53.8 / 61.8 | 32.0 | 0 / 0 / 0 |
+| ss_rlow | scaled | 4.568 | 112.5 | 111.7 | 111.7 | 60.6 / 53.6 | 37.0 | 0 / 0 / 0 |
+| ff_rhigh | flat | 3.020 | 97.7 | 97.7 | 97.7 | 69.3 / 70.5 | 45.7 | 0 / 0 / 0 |
+| ff_rhigh | scaled | 3.733 | 77.6 | 77.0 | 76.9 | 79.0 / 59.3 | – | 0 / 0 / – |
+| fs_rlow | flat | 3.841 | 39.0 | 39.0 | 39.0 | 49.6 / 57.5 | 29.8 | 0 / 0 / 0 |
+| fs_rlow | scaled | 4.688 | 112.0 | 111.2 | 111.2 | 55.6 / 50.2 | 35.7 | 0 / 0 / 0 |
+| fs_rhigh | flat | 2.988 | 85.8 | 85.8 | 85.7 | 68.5 / 71.4 | 45.5 | 0 / 0 / 0 |
+| fs_rhigh | scaled | 3.728 | 81.0 | 80.3 | 80.3 | 78.7 / 59.7 | 53.3 | 0 / 0 / 0 |
 
-The second table gives vref_2p0 at 2.5 V against its value at 3.3 V at −40 °C and 125 °C, PSRR of vref_1p0 at 1 kHz, 3.3 V and −40 °C, the peak-to-peak of r2t and its crossings after a supply step from the stability bench at 5.5 V and −40 °C, the rows that a figure misses and the runs that gave no checked point or no figure.
+The second table gives vref_2p0 at 2.5 V against its value at 3.3 V at −40 °C and 125 °C, PSRR of vref_1p0 and vref_2p0 at 1 kHz, 3.3 V and −40 °C, the peak-to-peak of r2t and its crossings after a supply step from the stability bench at 5.5 V and −40 °C, the rows that a figure misses and the runs that gave no checked point or no figure.
 
-| Corner | Resistors | Headroom −40 °C (%) | Headroom 125 °C (%) | vref_2p0 3.3 V, 125 °C (V) | PSRR −40 °C (dB) | r2t p-p (mV) | r2t crossings | Missed | Problems |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | flat | 0.052 | 0.034 | 1.9897 | -36.1 | 0.0011 | 0 | tempco_1v0_tt (stretch), psrr_1k | none |
-| tt | scaled | 0.051 | 0.041 | 2.0220 | -34.7 | 0.0004 | 0 | tempco_1v0_tt (stretch), psrr_1k | none |
-| ss_rhigh | flat | 0.056 | 0.036 | 2.0086 | -35.2 | 0.0035 | 0 | psrr_1k | none |
-| ss_rhigh | scaled | 0.057 | 0.044 | 2.0442 | -33.6 | 0.0023 | 0 | psrr_1k | none |
-| ff_rlow | flat | 0.049 | 0.009 | 1.9733 | -37.8 | 0.0050 | 0 | psrr_1k | none |
-| ff_rlow | scaled | 0.046 | 0.038 | 2.0024 | -36.9 | 0.0035 | 0 | psrr_1k | none |
-| sf | flat | 0.053 | 0.036 | 1.9062 | -36.1 | 0.0050 | 0 | psrr_1k | none |
-| sf | scaled | 0.053 | 0.041 | 1.9387 | -35.8 | 0.0014 | 0 | psrr_1k | none |
-| fs | flat | 0.019 | 0.040 | 2.0733 | -38.7 | 0.0062 | 0 | psrr_1k | none |
-| fs | scaled | 0.048 | 0.055 | 2.1055 | -37.3 | 0.0051 | 0 | psrr_1k | none |
-| ss_rlow | flat | 0.056 | 0.045 | 2.0488 | -38.0 | 0.0065 | 0 | psrr_1k | none |
-| ss_rlow | scaled | 0.055 | 0.075 | 2.0775 | -36.6 | 0.0049 | 0 | psrr_1k | none |
-| ff_rhigh | flat | 0.048 | 0.031 | 1.9329 | -36.3 | 0.0033 | 0 | psrr_1k | none |
-| ff_rhigh | scaled | 0.050 | 0.002 | 1.9687 | -35.8 | 0.0043 | 0 | psrr_1k | none |
-| fs_rlow | flat | 0.053 | 0.046 | 2.0946 | -40.1 | 0.0064 | 0 | none | none |
-| fs_rlow | scaled | 0.055 | 0.081 | 2.1234 | -38.8 | 0.0014 | 0 | psrr_1k | none |
-| fs_rhigh | flat | 0.043 | 0.036 | 2.0545 | -37.5 | 0.0040 | 0 | psrr_1k | none |
-| fs_rhigh | scaled | 0.052 | 0.045 | 2.0901 | -36.0 | 0.0046 | 0 | psrr_1k | none |
+| Corner | Resistors | Headroom −40 °C (%) | Headroom 125 °C (%) | vref_2p0 3.3 V, 125 °C (V) | PSRR vref_1p0 −40 °C (dB) | PSRR vref_2p0 −40 °C (dB) | r2t p-p (mV) | r2t crossings | Missed | Problems |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | flat | 0.052 | 0.034 | 1.9897 | -42.1 | -36.2 | 0.0034 | 1 | tempco_1v0_tt (stretch), psrr_1k_2p0 | none |
+| tt | scaled | 0.051 | 0.041 | 2.0220 | -40.6 | -34.7 | 0.0021 | 1 | tempco_1v0_tt (stretch), psrr_1k_2p0 | none |
+| ss_rhigh | flat | 0.056 | 0.027 | 2.0086 | -42.8 | -36.8 | 0.0023 | 1 | psrr_1k_2p0 | startup_high at -40 C: ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00112709, timestep = 2.5e-17: trouble with node "xdut.vss__label4xt319" |
+| ss_rhigh | scaled | 0.057 | 0.044 | 2.0442 | -40.9 | -35.0 | 0.0029 | 1 | psrr_1k_2p0 | none |
+| ff_rlow | flat | 0.049 | 0.024 | 1.9733 | -43.0 | -37.1 | 0.0013 | 1 | psrr_1k_2p0 | none |
+| ff_rlow | scaled | 0.046 | 0.042 | 2.0024 | -42.6 | -36.6 | 0.0034 | 1 | psrr_1k_2p0 | none |
+| sf | flat | 0.053 | 0.036 | 1.9062 | -42.1 | -36.2 | 0.0034 | 1 | psrr_1k_2p0 | none |
+| sf | scaled | 0.053 | 0.041 | 1.9387 | -43.0 | -37.1 | 0.0028 | 1 | psrr_1k_2p0 | startup_high at -40 C: ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00388887, timestep = 2.5e-17: trouble with node "m.xdut.x245.msky130_fd_pr__nfet_g5v0d10v5#sbody" |
+| fs | flat | 0.052 | 0.040 | 2.0733 | -48.4 | -42.5 | 0.0016 | 1 | none | none |
+| fs | scaled | 0.044 | 0.053 | 2.1055 | -47.0 | -41.2 | 0.0041 | 1 | none | none |
+| ss_rlow | flat | 0.056 | 0.045 | 2.0488 | -43.5 | -37.6 | 0.0056 | 1 | psrr_1k_2p0 | none |
+| ss_rlow | scaled | 0.055 | 0.075 | 2.0775 | -42.1 | -36.2 | 0.0022 | 1 | psrr_1k_2p0 | none |
+| ff_rhigh | flat | 0.048 | 0.032 | 1.9329 | -45.5 | -39.6 | 0.0049 | 1 | psrr_1k_2p0 | none |
+| ff_rhigh | scaled | 0.050 | 0.001 | 1.9687 | -47.1 | -41.2 | 0.0039 | 1 | none | startup_high at -40 C: ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0017118, timestep = 2.5e-17: trouble with node "xdut.x3__a_42850_12282t19" |
+| fs_rlow | flat | 0.051 | 0.047 | 2.0946 | -48.0 | -42.1 | 0.0049 | 1 | none | none |
+| fs_rlow | scaled | 0.030 | 0.076 | 2.1234 | -46.8 | -40.9 | 0.0025 | 1 | none | none |
+| fs_rhigh | flat | 0.052 | 0.036 | 2.0545 | -49.6 | -43.8 | 0.0053 | 1 | none | none |
+| fs_rhigh | scaled | 0.053 | 0.041 | 2.0901 | -48.0 | -42.2 | 0.0044 | 1 | none | none |
