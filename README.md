@@ -10,9 +10,11 @@ tapmux3 routes one of the three taps to a test or ADC pin. Each of its three gat
 |---|---|---|
 | vdd, vss | supply | the rails of ref3tap |
 | in0, in1, in2 | input | taps of 0.2 V, 1.0 V and 2.0 V |
-| sel1, sel0 | input | code 00 selects in0, 01 in1 and 10 in2; 11 opens every gate |
-| en | input | low opens every gate |
-| out | output | the selected tap, to the pin |
+| sel1, sel0 | input at vdd levels | code 00 selects in0, 01 in1 and 10 in2; 11 opens every gate; driven rail to rail from the vdd domain, so logic from a lower supply needs a level shifter |
+| en | input at vdd levels | low opens every gate; driven rail to rail from the vdd domain, so logic from a lower supply needs a level shifter |
+| out | output | the selected tap, to the pin; while every gate is open, left open or held between 0.2 V and 2.0 V, because held lower, at vss for example, the open gates leak from the taps far beyond the 1 nA of mux_off_leakage at 125 °C and pull the taps down |
+
+The last three rows rest on runs by hand of the netlist of tapmux3 at 03cdaf5, at the five sign-off corners with the taps on sources. With en and sel0 at 1.8 V (code 01) and a 5.5 V supply, out on 1 TΩ read 0.36 to 0.60 V at 125 °C and 3.47 V at −40 °C instead of the 1.0 V of in1, and the cell drew 211 to 381 µA; at 2.5 V out read 1.000 V. With every gate open at 125 °C, out held at 0 V drew up to 25.9 nA from vref_2p0 at sf and 12.2 nA at ff_rlow, and out held at 0.2 V at most 0.661 nA.
 
 The user's specification in `specs/ref3tap.toml` gives the tap voltages, the supply and temperature ranges and the device choices. `cuttap size` characterises the kit's devices in ngspice, solves Eq. 21 of the paper for the zero-TC ratio, chooses the unit counts and writes `sizing/ref3tap.toml` and `netlist/ref3tap.spice`. The netlister and the tile compiler read only the sizing file, so the schematic and the layout always describe the same circuit. The matched devices are drawn as common-centroid and interdigitated arrays with dummies and guard rings, from units that the kit's Magic generators draw, and the cell is placed in rows and routed by the tool in metal 2 to 4.
 
@@ -408,12 +410,12 @@ The rows that are not met or not built yet stand in `signoff/pending`, which `.c
 
 ## 9 Status
 
-The figures below come from the clean-clone CI run of 39028ca (`.ci/run` with an empty HOME, pinned to 2 cores while five other cores ran the resistor study), which ended in SIGNOFF PASS in 3295 s: lock, rebuilt, LEF, LVS, DRC and extraction passed, all 18 gating rows passed in 2335 s, the 12 planted faults were caught in 928 s, and 837 tests passed beside sign-off. The study's load slowed every bench by a quarter to two fifths against the clean-clone CI run of d1e7e17 (2584 s), the mux benches, which C3 does not touch, as much as the others. The line and headroom figures carry the bias of the 1 TΩ shunt (section 8), about 0.07 %/V on line at 27 °C.
+The figures below come from the clean-clone CI run of 39028ca (`.ci/run` with an empty HOME, pinned to 2 cores while five other cores ran the resistor study), which ended in SIGNOFF PASS in 3295 s: lock, rebuilt, LEF, LVS, DRC and extraction passed, all 18 gating rows passed in 2335 s, the 12 planted faults were caught in 928 s, and 837 tests passed beside sign-off. The study's load slowed every bench by a quarter to two fifths against the clean-clone CI run of d1e7e17 (2584 s), the mux benches, which C3 does not touch, as much as the others. The line and headroom figures carry the bias of the 1 TΩ shunt (section 8), about 0.07 %/V on line at 27 °C. Sign-off simulates every resistor flat, because ngspice drops the temperature coefficient of the res_xhigh_po body (section 6.1), so three rows give beside the sign-off figure the figure with the kit's coefficient from the resistor study of 39028ca (Resistor temperature coefficient in ref3tap, section 2), whose box coefficient is read at 12 temperatures in 15 °C steps.
 
 | Row | Condition | Figure | Limit |
 |---|---|---|---|
-| supply_current | all five corners, 5.5 V, 125 °C | 2.89 to 3.84 µA (ff_rlow) | at most 10 µA |
-| tempco_1v0 | all five corners, 3.3 V, −40 °C to 125 °C | 45.9 to 88.3 ppm/°C (ss_rhigh) | at most 150 ppm/°C |
+| supply_current | all five corners, 5.5 V, 125 °C | 2.89 to 3.84 µA (ff_rlow) on flat resistors; 3.62 to 4.66 µA (ff_rlow) with the coefficient | at most 10 µA |
+| tempco_1v0 | all five corners, 3.3 V, −40 °C to 125 °C | 45.9 to 88.3 ppm/°C (ss_rhigh) on flat resistors; 80.0 to 110.9 ppm/°C (ff_rlow) with the coefficient | at most 150 ppm/°C |
 | line_regulation | all five corners, 27 °C | 0.124 to 0.145 %/V (sf), with the shunt's bias | at most 0.3 %/V |
 | line_regulation_0p2 | all five corners, 27 °C | 0.125 to 0.146 %/V (sf), with the shunt's bias | at most 0.3 %/V |
 | line_regulation_2p0 | all five corners, 27 °C | 0.124 to 0.145 %/V (sf), with the shunt's bias | at most 0.3 %/V |
@@ -430,11 +432,11 @@ The figures below come from the clean-clone CI run of 39028ca (`.ci/run` with an
 | low_supply_headroom | all five corners, −40 °C, 27 °C and 125 °C | 0.088 to 0.139 % (ss_rhigh, −40 °C), with the shunt's bias | at most 0.3 % |
 | upset_recovery | all five corners, 5.5 V, −40 °C and 125 °C | 0 at every point | 0 |
 | line_regulation_extremes (stretch) | all five corners, −40 °C and 125 °C | 0.118 to 0.212 %/V (sf, 125 °C), with the shunt's bias | at most 0.3 %/V |
-| tempco_1v0_tt (stretch) | tt | 66.9 ppm/°C | at most 60 ppm/°C |
+| tempco_1v0_tt (stretch) | tt | 66.9 ppm/°C on flat resistors; 93.5 ppm/°C with the coefficient | at most 60 ppm/°C |
 | area (stretch) | layout of ref3tap | 72 255 µm² | at most 30 000 µm² |
 | select_recovery (stretch) | all five corners, 3.3 V | 82.3 to 111.8 µs (ss_rhigh) | at most 100 µs |
 | mux_on_resistance (stretch) | all five corners, 2.5 V and 5.5 V, −40 °C and 125 °C | 0.094 to 4.489 kΩ (ss_rhigh, −40 °C, 2.5 V) | at most 5 kΩ |
-| mux_off_leakage (stretch) | all five corners, 2.5 V and 5.5 V, 125 °C | 0.131 to 0.725 nA (sf, 5.5 V) | at most 1 nA |
+| mux_off_leakage (stretch) | all five corners, 2.5 V and 5.5 V, 125 °C, every gate open, out held at 0.2 V or 2.0 V | 0.131 to 0.725 nA (sf, 5.5 V); out must be left open or held between 0.2 V and 2.0 V, because held below 0.2 V, at vss for example, the open gates leak from the taps far beyond the row and pull them down (up to 25.9 nA at sf, section 1) | at most 1 nA |
 
 The clean-clone CI run of 367c998, on the sizes before the resistor coefficient, ended in SIGNOFF PASS in 2688 s on 2 cores, with the other cores busy with the studies: spec 1821 s, faults 842 s, 819 tests. There tempco_1v0 read 79.2 to 123.0 ppm/°C, psrr_1k −40.8 dB at fs, σ/mean 0.59 %, select_recovery 148.3 µs and the area 70 921 µm².
 
