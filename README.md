@@ -14,7 +14,7 @@ tapmux3 routes one of the three taps to a test or ADC pin. Each of its three gat
 | en | input at vdd levels | low opens every gate; driven rail to rail from the vdd domain, so logic from a lower supply needs a level shifter |
 | out | output | the selected tap, to the pin; while every gate is open, left open or held between 0.2 V and 2.0 V, because held lower, at vss for example, the open gates leak from the taps far beyond the 1 nA of mux_off_leakage at 125 °C and pull the taps down |
 
-The last three rows rest on runs by hand of the netlist of tapmux3 at 03cdaf5, at the five sign-off corners with the taps on sources. With en and sel0 at 1.8 V (code 01) and a 5.5 V supply, out on 1 TΩ read 0.36 to 0.60 V at 125 °C and 3.47 V at −40 °C instead of the 1.0 V of in1, and the cell drew 211 to 381 µA; at 2.5 V out read 1.000 V. With every gate open at 125 °C, out held at 0 V drew up to 25.9 nA from vref_2p0 at sf and 12.2 nA at ff_rlow, and out held at 0.2 V at most 0.661 nA.
+The last three rows rest on runs by hand of the netlist of tapmux3 at 03cdaf5, at the five sign-off corners with the taps on sources. With en and sel0 at 1.8 V (code 01) and a 5.5 V supply, out on 1 TΩ read 0.36 to 0.60 V at 125 °C and 3.47 V at −40 °C instead of the 1.0 V of in1, and the cell drew 211 to 381 µA; at 2.5 V out read 1.000 V. With every gate open at 125 °C, out held at 0 V drew up to 25.9 nA from vref_2p0 at sf and 12.2 nA at ff_rlow, out held at 0.2 V at most 0.661 nA from any tap, and out on 1 TΩ at most 0.365 nA at −40 °C and 125 °C and both supplies.
 
 The user's specification in `specs/ref3tap.toml` gives the tap voltages, the supply and temperature ranges and the device choices. `cuttap size` characterises the kit's devices in ngspice, solves Eq. 21 of the paper for the zero-TC ratio, chooses the unit counts and writes `sizing/ref3tap.toml` and `netlist/ref3tap.spice`. The netlister and the tile compiler read only the sizing file, so the schematic and the layout always describe the same circuit. The matched devices are drawn as common-centroid and interdigitated arrays with dummies and guard rings, from units that the kit's Magic generators draw, and the cell is placed in rows and routed by the tool in metal 2 to 4.
 
