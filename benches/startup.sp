@@ -13,7 +13,7 @@
 * every net at 0 V (uic), which is exact with the supply at 0 V: an
 * operating point there landed on a false solution of the kit's resistor
 * body at ss_rhigh and 125 C on the cascoded schematic.
-* Steps of at most 2 us and 20 us, because the cascoded extraction made
+* Steps of at most 1 us and 20 us, because the cascoded extraction made
 * every step several times dearer; the crossing of the band is interpolated.
 * Steps of 100 us in the slow run ended outside the rails at four of seven
 * points on the extraction, and steps of 40 us at up to two of ten. With
@@ -25,9 +25,9 @@
 * A run that ends with any probed net more than 0.1 V outside the rails has
 * left the physical solution (the kit's resistor body admits such states),
 * and is run again, four runs at most: each run after the first halves the
-* largest step, and the second also cuts reltol from 1e-3 to 1e-4, so that
-* each new run takes another, more accurate path. The slow ramp starts
-* again from reltol 1e-3. A dead loop lies
+* largest step, so that each new run takes another, more accurate path. The
+* fast run takes reltol 1e-4 from its first run. The slow run starts from
+* reltol 1e-3, and its second run cuts it to 1e-4. A dead loop lies
 * inside the rails, so it is judged, never run again.
 
 .param vdd=3.3
@@ -46,7 +46,13 @@ Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 * Its leakage from the nodes of the ladder moves the taps by about 0.15 %
 * (3 mV on vref_2p0 at tt) and raises the line figure from 0.056 to
 * 0.130 %/V at tt, a bias against the design.
-.option method=gear klu gminsteps=3 rshunt=1e12
+* reltol 1e-4 and steps of at most 1 us in the fast run from its first run,
+* because an ngspice error voids a run even where a second run succeeds:
+* with reltol 1e-3 and 2 us the fast run stopped with a time step too small
+* at fs, -35 C, 2.5 V, in 1 of 40 runs by hand at every corner at -40, -35,
+* 120 and 125 C and at 2.5 and 2.6 V at 635fc75, and with these settings in
+* none of the same 40, each whole run in about 1.5 times the time.
+.option method=gear klu gminsteps=3 rshunt=1e12 reltol=1e-4
 
 * ------------------------------------------------------------------------------
 * Figures
@@ -71,7 +77,7 @@ set nets = ( vref_0p2 vref_1p0 vref_2p0 xdut.pb xdut.pbc xdut.pc xdut.pcc xdut.n
 let attempts      = 0
 let slow_attempts = 0
 let physical      = 0
-let largest       = 2u
+let largest       = 1u
 let outside       = 0
 let probe         = 0
 let final_index   = 0
@@ -99,9 +105,6 @@ while attempts < 4 & physical = 0
   else
     echo "startup: fast attempt $&attempts ended outside the rails on $&outside nets"
     let largest = largest / 2
-    if attempts = 1
-      option reltol=1e-4
-    end
   end
 end
 echo "attempts = $&attempts"

@@ -31,7 +31,14 @@ Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 * Its leakage from the nodes of the ladder moves the taps by about 0.15 %
 * (3 mV on vref_2p0 at tt) and raises the line figure from 0.056 to
 * 0.130 %/V at tt, a bias against the design.
-.option klu method=gear gminsteps=3 rshunt=1e12
+* reltol 1e-4 and steps of at most 1 us from the first run, because an
+* ngspice error voids a run even where a second run succeeds: with reltol
+* 1e-3 and 2 us the first run stopped with a time step too small at sf,
+* -40 C, 5.5 V in the CI run of 635fc75, and in 3 of 28 runs by hand at sf
+* from -40 C to -30 C and 5.0 V to 5.5 V at 635fc75. With these settings
+* none of 68 runs stopped (those 28, and every corner at -40, -35, -30 and
+* 125 C and at 5.3 and 5.5 V), in about twice the time a run.
+.option klu method=gear gminsteps=3 rshunt=1e12 reltol=1e-4
 
 * ------------------------------------------------------------------------------
 * Figures
@@ -51,10 +58,9 @@ Xdut    vdd 0 vref_0p2 vref_1p0 vref_2p0 ref3tap
 * At 200 us and at the end of each window every probed net must lie within
 * 0.1 V of the rails. A run outside them has left the physical solution
 * (the kit's resistor body admits such states) and is run again, four runs
-* at most: each run after the first halves the largest step, and the
-* second also cuts reltol from 1e-3 to 1e-4, so that each new run takes
-* another, more accurate path. attempts prints how
-* many were needed. Steps are at most 2 us. Between those instants a net
+* at most: each run after the first halves the largest step, so that each
+* new run takes another, more accurate path. attempts prints how many were
+* needed. Steps are at most 1 us. Between those instants a net
 * may lie outside the rails, as when a tap holds its charge while the
 * supply falls.
 
@@ -88,7 +94,7 @@ let references = vector(3) * 0
 let settles    = vector(3) * 0
 let attempts   = 0
 let physical   = 0
-let largest    = 2u
+let largest    = 1u
 let outside    = 0
 let probe      = 0
 let moment     = 0
@@ -132,9 +138,6 @@ while attempts < 4 & physical = 0
   else
     echo "upset: attempt $&attempts left the rails or stopped early"
     let largest = largest / 2
-    if attempts = 1
-      option reltol=1e-4
-    end
   end
 end
 echo "attempts = $&attempts"

@@ -1056,7 +1056,8 @@ power-up benches safe, 9f027c4, unless a row names another run.
      - The power-up benches run up to four times: each run after the
        first halves the largest step, and the second also cuts reltol
        from 1e-3 to 1e-4; since row 27 the line bench takes trtol = 1
-       from its first run. The line
+       from its first run, and since row 28 the upset bench and the fast
+       start-up run take reltol = 1e-4 and 1 µs from theirs. The line
        bench holds
        r1t, r2t and the taps against both rails from the first hold on.
        The logs of the CI runs are not kept, so which of the two caused
@@ -1093,6 +1094,25 @@ power-up benches safe, 9f027c4, unless a row names another run.
        voids the run.
      - low_supply_headroom, line_regulation and every power-up row at
        every corner
+   * - 28
+     - The CI run of 635fc75 gave no value for the upset bench at sf,
+       −40 °C, 5.5 V: its first run stopped with a time step too small at
+       203 µs, with the supply at 0 V, which voids the run. The same tree
+       ran clean at that point here, but runs by hand at sf from −40 °C to
+       −30 °C and 5.0 V to 5.5 V stopped in 3 of 28, at 56, 428 and
+       826 µs, and with itl4 = 100 in 1 of 43. The fast run of the
+       startup bench stopped so at fs, −35 °C, 2.5 V, in 1 of 40 runs at
+       every corner at −40 °C, −35 °C, 120 °C and 125 °C and at 2.5 V and
+       2.6 V.
+     - high
+     - The upset bench and the fast start-up run take reltol = 1e-4 and
+       steps of at most 1 µs from their first run; their later runs halve
+       the step alone. None of 68 upset runs stopped, those 28 and every
+       corner at −40 °C, −35 °C, −30 °C and 125 °C and at 5.3 V and
+       5.5 V, each in about twice the time, and none of the same 40
+       start-up runs, each in about 1.5 times the time (``signoff sim`` of
+       both benches on copies of 635fc75).
+     - upset_recovery, settling and no_dead_state at every corner
 
 The figures of the benches at the five corners on the extraction are given
 below, from the run by hand of ``signoff run signoff/ref3tap.toml --only

@@ -9,8 +9,8 @@ import pytest
 DECK   = "benches/upset.sp"
 WINDOW = 200.0
 
-# The bench's steps reach 2 us, so a settling time from a lag that turns
-# between them is known to about 0.3 us.
+# The bench's steps reach 1 us, so a settling time from a lag that turns
+# between them is known to about 0.15 us.
 SETTLE = 5e-3
 
 # End of each disturbance (us), as the bench's supply gives it.
