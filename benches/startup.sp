@@ -29,6 +29,13 @@
 * fast run takes reltol 1e-4 from its first run. The slow run starts from
 * reltol 1e-3, and its second run cuts it to 1e-4. A dead loop lies
 * inside the rails, so it is judged, never run again.
+*
+* A run stops at once where a probed net lies 10 V outside the rails, where
+* no net of the cell can be, and counts as outside them. Without the stop,
+* the slow run at tt, 120 C, 2.6 V ran off at 2.95 ms, with vref_0p2 at
+* 150 kV and vref_1p0 at -12 kV, and crawled in steps of about 2 ns until
+* sign-off gave it up after 30 minutes (runs by hand at 635fc75); with the
+* stop, the same slow run alone stopped at 2.89 ms after 29 s.
 
 .param vdd=3.3
 Vsupply vdd 0 pwl(0 0 1n 0.3 10u {vdd})
@@ -81,17 +88,28 @@ let largest       = 1u
 let outside       = 0
 let probe         = 0
 let final_index   = 0
-let supply        = 0
+* supply from the source's last knot, which a stopped run can't move
+let knots         = @Vsupply[pwl]
+let supply        = knots[length(knots) - 1]
+let ceiling       = supply + 10
 
 * ------------------------------------------------------------------------------
 * Fast ramp
 * ------------------------------------------------------------------------------
 
+* each run stops where a probed net lies 10 V outside the rails
 while attempts < 4 & physical = 0
+  foreach net $nets
+    stop when v($net) gt $&ceiling
+    stop when v($net) lt -10
+  end
   tran 0.5u 510u 0 $&largest uic
+  delete all
   let attempts    = attempts + 1
   let final_index = length(time) - 1
-  let supply      = v(vdd)[final_index]
+  if time[final_index] < 510u - 1n
+    echo "startup: fast attempt $&attempts stopped 10 V outside the rails"
+  end
   let outside     = 0
   foreach net $nets
     let probe = 1e9
@@ -175,9 +193,17 @@ let physical = 0
 let largest  = 20u
 option reltol=1e-3
 while slow_attempts < 4 & physical = 0
+  foreach net $nets
+    stop when v($net) gt $&ceiling
+    stop when v($net) lt -10
+  end
   tran 10u 11m 0 $&largest uic
+  delete all
   let slow_attempts = slow_attempts + 1
   let final_index   = length(time) - 1
+  if time[final_index] < 11m - 1n
+    echo "startup: slow attempt $&slow_attempts stopped 10 V outside the rails"
+  end
   let outside       = 0
   foreach net $nets
     let probe = 1e9

@@ -1113,6 +1113,24 @@ power-up benches safe, 9f027c4, unless a row names another run.
        start-up runs, each in about 1.5 times the time (``signoff sim`` of
        both benches on copies of 635fc75).
      - upset_recovery, settling and no_dead_state at every corner
+   * - 29
+     - In the same start-up runs the slow run at tt, 120 °C, 2.6 V ran off
+       at 2.95 ms, with the supply near 0.98 V, vref_0p2 at 150 kV and
+       vref_1p0 at −12 kV, and crawled in steps of about 2 ns until
+       sign-off gave it up after 30 minutes, before the check of the rails
+       could run it again. Whether a run leaves so depends on its last
+       digits: the same slow run alone, or with its largest step written
+       20u instead of 2E-05, ran clean in under a minute.
+     - high
+     - Each run of the startup bench stops at once where a probed net lies
+       10 V outside the rails, where no net of the cell can be, and counts
+       as outside them, so the next run takes half the step. Its slow run
+       alone, with the stop, stopped at 2.89 ms with pc below −10 V after
+       29 s (a run by hand). The line, upset and stability benches have no
+       such stop yet.
+     - settling and no_dead_state at every corner;
+       tests/test_startup_bench.py (r2t 10.01 V outside the rails and
+       9.99 V, in each run)
 
 The figures of the benches at the five corners on the extraction are given
 below, from the run by hand of ``signoff run signoff/ref3tap.toml --only

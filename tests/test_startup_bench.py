@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 
 import pytest
 
@@ -96,6 +97,22 @@ def test_slow_run_outside_the_rails_runs_four_times_and_is_dead(bench):
     assert figures["slow_attempts"] == 4 and log.count("slow attempt") == 4
     assert figures["dead"] == 1
     assert figures["attempts"] == 1 and figures["settle_us"] < LENGTH
+
+
+@pytest.mark.parametrize("level, stops", [("12.51", 4), ("12.49", 0), ("-10.01", 4), ("-9.99", 0)])
+def test_slow_run_10_v_outside_the_rails_stops(bench, level, stops):
+    figures, log = bench(DECK, "standin_rising.spice", slow_r2t=level, vdd="2.5")
+    assert figures["slow_attempts"] == 4 and log.count("ended outside the rails") == 4
+    assert log.count("stopped 10 V outside the rails") == stops
+    assert figures["dead"] == 1 and figures["attempts"] == 1
+
+
+@pytest.mark.parametrize("level, stops", [("13.31", 4), ("13.29", 0), ("-10.01", 4), ("-9.99", 0)])
+def test_fast_run_10_v_outside_the_rails_stops(bench, level, stops):
+    figures, log = bench(DECK, "standin_rising.spice", fast_r2t=level)
+    assert figures["attempts"] == 4 and len(re.findall(r"fast attempt \S+ ended outside", log)) == 4
+    assert len(re.findall(r"fast attempt \S+ stopped 10 V outside", log)) == stops
+    assert figures["settle_us"] == LENGTH
 
 
 def test_net_just_inside_the_rails_is_judged(bench):

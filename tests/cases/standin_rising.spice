@@ -4,9 +4,10 @@
 * From the end of a 10 us ramp each tap rises as 1 - exp(-(t - 10 us) / tau)
 * toward its target times end, with its own tau and end, so a tap with an
 * end of 1 enters its 1 % band tau ln 100 after the ramp. The 1.0 V tap
-* also carries a 50 kHz sine of amplitude ring. The inner net r2t sits at
-* fast_r2t until 1.02 ms, after the end of the first run, and at slow_r2t
-* after it, so either run can be made to end outside the rails.
+* also carries a 50 kHz sine of amplitude ring. The inner net r2t starts
+* at 0 V, as every net of a power-up does, sits at fast_r2t from 1 us to
+* 1.02 ms, after the end of the first run, and at slow_r2t after it, so
+* either run can be made to end outside the rails or to leave them far.
 
 .param tau_low=20u tau_mid=20u tau_top=20u end_low=1 end_mid=1 end_top=1 ring=0
 .param fast_r2t=0.6 slow_r2t=0.6
@@ -20,7 +21,7 @@ Rmid  vref_1p0 vss 1Meg
 Rtop  vref_2p0 vss 1Meg
 Rload vdd vss 1Meg
 * inner nets that the benches check
-Br2t  r2t vss v = time > 1.02m ? slow_r2t : fast_r2t
+Br2t  r2t vss v = time > 1.02m ? slow_r2t : (time > 1u ? fast_r2t : 0)
 Rr2t  r2t vss 1Meg
 Rpb   pb  vss 1Meg
 Rng   ng  vss 1Meg

@@ -380,9 +380,9 @@ Six more benches judge the binding rows of ref3tap and the project's rows on the
 
 The tempco sweep carries each solution on to the next temperature, so it follows the branch on which it started, and every point is checked as the dcop bench checks its one point. A point that fails is solved again from its good neighbour: the 17 stored nets of the neighbour (the taps and the inner nets of the nodesets) hold the operating point of a transient at the failed temperature through .ic, must equal their stored values at its start, and are released for 300 µs, whose end must pass the check with every tap within 10 ppm of its value at 250 µs. A point that is not found prints every figure as failed, and the bench prints points_solved_again. The line bench reads its taps on a slow ramp instead, because a DC sweep of vdd needed gmin stepping at every supply above 3.2 V (about 7 s a point on the extraction) and voided runs with the overflow above. At 0.2 V a millisecond each reading is reached from the one before it, the mean of the rising and falling readings cancels the lag of the slow nets, and the 1 ms holds let every net settle at the ends. Every one of the 61 readings is checked as the dcop bench checks its point, and where one fails every figure prints as failed. At tt on the extraction the ramp gave 0.0560 %/V at both 0.1 and 0.2 V a millisecond with a 1 PΩ shunt (runs by hand of the line deck), against 0.0558 %/V from a DC sweep; 0.2 V a millisecond halves the run. The psrr bench checks its operating point the same way, and the AC analysis solves its own from the same start with the same options, so it lands on the point that was checked.
 
-The start-up figures judge each tap against its target, never against the end of the same run alone, because a dead loop settles too. The band of settle_us lies around the mean of the last 100 µs. A tap whose mean lies more than 10 % from its target, or that leaves its band anywhere in those last 100 µs, gives the run length of 500 µs, and the crossing of the band is interpolated between samples. The fast run goes on 500 µs past its ramp, more than twice the 200 µs of the row. Every power-up opens with a step to 0.3 V in 1 ns, below the threshold of every device, because at 125 °C ngspice needs about 20 Newton iterations a step while the supply lies under about 0.3 V: the first start-up run took 248 s at tt on the extraction with an opening step of 50 mV in 10 ns and 45 s with this one, and settle_us moved by 0.3 µs (runs by hand of the start-up deck of `signoff sim`). Magic's resistance extraction is not repeatable: two extractions of the same layout gave 26 691 and 26 684 resistors, so each sign-off run solves a slightly different network, and a power-up that one extraction survives can land on another in a state of the kit's resistor body outside the rails (r2t at −0.93 V and vref_1p0 at 2.75 V on a 5.5 V supply in one CI run). Every bench puts a large resistance from each net to ground (ngspice's rshunt), which keeps the matrix from going singular where a resistor body's inner nodes float; without one, a Newton step overflowed the body at ss_rhigh. The benches that power the cell up (line, startup, upset, stability, select) take 1 TΩ, because with 10 TΩ or 1 PΩ runs of the upset bench at sf, −40 °C stopped with a time step too small or ran off to hundreds of kilovolts on the resistor bodies, and with 1 TΩ 75 power-up runs on the extraction did neither. Its leakage from the many nodes of the ladder moves the taps by about 0.15 % (3 mV on vref_2p0 at tt) and raises the line figure from 0.056 to 0.130 %/V at tt, a bias against the design. The dcop, tempco and psrr benches take 1 PΩ, which moves the taps by microvolts. So the line, startup, upset and stability benches check that each probed net (the taps, pb, pbc, pc, pcc, ng, ngc, r1t, r2t, n6 and z) lies within 0.1 V of the rails where they judge, and run again where one does not, four runs at most; they print attempts. Every run of the line bench takes trtol = 1 instead of ngspice's 7, which took about a quarter more time on the deck below; the other power-up benches keep 7, to hold CI within its hour, because trtol = 1 made the start-up runs about 1.7 times as long. Each run after the first halves the largest step, and the second also cuts reltol from 1e-3 to 1e-4, so that each new run takes another and more accurate path. The upset bench and the fast run of the startup bench take reltol = 1e-4 and steps of at most 1 µs from their first run, and their later runs halve the step alone, because an ngspice error voids a run whatever its retries give. With 1e-3 and 2 µs the first upset run stopped with a time step too small at sf, −40 °C, 5.5 V in the CI run of 635fc75, and in 3 of 28 runs by hand at sf from −40 °C to −30 °C and 5.0 V to 5.5 V; with the new settings none of 68 stopped, those 28 and every corner at −40 °C, −35 °C, −30 °C and 125 °C and at 5.3 V and 5.5 V, each in about twice the time. The fast start-up run stopped so at fs, −35 °C, 2.5 V, in 1 of 40 runs by hand at every corner at −40 °C, −35 °C, 120 °C and 125 °C and at 2.5 V and 2.6 V, and with the new settings in none of the same 40, each whole run in about 1.5 times the time (`signoff sim` of both benches at 635fc75 and on copies with the new settings). On one extraction at sf, −40 °C, 5.5 V the upset run with the default trtol and steps of at most 2 µs sent r1t to 4.3 kV when the start-up device kicked ng at 14 µs, while runs with 1.5 µs, 1 µs, trtol = 1, reltol = 1e-4 or the trapezoidal rule stayed on the working branch (runs by hand of the deck of a `signoff sim` of d03b006). On the extraction of the widened resistors the line run at tt, −40 °C with the default trtol stopped with a time step too small at 49 µs, an ngspice error that voids the run whatever its retries give, and ran clean with trtol = 1, reltol = 1e-4 or vntol = 10 µV in about the same time (runs by hand of the deck of a sign-off run by hand of the working tree that widened the resistors). The line bench checked r1t, r2t and the taps only against vss until then, so such a state was judged and failed instead of being run again; it now holds them against both rails from the first hold on. A state inside the rails is judged as it is, so a dead or stuck loop is never run again. The slow ramp rises by 0.25 mV/µs, so a start-up that works only on a fast edge ends dead there.
+The start-up figures judge each tap against its target, never against the end of the same run alone, because a dead loop settles too. The band of settle_us lies around the mean of the last 100 µs. A tap whose mean lies more than 10 % from its target, or that leaves its band anywhere in those last 100 µs, gives the run length of 500 µs, and the crossing of the band is interpolated between samples. The fast run goes on 500 µs past its ramp, more than twice the 200 µs of the row. Every power-up opens with a step to 0.3 V in 1 ns, below the threshold of every device, because at 125 °C ngspice needs about 20 Newton iterations a step while the supply lies under about 0.3 V: the first start-up run took 248 s at tt on the extraction with an opening step of 50 mV in 10 ns and 45 s with this one, and settle_us moved by 0.3 µs (runs by hand of the start-up deck of `signoff sim`). Magic's resistance extraction is not repeatable: two extractions of the same layout gave 26 691 and 26 684 resistors, so each sign-off run solves a slightly different network, and a power-up that one extraction survives can land on another in a state of the kit's resistor body outside the rails (r2t at −0.93 V and vref_1p0 at 2.75 V on a 5.5 V supply in one CI run). Every bench puts a large resistance from each net to ground (ngspice's rshunt), which keeps the matrix from going singular where a resistor body's inner nodes float; without one, a Newton step overflowed the body at ss_rhigh. The benches that power the cell up (line, startup, upset, stability, select) take 1 TΩ, because with 10 TΩ or 1 PΩ runs of the upset bench at sf, −40 °C stopped with a time step too small or ran off to hundreds of kilovolts on the resistor bodies, and with 1 TΩ 75 power-up runs on the extraction did neither. Its leakage from the many nodes of the ladder moves the taps by about 0.15 % (3 mV on vref_2p0 at tt) and raises the line figure from 0.056 to 0.130 %/V at tt, a bias against the design. The dcop, tempco and psrr benches take 1 PΩ, which moves the taps by microvolts. So the line, startup, upset and stability benches check that each probed net (the taps, pb, pbc, pc, pcc, ng, ngc, r1t, r2t, n6 and z) lies within 0.1 V of the rails where they judge, and run again where one does not, four runs at most; they print attempts. Every run of the line bench takes trtol = 1 instead of ngspice's 7, which took about a quarter more time on the deck below; the other power-up benches keep 7, to hold CI within its hour, because trtol = 1 made the start-up runs about 1.7 times as long. Each run after the first halves the largest step, and the second also cuts reltol from 1e-3 to 1e-4, so that each new run takes another and more accurate path. The upset bench and the fast run of the startup bench take reltol = 1e-4 and steps of at most 1 µs from their first run, and their later runs halve the step alone, because an ngspice error voids a run whatever its retries give. With 1e-3 and 2 µs the first upset run stopped with a time step too small at sf, −40 °C, 5.5 V in the CI run of 635fc75, and in 3 of 28 runs by hand at sf from −40 °C to −30 °C and 5.0 V to 5.5 V; with the new settings none of 68 stopped, those 28 and every corner at −40 °C, −35 °C, −30 °C and 125 °C and at 5.3 V and 5.5 V, each in about twice the time. The fast start-up run stopped so at fs, −35 °C, 2.5 V, in 1 of 40 runs by hand at every corner at −40 °C, −35 °C, 120 °C and 125 °C and at 2.5 V and 2.6 V, and with the new settings in none of the same 40, each whole run in about 1.5 times the time (`signoff sim` of both benches at 635fc75 and on copies with the new settings). Each run of the startup bench stops at once where a probed net lies 10 V outside the rails, where no net of the cell can be, and counts as outside them: without the stop, the slow run at tt, 120 °C, 2.6 V ran off at 2.95 ms, with vref_0p2 at 150 kV and vref_1p0 at −12 kV, and crawled in steps of about 2 ns until sign-off gave it up after 30 minutes (the same runs, and runs by hand of its deck); its slow run alone, with the stop, stopped at 2.89 ms with pc below −10 V after 29 s (a run by hand). The line, upset and stability benches have no such stop yet. On one extraction at sf, −40 °C, 5.5 V the upset run with the default trtol and steps of at most 2 µs sent r1t to 4.3 kV when the start-up device kicked ng at 14 µs, while runs with 1.5 µs, 1 µs, trtol = 1, reltol = 1e-4 or the trapezoidal rule stayed on the working branch (runs by hand of the deck of a `signoff sim` of d03b006). On the extraction of the widened resistors the line run at tt, −40 °C with the default trtol stopped with a time step too small at 49 µs, an ngspice error that voids the run whatever its retries give, and ran clean with trtol = 1, reltol = 1e-4 or vntol = 10 µV in about the same time (runs by hand of the deck of a sign-off run by hand of the working tree that widened the resistors). The line bench checked r1t, r2t and the taps only against vss until then, so such a state was judged and failed instead of being run again; it now holds them against both rails from the first hold on. A state inside the rails is judged as it is, so a dead or stuck loop is never run again. The slow ramp rises by 0.25 mV/µs, so a start-up that works only on a fast edge ends dead there.
 
-The arithmetic of the four benches is tested on stand-in cells in tests/cases/ whose answers are worked out by hand in the tests: taps that rise and fall with temperature and supply, sines whose extremes lie inside the sweep, 150.5 ppm/°C, 0.301 %/V, −39.9 dB and 200.5 µs just past the rows and the same just inside, a point that fails twice at either end and in the middle of a sweep, a latched stand-in whose sweep lands in a false state at every point and whose power-up finds the true one, the latest tap in both orders, a tap that ends at 0.49 and 0.51 of its target, a tap ending 11 % off or ringing, an inner net 0.09 V inside and 0.11 V outside the rails, which must be judged once and run four times and fail, r1t and vref_2p0 0.11 V above the supply and r1t 0.09 V above it on the line bench, and a dip just before and just after the first hold of the line ramp, and a missing net or pin, which must fail. The upset bench is tested the same way on a stand-in whose taps follow the supply through known lags and latch 1 % off after a drop-out, with the latest tap and the latest case in both orders.
+The arithmetic of the four benches is tested on stand-in cells in tests/cases/ whose answers are worked out by hand in the tests: taps that rise and fall with temperature and supply, sines whose extremes lie inside the sweep, 150.5 ppm/°C, 0.301 %/V, −39.9 dB and 200.5 µs just past the rows and the same just inside, a point that fails twice at either end and in the middle of a sweep, a latched stand-in whose sweep lands in a false state at every point and whose power-up finds the true one, the latest tap in both orders, a tap that ends at 0.49 and 0.51 of its target, a tap ending 11 % off or ringing, an inner net 0.09 V inside and 0.11 V outside the rails, which must be judged once and run four times and fail, an inner net of the startup bench 9.99 V and 10.01 V outside the rails in either run, which must run to the end and stop at once, r1t and vref_2p0 0.11 V above the supply and r1t 0.09 V above it on the line bench, and a dip just before and just after the first hold of the line ramp, and a missing net or pin, which must fail. The upset bench is tested the same way on a stand-in whose taps follow the supply through known lags and latch 1 % off after a drop-out, with the latest tap and the latest case in both orders.
 
 The project adds rows of its own to the specification. tap_accuracy holds tap_error_pct to 2 % at tt. low_supply_headroom holds headroom_pct of the line bench to 0.3 % at every corner at −40 °C, 27 °C and 125 °C, because the line row is judged at 27 °C alone and the tempco row at 3.3 V alone, so neither sees the output stack leave saturation at 2.5 V. upset_recovery holds upset_dead to 0 at every corner at 5.5 V, −40 °C and 125 °C, where a glitch could leave st low with pb far under vdd. ctat_stability holds the peak-to-peak of r2t, printed by the stability bench over the last 50 µs of a 200 µs power-up, to 1 mV at every corner at 5.5 V, where the review of C2 found the least phase margin, and at −40 °C, 27 °C and 125 °C, because the loop through M6 and M8 oscillates without C2. Without C2 the wiring that the arrays put on n6 steadies the loop at 27 °C, but not at −40 °C (Design review of ref3tap, section 8, row 7). The cascoded loop no longer oscillates without C2 on the extraction, but it rings: after a step of the supply from 5.5 V to 5.4 V in 0.1 µs at 200 µs, r2t crossed its final value 20 times at tt, −40 °C without C2 and never with it (runs of `signoff sim` on the committed tree and on a copy without C2). So ctat_ringing holds r2t_ring, the count of such crossings between excursions above 5 % of the largest, to 2 at every corner at 5.5 V, −40 °C, 27 °C and 125 °C; a second-order loop with 45° of phase margin gives two. Ten planted faults are patches under tests/faults/ that `signoff` applies to a copy: ladder_short joins two taps in the layout and must fail LVS, resistor_spacing draws a resistor body 0.2 µm from an array and must fail DRC, c2_removed takes C2 out of the sizing file and must fail ctat_ringing, c3_removed takes C3 out of it and must fail psrr_1k_2p0, kt_sign flips the sign of KT in the solver, so the ratio test must fail with the solver's fixed message, and dummy_removed leaves out the left dummy of the bottom row of M3/M4, so the layout check must fail. Four design faults edit the sizing file and rebuild netlist and layout with `make netlist tile`, so LVS still passes and the row makes the catch. m4_one_unit cuts M4 to the 16 units of M3 and must fail tap_accuracy: the taps settle at 0.58 of their targets at tt (`signoff sim` of the dcop bench on a patched copy), and one dcop run takes the place of five tempco sweeps. n1_wide (one N1 of W 10 µm, L 1 µm) stands as two entries, n1_wide_current, which must fail supply_current, and n1_wide_line, which must fail line_regulation. startup_disabled takes P2 out and must fail no_dead_state_cold, the project's row that judges startup.dead at −40 °C alone: without P2 the loop stayed dead at −40 °C at all five corners and started through leakage at 125 °C at all five (Design review of ref3tap, section 9, row 5), and one of those slow hot starts took 13 minutes of processor time in the clean-clone CI run of b1c023a, against 1 to 2 for the others, which put that run past its hour. The five runs of the row are five of the ten that no_dead_state makes in the spec stage. z_cut drains M14C into its own source, so the z branch carries no current and the loop runs on the start-up device P3 or not at all; it must fail supply_current. It was first pointed at tap_accuracy, which caught it in the CI run of f838861 but not in the one of d03b006: on a patched copy the first mismatch sample at tt drew 17.7 to 19.2 µA with the taps 1.8 % high, within the 2 % of tap_accuracy, and at tt, 5.5 V and 125 °C no operating point passed the check of the dcop bench (`signoff sim` of the dcop bench on three extractions). At 5.5 V and 125 °C, where supply_current is judged, no operating point passed that check at tt, ss_rhigh and ff_rlow either, and the cell drew 20.9 µA at fs and 20.5 µA at sf, against 2.68 to 3.56 µA for the normal cell.
 
