@@ -410,7 +410,7 @@ The rows that are not met or not built yet stand in `signoff/pending`, which `.c
 
 ## 9 Status
 
-The figures below come from the clean-clone CI run of 39028ca (`.ci/run` with an empty HOME, pinned to 2 cores while five other cores ran the resistor study), which ended in SIGNOFF PASS in 3295 s: lock, rebuilt, LEF, LVS, DRC and extraction passed, all 18 gating rows passed in 2335 s, the 12 planted faults were caught in 928 s, and 837 tests passed beside sign-off. The study's load slowed every bench by a quarter to two fifths against the clean-clone CI run of d1e7e17 (2584 s), the mux benches, which C3 does not touch, as much as the others. The line and headroom figures carry the bias of the 1 TΩ shunt (section 8), about 0.07 %/V on line at 27 °C. Sign-off simulates every resistor flat, because ngspice drops the temperature coefficient of the res_xhigh_po body (section 6.1), so three rows give beside the sign-off figure the figure with the kit's coefficient from the resistor study of 39028ca (Resistor temperature coefficient in ref3tap, section 2), whose box coefficient is read at 12 temperatures in 15 °C steps.
+The figures below come from the clean-clone CI run of 39028ca (`.ci/run` with an empty HOME, pinned to 2 cores while five other cores ran the resistor study), which ended in SIGNOFF PASS in 3295 s: lock, rebuilt, LEF, LVS, DRC and extraction passed, all 18 gating rows passed in 2335 s, the 12 planted faults were caught in 928 s, and 837 tests passed beside sign-off. The study's load slowed every bench by a quarter to two fifths against the clean-clone CI run of d1e7e17 (2584 s), the mux benches, which C3 does not touch, as much as the others. The line and headroom figures carry the bias of the 1 TΩ shunt (section 8), about 0.07 %/V on line at 27 °C. Sign-off simulates every resistor flat, because ngspice drops the temperature coefficient of the res_xhigh_po body (section 6.1), so three rows give beside the sign-off figure the figure with the kit's coefficient from the resistor study of 39028ca (Resistor temperature coefficient in ref3tap, section 2), whose box coefficient is read at 12 temperatures in 15 °C steps. Since 5bf1d7d the upset bench and the fast start-up run take reltol = 1e-4 and steps of at most 1 µs (section 8); in the clean-clone CI run of 5bf1d7d, likewise pinned to 2 cores but beside runs by hand on the other cores, sign-off passed in 3145 s (18 rows in 2167 s, 12 faults in 950 s), settling read 51.5 to 76.6 µs (ss_rhigh, 125 °C), and every upset run ended in one attempt, with upset_settle_us from 30.7 to 54.7 µs.
 
 | Row | Condition | Figure | Limit |
 |---|---|---|---|
