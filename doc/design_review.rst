@@ -1119,15 +1119,17 @@ power-up benches safe, 9f027c4, unless a row names another run.
        vref_1p0 at −12 kV, and crawled in steps of about 2 ns until
        sign-off gave it up after 30 minutes, before the check of the rails
        could run it again. Whether a run leaves so depends on its last
-       digits: the same slow run alone, or with its largest step written
-       20u instead of 2E-05, ran clean in under a minute.
+       digits: with its largest step written 20u instead of 2E-05, the same
+       slow run ran clean in under a minute, alone or after the fast run,
+       and alone with 2E-05 it ran off as in the bench.
      - high
      - Each run of the startup bench stops at once where a probed net lies
        10 V outside the rails, where no net of the cell can be, and counts
        as outside them, so the next run takes half the step. Its slow run
        alone, with the stop, stopped at 2.89 ms with pc below −10 V after
-       29 s (a run by hand). The line, upset and stability benches have no
-       such stop yet.
+       29 s (a run by hand of that run's deck from the ``signoff sim`` at
+       635fc75, cut to the slow run, with the stops of 5e01008 added). The
+       line, upset and stability benches have no such stop yet.
      - settling and no_dead_state at every corner;
        tests/test_startup_bench.py (r2t 10.01 V outside the rails and
        9.99 V, in each run)

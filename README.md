@@ -380,7 +380,7 @@ Six more benches judge the binding rows of ref3tap and the project's rows on the
 
 The tempco sweep carries each solution on to the next temperature, so it follows the branch on which it started, and every point is checked as the dcop bench checks its one point. A point that fails is solved again from its good neighbour: the 17 stored nets of the neighbour (the taps and the inner nets of the nodesets) hold the operating point of a transient at the failed temperature through .ic, must equal their stored values at its start, and are released for 300 µs, whose end must pass the check with every tap within 10 ppm of its value at 250 µs. A point that is not found prints every figure as failed, and the bench prints points_solved_again. The line bench reads its taps on a slow ramp instead, because a DC sweep of vdd needed gmin stepping at every supply above 3.2 V (about 7 s a point on the extraction) and voided runs with the overflow above. At 0.2 V a millisecond each reading is reached from the one before it, the mean of the rising and falling readings cancels the lag of the slow nets, and the 1 ms holds let every net settle at the ends. Every one of the 61 readings is checked as the dcop bench checks its point, and where one fails every figure prints as failed. At tt on the extraction the ramp gave 0.0560 %/V at both 0.1 and 0.2 V a millisecond with a 1 PΩ shunt (runs by hand of the line deck), against 0.0558 %/V from a DC sweep; 0.2 V a millisecond halves the run. The psrr bench checks its operating point the same way, and the AC analysis solves its own from the same start with the same options, so it lands on the point that was checked.
 
-The start-up figures judge each tap against its target, never against the end of the same run alone, because a dead loop settles too. The band of settle_us lies around the mean of the last 100 µs. A tap whose mean lies more than 10 % from its target, or that leaves its band anywhere in those last 100 µs, gives the run length of 500 µs, and the crossing of the band is interpolated between samples. The fast run goes on 500 µs past its ramp, more than twice the 200 µs of the row. Every power-up opens with a step to 0.3 V in 1 ns, below the threshold of every device, because at 125 °C ngspice needs about 20 Newton iterations a step while the supply lies under about 0.3 V: the first start-up run took 248 s at tt on the extraction with an opening step of 50 mV in 10 ns and 45 s with this one, and settle_us moved by 0.3 µs (runs by hand of the start-up deck of `signoff sim`). Magic's resistance extraction is not repeatable: two extractions of the same layout gave 26 691 and 26 684 resistors, so each sign-off run solves a slightly different network, and a power-up that one extraction survives can land on another in a state of the kit's resistor body outside the rails (r2t at −0.93 V and vref_1p0 at 2.75 V on a 5.5 V supply in one CI run). Every bench puts a large resistance from each net to ground (ngspice's rshunt), which keeps the matrix from going singular where a resistor body's inner nodes float; without one, a Newton step overflowed the body at ss_rhigh. The benches that power the cell up (line, startup, upset, stability, select) take 1 TΩ, because with 10 TΩ or 1 PΩ runs of the upset bench at sf, −40 °C stopped with a time step too small or ran off to hundreds of kilovolts on the resistor bodies, and with 1 TΩ 75 power-up runs on the extraction did neither. Its leakage from the many nodes of the ladder moves the taps by about 0.15 % (3 mV on vref_2p0 at tt) and raises the line figure from 0.056 to 0.130 %/V at tt, a bias against the design. The dcop, tempco and psrr benches take 1 PΩ, which moves the taps by microvolts. So the line, startup, upset and stability benches check that each probed net (the taps, pb, pbc, pc, pcc, ng, ngc, r1t, r2t, n6 and z) lies within 0.1 V of the rails where they judge, and run again where one does not, four runs at most; they print attempts. Every run of the line bench takes trtol = 1 instead of ngspice's 7, which took about a quarter more time on the deck below; the other power-up benches keep 7, to hold CI within its hour, because trtol = 1 made the start-up runs about 1.7 times as long. Each run after the first halves the largest step, and the second also cuts reltol from 1e-3 to 1e-4, so that each new run takes another and more accurate path. The upset bench and the fast run of the startup bench take reltol = 1e-4 and steps of at most 1 µs from their first run, and their later runs halve the step alone, because an ngspice error voids a run whatever its retries give. With 1e-3 and 2 µs the first upset run stopped with a time step too small at sf, −40 °C, 5.5 V in the CI run of 635fc75, and in 3 of 28 runs by hand at sf from −40 °C to −30 °C and 5.0 V to 5.5 V; with the new settings none of 68 stopped, those 28 and every corner at −40 °C, −35 °C, −30 °C and 125 °C and at 5.3 V and 5.5 V, each in about twice the time. The fast start-up run stopped so at fs, −35 °C, 2.5 V, in 1 of 40 runs by hand at every corner at −40 °C, −35 °C, 120 °C and 125 °C and at 2.5 V and 2.6 V, and with the new settings in none of the same 40, each whole run in about 1.5 times the time (`signoff sim` of both benches at 635fc75 and on copies with the new settings). Each run of the startup bench stops at once where a probed net lies 10 V outside the rails, where no net of the cell can be, and counts as outside them: without the stop, the slow run at tt, 120 °C, 2.6 V ran off at 2.95 ms, with vref_0p2 at 150 kV and vref_1p0 at −12 kV, and crawled in steps of about 2 ns until sign-off gave it up after 30 minutes (the same runs, and runs by hand of its deck); its slow run alone, with the stop, stopped at 2.89 ms with pc below −10 V after 29 s (a run by hand). The line, upset and stability benches have no such stop yet. On one extraction at sf, −40 °C, 5.5 V the upset run with the default trtol and steps of at most 2 µs sent r1t to 4.3 kV when the start-up device kicked ng at 14 µs, while runs with 1.5 µs, 1 µs, trtol = 1, reltol = 1e-4 or the trapezoidal rule stayed on the working branch (runs by hand of the deck of a `signoff sim` of d03b006). On the extraction of the widened resistors the line run at tt, −40 °C with the default trtol stopped with a time step too small at 49 µs, an ngspice error that voids the run whatever its retries give, and ran clean with trtol = 1, reltol = 1e-4 or vntol = 10 µV in about the same time (runs by hand of the deck of a sign-off run by hand of the working tree that widened the resistors). The line bench checked r1t, r2t and the taps only against vss until then, so such a state was judged and failed instead of being run again; it now holds them against both rails from the first hold on. A state inside the rails is judged as it is, so a dead or stuck loop is never run again. The slow ramp rises by 0.25 mV/µs, so a start-up that works only on a fast edge ends dead there.
+The start-up figures judge each tap against its target, never against the end of the same run alone, because a dead loop settles too. The band of settle_us lies around the mean of the last 100 µs. A tap whose mean lies more than 10 % from its target, or that leaves its band anywhere in those last 100 µs, gives the run length of 500 µs, and the crossing of the band is interpolated between samples. The fast run goes on 500 µs past its ramp, more than twice the 200 µs of the row. Every power-up opens with a step to 0.3 V in 1 ns, below the threshold of every device, because at 125 °C ngspice needs about 20 Newton iterations a step while the supply lies under about 0.3 V: the first start-up run took 248 s at tt on the extraction with an opening step of 50 mV in 10 ns and 45 s with this one, and settle_us moved by 0.3 µs (runs by hand of the start-up deck of `signoff sim`). Magic's resistance extraction is not repeatable: two extractions of the same layout gave 26 691 and 26 684 resistors, so each sign-off run solves a slightly different network, and a power-up that one extraction survives can land on another in a state of the kit's resistor body outside the rails (r2t at −0.93 V and vref_1p0 at 2.75 V on a 5.5 V supply in one CI run). Every bench puts a large resistance from each net to ground (ngspice's rshunt), which keeps the matrix from going singular where a resistor body's inner nodes float; without one, a Newton step overflowed the body at ss_rhigh. The benches that power the cell up (line, startup, upset, stability, select) take 1 TΩ, because with 10 TΩ or 1 PΩ runs of the upset bench at sf, −40 °C stopped with a time step too small or ran off to hundreds of kilovolts on the resistor bodies, and with 1 TΩ 75 power-up runs on the extraction did neither. Its leakage from the many nodes of the ladder moves the taps by about 0.15 % (3 mV on vref_2p0 at tt) and raises the line figure from 0.056 to 0.130 %/V at tt, a bias against the design. The dcop, tempco and psrr benches take 1 PΩ, which moves the taps by microvolts. So the line, startup, upset and stability benches check that each probed net (the taps, pb, pbc, pc, pcc, ng, ngc, r1t, r2t, n6 and z) lies within 0.1 V of the rails where they judge, and run again where one does not, four runs at most; they print attempts. Every run of the line bench takes trtol = 1 instead of ngspice's 7, which took about a quarter more time on the deck below; the other power-up benches keep 7, to hold CI within its hour, because trtol = 1 made the start-up runs about 1.7 times as long. Each run after the first halves the largest step, and the second also cuts reltol from 1e-3 to 1e-4, so that each new run takes another and more accurate path. The upset bench and the fast run of the startup bench take reltol = 1e-4 and steps of at most 1 µs from their first run, and their later runs halve the step alone, because an ngspice error voids a run whatever its retries give. With 1e-3 and 2 µs the first upset run stopped with a time step too small at sf, −40 °C, 5.5 V in the CI run of 635fc75, and in 3 of 28 runs by hand at sf from −40 °C to −30 °C and 5.0 V to 5.5 V; with the new settings none of 68 stopped, those 28 and every corner at −40 °C, −35 °C, −30 °C and 125 °C and at 5.3 V and 5.5 V, each in about twice the time. The fast start-up run stopped so at fs, −35 °C, 2.5 V, in 1 of 40 runs by hand at every corner at −40 °C, −35 °C, 120 °C and 125 °C and at 2.5 V and 2.6 V, and with the new settings in none of the same 40, each whole run in about 1.5 times the time (`signoff sim` of both benches at 635fc75 and on copies with the new settings). Each run of the startup bench stops at once where a probed net lies 10 V outside the rails, where no net of the cell can be, and counts as outside them: without the stop, the slow run at tt, 120 °C, 2.6 V ran off at 2.95 ms, with vref_0p2 at 150 kV and vref_1p0 at −12 kV, and crawled in steps of about 2 ns until sign-off gave it up after 30 minutes (the same runs, and runs by hand of its deck); its slow run alone, with the stop, stopped at 2.89 ms with pc below −10 V after 29 s (a run by hand of that run's deck from the `signoff sim` at 635fc75, cut to the slow run, with the stops of 5e01008 added). The line, upset and stability benches have no such stop yet. On one extraction at sf, −40 °C, 5.5 V the upset run with the default trtol and steps of at most 2 µs sent r1t to 4.3 kV when the start-up device kicked ng at 14 µs, while runs with 1.5 µs, 1 µs, trtol = 1, reltol = 1e-4 or the trapezoidal rule stayed on the working branch (runs by hand of the deck of a `signoff sim` of d03b006). On the extraction of the widened resistors the line run at tt, −40 °C with the default trtol stopped with a time step too small at 49 µs, an ngspice error that voids the run whatever its retries give, and ran clean with trtol = 1, reltol = 1e-4 or vntol = 10 µV in about the same time (runs by hand of the deck of a sign-off run by hand of the working tree that widened the resistors). The line bench checked r1t, r2t and the taps only against vss until then, so such a state was judged and failed instead of being run again; it now holds them against both rails from the first hold on. A state inside the rails is judged as it is, so a dead or stuck loop is never run again. The slow ramp rises by 0.25 mV/µs, so a start-up that works only on a fast edge ends dead there.
 
 The arithmetic of the four benches is tested on stand-in cells in tests/cases/ whose answers are worked out by hand in the tests: taps that rise and fall with temperature and supply, sines whose extremes lie inside the sweep, 150.5 ppm/°C, 0.301 %/V, −39.9 dB and 200.5 µs just past the rows and the same just inside, a point that fails twice at either end and in the middle of a sweep, a latched stand-in whose sweep lands in a false state at every point and whose power-up finds the true one, the latest tap in both orders, a tap that ends at 0.49 and 0.51 of its target, a tap ending 11 % off or ringing, an inner net 0.09 V inside and 0.11 V outside the rails, which must be judged once and run four times and fail, an inner net of the startup bench 9.99 V and 10.01 V outside the rails in either run, which must run to the end and stop at once, r1t and vref_2p0 0.11 V above the supply and r1t 0.09 V above it on the line bench, and a dip just before and just after the first hold of the line ramp, and a missing net or pin, which must fail. The upset bench is tested the same way on a stand-in whose taps follow the supply through known lags and latch 1 % off after a drop-out, with the latest tap and the latest case in both orders.
 
